@@ -1,0 +1,42 @@
+# WEAL: design points, netlists, benches and layouts, then the tests and both sign-off runs.
+PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+REBUILT := build/rebuilt
+
+GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml \
+	$(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice
+LAYOUT := build/mag/ldd_lfd_slice.mag
+
+.PHONY: all test pytest checks signoff clean
+
+all: $(GENERATED) $(LAYOUT)
+
+# each generator runs from the committed inputs, so a rebuilt file differs only where its own step does
+$(REBUILT)/weal/data/sky130_units.csv: weal/characterize.py weal/spice.py weal/kits/sky130.toml signoff/ldd_sky130.limits.toml
+	$(PYTHON) -m weal characterize --kit sky130 --out $@
+
+$(REBUILT)/designs/sky130.toml: weal/equations.py weal/size.py weal/targets.toml weal/data/sky130_units.csv benches/vcsel.spice
+	$(PYTHON) -m weal size --kit sky130 --out $@
+
+$(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice &: designs/sky130.toml weal/netlist.py weal/bench.py $(wildcard weal/templates/*.j2)
+	$(PYTHON) -m weal netlist --kit sky130 --out $(REBUILT)
+
+$(LAYOUT): designs/sky130.toml $(wildcard weal/layout/*.py)
+	$(PYTHON) -m weal layout --kit sky130
+
+test: all pytest checks signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# our own layout checks: guard ring (KLayout) and common centroid of the mirror row
+checks: $(LAYOUT)
+	$(PYTHON_EXE) -m weal.checks.guardring build/gds/ldd_lfd_slice.gds ldd_lfd_slice
+	$(PYTHON) -m weal.checks.centroid build/layout/ldd_lfd_slice.place.json
+
+signoff: all
+	signoff run signoff/ldd_sky130.toml
+	signoff run signoff/ldd_sg13g2.toml
+
+clean:
+	rm -rf build

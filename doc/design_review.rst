@@ -1,0 +1,120 @@
+Design review findings and what covers them
+===========================================
+
+The plan was reviewed once from the requirements alone (findings R1 to R9), and a
+second review of the plan raised three more cases (C1 to C3). This table keeps, for
+each finding, the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. Where the covering part is not built yet, the part of the
+plan that will carry it is named and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A tri-stated HFD slice's driver node follows out through C_u by about 0.45 V. Parked
+       at a rail it overstresses the off PMOS (116 % of 1.95 V in SKY130), and a stress figure
+       that reads only V_DS, V_GS and V_BS misses V_GD of the pull-down.
+     - high
+     - Park disabled nodes near VDDL/2 with a weak keeper, count its droop share, and take
+       stress over every terminal pair.
+     - ``tests/test_stress.py`` holds the stress measurement to every terminal pair with a
+       case where V_GD is the worst. The keeper and the tran_low bench belong to the HFD,
+       which is not built yet (``plan:hfd`` and ``plan:bench_tran_low`` in pending).
+   * - R2
+     - One P1 LSB slice at a quarter of its value moves droop by about 1 % at 2.5 Gb/s, so the
+       lsb_quarter fault cannot break the 10 % droop row.
+     - high
+     - Keep the entry as planned, simulate it on the schematic first, list it as a miss with
+       its numbers if it does not catch, and add hfd_unit_quarter on the row a run shows it
+       breaking.
+     - The fault entries of the driver (``plan:faults`` in pending). Not built yet.
+   * - R3
+     - With Cm shorted, G is driven between 0 and VDDL and the eye stays open, while ibias reads
+       about 13 mA and the gate swing about 1.8 V.
+     - high
+     - Keep the spec:eye entry, list it if a run confirms the open eye, and add entries on
+       spec:ibias and spec:predict_gate.
+     - The fault entries of the driver (``plan:faults``). The slice row ``slice_gate`` already
+       holds the measured gate swing within 25 % of WEAL's prediction at every corner, which a
+       shorted Cm (swing near VDDL against about 0.8 V predicted) would break.
+   * - R4
+     - Thin-oxide stress fails at VDDL maximum in both kits (1.98 V against 1.95 V in SKY130).
+     - medium
+     - Separate stress_thin from stress_thick, list stress_thin at the three high-VDDL corners
+       from the start, and name the worst device, pair and time so the attempts aim right.
+     - ``tests/test_stress.py`` (worst device, pair and time, thick and thin kept apart). The
+       slice bench prints ``stress_thin_pct`` for the kick NAND: it reaches about 106 % at the
+       two hot corners with VDDL 1.98 V on the schematic (run ``signoff sim signoff/ldd_sky130.toml
+       slice --schematic``). The driver row ``ldd_sky130:spec:stress_thin`` is pending with this
+       analysis. No attempt has been recorded yet.
+   * - R5
+     - G floats while a slice is off, so the 0-to-1 kick returns it to V_G,on whatever dV_G was,
+       and the real error terms are the Miller charge through C_gd and drift over 32 off digits.
+     - medium
+     - Size C_m from the gate off level (Miller charge, drift, clamp above VDDH) in place of a
+       kick-error budget.
+     - ``weal/equations.py`` (``dv_g_needed``, ``g_peak_over_vddh``) and the slice bench after
+       extraction at all seven corners: rows ``slice_first_bit`` (first bit against settled over
+       each 32-digit run, ones after zeros included), ``slice_gate`` and ``slice_ioff``; the bench
+       also prints ``gate_drift_mv`` over the zeros and ``gate_over_vddh_mv``.
+   * - R6
+     - At VDDL 1.08 V in SG13G2 the tail falls into triode and I_r drops by 16 to 27 %.
+     - high
+     - Put the stack headroom into WEAL's equations in both kits, use a replica steering device
+       in the reference leg, and in SG13G2 switch the tail at the ground end or drive the pair
+       from VDDH.
+     - ``tests/test_equations.py::test_steering_stack_by_hand`` and the slice row ``slice_tail``
+       (tail current at VDDL minimum against nominal) at all seven SKY130 corners. The SG13G2
+       topology is not built yet (``plan:sg13g2``).
+   * - R7
+     - D_CMOS delays the data by about half a UI, so a bit centre taken from the stimulus clock
+       falls on the crossing and reads about 50 % droop on a perfect driver.
+     - medium
+     - Take every bit centre at the sampling phase found on the eye.
+     - ``tests/test_measure.py`` with a response delayed by half a UI, and the slice bench,
+       whose bit centres all come from the phase found on its toggle section.
+   * - R8
+     - The SKY130 sign-off run needs about 120 core-minutes with an extracted transient of
+       3 minutes, twice its CI share on 2 cores.
+     - high
+     - Keep the budget as run count times (load plus run time) plus layout checks, measured on
+       the slice first and on the driver when it lands.
+     - The model load time, the slice transient per corner and the whole CI time are measured
+       and written in the README. The driver's figures come with the driver (``plan:top``).
+   * - R9
+     - The energy stretch row is out of reach in SKY130 at every corner: headroom loss and
+       reference currents alone exceed 4 pJ/bit.
+     - medium
+     - Put the reference currents into the energy equation, print the floor per corner, and
+       keep the refinement off stretch rows.
+     - ``tests/test_equations.py::test_energy_floor_by_hand`` and
+       ``test_energy_floor_is_over_the_stretch_row_at_every_corner``; ``weal explain`` prints the
+       floor per corner.
+   * - C1
+     - The droop bench puts its 32 ones before the 32 zeros, so the first ones after a long off
+       run, where G has drifted, are never measured.
+     - medium
+     - The slice bench runs 32 ones after the 32 zeros and ``slice_first_bit`` includes that
+       run. The driver's tran bench must do the same (rule in ``plan:bench_tran``).
+     - The slice bench after extraction at all seven corners. The driver's tran bench is not
+       built yet.
+   * - C2
+     - Only bias code 4 and mod codes 7 and 1 are run, so swapped or dead control bits pass.
+     - medium
+     - A dc sweep of all eight bias and mod codes with a limit on each step, and transients that
+       exercise each P2 and S bit and each delay tap.
+     - Not built yet: the rule stands in ``review:control_codes`` in pending and belongs to the
+       driver's benches.
+   * - C3
+     - The SG13G2 rows stay pending until its layout exists, and that layout is planned for the
+       next release, so the first release can't be cut.
+     - medium
+     - Open: the plan's release split has to change, either by moving the SG13G2 layout into the
+       first release or by changing what the first release holds.
+     - ``review:release_sg13g2`` in pending.

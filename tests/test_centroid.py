@@ -1,0 +1,186 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from weal.checks.centroid import check
+from weal.layout.placer import mirror_row
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "centroid"
+PITCH = 1.5
+
+
+def placement(references=1, outputs=8, rows=1):
+    """A placement from mirror_row at a fixed pitch, one row above the other."""
+    layout = []
+    for row in range(rows):
+        units = [
+            {"role": slot.role, "instance": f"xm{row}{slot.role[0]}{slot.index}",
+             "x": 0.75 + PITCH * slot.column, "y": 1.0 + 3.0 * row, "w": 1.2, "h": 2.0}
+            for slot in mirror_row(references, outputs)
+        ]
+        layout.append({"name": f"mirror{row}", "units": units})
+    return {"cell": "ldd_lfd_slice", "rows": layout}
+
+
+def units_of(placed, role, row=0):
+    return [unit for unit in placed["rows"][row]["units"] if unit["role"] == role]
+
+
+def run_cli(path):
+    run = subprocess.run(
+        [sys.executable, "-m", "weal.checks.centroid", str(path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+    )
+    return run.returncode, run.stdout.strip().splitlines()
+
+
+@pytest.mark.parametrize("references, outputs, rows", [(1, 8, 1), (2, 8, 1), (1, 2, 1), (4, 4, 1), (1, 8, 3)])
+def test_mirror_row_placement_passes(references, outputs, rows):
+    assert check(placement(references, outputs, rows)) == []
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("shift, passes", [(0.0011, False), (0.0009, True)])
+def test_shifted_reference_unit(axis, sign, shift, passes):
+    placed = placement()
+    units_of(placed, "ref")[0][axis] += sign * shift
+    faults = check(placed)
+    assert (faults == []) is passes, faults
+    if not passes:
+        assert "centroid" in faults[0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("shift, passes", [(0.0011, False), (0.0009, True)])
+def test_shifted_output_unit(sign, shift, passes):
+    # One of eight outputs moves the output centroid by an eighth of its shift.
+    placed = placement()
+    units_of(placed, "out")[3]["x"] += sign * 8 * shift
+    assert (check(placed) == []) is passes
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_missing_dummy_at_either_end_fails(end):
+    placed = placement()
+    units = placed["rows"][0]["units"]
+    removed = units.pop(end)
+    assert removed["role"] == "dummy"
+    faults = check(placed)
+    assert len(faults) == 1
+    assert ("begins" if end == 0 else "ends") in faults[0]
+
+
+def test_dummy_turned_active_fails():
+    placed = placement()
+    placed["rows"][0]["units"][-1]["role"] = "out"
+    faults = check(placed)
+    assert any("ends with out unit" in fault for fault in faults)
+
+
+def test_missing_dummy_in_second_row_fails():
+    placed = placement(rows=2)
+    placed["rows"][1]["units"].pop(0)
+    faults = check(placed)
+    assert faults == [faults[0]] and "row mirror1 begins" in faults[0]
+
+
+def test_list_order_shuffled_passes_by_x_order():
+    code, lines = run_cli(CASES / "list_order_shuffled.json")
+    assert code == 0, lines
+    assert lines[-1] == (
+        "centroid PASS ldd_lfd_slice: ref centroid (8.2500, 1.0000) um, out centroid (8.2500, 1.0000) um, 1 rows"
+    )
+
+
+def test_dummies_first_in_list_but_not_at_row_ends_fail():
+    code, lines = run_cli(CASES / "dummies_listed_at_ends.json")
+    assert code == 1
+    assert lines[-1].startswith("centroid FAIL")
+    assert any("begins with out unit" in line for line in lines)
+    assert any("ends with out unit" in line for line in lines)
+
+
+def test_committed_placement_passes():
+    code, lines = run_cli(CASES / "mirror_1to8.json")
+    assert code == 0 and lines[-1].startswith("centroid PASS ldd_lfd_slice"), lines
+
+
+def test_written_placement_passes(tmp_path):
+    path = tmp_path / "placement.json"
+    path.write_text(json.dumps(placement(2, 8)))
+    code, lines = run_cli(path)
+    assert code == 0 and lines[-1].startswith("centroid PASS"), lines
+
+
+@pytest.mark.parametrize("name, code", [("garbled.json", 2), ("no_rows.json", 1), ("absent.json", 2)])
+def test_unusable_file_fails(name, code):
+    exit_code, lines = run_cli(CASES / name)
+    assert exit_code == code
+    assert lines[-1].startswith("centroid FAIL")
+
+
+def test_shifted_file_fails(tmp_path):
+    placed = placement()
+    units_of(placed, "ref")[0]["x"] += 0.0011
+    path = tmp_path / "shifted.json"
+    path.write_text(json.dumps(placed))
+    code, lines = run_cli(path)
+    assert code == 1 and lines[-1].startswith("centroid FAIL"), lines
+
+
+def drop_role(role):
+    placed = placement()
+    for unit in placed["rows"][0]["units"]:
+        if unit["role"] == role:
+            unit["role"] = "dummy"
+    return placed
+
+
+def set_field(key, value, index=5):
+    placed = placement()
+    placed["rows"][0]["units"][index][key] = value
+    return placed
+
+
+def drop_field(key, index=5):
+    placed = placement()
+    del placed["rows"][0]["units"][index][key]
+    return placed
+
+
+@pytest.mark.parametrize("placed, reason", [
+    ([], "not a JSON object"),
+    ({"cell": "ldd_lfd_slice"}, "no rows"),
+    ({"cell": "ldd_lfd_slice", "rows": []}, "no rows"),
+    ({"cell": "ldd_lfd_slice", "rows": [{"name": "mirror", "units": []}]}, "no units"),
+    ({"rows": placement()["rows"]}, "no cell"),
+    (drop_role("ref"), "no ref unit"),
+    (drop_role("out"), "no out unit"),
+    (drop_field("x"), "no number for x"),
+    (drop_field("h"), "no number for h"),
+    (set_field("y", "1.0"), "no number for y"),
+    (set_field("x", True), "no number for x"),
+    (set_field("x", float("nan")), "no number for x"),
+    (set_field("w", 0), "not positive"),
+    (set_field("role", "mirror"), "role 'mirror'"),
+    (drop_field("role"), "role None"),
+    (drop_field("instance"), "no instance name"),
+    (set_field("instance", "xm0o1"), "appears 2 times"),
+])
+def test_incomplete_placement_fails(placed, reason):
+    faults = check(placed)
+    assert any(reason in fault for fault in faults), faults
+
+
+def test_unit_without_numbers_fails_from_the_command_line(tmp_path):
+    path = tmp_path / "incomplete.json"
+    path.write_text(json.dumps(drop_field("y")))
+    code, lines = run_cli(path)
+    assert code == 1
+    assert any("no number for y" in line for line in lines)
+    assert lines[-1].startswith("centroid FAIL")

@@ -1,0 +1,5 @@
+import sys
+
+from weal.cli import main
+
+sys.exit(main())

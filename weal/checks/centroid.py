@@ -1,0 +1,148 @@
+"""Common-centroid check of a mirror placement written by the layout writer."""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+TOLERANCE = 0.001  # um, in x and in y
+ROLES = ("dummy", "ref", "out")
+
+# absorbs the rounding of sums of um values, so a difference of exactly TOLERANCE passes
+ROUNDING = 1e-9
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def unit_faults(unit, label):
+    if not isinstance(unit, dict):
+        return [f"{label} is not an object"]
+    faults = []
+    if unit.get("role") not in ROLES:
+        faults.append(f"{label} has role {unit.get('role')!r}, not one of {', '.join(ROLES)}")
+    if not isinstance(unit.get("instance"), str) or not unit["instance"]:
+        faults.append(f"{label} has no instance name")
+    for key in ("x", "y", "w", "h"):
+        if not is_number(unit.get(key)):
+            faults.append(f"{label} has no number for {key}")
+    for key in ("w", "h"):
+        if is_number(unit.get(key)) and unit[key] <= 0:
+            faults.append(f"{label} has {key} {unit[key]}, which is not positive")
+    return faults
+
+
+def end_faults(units, row_label):
+    # Row ends go by centre x, whatever the list order. Every unit tied for an end must be a dummy.
+    faults = []
+    xs = [unit["x"] for unit in units]
+    for end, edge in (("begins", min(xs)), ("ends", max(xs))):
+        at_end = [unit for unit in units if abs(unit["x"] - edge) <= TOLERANCE]
+        for unit in at_end:
+            if unit["role"] != "dummy":
+                faults.append(f"{row_label} {end} with {unit['role']} unit {unit['instance']} at x {unit['x']:.4f} um, not a dummy")
+    return faults
+
+
+def centroid(units):
+    # area weighted, which is the plain mean for equal units
+    area = sum(unit["w"] * unit["h"] for unit in units)
+    x = sum(unit["x"] * unit["w"] * unit["h"] for unit in units) / area
+    y = sum(unit["y"] * unit["w"] * unit["h"] for unit in units) / area
+    return x, y
+
+
+def parse(placement):
+    """Returns (units by role, faults) after checking the form of the placement."""
+    groups = {role: [] for role in ROLES}
+    if not isinstance(placement, dict):
+        return groups, ["placement is not a JSON object"]
+
+    faults = []
+    if not isinstance(placement.get("cell"), str) or not placement["cell"]:
+        faults.append("placement names no cell")
+    rows = placement.get("rows")
+    if not isinstance(rows, list) or not rows:
+        faults.append("placement has no rows")
+        return groups, faults
+
+    names = {}
+    for row_number, row in enumerate(rows, 1):
+        if not isinstance(row, dict):
+            faults.append(f"row {row_number} is not an object")
+            continue
+        row_label = f"row {row.get('name') or row_number}"
+        units = row.get("units")
+        if not isinstance(units, list) or not units:
+            faults.append(f"{row_label} has no units")
+            continue
+
+        problems = []
+        for unit_number, unit in enumerate(units, 1):
+            instance = unit.get("instance") if isinstance(unit, dict) else None
+            problems += unit_faults(unit, f"{row_label} unit {unit_number} ({instance or 'unnamed'})")
+        faults += problems
+        if problems:
+            continue
+
+        for unit in units:
+            names[unit["instance"]] = names.get(unit["instance"], 0) + 1
+            groups[unit["role"]].append(unit)
+        faults += end_faults(units, row_label)
+
+    faults += [f"instance {name} appears {count} times" for name, count in names.items() if count > 1]
+    for role in ("ref", "out"):
+        if not groups[role]:
+            faults.append(f"placement has no {role} unit")
+    return groups, faults
+
+
+def check(placement: dict) -> list[str]:
+    """The faults of a placement, empty when it passes."""
+    groups, faults = parse(placement)
+    if faults:
+        return faults
+
+    ref = centroid(groups["ref"])
+    out = centroid(groups["out"])
+    dx, dy = out[0] - ref[0], out[1] - ref[1]
+    if abs(dx) > TOLERANCE + ROUNDING or abs(dy) > TOLERANCE + ROUNDING:
+        faults.append(
+            f"ref centroid ({ref[0]:.4f}, {ref[1]:.4f}) um and out centroid ({out[0]:.4f}, {out[1]:.4f}) um "
+            f"differ by ({dx:.4f}, {dy:.4f}) um, more than {TOLERANCE} um"
+        )
+    return faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m weal.checks.centroid")
+    parser.add_argument("placement", type=Path)
+    arguments = parser.parse_args(argv)
+
+    try:
+        placement = json.loads(arguments.placement.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        print(f"centroid FAIL can't read {arguments.placement}: {error}")
+        return 2
+
+    faults = check(placement)
+    if faults:
+        for fault in faults:
+            print(fault)
+        print(f"centroid FAIL {arguments.placement}: {len(faults)} faults")
+        return 1
+
+    groups, _ = parse(placement)
+    ref = centroid(groups["ref"])
+    out = centroid(groups["out"])
+    print(
+        f"centroid PASS {placement['cell']}: ref centroid ({ref[0]:.4f}, {ref[1]:.4f}) um, "
+        f"out centroid ({out[0]:.4f}, {out[1]:.4f}) um, {len(placement['rows'])} rows"
+    )
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

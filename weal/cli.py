@@ -1,0 +1,128 @@
+"""The weal command line."""
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from weal import ROOT, characterize, energy, equations, kit as kits, netlist, predict, size
+from weal.errors import WealError
+
+
+def _write(path, text):
+    """Write a whole file or nothing."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, path)
+    print(f"wrote {path}")
+
+
+def _out(arguments, default):
+    return Path(arguments.out) if arguments.out else default
+
+
+def command_characterize(arguments):
+    text = characterize.run(arguments.kit, arguments.build, jobs=arguments.jobs)
+    _write(_out(arguments, characterize.table_path(arguments.kit)), text)
+
+
+def command_size(arguments):
+    text, _ = size.render(arguments.kit)
+    _write(_out(arguments, predict.design_path(arguments.kit)), text)
+
+
+def command_explain(arguments):
+    point, record = equations.size(arguments.kit)
+    print(f"# {arguments.kit}: every size with the relation and inputs that set it")
+    for step in record.steps:
+        inputs = ", ".join(f"{key}={value}" for key, value in step.inputs.items())
+        print(f"{step.name} = {step.value:.6g} {step.unit}")
+        print(f"    {step.relation}")
+        if inputs:
+            print(f"    inputs: {inputs}")
+    print("\n# per corner")
+    print(f"{'corner':8} {'V_th':>6} {'V_ov':>6} {'C_G fF':>7} {'C_m fF':>7} {'dV_G':>6} {'V_G peak':>8}")
+    for name, entry in point["gate"].items():
+        print(f"{name:8} {entry['vth']:6.3f} {entry['vov']:6.3f} {entry['c_gate']:7.1f} {entry['c_m']:7.1f} "
+              f"{entry['dv_g']:6.3f} {entry['g_peak']:8.3f}")
+    kit = kits.load(arguments.kit)
+    print("\n# devices")
+    for entry in size.devices(kit, point):
+        print(f"x{entry['name']:5} {entry['model'].removeprefix('sky130_fd_pr__'):18} w={entry['w']:<7g} l={entry['l']:<5g} "
+              f"nf={entry.get('nf', 1):<3} count={entry['count']:<2} from {entry['sized_by']}")
+    print("\n# energy floor of the driver (stretch row energy, at most 4 pJ/bit)")
+    for corner, floor in energy.floors(arguments.kit, point):
+        print(f"{corner:8} {floor['headroom_pj']:.2f} pJ/bit headroom + {floor['reference_pj']:.2f} pJ/bit references "
+              f"= {floor['floor_pj']:.2f} pJ/bit")
+
+
+def command_netlist(arguments):
+    design_path = Path(arguments.design) if arguments.design else predict.design_path(arguments.kit)
+    kits.load(arguments.kit)
+    texts = {"netlists/ldd_lfd_slice.spice": netlist.render_slice(design_path),
+             f"benches/{arguments.kit}/slice.spice": netlist.render_slice_bench(arguments.kit, design_path)}
+    root = Path(arguments.out) if arguments.out else ROOT
+    for relative, text in texts.items():
+        _write(root / relative, text)
+
+
+def command_layout(arguments):
+    from weal.layout import magic
+
+    kits.load(arguments.kit)
+    design_path = Path(arguments.design) if arguments.design else predict.design_path(arguments.kit)
+    for path in magic.build(design_path, Path(arguments.build)).values():
+        print(f"wrote {path}")
+
+
+def command_predict(arguments):
+    targets = predict.slice_targets(arguments.kit, arguments.corner)
+    print(f"ion_design_ma = {targets['ion_ma']:.5g}")
+    print(f"gate_swing_v = {targets['gate_swing_v']:.4g}")
+    print(f"vth_v = {targets['vth_v']:.4g}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="weal", description="Sizes, netlists and lays out the VCSEL driver.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def add(name, function, help_text):
+        sub = commands.add_parser(name, help=help_text)
+        sub.add_argument("--kit", required=True)
+        sub.set_defaults(function=function)
+        return sub
+
+    sub = add("characterize", command_characterize, "unit-device tables at every locked corner")
+    sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    sub.add_argument("--build", default=str(ROOT / "build"))
+    sub.add_argument("--out")
+    sub = add("size", command_size, "design equations to designs/KIT.toml")
+    sub.add_argument("--out")
+    add("explain", command_explain, "every size with its equation and inputs")
+    sub = add("netlist", command_netlist, "Jinja2 templates to the netlists and benches")
+    sub.add_argument("--design")
+    sub.add_argument("--out", help="root folder to write under (default: the repository)")
+    sub = add("layout", command_layout, "Magic layout of the slice")
+    sub.add_argument("--design")
+    sub.add_argument("--build", default=str(ROOT / "build"))
+    sub = add("predict", command_predict, "WEAL's predictions at one corner")
+    sub.add_argument("--corner", required=True)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.function(arguments)
+    except WealError as error:
+        print(f"weal: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

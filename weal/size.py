@@ -1,0 +1,110 @@
+"""From the equation point to a design point file (designs/KIT.toml)."""
+
+import hashlib
+import math
+
+from weal import ROOT, characterize, equations, kit as kits
+from weal.errors import WealError
+
+
+def _digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+
+
+def _fingers(width, finger_max):
+    count = max(1, math.ceil(width / finger_max - 1e-9))
+    return count, round(width / count, 2)
+
+
+def devices(kit, point):
+    """The slice's devices from the equation point, in netlist order."""
+    names = kit["devices"]
+    geometry = kit["geometry"]
+    finger_max = geometry["finger_w_max"]
+    ratio, tail_ratio = point["mirror_ratio"], point["tail_ratio"]
+    thick_p, thick_n, thin_n, thin_p = names["thick_p"], names["thick_n"], names["thin_n"], names["thin_p"]
+    unit = dict(w=round(point["count"] * point["finger"], 2), l=point["length"], nf=point["count"])
+
+    def scaled(width, count):
+        per_unit, finger = _fingers(width, finger_max)
+        return dict(w=round(count * per_unit * finger, 2), nf=count * per_unit)
+
+    entries = [
+        dict(name="mr", role="mirror reference unit", model=thick_p, count=1, sized_by="w_unit l_mirror", nets=dict(d="g", g="g", s="vddh", b="vddh"), **unit),
+        dict(name="mo", role="mirror output units", model=thick_p, count=ratio, sized_by="w_unit l_mirror", nets=dict(d="out", g="g", s="vddh", b="vddh"), **unit),
+        dict(name="md", role="row-end dummies", model=thick_p, count=2, sized_by="w_unit l_mirror", nets=dict(d="vddh", g="vddh", s="vddh", b="vddh"), **unit),
+        dict(name="ms1", role="steering device, sinks I_r from G", model=thick_n, l=geometry["steer_l"], count=1,
+             sized_by="w_steer_unit x tail_ratio",
+             nets=dict(d="g", g="d", s="cs", b="vss"), **scaled(point["steer_unit"], tail_ratio)),
+        dict(name="ms2", role="steering device, dumps I_r to VDDH", model=thick_n, l=geometry["steer_l"], count=1,
+             sized_by="w_steer_unit x tail_ratio",
+             nets=dict(d="vddh", g="db", s="cs", b="vss"), **scaled(point["steer_unit"], tail_ratio)),
+        dict(name="mt", role="tail", model=thick_n, l=geometry["tail_l"], count=1, sized_by="w_tail_unit x tail_ratio",
+             nets=dict(d="cs", g="nb", s="ten", b="vss"), **scaled(point["tail_unit"], tail_ratio)),
+        dict(name="men", role="tail enable switch", model=thin_n, l=geometry["thin_l"], count=1,
+             sized_by="w_enable_unit x tail_ratio",
+             nets=dict(d="ten", g="en", s="vss", b="vss"), **scaled(point["enable_unit"], tail_ratio)),
+        dict(name="msr", role="replica steering device", model=thick_n, l=geometry["steer_l"], count=1,
+             sized_by="w_steer_unit",
+             nets=dict(d="nb", g="vddl", s="rx", b="vss"), **scaled(point["steer_unit"], 1)),
+        dict(name="mtr", role="tail reference", model=thick_n, l=geometry["tail_l"], count=1, sized_by="w_tail_unit",
+             nets=dict(d="rx", g="nb", s="ren", b="vss"), **scaled(point["tail_unit"], 1)),
+        dict(name="menr", role="replica enable switch", model=thin_n, l=geometry["thin_l"], count=1,
+             sized_by="w_enable_unit",
+             nets=dict(d="ren", g="vddl", s="vss", b="vss"), **scaled(point["enable_unit"], 1)),
+        dict(name="mpa", role="kick NAND pull-up, data", model=thin_p, l=geometry["thin_l"], count=1, sized_by="w_nand_p",
+             nets=dict(d="kb", g="d", s="vddl", b="vddl"), **scaled(point["nand_p"], 1)),
+        dict(name="mpb", role="kick NAND pull-up, enable", model=thin_p, l=geometry["thin_l"], count=1, sized_by="w_nand_p",
+             nets=dict(d="kb", g="en", s="vddl", b="vddl"), **scaled(point["nand_p"], 1)),
+        dict(name="mna", role="kick NAND pull-down, data", model=thin_n, l=geometry["thin_l"], count=1, sized_by="w_nand_n",
+             nets=dict(d="kb", g="d", s="nx", b="vss"), **scaled(point["nand_n"], 1)),
+        dict(name="mnb", role="kick NAND pull-down, enable", model=thin_n, l=geometry["thin_l"], count=1, sized_by="w_nand_n",
+             nets=dict(d="nx", g="en", s="vss", b="vss"), **scaled(point["nand_n"], 1)),
+        dict(name="cm", role="gate kick capacitor", model=names["mim"], w=point["side"], l=point["side"], count=1,
+             sized_by="mim_side",
+             nets=dict(c0="g", c1="kb")),
+    ]
+    return entries
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(round(value, 6)) if isinstance(value, float) else str(value)
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {_toml_value(item)}" for key, item in value.items()) + "}"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
+    raise WealError(f"can't write {value!r} to TOML")
+
+
+def render(kit_name):
+    kit = kits.load(kit_name)
+    point, record = equations.size(kit_name)
+    table = characterize.table_path(kit_name)
+    inputs = [kit["path"], ROOT / kit["limits"], table, equations.TARGETS, ROOT / "benches" / "vcsel.spice"]
+    lines = [f"# Generated by weal size --kit {kit_name}; edit the inputs listed under provenance, not this file",
+             f'kit = "{kit_name}"', "", "[provenance]", f'command = "weal size --kit {kit_name}"']
+    lines += [f"{path.stem.replace('.', '_').replace('-', '_')} = {_toml_value(f'{path.relative_to(ROOT)} sha256:{_digest(path)}')}"
+              for path in inputs]
+    lines += ["", "[slice]",
+              f"mirror_ratio = {point['mirror_ratio']}",
+              f"tail_ratio = {point['tail_ratio']}",
+              f"i_mod_ma = {_toml_value(round(point['i_mod'], 4))}",
+              f"i_r_ua = {_toml_value(round(point['i_r'], 3))}",
+              f"i_nb_ua = {_toml_value(round(point['i_r'] / point['tail_ratio'], 3))}",
+              f"ion_design_ma = {_toml_value(round(point['i_r'] * point['mirror_ratio'] / 1000, 5))}",
+              f"c_d_ff = {_toml_value(round(point['c_drain'], 1))}",
+              f"c_hfd_bench_ff = {_toml_value(round(point['c_hfd'], 1))}",
+              "", "[slice.gate_swing_v]"]
+    lines += [f"{name} = {_toml_value(round(entry['dv_g'], 4))}" for name, entry in point["gate"].items()]
+    lines += ["", "[slice.vth_v]"]
+    lines += [f"{name} = {_toml_value(round(entry['vth'], 4))}" for name, entry in point["gate"].items()]
+    lines += ["", "[equations]"]
+    lines += [f"{step.name} = {_toml_value(round(step.value, 6))}" for step in record.steps]
+    for entry in devices(kit, point):
+        lines += ["", "[[device]]"] + [f"{key} = {_toml_value(value)}" for key, value in entry.items()]
+    return "\n".join(lines) + "\n", record

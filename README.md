@@ -1,0 +1,48 @@
+# WEAL and the AC-coupled VCSEL driver
+
+WEAL sizes a laser diode driver for common-cathode VCSELs from its design equations, writes
+its SPICE netlists from Jinja2 templates and its layout as Magic Tcl, and checks the result
+in batch ngspice. The driver follows the AC-coupled architecture of "A 15Gb/s AC-coupled VCSEL
+Driver with Waveform Shaping in 65nm CMOS" (Sections II and III): a low-frequency driver (LFD)
+of thick-oxide PMOS mirror slices sources the bias and the low-frequency part of the modulation
+from VDDH, and a high-frequency driver (HFD) of thin-oxide inverters on VDDL drives the output
+through coupling capacitors.
+
+The first block built is the LFD modulation slice for SKY130, `ldd_lfd_slice`. A 1:8 mirror of
+`pfet_g5v0d10v5` units (one reference, eight outputs, a dummy at each end of a common-centroid row)
+shares the gate G. A thick NMOS steering pair driven by the data and its complement either sinks
+the slice's reference current I_r from G or dumps it to VDDH. The tail is mirrored from the slice's
+own reference leg, which repeats the steering device and the enable switch so that tail and
+reference see the same V_DS. A NAND of data and enable on VDDL kicks G through a MIM capacitor Cm
+on every edge, so G jumps to its new level at once, and a disabled slice gets neither tail current
+nor kick. Every size comes from WEAL's equations on its own unit-device tables; `weal explain --kit
+sky130` prints each one with the relation and inputs that set it. The design notes are in
+doc/slice.md and the project's table of the design review in doc/design_review.rst.
+
+The rest of the driver (bias path, HFD, top level, SG13G2) is not built yet. Every such part and
+every locked row that can't be measured yet stands in signoff/pending with its reason.
+
+## Commands
+
+```
+make        # unit-device tables, design point, netlists, benches and the slice layout, under build/
+make test   # the above, then pytest, our own layout checks and both signoff runs
+```
+
+`bash .ci/run` installs what the project uses into build/venv, runs `make test` and prints
+signoff/pending. The WEAL commands are `weal characterize | size | explain | netlist | layout |
+predict --kit sky130` (`python -m weal` works too).
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list |
+| ngspice 45 | unit-device tables and every bench |
+| Magic 8.3 with the sky130A tech files | the layout, run in batch by `weal layout` |
+| Netgen | LVS, called by signoff |
+| KLayout Python (`$PYTHON_EXE`, /opt/eda/bin/python3) | our guard ring check |
+| SKY130 in `$PDK_ROOT` (sky130A) | models, Magic device generators and decks |
+| Python 3.11 with Jinja2, NumPy and pytest | WEAL and its tests, installed from PyPI by .ci/run |
+
+Optuna is named in the plan for `weal refine`, which is not built yet, so it is not installed.
