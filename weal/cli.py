@@ -97,7 +97,7 @@ def parser():
         return sub
 
     sub = add("characterize", command_characterize, "unit-device tables at every locked corner")
-    sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     sub.add_argument("--build", default=str(ROOT / "build"))
     sub.add_argument("--out")
     sub = add("size", command_size, "design equations to designs/KIT.toml")
