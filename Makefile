@@ -6,10 +6,11 @@ REBUILT := build/rebuilt
 GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml \
 	$(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice
 LAYOUT := build/mag/ldd_lfd_slice.mag
+MERGED := build/merged/ldd_lfd_slice.spice
 
 .PHONY: all test pytest checks signoff clean
 
-all: $(GENERATED) $(LAYOUT)
+all: $(GENERATED) $(LAYOUT) $(MERGED)
 
 # each generator runs from the committed inputs, so a rebuilt file differs only where its own step does
 $(REBUILT)/weal/data/sky130_units.csv: weal/characterize.py weal/spice.py weal/kits/sky130.toml signoff/ldd_sky130.limits.toml
@@ -23,6 +24,12 @@ $(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice &:
 
 $(LAYOUT): designs/sky130.toml $(wildcard weal/layout/*.py)
 	$(PYTHON) -m weal layout --kit sky130
+
+# signoff's own Magic extraction, with the parallel fingers merged so the benches run about
+# ten times faster; signoff matches it against the schematic and Magic's capacitance again
+$(MERGED): $(LAYOUT) netlists/ldd_lfd_slice.spice weal/merge.py
+	signoff extract signoff/ldd_sky130.toml ldd_lfd_slice -D extracted= --out build/signoff/extract
+	$(PYTHON) -m weal.merge build/extracted/ldd_lfd_slice.spice ldd_lfd_slice $@
 
 test: all pytest checks signoff
 

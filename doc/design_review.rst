@@ -1,8 +1,8 @@
 Design review findings and what covers them
 ===========================================
 
-The plan was reviewed once from the requirements alone (findings R1 to R9), and a
-second review of the plan raised three more cases (C1 to C3). This table keeps, for
+The plan's design review raised findings R1 to R9, and a second reading of the plan
+raised three more cases (C1 to C3). This table keeps, for
 each finding, the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Where the covering part is not built yet, the part of the
 plan that will carry it is named and the item stands in ``signoff/pending``.

@@ -1,0 +1,120 @@
+"""Merging the parallel fingers of an extracted netlist into one device each.
+
+Magic extracts every finger as a device of its own, which makes the slice bench about
+ten times slower than the schematic. Fingers of one model, length and finger width on
+the same gate, bulk and source/drain pair become one device with the summed width,
+finger count and junction geometry, written as the schematic writes them (w total, nf).
+Everything else (capacitors, MIMs, other elements) passes through unchanged.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from weal.errors import WealError
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+GEOMETRY = ("ad", "as", "pd", "ps")
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise WealError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _number(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise WealError(f"{where}: {text!r} is not a number") from None
+
+
+def _device(words, where):
+    """(d, g, s, b, model, parameters) of a MOS instance line, or None for any other line."""
+    if len(words) < 6 or not words[0][0] in "Xx" or not MOS.match(words[5]):
+        return None
+    parameters = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise WealError(f"{where}: unexpected word {word!r}")
+        key, value = word.split("=", 1)
+        parameters[key.lower()] = _number(value, where)
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise WealError(f"{where}: no {key}=")
+    if parameters.get("m", 1) != 1 or parameters.get("mult", 1) != 1:
+        raise WealError(f"{where}: a multiplier can't be merged")
+    return (*words[1:6], parameters)
+
+
+def merge(text, cell):
+    lines = _logical_lines(text)
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)]
+    if len(starts) != 1:
+        raise WealError(f"the netlist holds {len(starts)} subckts named {cell}, not one")
+    start = starts[0]
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise WealError(f"subckt {cell} has no .ends")
+
+    groups, kept = {}, []
+    for number in range(start + 1, end):
+        line = lines[number]
+        words = line.split()
+        found = _device(words, f"line {number + 1}")
+        if found is None:
+            kept.append(line)
+            continue
+        drain, gate, source, bulk, model, parameters = found
+        nf = int(parameters.get("nf", 1))
+        finger = round(parameters["w"] / nf, 6)
+        pair = tuple(sorted((drain, source)))
+        key = (model, parameters["l"], finger, gate, bulk, pair)
+        flipped = (drain, source) != pair
+        geometry = {name: parameters.get(name, 0.0) for name in GEOMETRY}
+        if flipped:
+            geometry = {"ad": geometry["as"], "as": geometry["ad"], "pd": geometry["ps"], "ps": geometry["pd"]}
+        entry = groups.setdefault(key, {"w": 0.0, "nf": 0, **dict.fromkeys(GEOMETRY, 0.0)})
+        entry["w"] += parameters["w"]
+        entry["nf"] += nf
+        for name in GEOMETRY:
+            entry[name] += geometry[name]
+    if not groups:
+        raise WealError(f"subckt {cell} has no MOS devices to merge")
+
+    merged = []
+    for index, (key, entry) in enumerate(groups.items()):
+        model, length, _, gate, bulk, (drain, source) = key
+        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={entry['w']:.6g} l={length:g} nf={entry['nf']} "
+                      + " ".join(f"{name}={entry[name]:.6g}" for name in GEOMETRY))
+    header = [f"* {cell}, fingers merged by weal.merge"]
+    return "\n".join(lines[:start] + header + [lines[start]] + merged + kept + lines[end:]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m weal.merge")
+    parser.add_argument("netlist")
+    parser.add_argument("cell")
+    parser.add_argument("out")
+    arguments = parser.parse_args(argv)
+    try:
+        text = merge(Path(arguments.netlist).read_text(), arguments.cell)
+    except (OSError, WealError) as error:
+        print(f"weal.merge: {error}", file=sys.stderr)
+        return 1
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
