@@ -49,10 +49,10 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Separate stress_thin from stress_thick, list stress_thin at the three high-VDDL corners
        from the start, and name the worst device, pair and time so the attempts aim right.
      - ``tests/test_stress.py`` (worst device, pair and time, thick and thin kept apart). The
-       slice bench prints ``stress_thin_pct`` for the kick NAND: it reaches about 106 % at the
-       two hot corners with VDDL 1.98 V on the schematic (run ``signoff sim signoff/ldd_sky130.toml
-       slice --schematic``). The driver row ``ldd_sky130:spec:stress_thin`` is pending with this
-       analysis. No attempt has been recorded yet.
+       slice bench prints ``stress_thin_pct`` for the kick NAND: after extraction it reaches
+       108 % at the three corners with VDDL 1.98 V (V_BD of the pull-down at the rising data
+       edge) and at most 99.7 % elsewhere. The driver row ``ldd_sky130:spec:stress_thin`` is
+       pending with this analysis. No attempt has been recorded yet (``plan:stress_thin_attempts``).
    * - R5
      - G floats while a slice is off, so the 0-to-1 kick returns it to V_G,on whatever dV_G was,
        and the real error terms are the Miller charge through C_gd and drift over 32 off digits.
@@ -86,7 +86,9 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Keep the budget as run count times (load plus run time) plus layout checks, measured on
        the slice first and on the driver when it lands.
      - The model load time, the slice transient per corner and the whole CI time are measured
-       and written in the README. The driver's figures come with the driver (``plan:top``).
+       and written in the README (3.5 minutes for the whole CI on 2 cores). Merged fingers in
+       the extracted netlist (``weal/merge.py``) cut the slice transient from 8.5 minutes to
+       about 30 s a corner. The driver's figures come with the driver (``plan:budget_driver``).
    * - R9
      - The energy stretch row is out of reach in SKY130 at every corner: headroom loss and
        reference currents alone exceed 4 pJ/bit.
@@ -102,8 +104,9 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - medium
      - The slice bench runs 32 ones after the 32 zeros and ``slice_first_bit`` includes that
        run. The driver's tran bench must do the same (rule in ``plan:bench_tran``).
-     - The slice bench after extraction at all seven corners. The driver's tran bench is not
-       built yet.
+     - The slice bench after extraction at all seven corners: the worst first bit after the
+       zeros is 4.0 % at ss_hot, with the gate drifting 4 to 9 mV over the zeros, not the 60 mV
+       of the case (doc/slice.md, Results). The driver's tran bench is not built yet.
    * - C2
      - Only bias code 4 and mod codes 7 and 1 are run, so swapped or dead control bits pass.
      - medium

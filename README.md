@@ -46,3 +46,26 @@ predict --kit sky130` (`python -m weal` works too).
 | Python 3.11 with Jinja2, NumPy and pytest | WEAL and its tests, installed from PyPI by .ci/run |
 
 Optuna is named in the plan for `weal refine`, which is not built yet, so it is not installed.
+
+## Run time (R8)
+
+Measured on this machine (8 cores; CI held to 2 with `taskset -c 0,1`) with the stock ngspice 45
+build that CI runs (`FARM_NGSPICE=0`), on a clean clone of commit db79f6f with an empty HOME.
+
+| Step | Time |
+|---|---|
+| model load, the expanded tt section that signoff writes | 0.2 to 0.3 s a run (6.3 to 6.6 s through `.lib sky130.lib.spice tt`) |
+| slice transient per corner, extracted, fingers merged (eight slice instances, 128 bits, 51.2 ns) | 24 to 31 s, two corners at a time |
+| the same at tt with Magic's flat extraction (one device per finger, 137 a slice) | 8.5 min |
+| signoff spec check, seven corners | 119 s |
+| whole `bash .ci/run` | 208 s (`make test` 191 s) |
+
+The load time no longer matters: the budget is run count times transient time. Merging the
+fingers of the extracted netlist (weal/merge.py, signed off through signoff's `extracted` key)
+is what makes the slice fit, because the flat extraction would take about 30 minutes for the
+seven corners alone on 2 cores. For the whole driver on 2 cores we expect its transient at
+about twice the slice bench (more devices and a 200-bit pattern), so about 1 minute a corner and
+4 minutes for the seven corners. The fault entries dominate as R8 foresaw: five entries on
+transient rows re-simulate seven corners each, about 20 minutes, which leaves little of the
+30-minute share for mismatch samples. That estimate is to be replaced by a measurement when the
+driver lands (`plan:budget_driver` in signoff/pending).

@@ -60,9 +60,17 @@ step with its inputs, the per-corner gate figures and the device table. The chai
 The kick time constant is the budget that matters most for pattern dependence. While the kick is
 under way, `ms1` already sinks I_r from g and the reference unit does not yet conduct, so every
 on edge takes a little charge off g that the off edge does not quite return. After a toggling
-preamble the on level then sits a few millivolts low and takes about 4 UI to recover. With
-0.1 UI the schematic slice bench read 6.3 % first-bit error at ff_hot, with 0.05 UI the extracted
-slice read 5.2 % at ss_hot, and with 0.035 UI it reads 4.5 % there (see Results).
+preamble the on level then sits a few millivolts away from its settled value and takes about
+4 UI to recover. The budget was tightened twice on the evidence of the slice bench:
+
+| kick_tau_ui | Run | Worst first_bit_pct |
+|---|---|---|
+| 0.1 | `signoff sim signoff/ldd_sky130.toml slice --schematic`, bench without the HFD stand-in | 6.3 % (ff_hot) |
+| 0.05 | `signoff run signoff/ldd_sky130.toml`, flat extraction, with the stand-in and replica subtraction | 5.2 % (ss_hot) |
+| 0.035 | the same run | 4.5 % (ss_hot) |
+
+The price is a large NAND (90.7 um NMOS and 155 um PMOS per input), about 200 fF of load per
+slice on D_CMOS, so the driver's data buffer must be sized for about 1.4 pF from the kicks alone.
 
 ## Slice bench
 
@@ -98,3 +106,47 @@ displacement current of the drain capacitance and leaves the probed slice's chan
 
 The bench also prints the thin-oxide stress, the gate drift over the zeros, the gate peak against
 VDDH and the disabled slice's gate excursion.
+
+## Extraction
+
+signoff extracts the layout with Magic, C only, which gives one device per finger (137 devices
+a slice). `make` runs `signoff extract` and merges the parallel fingers with weal/merge.py into
+one device each, written as the schematic writes them (total w and nf, summed junction
+geometry). The signoff configuration hands the merged netlist to signoff through its
+`extracted` key, so signoff matches it against the schematic and Magic's capacitance before
+any bench uses it. The merged bench runs about 15 times faster (see the README). The kit's corner
+expressions see the total width instead of the finger width, which moved the settled on current
+by 0.4 % at the slow corners against the flat extraction and not at all at tt.
+
+## Results
+
+The figures below are from `bash .ci/run` on a clean clone of commit db79f6f (2 cores, stock
+ngspice 45), read from each corner's post.log. Every row is met at every corner after
+extraction.
+
+| Corner | ion_ma | ion_err_pct | ioff_ua | first_bit_pct | gate_swing_v | gate_err_pct | tail_shift_pct | disabled_margin_mv | stress_thick_pct | stress_thin_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.399 | 2.09 | 0.003 | 2.93 | 0.839 | 6.33 | 0.15 | 453 | 60.0 | 99.7 |
+| ss_cold | 1.353 | 5.30 | 0.002 | 3.29 | 0.710 | 7.04 | 0.12 | 360 | 54.5 | 92.0 |
+| ss_hot | 1.365 | 4.47 | 1.938 | 4.05 | 0.673 | 1.69 | 0.28 | 368 | 54.5 | 90.5 |
+| ff_cold | 1.425 | 0.27 | 0.000 | 1.87 | 1.014 | 9.70 | 0.11 | 358 | 65.5 | 108.0 |
+| ff_hot | 1.456 | 1.94 | 0.026 | 2.42 | 0.967 | 4.80 | 0.05 | 322 | 65.5 | 107.5 |
+| fs_cold | 1.452 | 1.62 | 0.000 | 1.54 | 0.759 | 6.66 | 0.43 | 365 | 65.5 | 91.6 |
+| sf_hot | 1.356 | 5.07 | 0.008 | 1.30 | 0.907 | 4.60 | 0.19 | 322 | 54.5 | 108.0 |
+| row | at least 1.2 | at most 10 | at most 5 | at most 5 | | at most 25 | at most 3 | at least 100 | at most 100 | no row |
+
+The worst first bit is the first one after the 32 zeros at ss_hot, 55 uA over the settled level:
+the gate drifts down by 4 to 9 mV over the zeros, so the on kick lands slightly low. This is far
+from the 60 mV drift that the second reading of the plan feared (case C1), because the off level
+here sits well past the threshold.
+
+The thin-oxide stress of the kick NAND reaches 108 % at the three corners with VDDL 1.98 V. The
+worst pair is V_BD of the pull-down `mna` at the rising data edge, where d couples through the
+NAND's gate-drain capacitance and lifts kb about 0.12 V over VDDL. The slice holds no thin-stress
+row of its own; the driver's stress_thin row carries it in signoff/pending with the analysis of
+R4, and no attempt on it has been made yet.
+
+The drain capacitance of one slice is about 0.29 pF (0.17 pF of devices and 0.12 pF of wiring),
+so the seven slices alone put about 2 pF on out, which is the whole C_out that the plan's rough
+numbers allowed for. The HFD's C_c grows with it, and must also carry the charge of the gate kicks
+(about half of the stand-in's C_c). Both go into the output node equation when the HFD is sized.
