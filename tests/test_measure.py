@@ -515,3 +515,67 @@ def test_command_line_refuses(environment, reason):
     assert run.stdout == ""
     assert reason in run.stderr
     assert len(run.stderr.strip().splitlines()) == 1
+
+
+# just past each row of the slice in signoff/ldd_sky130.toml
+
+def slice_rows():
+    import tomllib
+
+    table = tomllib.loads((ROOT / "signoff" / "ldd_sky130.toml").read_text())
+    return {row["figure"].split(".", 1)[1]: row for row in table["spec"] if row.get("cell") == "ldd_lfd_slice"}
+
+
+def past(row):
+    """A value 1 % of the limit past it, on the failing side."""
+    if "min" in row:
+        return row["min"] - 0.01 * abs(row["min"])
+    return row["max"] + 0.01 * abs(row["max"])
+
+
+def test_every_slice_row_has_a_case_below():
+    assert set(slice_rows()) == {"ion_ma", "ion_err_pct", "ioff_ua", "first_bit_pct", "gate_err_pct", "tail_shift_pct",
+                                 "disabled_margin_mv", "stress_thick_pct"}
+
+
+def run_past(tmp_path, name):
+    row = slice_rows()[name]
+    target = past(row)
+    levels = np.where(BITS == 1, ION, 0.0)
+    table = None
+    targets = dict(TARGETS)
+    folder = tmp_path / name
+    if name == "ion_ma":
+        levels[BITS == 1] = target * 1e-3
+    elif name == "ion_err_pct":
+        levels[BITS == 1] = TARGETS["ion_ma"] * 1e-3 * (1 + target / 100)
+    elif name == "ioff_ua":
+        levels[run_bits("zeros")[-1]] = target * 1e-6
+    elif name == "first_bit_pct":
+        levels[run_bits("ones_after_zeros")[0]] = ION * (1 + target / 100)
+    if name == "gate_err_pct":
+        swing = value(figures(make_run(tmp_path / "probe")), "gate_swing_v")
+        targets["gate_swing_v"] = swing / (1 + target / 100)
+    if name == "disabled_margin_mv":
+        table = columns()
+        table["v(xoff.g)"][5000] = VDDH - TARGETS["vth_v"] + target / 1e3
+    if name == "stress_thick_pct":
+        table = columns()
+        # the MIM X5 from g to kb; kb is 0 V at 40 ns, where the spike sits
+        table["v(xdut.g)"][10000] = 5.0 * target / 100
+    make_run(folder, table if table is not None else columns(stepped(levels)))
+    if name == "tail_shift_pct":
+        write_op(folder / "slice_tail_min.txt", 1.40e-3 + 0.18e-3 * (1 + target / 100), 1.40e-3)
+        write_op(folder / "slice_tail_nom.txt", 1.40e-3 + 0.18e-3, 1.40e-3)
+    return value(figures(folder, targets=targets), name), row
+
+
+@pytest.mark.parametrize("name", ["ion_ma", "ion_err_pct", "ioff_ua", "first_bit_pct", "gate_err_pct",
+                                  "tail_shift_pct", "disabled_margin_mv", "stress_thick_pct"])
+def test_case_just_past_each_row_limit_reads_past_it(tmp_path, name):
+    measured, row = run_past(tmp_path, name)
+    assert measured == pytest.approx(past(row), rel=1e-6)
+    if "min" in row:
+        assert measured < row["min"]
+    else:
+        assert measured > row["max"]
