@@ -25,8 +25,9 @@ $(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice &:
 $(LAYOUT): designs/sky130.toml $(wildcard weal/layout/*.py)
 	$(PYTHON) -m weal layout --kit sky130
 
-# signoff's own Magic extraction, with the parallel fingers merged so the benches run about
-# ten times faster; signoff matches it against the schematic and Magic's capacitance again
+# signoff's own Magic extraction, with the parallel fingers merged so the slice bench takes about
+# 30 s a corner instead of 8.5 minutes; signoff matches it against the schematic and Magic's
+# capacitance again
 $(MERGED): $(LAYOUT) netlists/ldd_lfd_slice.spice weal/merge.py
 	signoff extract signoff/ldd_sky130.toml ldd_lfd_slice -D extracted= --out build/signoff/extract
 	$(PYTHON) -m weal.merge build/extracted/ldd_lfd_slice.spice ldd_lfd_slice $@

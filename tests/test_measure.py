@@ -533,7 +533,7 @@ def past(row):
     return row["max"] + 0.01 * abs(row["max"])
 
 
-def test_every_slice_row_has_a_case_below():
+def test_every_slice_row_has_a_case_past_its_limit():
     assert set(slice_rows()) == {"ion_ma", "ion_err_pct", "ioff_ua", "first_bit_pct", "gate_err_pct", "tail_shift_pct",
                                  "disabled_margin_mv", "stress_thick_pct"}
 

@@ -34,8 +34,9 @@ def test_other_lengths_gates_and_elements_stay_apart():
     assert len(merged) == 4
     assert any(values["l"] == "2" for values in merged.values())
     assert ("g", "g", "vddh", "vddh", "sky130_fd_pr__pfet_g5v0d10v5", "1") in merged
-    assert "X5 g vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in text
-    assert "C0 g vddh 7.8e-14" in text
+    # other elements pass through, lower-cased as ngspice reads them
+    assert "x5 g vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in text
+    assert "c0 g vddh 7.8e-14" in text
     assert re.search(r"^\.subckt cellx d g out vddh vss$", text, re.M)
 
 
@@ -44,8 +45,9 @@ def test_other_lengths_gates_and_elements_stay_apart():
     (FLAT.replace("w=2.8 l=0.5", "w=2.8"), "no l="),
     (FLAT.replace("l=0.5", "l=0.5 m=2"), "multiplier"),
     (FLAT.replace(".ends", ""), "no .ends"),
+    (FLAT.replace("w=2.8 l=0.5", "w=2.8 l=0.5 nf=1.5"), "not a finger count"),
     (FLAT.replace("cellx", "celly"), "0 subckts named cellx"),
-    ("+ w=1\n", "continuation"),
+    ("+ w=1\n", "nothing to continue"),
 ])
 def test_garbled_netlists_fail(text, reason):
     with pytest.raises(WealError, match=reason):

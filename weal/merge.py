@@ -1,7 +1,7 @@
 """Merging the parallel fingers of an extracted netlist into one device each.
 
-Magic extracts every finger as a device of its own, which makes the slice bench about
-ten times slower than the schematic. Fingers of one model, length and finger width on
+Magic extracts every finger as a device of its own, which made the slice bench take
+8.5 minutes a corner instead of about 30 s. Fingers of one model, length and finger width on
 the same gate, bulk and source/drain pair become one device with the summed width,
 finger count and junction geometry, written as the schematic writes them (w total, nf).
 Everything else (capacitors, MIMs, other elements) passes through unchanged.
@@ -13,21 +13,10 @@ import sys
 from pathlib import Path
 
 from weal.errors import WealError
+from weal.stress import join_lines
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 GEOMETRY = ("ad", "as", "pd", "ps")
-
-
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not lines:
-                raise WealError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def _number(text, where):
@@ -56,31 +45,32 @@ def _device(words, where):
 
 
 def merge(text, cell):
-    lines = _logical_lines(text)
-    starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)]
+    lines = join_lines(text, "netlist")
+    cell = cell.lower()
+    starts = [index for index, (_, line) in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
     if len(starts) != 1:
         raise WealError(f"the netlist holds {len(starts)} subckts named {cell}, not one")
     start = starts[0]
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    end = next((index for index in range(start + 1, len(lines)) if lines[index][1].startswith(".ends")), None)
     if end is None:
         raise WealError(f"subckt {cell} has no .ends")
 
     groups, kept = {}, []
-    for number in range(start + 1, end):
-        line = lines[number]
-        words = line.split()
-        found = _device(words, f"line {number + 1}")
+    for number, line in lines[start + 1:end]:
+        found = _device(line.split(), f"line {number}")
         if found is None:
             kept.append(line)
             continue
         drain, gate, source, bulk, model, parameters = found
-        nf = int(parameters.get("nf", 1))
+        nf = parameters.get("nf", 1)
+        if nf != int(nf) or nf < 1:
+            raise WealError(f"line {number}: nf={nf:g} is not a finger count")
+        nf = int(nf)
         finger = round(parameters["w"] / nf, 6)
         pair = tuple(sorted((drain, source)))
         key = (model, parameters["l"], finger, gate, bulk, pair)
-        flipped = (drain, source) != pair
         geometry = {name: parameters.get(name, 0.0) for name in GEOMETRY}
-        if flipped:
+        if (drain, source) != pair:
             geometry = {"ad": geometry["as"], "as": geometry["ad"], "pd": geometry["ps"], "ps": geometry["pd"]}
         entry = groups.setdefault(key, {"w": 0.0, "nf": 0, **dict.fromkeys(GEOMETRY, 0.0)})
         entry["w"] += parameters["w"]
@@ -95,8 +85,10 @@ def merge(text, cell):
         model, length, _, gate, bulk, (drain, source) = key
         merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={entry['w']:.6g} l={length:g} nf={entry['nf']} "
                       + " ".join(f"{name}={entry[name]:.6g}" for name in GEOMETRY))
+    before = [line for _, line in lines[:start]]
+    after = [line for _, line in lines[end:]]
     header = [f"* {cell}, fingers merged by weal.merge"]
-    return "\n".join(lines[:start] + header + [lines[start]] + merged + kept + lines[end:]) + "\n"
+    return "\n".join(before + header + [lines[start][1]] + merged + kept + after) + "\n"
 
 
 def main(argv=None):

@@ -88,7 +88,11 @@ def logical_lines(path):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise WealError(f"can't read {path}: {error}") from None
+    return join_lines(text, path)
 
+
+def join_lines(text, where):
+    """(line number, line) of SPICE text, lower-cased, continuations joined, comments dropped."""
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split(";")[0]
@@ -99,7 +103,7 @@ def logical_lines(path):
             continue
         if line.startswith("+"):
             if not lines:
-                raise WealError(f"{path}:{number}: continuation with nothing to continue")
+                raise WealError(f"{where}:{number}: continuation with nothing to continue")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
         else:
             lines.append((number, line))
