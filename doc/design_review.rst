@@ -86,7 +86,8 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Keep the budget as run count times (load plus run time) plus layout checks, measured on
        the slice first and on the driver when it lands.
      - The model load time, the slice transient per corner and the whole CI time are measured
-       and written in the README (3.5 minutes for the whole CI on 2 cores). Merged fingers in
+       and written in the README (3.5 minutes for the whole CI on 2 cores, ``bash .ci/run`` on
+       db79f6f). Merged fingers in
        the extracted netlist (``weal/merge.py``) cut the slice transient from 8.5 minutes to
        about 30 s a corner. The driver's figures come with the driver (``plan:budget_driver``).
    * - R9

@@ -56,7 +56,7 @@ build that CI runs (`FARM_NGSPICE=0`), on a clean clone of commit db79f6f with a
 |---|---|
 | model load, the expanded tt section that signoff writes | 0.2 to 0.3 s a run (6.3 to 6.6 s through `.lib sky130.lib.spice tt`) |
 | slice transient per corner, extracted, fingers merged (eight slice instances, 128 bits, 51.2 ns) | 24 to 31 s, two corners at a time |
-| the same at tt with Magic's flat extraction (one device per finger, 137 a slice) | 8.5 min |
+| the same at tt with Magic's flat extraction (one device per finger, 137 a slice), `bash .ci/run` on a clean clone of ad930a4, stopped after that corner | 8.5 min |
 | signoff spec check, seven corners | 119 s |
 | whole `bash .ci/run` | 208 s (`make test` 191 s) |
 

@@ -82,8 +82,9 @@ too. The probed slice has ammeters on out and vddh. A second part of the deck so
 point with data high at VDDL 1.62 V and 1.8 V for the tail current.
 
 The HFD is not built yet, so the bench stands in for it with an ideal VDDL step through WEAL's
-C_c. Without it, out settles with about 210 ps after each edge and the first bit centres read the
-slewing current of the drain capacitance. The stand-in is sized for a flat step, and it must also
+C_c. Without it, out settled with a time constant of about 210 ps after each edge (the extracted
+ss_hot run of `signoff run signoff/ldd_sky130.toml` before the stand-in existed, kick budget
+0.05 UI), and the first bit centres read the slewing current of the drain capacitance. The stand-in is sized for a flat step, and it must also
 carry the charge that the gate kicks of the seven slices push onto out through C_gd and the g-out
 wiring. That term is about half of the stand-in's C_c (1.70 pF in all), and the driver's own
 coupling capacitance must include it too.
@@ -114,9 +115,10 @@ a slice). `make` runs `signoff extract` and merges the parallel fingers with wea
 one device each, written as the schematic writes them (total w and nf, summed junction
 geometry). The signoff configuration hands the merged netlist to signoff through its
 `extracted` key, so signoff matches it against the schematic and Magic's capacitance before
-any bench uses it. The merged bench runs about 15 times faster (see the README). The kit's corner
+any bench uses it. The merged bench runs about 17 times faster (see the README). The kit's corner
 expressions see the total width instead of the finger width, which moved the settled on current
-by 0.4 % at the slow corners against the flat extraction and not at all at tt.
+by 0.4 % at the slow corners against the flat extraction and not at all at tt (`signoff run
+signoff/ldd_sky130.toml` at 709eca1, flat, against db79f6f, merged, same design point).
 
 ## Results
 
