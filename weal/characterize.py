@@ -23,6 +23,8 @@ JUNCTION_PERIMETER = 20.0
 SWEEP_STEP = 0.002
 SWEEP_STOP = 3.3
 AC_HZ = 1e7
+CHAIN = 8
+EDGE_PS = 20
 
 HEADER = ("corner", "device", "l_um", "quantity", "bias", "value")
 
@@ -98,6 +100,84 @@ def _deck(kit, corner):
               f"wrdata ac.txt {' '.join(f'imag({vector})' for vector in ac_vectors)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _logic_deck(kit, corner):
+    """Thin devices of the HFD: keeper resistance, drain junctions and the delay-line stage."""
+    devices, geometry = kit["devices"], kit["geometry"]
+    thin_n, thin_p = devices["thin_n"], devices["thin_p"]
+    thin_l, keeper_l = geometry["thin_l"], geometry["keeper_l"]
+    stage = geometry["delay_stage"]
+    lines = [f"logic devices of {kit['name']} at {corner.name}", spice.header(kit, corner).rstrip(),
+             "vl vl 0 {vdd}"]
+
+    # keeper devices in the linear region, as they hold a parked node
+    lines += ["vkn kn 0 0.05", f"xkn kn vl 0 0 {thin_n} w=1 l={keeper_l} nf=1",
+              "vkp kp 0 {vdd-0.05}", f"xkp kp 0 vl vl {thin_p} w=1 l={keeper_l} nf=1"]
+
+    # drain junctions at half VDDL, per area and per perimeter against the bare device
+    for tag, model, bulk, gate in (("n", thin_n, "0", "0"), ("p", thin_p, "vl", "vl")):
+        bias = "{vdd/2}"
+        lines += [f"vja{tag} ja{tag} 0 dc {bias} ac 1", f"xja{tag} ja{tag} {gate} {bulk} {bulk} {model} w=1 l={thin_l} nf=1 ad={JUNCTION_AREA} pd=0",
+                  f"vjp{tag} jp{tag} 0 dc {bias} ac 1", f"xjp{tag} jp{tag} {gate} {bulk} {bulk} {model} w=1 l={thin_l} nf=1 ad=0 pd={JUNCTION_PERIMETER}",
+                  f"vj0{tag} j0{tag} 0 dc {bias} ac 1", f"xj0{tag} j0{tag} {gate} {bulk} {bulk} {model} w=1 l={thin_l} nf=1"]
+
+    # a chain of delay-line stages, each loading the one before
+    rise = EDGE_PS * 1e-3
+    lines.append(f"vin c0 0 pwl(0 0 1n 0 {1 + rise:g}n {{vdd}} 3n {{vdd}} {3 + rise:g}n 0)")
+    for index in range(1, CHAIN + 1):
+        lines += [f"xcn{index} c{index} c{index - 1} 0 0 {thin_n} w={stage['wn']} l={thin_l} nf=1",
+                  f"xcp{index} c{index} c{index - 1} vl vl {thin_p} w={stage['wp']} l={thin_l} nf=1"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "op", "wrdata logic_op.txt i(vkn) i(vkp)",
+              f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+              "wrdata logic_ac.txt " + " ".join(f"imag(i(v{name}))" for name in ("jan", "jpn", "j0n", "jap", "jpp", "j0p")),
+              "tran 0.5p 5n",
+              "wrdata logic_tran.txt " + " ".join(f"v(c{index})" for index in range(CHAIN + 1)),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _crossings(time, wave, level):
+    """Times where wave crosses level, rising and falling alike."""
+    above = wave >= level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1, y0, y1 = time[index], time[index + 1], wave[index], wave[index + 1]
+        found.append(float(t0 + (level - y0) * (t1 - t0) / (y1 - y0)))
+    return found
+
+
+def _logic_extract(kit, corner, folder):
+    op = _read_wrdata(folder / "logic_op.txt")
+    ac = _read_wrdata(folder / "logic_ac.txt")
+    tran = _read_wrdata(folder / "logic_tran.txt")
+    geometry = kit["geometry"]
+    thin_l, keeper_l = geometry["thin_l"], geometry["keeper_l"]
+    rows = []
+
+    def add(device, length, quantity, bias, value):
+        if not math.isfinite(value) or value <= 0:
+            raise WealError(f"{corner.name}: {device} {quantity} {bias} came out as {value}")
+        rows.append((corner.name, device, f"{length:g}", quantity, bias, f"{value:.6g}"))
+
+    add("thin_n", keeper_l, "ron_ohm_um", f"vgs={corner.vdd:g}", 0.05 / abs(float(op["i(vkn)"][0])))
+    add("thin_p", keeper_l, "ron_ohm_um", f"vgs={corner.vdd:g}", 0.05 / abs(float(op["i(vkp)"][0])))
+
+    omega = 2 * math.pi * AC_HZ
+    for tag, device in (("n", "thin_n"), ("p", "thin_p")):
+        bare = abs(float(ac[f"imag(i(vj0{tag}))"][0]))
+        add(device, thin_l, "cj_ff_um2", "vr=vdd/2", (abs(float(ac[f"imag(i(vja{tag}))"][0])) - bare) / omega * 1e15 / JUNCTION_AREA)
+        add(device, thin_l, "cjsw_ff_um", "vr=vdd/2", (abs(float(ac[f"imag(i(vjp{tag}))"][0])) - bare) / omega * 1e15 / JUNCTION_PERIMETER)
+
+    # a pair of stages, between the outputs of stages 2 and 4, averaged over both edges
+    time = tran["time"] if "time" in tran else next(iter(tran.values()))
+    level = corner.vdd / 2
+    second, fourth = _crossings(time, tran["v(c2)"], level), _crossings(time, tran["v(c4)"], level)
+    if len(second) != 2 or len(fourth) != 2:
+        raise WealError(f"{corner.name}: the delay-line chain did not switch once each way")
+    add("thin_stage", thin_l, "pair_ps", "", (fourth[0] - second[0] + fourth[1] - second[1]) / 2 * 1e12)
+    return rows
 
 
 def _read_wrdata(path):
@@ -204,7 +284,8 @@ def run(kit_name, build_root, jobs=2):
     def one(corner):
         folder = build_root / corner.name
         spice.run(kit, _deck(kit, corner), folder)
-        return _extract(kit, corner, folder)
+        spice.run(kit, _logic_deck(kit, corner), folder / "logic")
+        return _extract(kit, corner, folder) + _logic_extract(kit, corner, folder / "logic")
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, corners))

@@ -64,7 +64,8 @@ def command_netlist(arguments):
     design_path = Path(arguments.design) if arguments.design else predict.design_path(arguments.kit)
     kits.load(arguments.kit)
     texts = {"netlists/ldd_lfd_slice.spice": netlist.render_slice(design_path),
-             f"benches/{arguments.kit}/slice.spice": netlist.render_slice_bench(arguments.kit, design_path)}
+             f"benches/{arguments.kit}/slice.spice": netlist.render_slice_bench(arguments.kit, design_path),
+             "netlists/ldd_hfd.spice": netlist.render_hfd(arguments.kit, design_path)}
     root = Path(arguments.out) if arguments.out else ROOT
     for relative, text in texts.items():
         _write(root / relative, text)

@@ -83,4 +83,22 @@ def load(path):
     if not isinstance(table.get("slice"), dict):
         raise WealError(f"{path}: the design has no [slice] table")
     table["devices"] = parse_devices(table.get("device"), str(path))
+    hfd = table.get("hfd")
+    if hfd is not None:
+        if not isinstance(hfd, dict):
+            raise WealError(f"{path}: [hfd] is not a table")
+        hfd["devices"] = parse_devices(hfd.get("unit"), f"{path} [hfd]")
+        codes = hfd.get("codes")
+        if not isinstance(codes, dict) or sorted(codes) != ["p1", "p2", "s", "sdly"]:
+            raise WealError(f"{path}: [hfd] codes must give p1, p2, s and sdly")
+        for name, value in codes.items():
+            limit = 3 if name == "sdly" else 7
+            if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= limit:
+                raise WealError(f"{path}: [hfd] code {name} must be a whole number from 0 to {limit}, not {value!r}")
+        for kind in ("decode", "delay", "mux", "buffer1", "buffer2"):
+            sizes = hfd.get(f"logic_{kind}")
+            if not isinstance(sizes, dict):
+                raise WealError(f"{path}: [hfd] has no logic_{kind}")
+            for key in ("wn", "wp"):
+                _number(sizes, key, f"{path} [hfd] logic_{kind}")
     return table

@@ -1,13 +1,25 @@
 """Rendering the sized netlists from the Jinja2 templates."""
 
+import math
 from pathlib import Path
 
 import jinja2
 
 from weal import ROOT, design
+from weal.errors import WealError
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 SLICE_PORTS = ("d", "db", "en", "nb", "out", "vddl", "vddh", "vss")
+HFD_GROUPS = ("p1", "p2", "s")
+HFD_PORTS = ("d", "db", "p1_0", "p1_1", "p1_2", "p2_0", "p2_1", "p2_2", "s_0", "s_1", "s_2", "sdly_0", "sdly_1",
+             "out", "vddl", "vss")
+HFD_GLOBAL = ("out", "vddl", "vss")
+# (name, source, drain, select, complement): a pass-gate pair conducts from source to drain while select is high
+HFD_SWITCHES = (
+    ("mux0a", "t1", "m0", "sdlyb_0", "sdly_0"), ("mux0b", "t3", "m0", "sdly_0", "sdlyb_0"),
+    ("mux1a", "t5", "m1", "sdlyb_0", "sdly_0"), ("mux1b", "t7", "m1", "sdly_0", "sdlyb_0"),
+    ("mux2a", "m0", "mx", "sdlyb_1", "sdly_1"), ("mux2b", "m1", "mx", "sdly_1", "sdlyb_1"),
+)
 
 
 def render_slice(design_path):
@@ -39,3 +51,51 @@ def render_slice_bench(kit_name, design_path):
         c_hfd_ff=point["slice"]["c_hfd_bench_ff"],
         slices=bench.SLICES, step_ps=bench.STEP_PS, stop_ns=len(bits) * ui_ns, internal=internal,
         vddl_min=kit["supply"]["vddl"]["min"], vddl_nom=kit["supply"]["vddl"]["nom"])
+
+
+def unit_ports(devices):
+    """Every net of the unit, in order of first use, data and enables first and the globals last."""
+    nets = []
+    for device in devices:
+        for net in device.nets.values():
+            if net not in nets:
+                nets.append(net)
+    first = [net for net in ("db", "en", "enb") if net in nets]
+    inner = [net for net in nets if net not in first and net not in HFD_GLOBAL]
+    return first + inner + [net for net in HFD_GLOBAL if net in nets]
+
+
+def render_hfd(kit_name, design_path):
+    from weal import kit as kits
+
+    kit = kits.load(kit_name)
+    point = design.load(design_path)
+    hfd = point.get("hfd")
+    if hfd is None:
+        raise WealError(f"{design_path}: the design has no [hfd] table")
+    ports = unit_ports(hfd["devices"])
+    if ports[:3] != ["db", "en", "enb"]:
+        raise WealError(f"{design_path}: the HFD unit must take db, en and enb")
+
+    def unit_nets(group, bit):
+        mapping = {"db": "dsb" if group == "s" else "db", "en": f"{group}_{bit}", "enb": f"enb_{group}{bit}"}
+        return [mapping.get(net, net if net in HFD_GLOBAL else f"{net}_{group}{bit}") for net in ports]
+
+    def fingers(width):
+        return max(1, math.ceil(width / kit["geometry"]["finger_w_max"] - 1e-9))
+
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    logic = {kind: hfd[f"logic_{kind}"] for kind in ("decode", "delay", "mux", "buffer1", "buffer2")}
+    return environment.get_template("ldd_hfd.spice.j2").render(
+        kit=point["kit"], source=_relative(design_path), unit=hfd["devices"], unit_ports=ports, ports=HFD_PORTS,
+        groups=HFD_GROUPS, unit_nets=unit_nets, logic=logic, switches=HFD_SWITCHES, fingers=fingers,
+        thin_n=kit["devices"]["thin_n"], thin_p=kit["devices"]["thin_p"], thin_l=kit["geometry"]["thin_l"])
+
+
+def _relative(path):
+    source = Path(path).resolve()
+    try:
+        return source.relative_to(ROOT).as_posix()
+    except ValueError:
+        return source.as_posix()

@@ -67,6 +67,63 @@ def devices(kit, point):
     return entries
 
 
+def hfd_devices(kit, point):
+    """Devices of one HFD unit; every net is a port, joined across the units of a bit."""
+    names, geometry = kit["devices"], kit["geometry"]
+    thin_n, thin_p, thin_l = names["thin_n"], names["thin_p"], geometry["thin_l"]
+    finger_max = geometry["finger_w_max"]
+    unit = point["hfd"]["units"]
+
+    def sized(width):
+        count, finger = _fingers(width, finger_max)
+        return dict(w=round(count * finger, 2), nf=count)
+
+    entries = [
+        dict(name="mtpn", role="pass gate to the pull-up gate", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_pass_n",
+             nets=dict(d="pg", g="en", s="db", b="vss"), **sized(unit["pass_n"])),
+        dict(name="mtpp", role="pass gate to the pull-up gate", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_pass_p",
+             nets=dict(d="pg", g="enb", s="db", b="vddl"), **sized(unit["pass_p"])),
+        dict(name="mtnn", role="pass gate to the pull-down gate", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_pass_n",
+             nets=dict(d="ng", g="en", s="db", b="vss"), **sized(unit["pass_n"])),
+        dict(name="mtnp", role="pass gate to the pull-down gate", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_pass_p",
+             nets=dict(d="ng", g="enb", s="db", b="vddl"), **sized(unit["pass_p"])),
+        dict(name="mpp", role="holds the pull-up off while disabled", model=thin_p, l=thin_l, count=1, sized_by="park_w",
+             nets=dict(d="pg", g="en", s="vddl", b="vddl"), **sized(unit["park_w"])),
+        dict(name="mnp", role="holds the pull-down off while disabled", model=thin_n, l=thin_l, count=1, sized_by="park_w",
+             nets=dict(d="ng", g="enb", s="vss", b="vss"), **sized(unit["park_w"])),
+        dict(name="mpo", role="output pull-up", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_out_p",
+             nets=dict(d="n", g="pg", s="vddl", b="vddl"), **sized(unit["w_po"])),
+        dict(name="mno", role="output pull-down", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_out_n",
+             nets=dict(d="n", g="ng", s="vss", b="vss"), **sized(unit["w_no"])),
+    ]
+    stack = unit["keeper_stack"]
+    for side, model, gate, rail, width in (("p", thin_p, "en", "vddl", unit["keeper_wp"]),
+                                           ("n", thin_n, "enb", "vss", unit["keeper_w"])):
+        nodes = ["n"] + [f"k{side}{index}" for index in range(1, stack)] + [rail]
+        for index in range(stack):
+            entries.append(dict(name=f"m{side}k{index + 1}", role=f"keeper, {'pull-up' if side == 'p' else 'pull-down'} stack",
+                                model=model, l=unit["keeper_l"], count=1, sized_by="hfd_keeper_stack",
+                                nets=dict(d=nodes[index], g=gate, s=nodes[index + 1], b=rail), w=round(width, 2), nf=1))
+    entries.append(dict(name="cu", role="coupling capacitor C_u", model=names["mim"], w=unit["side"], l=unit["side"], count=1,
+                        sized_by="hfd_mim_side", nets=dict(c0="out", c1="n")))
+    return entries
+
+
+def hfd_logic(kit, point):
+    """Sizes of the decode inverters, the delay line, its multiplexer and the S group's data buffer."""
+    stage = kit["geometry"]["delay_stage"]
+    hfd = point["hfd"]
+    first_n = _round(math.sqrt(stage["wn"] * hfd["buffer_n"]))
+    first_p = _round(math.sqrt(stage["wp"] * hfd["buffer_p"]))
+    return {"decode": dict(stage), "delay": dict(stage), "mux": dict(stage),
+            "buffer1": {"wn": first_n, "wp": first_p},
+            "buffer2": {"wn": _round(hfd["buffer_n"]), "wp": _round(hfd["buffer_p"])}}
+
+
+def _round(value):
+    return round(math.ceil(value / 0.05 - 1e-9) * 0.05, 2)
+
+
 def _toml_value(value):
     if isinstance(value, bool):
         return "true" if value else "false"
@@ -107,4 +164,19 @@ def render(kit_name):
     lines += [f"{step.name} = {_toml_value(round(step.value, 6))}" for step in record.steps]
     for entry in devices(kit, point):
         lines += ["", "[[device]]"] + [f"{key} = {_toml_value(value)}" for key, value in entry.items()]
+
+    hfd = point["hfd"]
+    lines += ["", "[hfd]",
+              f"c_u_ff = {_toml_value(round(hfd['c_u'], 1))}",
+              f"c_node_ff = {_toml_value(round(hfd['c_node'], 1))}",
+              f"c_on_ff = {_toml_value(round(hfd['c_on'], 1))}",
+              f"t_ring_ps = {_toml_value(round(hfd['t_ring_ps'], 2))}",
+              f"codes = {_toml_value(dict(hfd['codes'], sdly=hfd['sdly']))}"]
+    for kind, sizes in hfd_logic(kit, point).items():
+        lines.append(f"logic_{kind} = {_toml_value(sizes)}")
+    for name, entry in hfd["prediction"].items():
+        lines += ["", f"[hfd.prediction.{name}]"]
+        lines += [f"{key} = {_toml_value(round(value, 4) if isinstance(value, float) else value)}" for key, value in entry.items()]
+    for entry in hfd_devices(kit, point):
+        lines += ["", "[[hfd.unit]]"] + [f"{key} = {_toml_value(value)}" for key, value in entry.items()]
     return "\n".join(lines) + "\n", record

@@ -1,0 +1,211 @@
+"""The design equations of the HFD, on top of the LFD slice's design point.
+
+The HFD is three 3-bit groups (P1, P2, S) of one unit slice: pass gates that
+hand the data's complement to the output gates (or park them off), a tri-state
+output inverter, a weak keeper and the coupling capacitor C_u. P1 at code 7 matches the seven LFD
+slices, so the unit comes from the flat-response equation on the output node.
+"""
+
+import math
+
+from weal import characterize, vcsel
+from weal.errors import WealError
+
+GROUPS = ("p1", "p2", "s")
+BITS = 3
+UNITS = 2 ** BITS - 1
+RUN_DIGITS = 32
+
+
+def _round_up(value, step=0.01):
+    return math.ceil(value / step - 1e-9) * step
+
+
+def _fingers(width, finger_max):
+    count = max(1, math.ceil(width / finger_max - 1e-9))
+    return count, round(_round_up(width / count, 0.01), 2)
+
+
+def _junction(tables, corner, device, width, fingers, sd):
+    """Drain junction of a device whose drains are every other strip, ceil(nf / 2) of them."""
+    cj = tables.get(corner, device, 0.15, "cj_ff_um2", "vr=vdd/2")
+    cjsw = tables.get(corner, device, 0.15, "cjsw_ff_um", "vr=vdd/2")
+    finger = width / fingers
+    drains = math.ceil(fingers / 2)
+    return drains * (finger * sd * cj + 2 * (finger + sd) * cjsw)
+
+
+def ringing_delay(model, c_out_ff):
+    """Half the ringing period of the bond wire with the junction capacitance seen through C_out."""
+    series = model["cj"] * c_out_ff * 1e-15 / (model["cj"] + c_out_ff * 1e-15)
+    return math.pi * math.sqrt(model["lbond"] * series)
+
+
+def size(kit, tables, targets, corners, slice_point, record):
+    """Sizes of the HFD, its default codes and its per-corner predictions."""
+    hfd, budget = targets["hfd"], targets["budget"]
+    geometry, supply = kit["geometry"], kit["supply"]
+    thin_l, sd = geometry["thin_l"], geometry["sd_um"]
+    finger_max = geometry["finger_w_max"]
+    ui = 1e-9 / kit["bit_rate_gbps"]
+    model = vcsel.load()
+    slices = targets["driver"]["slices"]
+    bias = targets["driver"]["bias_ma"] * 1e-3
+    i_mod = slice_point["i_mod"] * 1e-3
+    typical = next(corner for corner in corners if corner.process == "tt")
+    gate = slice_point["gate"]
+
+    codes = {group: int(hfd["codes"][group]) for group in GROUPS}
+    if codes["p1"] != UNITS:
+        raise WealError(f"the default p1 code must be {UNITS}, so P1 matches every LFD slice")
+    on_units = sum(codes.values())
+    off_units = len(GROUPS) * UNITS - on_units
+
+    # swing and the kick charge, typical corner
+    def swing(corner):
+        return vcsel.anode_voltage(model, bias + i_mod, corner.temp) - vcsel.anode_voltage(model, bias, corner.temp)
+
+    d_v = record.add("hfd_dv_out", swing(typical), "V", "dV_out = V_A(I_bias + I_mod) - V_A(I_bias), typical corner",
+                     I_bias_mA=bias * 1e3, I_mod_mA=i_mod * 1e3)
+    c_g_out = slice_point["c_gate_out"]
+    q_kick = record.add("hfd_q_kick", slices * c_g_out * gate[typical.name]["dv_g"] * 1e-3, "pC",
+                        "Q_kick = slices C_g,out dV_G, the charge the gate kicks pull off out through C_gd and wiring",
+                        slices=slices, C_g_out_fF=round(c_g_out, 1), dV_G=round(gate[typical.name]["dv_g"], 3))
+
+    # worst on resistances and the time budgets of the drivers
+    r_n = max(tables.get(corner.name, "thin_n", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}") for corner in corners)
+    r_p = max(tables.get(corner.name, "thin_p", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}") for corner in corners)
+    cgg_n = tables.get(typical.name, "thin_n", thin_l, "cgg_ff_um", "on")
+    cgg_p = tables.get(typical.name, "thin_p", thin_l, "cgg_ff_um", "on")
+    tau_rise = budget["kick_tau_ui"] * ui
+    share = gate[typical.name]["vov"] / gate[typical.name]["dv_g"]
+    tau_fall = tau_rise * share
+    tau_pre = hfd["pre_tau_ui"] * ui
+
+    # keeper: the shortest stack of long devices that holds for keeper_runs runs of 32 digits
+    keeper_l, keeper_w = geometry["keeper_l"], hfd["keeper_w"]
+    kn = {corner.name: tables.get(corner.name, "thin_n", keeper_l, "ron_ohm_um", f"vgs={corner.vdd:g}") for corner in corners}
+    kp = {corner.name: tables.get(corner.name, "thin_p", keeper_l, "ron_ohm_um", f"vgs={corner.vdd:g}") for corner in corners}
+    keeper_wp = _round_up(keeper_w * kp[typical.name] / kn[typical.name], 0.01)
+
+    # C_u from the flat step: the unit's own node capacitance enters through the off units
+    density = tables.get(typical.name, "mim", 0, "density_ff_um2", "")
+    edge = tables.get(typical.name, "mim", 0, "edge_um", "")
+    c_u, w_po, w_no = 200.0, 50.0, 20.0
+    for _ in range(60):
+        nf_po, _ = _fingers(w_po, finger_max)
+        nf_no, _ = _fingers(w_no, finger_max)
+        c_node = (_junction(tables, typical.name, "thin_p", w_po, nf_po, sd)
+                  + _junction(tables, typical.name, "thin_n", w_no, nf_no, sd)
+                  + _junction(tables, typical.name, "thin_p", keeper_wp, 1, sd)
+                  + _junction(tables, typical.name, "thin_n", keeper_w, 1, sd)
+                  + budget["mim_bottom_share"] * c_u + hfd["node_wire_ff"])
+        c_off = off_units * c_u * c_node / (c_u + c_node)
+        c_rest = slices * slice_point["c_drain"] + hfd["pad_ff"] + c_off + hfd["out_wire_ff"]
+        c_on = (c_rest * d_v + q_kick * 1e3) / (supply["vddl"]["nom"] - d_v)
+        c_u = c_on / codes["p1"]
+        w_po = r_p * (c_u + c_node) * 1e-15 / tau_rise
+        w_no = r_n * (c_u + c_node) * 1e-15 / tau_fall
+    record.add("hfd_c_node", c_node, "fF",
+               "C_node = drain junctions of the output and keeper devices + MIM bottom plate + node wiring",
+               mim_bottom_share=budget["mim_bottom_share"], node_wire_fF=hfd["node_wire_ff"])
+    record.add("hfd_c_off", c_off, "fF", "C_c,off = N_off C_u C_node / (C_u + C_node), the disabled units at the default codes",
+               N_off=off_units)
+    record.add("hfd_c_rest", c_rest, "fF", "C_rest = slices C_d + C_pad + C_c,off + C_wire,out",
+               slices=slices, C_d_fF=round(slice_point["c_drain"], 1), C_pad_fF=hfd["pad_ff"],
+               C_wire_out_fF=hfd["out_wire_ff"])
+    c_on = record.add("hfd_c_on", c_on, "fF", "C_c,on = (C_rest dV_out + Q_kick) / (VDDL - dV_out), nominal VDDL",
+                      VDDL=supply["vddl"]["nom"])
+    c_u = record.add("hfd_c_u", c_u, "fF", "C_u = C_c,on / 7, P1 at code 7 matching the seven slices")
+    side = record.add("hfd_mim_side", _round_up(math.sqrt(c_u / density) - edge, 0.05), "um",
+                      "C_u = density (w + edge)^2, square, typical density", density_fF_um2=density, edge_um=edge)
+    c_u = density * (side + edge) ** 2
+
+    # output stage and predriver
+    w_po = record.add("hfd_w_out_p", _round_up(r_p * (c_u + c_node) * 1e-15 / tau_rise, 0.05), "um",
+                      "W_p = R_on,p (C_u + C_node) / tau_rise, tau_rise = kick_tau (the kick's own budget)",
+                      R_on_p=round(r_p, 1), tau_ps=round(tau_rise * 1e12, 1))
+    w_no = record.add("hfd_w_out_n", _round_up(r_n * (c_u + c_node) * 1e-15 / tau_fall, 0.05), "um",
+                      "W_n = R_on,n (C_u + C_node) / tau_fall, tau_fall = tau_rise V_ov / dV_G: the LFD stops "
+                      "after its gate rises by V_ov but starts only after the full kick", R_on_n=round(r_n, 1),
+                      V_ov=round(gate[typical.name]["vov"], 3), dV_G=round(gate[typical.name]["dv_g"], 3),
+                      tau_fall_ps=round(tau_fall * 1e12, 1))
+    c_pg = w_po * cgg_p + hfd["gate_wire_ff"]
+    c_ng = w_no * cgg_n + hfd["gate_wire_ff"]
+    pass_n = record.add("hfd_w_pass_n", _round_up(r_n * max(c_pg, c_ng) * 1e-15 / tau_pre, 0.05), "um",
+                        "W = R_on,n C_gate / tau_pre, the pass gates from db to the output gates pass the low level",
+                        C_pg_fF=round(c_pg, 1), C_ng_fF=round(c_ng, 1), tau_pre_ps=round(tau_pre * 1e12, 1))
+    pass_p = record.add("hfd_w_pass_p", _round_up(r_p * max(c_pg, c_ng) * 1e-15 / tau_pre, 0.05), "um",
+                        "W = R_on,p C_gate / tau_pre, and the high level")
+
+    # keeper stack against the runs, at the corner where it is strongest
+    stack = 1
+    while True:
+        tau_k = min(stack * (kn[name] / keeper_w) * (kp[name] / keeper_wp) / ((kn[name] / keeper_w) + (kp[name] / keeper_wp))
+                    * (c_u + c_node) * 1e-15 for name in kn)
+        if tau_k >= hfd["keeper_runs"] * RUN_DIGITS * ui or stack >= 8:
+            break
+        stack += 1
+    if tau_k < hfd["keeper_runs"] * RUN_DIGITS * ui:
+        raise WealError("no keeper stack of up to 8 devices holds long enough")
+    record.add("hfd_keeper_stack", stack, "", "least stack of L = keeper_l devices with (R_n || R_p)(C_u + C_node) "
+               ">= keeper_runs x 32 UI at the strongest corner", keeper_l_um=keeper_l, W_n=keeper_w, W_p=keeper_wp,
+               keeper_runs=hfd["keeper_runs"], tau_ns=round(tau_k * 1e9, 2))
+
+    # delay line: taps from the ringing of the bond wire
+    c_out_typical = c_rest + c_on
+    t_d = record.add("hfd_t_ring_ps", ringing_delay(model, c_out_typical) * 1e12, "ps",
+                     "t_d = pi sqrt(L_bond C_j C_out / (C_j + C_out)), half the ringing period",
+                     L_bond_nH=model["lbond"] * 1e9, C_j_fF=model["cj"] * 1e15)
+    taps = {}
+    for corner in corners:
+        pair = tables.get(corner.name, "thin_stage", thin_l, "pair_ps", "")
+        taps[corner.name] = max(1, min(4, round(t_d / pair)))
+    default_tap = taps[typical.name]
+    record.add("hfd_tap", default_tap, "", "taps = round(t_d / t_pair), at least 1, typical corner (sdly = taps - 1)",
+               t_pair_ps=round(tables.get(typical.name, "thin_stage", thin_l, "pair_ps", ""), 1))
+
+    # S buffer that drives the seven S units' data inputs
+    c_ds = UNITS * (c_pg + c_ng) + hfd["gate_wire_ff"]
+    buffer_n = record.add("hfd_w_buffer_n", _round_up(r_n * c_ds * 1e-15 / tau_pre, 0.05), "um",
+                          "W = R_on,n C_ds / tau_pre, the S group's data line", C_ds_fF=round(c_ds, 1))
+    buffer_p = record.add("hfd_w_buffer_p", _round_up(r_p * c_ds * 1e-15 / tau_pre, 0.05), "um", "W = R_on,p C_ds / tau_pre")
+
+    # per corner: output node, cutoff and the predicted step error at the bit centre
+    prediction = {}
+    for corner in corners:
+        name = corner.name
+        density_c = tables.get(name, "mim", 0, "density_ff_um2", "")
+        edge_c = tables.get(name, "mim", 0, "edge_um", "")
+        c_u_c = density_c * (side + edge_c) ** 2
+        c_on_c = codes["p1"] * c_u_c
+        c_off_c = off_units * c_u_c * c_node / (c_u_c + c_node)
+        c_rest_c = slices * slice_point["c_drain"] + hfd["pad_ff"] + c_off_c + hfd["out_wire_ff"]
+        c_out = c_rest_c + c_on_c
+        d_v_c = swing(corner)
+        high = bias + i_mod
+        r_small = model["rs"] + model["n"] * vcsel.BOLTZMANN_Q * (corner.temp + 273.15) / high
+        r_large = d_v_c / i_mod
+        q_hfd = c_on_c * (corner.vdd - d_v_c) * 1e-3
+        q_need = c_rest_c * d_v_c * 1e-3 + slices * c_g_out * gate[name]["dv_g"] * 1e-3
+        error = (q_hfd - q_need) / (c_out * 1e-3 * d_v_c)
+        tau = r_large * c_out * 1e-15
+        name_tau = tau / ui
+        level = (kn[name] / keeper_w) / ((kn[name] / keeper_w) + (kp[name] / keeper_wp)) * corner.vdd
+        r_k = stack * (kn[name] / keeper_w) * (kp[name] / keeper_wp) / ((kn[name] / keeper_w) + (kp[name] / keeper_wp))
+        tau_k = r_k * (c_u_c + c_node) * 1e-15
+        follow = d_v_c * c_u_c / (c_u_c + c_node)
+        keeper_current = off_units * (c_u_c + c_node) * 1e-15 * follow / tau_k
+        keeper_share = keeper_current * r_large * (1 - math.exp(-RUN_DIGITS * ui / tau_k)) / d_v_c
+        prediction[name] = dict(c_out_ff=c_out, c_u_ff=c_u_c, cutoff_ghz=1 / (2 * math.pi * r_small * c_out * 1e-15) / 1e9,
+                                tau_ui=name_tau, step_error_pct=error * 100,
+                                droop_pct=abs(error) * math.exp(-0.5 / name_tau) * 100,
+                                park_v=level, keeper_tau_ns=tau_k * 1e9, keeper_share_pct=keeper_share * 100,
+                                tap=taps[name])
+
+    units = dict(w_po=w_po, w_no=w_no, pass_n=pass_n, pass_p=pass_p,
+                 keeper_w=keeper_w, keeper_wp=keeper_wp, keeper_l=keeper_l, keeper_stack=stack, side=side,
+                 park_w=hfd['park_w'])
+    return dict(codes=codes, sdly=default_tap - 1, c_u=c_u, c_node=c_node, c_on=c_on, units=units,
+                buffer_n=buffer_n, buffer_p=buffer_p, t_ring_ps=t_d, prediction=prediction,
+                q_kick=q_kick, d_v=d_v, off_units=off_units)
