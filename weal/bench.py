@@ -20,6 +20,39 @@ SLICE_SECTIONS = (
 )
 
 
+def prbs7():
+    """One period of PRBS7 (x^7 + x^6 + 1), rotated to start just after its run of seven ones."""
+    state, bits = 0x7F, []
+    for _ in range(127):
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
+    doubled = bits + bits
+    start = next(index for index in range(127) if doubled[index:index + 7] == [1] * 7) + 7
+    return doubled[start:start + 127]
+
+
+# Sections of the driver's pattern: the 32-digit runs, with ones both before and after
+# the zeros, then one PRBS7 period that starts with a zero so the last run stays 32 long.
+FRONT_SECTIONS = (
+    ("preamble", 0, len(PREAMBLE)),
+    ("ones", len(PREAMBLE), RUN),
+    ("zeros", len(PREAMBLE) + RUN, RUN),
+    ("ones_after_zeros", len(PREAMBLE) + 2 * RUN, RUN),
+    ("prbs7", len(PREAMBLE) + 3 * RUN, 127),
+)
+
+
+def front_bits():
+    return PREAMBLE + [1] * RUN + [0] * RUN + [1] * RUN + prbs7()
+
+
+def front_section(name):
+    for title, first, count in FRONT_SECTIONS:
+        if title == name:
+            return first, count
+    raise KeyError(name)
+
+
 def slice_bits():
     return PREAMBLE + [1] * RUN + [0] * RUN + [1] * RUN + TOGGLE
 
