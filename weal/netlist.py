@@ -14,6 +14,8 @@ HFD_GROUPS = ("p1", "p2", "s")
 HFD_PORTS = ("d", "db", "p1_0", "p1_1", "p1_2", "p2_0", "p2_1", "p2_2", "s_0", "s_1", "s_2", "sdly_0", "sdly_1",
              "out", "vddl", "vss")
 HFD_GLOBAL = ("out", "vddl", "vss")
+# the lowest codes of R1: one LFD slice and one P1 unit, everything else off
+LOWEST_CODES = {"p1": 1, "p2": 0, "s": 0, "sdly": 0}
 # (name, source, drain, select, complement): a pass-gate pair conducts from source to drain while select is high
 HFD_SWITCHES = (
     ("mux0a", "t1", "m0", "sdlyb_0", "sdly_0"), ("mux0b", "t3", "m0", "sdly_0", "sdlyb_0"),
@@ -99,3 +101,49 @@ def _relative(path):
         return source.relative_to(ROOT).as_posix()
     except ValueError:
         return source.as_posix()
+
+
+def code_nets(codes):
+    """The HFD's code ports tied high (vddl) or low (0) for a code set."""
+    nets = []
+    for group in HFD_GROUPS:
+        nets += ["vddl" if codes[group] >> bit & 1 else "0" for bit in range(3)]
+    nets += ["vddl" if codes["sdly"] >> bit & 1 else "0" for bit in range(2)]
+    return nets
+
+
+def hfd_inner_nets(kit_name, design_path):
+    """Nets of ldd_hfd other than its ports, as the flat netlist names them."""
+    text = render_hfd(kit_name, design_path)
+    body = text[text.index(".subckt ldd_hfd "):]
+    nets = []
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        terminals = words[1:-1] if words[-1] == "ldd_hfd_unit" else words[1:5]
+        for net in terminals:
+            if net not in HFD_PORTS and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def render_front_bench(kit_name, design_path, codes=None, mod=7, title="Front-end bench"):
+    from weal import bench, kit as kits
+
+    kit = kits.load(kit_name)
+    point = design.load(design_path)
+    if point.get("hfd") is None:
+        raise WealError(f"{design_path}: the design has no [hfd] table")
+    codes = dict(point["hfd"]["codes"], **(codes or {}))
+    ui_ns = 1 / kit["bit_rate_gbps"]
+    bits = bench.front_bits()
+    slice_nets = sorted({net for device in point["devices"] for net in device.nets.values()} - set(SLICE_PORTS))
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template("front_bench.spice.j2").render(
+        kit=kit_name, bias_ma=bench.BIAS_MA, bits=bits, gbps=kit["bit_rate_gbps"],
+        points=bench.pwl_points(bits, ui_ns, bench.EDGE_UI * ui_ns), i_nb_ua=point["slice"]["i_nb_ua"],
+        slices=bench.SLICES, step_ps=bench.STEP_PS, stop_ns=len(bits) * ui_ns, code_nets=code_nets(codes),
+        codes_text=", ".join(f"{key} {value}" for key, value in codes.items()), mod=mod, title=title,
+        hfd_nets=hfd_inner_nets(kit_name, design_path), slice_nets=slice_nets)
