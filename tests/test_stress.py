@@ -204,3 +204,56 @@ def test_kit_ratings():
         stress.ratings_from_kit({"rating": [{"devices": ["m"], "oxide": "medium", "vds": 1, "vgs": 1, "vbs": 1}]}, "kit")
     with pytest.raises(WealError, match="vbs"):
         stress.ratings_from_kit({"rating": [{"devices": ["m"], "oxide": "thin", "vds": 1, "vgs": 1}]}, "kit")
+
+
+NESTED = """\
+.subckt leaf n g vss
+X0 n g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 n inner vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt unit n g vss
+xl n g vss leaf
+X2 n g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.ends
+.subckt top a b vss
+xu1 a mid vss unit
+xu2 b mid vss unit
+X3 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+R0 a b 10
+.ends
+.subckt unused a
+X9 a a sky130_fd_pr__res_xhigh_po_0p35 l=3
+.ends
+"""
+
+
+def test_flatten_names_devices_and_inner_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NESTED)
+    cells = stress.read_cells(path, RATINGS)
+    assert cells["top"].ports == ["a", "b", "vss"]
+    found = [(device.name, device.nodes) for device in stress.flatten(cells, "top", path)]
+    assert found == [
+        ("x3", ("a", "b")),
+        ("xu1.x2", ("a", "mid", "vss", "vss")),
+        ("xu1.xl.x0", ("a", "mid", "vss", "vss")),
+        ("xu1.xl.x1", ("a", "xu1.xl.inner", "vss", "vss")),
+        ("xu2.x2", ("b", "mid", "vss", "vss")),
+        ("xu2.xl.x0", ("b", "mid", "vss", "vss")),
+        ("xu2.xl.x1", ("b", "xu2.xl.inner", "vss", "vss")),
+    ]
+    assert stress.vector_of("xu1.xl.inner", {}, "xhfd") == "v(xhfd.xu1.xl.inner)"
+    with pytest.raises(WealError, match="no rating in the kit and no subckt"):
+        stress.flatten(cells, "unused", path)
+    with pytest.raises(WealError, match="has no subckt other"):
+        stress.flatten(cells, "other", path)
+
+
+def test_worst_over_instances_names_the_instance():
+    devices = [stress.Device("xa", THIN_N, ("a", "vss", "vss", "vss"))]
+    columns = {"time": TIME, "v(x1.a)": constant(1.5), "v(x2.a)": constant(1.7)}
+    probes = [("x1", devices, {"vss": None}), ("x2", devices, {"vss": None})]
+    result = stress.worst_stress_of(probes, RATINGS, columns)
+    assert result["thin"].device == "x2.xa"
+    assert result["thin"].pct == pytest.approx(1.7 / 1.95 * 100, rel=1e-9)
+    assert str(result["thick"]) == "no thick-oxide device in x1 or x2"

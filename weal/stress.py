@@ -167,6 +167,102 @@ def read_subckt(path, cell, ratings):
     return ports, devices
 
 
+@dataclass(frozen=True)
+class Cell:
+    ports: list
+    devices: list
+    calls: list
+    problem: str = None
+
+
+def read_cells(path, ratings):
+    """Every subckt of a SPICE file: its ports, rated devices and calls of other subckts in the file.
+
+    A line that calls neither a rated model nor a subckt of the file is kept as the cell's problem,
+    so that it fails only a cell that is probed.
+    """
+    lines = logical_lines(path)
+    names = {tokens[1] for tokens in (line.split() for _, line in lines) if tokens[0] == ".subckt" and len(tokens) > 1}
+
+    cells = {}
+    name = None
+    for number, line in lines:
+        tokens = line.split()
+        if tokens[0] == ".subckt":
+            if name is not None:
+                raise WealError(f"{path}:{number}: subckt inside {name}")
+            if len(tokens) < 2:
+                raise WealError(f"{path}:{number}: .subckt without a name")
+            name = tokens[1]
+            if name in cells:
+                raise WealError(f"{path} defines {name} twice")
+            cells[name] = Cell(before_parameters(tokens[2:]), [], [])
+            continue
+        if name is None:
+            continue
+        if tokens[0] == ".ends":
+            name = None
+            continue
+        if tokens[0].startswith("."):
+            continue
+
+        cell = cells[name]
+        head = before_parameters(tokens)
+        model = head[-1] if len(head) > 1 else ""
+        if model in ratings:
+            rating = ratings[model]
+            nodes = tuple(head[1:-1])
+            if len(nodes) != rating.terminals:
+                raise WealError(f"{path}:{number}: {tokens[0]} ({model}) has {len(nodes)} terminals, "
+                                f"expected {rating.terminals}")
+            cell.devices.append(Device(tokens[0], model, nodes))
+        elif tokens[0][0] == "x" and model in names:
+            cell.calls.append((tokens[0], tuple(head[1:-1]), model))
+        elif tokens[0][0] in PARASITIC:
+            continue
+        elif cell.problem is None:
+            cells[name] = Cell(cell.ports, cell.devices, cell.calls,
+                               f"{path}:{number}: {tokens[0]} calls {model or 'nothing'}, which has no rating "
+                               f"in the kit and no subckt in the file")
+    if name is not None:
+        raise WealError(f"{path}: subckt {name} has no .ends")
+    return cells
+
+
+def flatten(cells, cell, where, outer=()):
+    """Rated devices of a cell and of every subckt it calls. A device inside a call is named
+    call.device, and a net of the call that is not one of its ports becomes call.net."""
+    if cell not in cells:
+        raise WealError(f"{where} has no subckt {cell}")
+    if cell in outer:
+        raise WealError(f"{where}: subckt {cell} calls itself through {' > '.join(outer)}")
+    entry = cells[cell]
+    if entry.problem:
+        raise WealError(entry.problem)
+
+    devices = list(entry.devices)
+    for call, nodes, called in entry.calls:
+        ports = cells[called].ports
+        if len(nodes) != len(ports):
+            raise WealError(f"{where}: {call} in {cell} connects {len(nodes)} nodes to {called}, "
+                            f"which has {len(ports)} ports")
+        joined = dict(zip(ports, nodes))
+        for device in flatten(cells, called, where, outer + (cell,)):
+            nets = tuple(net if net in GROUND else joined.get(net, f"{call}.{net}") for net in device.nodes)
+            devices.append(Device(f"{call}.{device.name}", device.model, nets))
+    return devices
+
+
+def probed_devices(cells_path, deck_path, instance, cell, ratings):
+    """Rated devices of one probed instance of a deck, flattened, and the vector of each of its ports."""
+    cells = read_cells(cells_path, ratings)
+    devices = flatten(cells, cell.lower(), cells_path)
+    if not devices:
+        raise WealError(f"{cells_path}: subckt {cell} has no rated devices")
+    nodes = read_instance(deck_path, instance, cell)
+    return devices, net_vectors(cells[cell.lower()].ports, nodes, instance)
+
+
 def read_instance(path, instance, cell):
     instance = instance.lower()
     lines = [(number, line.split()) for number, line in logical_lines(path)]
@@ -203,40 +299,52 @@ def vector_of(net, vectors, instance):
 
 def worst_stress(devices, ratings, vectors, instance, table):
     """Worst device and pair for each oxide, or the reason that oxide can't be judged."""
+    return _judge([(instance, devices, vectors, "")], ratings, table, "the cell")
+
+
+def worst_stress_of(probes, ratings, table):
+    """As worst_stress over several probed instances, given as (instance, devices, vectors).
+    Devices are named instance.device."""
+    named = [(instance, devices, vectors, f"{instance}.") for instance, devices, vectors in probes]
+    return _judge(named, ratings, table, " or ".join(instance for instance, _, _ in probes))
+
+
+def _judge(probes, ratings, table, place):
     time = table["time"]
     worst = {}
     missing = {}
 
-    def voltage(net):
-        name = vector_of(net, vectors, instance)
-        if name is None:
-            return np.zeros_like(time)
-        if name not in table:
-            raise KeyError(name)
-        return table[name]
+    for instance, devices, vectors, prefix in probes:
+        def voltage(net):
+            name = vector_of(net, vectors, instance)
+            if name is None:
+                return np.zeros_like(time)
+            if name not in table:
+                raise KeyError(name)
+            return table[name]
 
-    for device in devices:
-        rating = ratings[device.model]
-        try:
-            levels = [voltage(net) for net in device.nodes]
-        except KeyError as error:
-            missing.setdefault(rating.oxide, f"{device.name} ({device.model}) is on a net with no waveform "
-                                             f"{error.args[0]} in the transient")
-            continue
-        for pair, first, second, key in rating.pairs:
-            across = levels[first] - levels[second]
-            index = int(np.argmax(np.abs(across)))
-            case = Worst(device.name, pair, float(across[index]), float(time[index]), rating.limits[key])
-            best = worst.get(rating.oxide)
-            if best is None or case.pct > best.pct:
-                worst[rating.oxide] = case
+        for device in devices:
+            rating = ratings[device.model]
+            try:
+                levels = [voltage(net) for net in device.nodes]
+            except KeyError as error:
+                missing.setdefault(rating.oxide, f"{prefix}{device.name} ({device.model}) is on a net with no "
+                                                 f"waveform {error.args[0]} in the transient")
+                continue
+            for pair, first, second, key in rating.pairs:
+                across = levels[first] - levels[second]
+                index = int(np.argmax(np.abs(across)))
+                case = Worst(prefix + device.name, pair, float(across[index]), float(time[index]), rating.limits[key])
+                best = worst.get(rating.oxide)
+                if best is None or case.pct > best.pct:
+                    worst[rating.oxide] = case
 
     results = {}
     for oxide in ("thick", "thin"):
         if oxide in missing:
             results[oxide] = WealError(missing[oxide])
         elif oxide not in worst:
-            results[oxide] = WealError(f"no {oxide}-oxide device in the cell")
+            results[oxide] = WealError(f"no {oxide}-oxide device in {place}")
         else:
             results[oxide] = worst[oxide]
     return results
