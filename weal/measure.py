@@ -53,6 +53,15 @@ def read_table(path, scale=None):
     if len(set(names)) != len(names):
         raise WealError(f"{path}: header repeats a vector name")
 
+    # numpy reads a large file several times faster; anything it can't read, or reads with a
+    # value that is not finite, goes through the checks below for the line and the reason
+    try:
+        values = np.loadtxt(lines[1:], comments=None, ndmin=2)
+        if values.shape == (len(lines) - 1, len(names)) and np.all(np.isfinite(values)):
+            return {name: values[:, index] for index, name in enumerate(names)}
+    except ValueError:
+        pass
+
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
