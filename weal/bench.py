@@ -1,5 +1,7 @@
 """Bit patterns of the benches and the PWL sources that carry them."""
 
+from dataclasses import dataclass
+
 BIAS_MA = 4.0
 SLICES = 7
 EDGE_UI = 0.1
@@ -51,6 +53,82 @@ def front_section(name):
         if title == name:
             return first, count
     raise KeyError(name)
+
+
+# The codes bench holds one set of HFD codes per segment. Its data is 4 zeros, 8 ones and
+# 4 zeros, so the codes change in the middle of 8 zeros and every rising edge meets settled
+# codes and a settled output. The lead-in runs at the reference codes and ends with the same
+# pattern, so the reference segment has the same history as the others.
+CODE_PATTERN = [0] * 4 + [1] * 8 + [0] * 4
+CODE_LEAD = PREAMBLE + CODE_PATTERN
+CODE_GROUPS = {"p1": 3, "p2": 3, "s": 3, "sdly": 2}
+
+
+@dataclass(frozen=True)
+class Segment:
+    name: str
+    p1: int
+    p2: int
+    s: int
+    sdly: int
+    bits: tuple = tuple(CODE_PATTERN)
+
+    def code(self, group):
+        return getattr(self, group)
+
+    @property
+    def rise(self):
+        """Bit of the segment where its ones start."""
+        return self.bits.index(1)
+
+    @property
+    def fall(self):
+        """Bit of the segment where the zeros after its ones start."""
+        return self.bits.index(0, self.rise)
+
+
+# P2 and S bits one at a time, then all of S at each delay tap
+CODE_SEGMENTS = (
+    Segment("reference", 7, 0, 0, 0),
+    Segment("p2_b0", 7, 1, 0, 0),
+    Segment("p2_b1", 7, 2, 0, 0),
+    Segment("p2_b2", 7, 4, 0, 0),
+    Segment("s_b0", 7, 0, 1, 0),
+    Segment("s_b1", 7, 0, 2, 0),
+    Segment("s_b2", 7, 0, 4, 0),
+    Segment("tap0", 7, 0, 7, 0),
+    Segment("tap1", 7, 0, 7, 1),
+    Segment("tap2", 7, 0, 7, 2),
+    Segment("tap3", 7, 0, 7, 3),
+)
+
+
+def code_segments():
+    """(first bit, segment) of every segment of the codes bench, after the lead-in."""
+    placed, first = [], len(CODE_LEAD)
+    for segment in CODE_SEGMENTS:
+        placed.append((first, segment))
+        first += len(segment.bits)
+    return placed
+
+
+def code_bits():
+    bits = list(CODE_LEAD)
+    for segment in CODE_SEGMENTS:
+        bits += list(segment.bits)
+    return bits
+
+
+def code_levels(group, bit):
+    """Per-bit level (0 or 1) of one code input, for example code_levels("p2", 1) for p2[1].
+    The lead-in holds the reference segment's codes, and each segment's codes change at its
+    first bit boundary, with the same edges as the data."""
+    if group not in CODE_GROUPS or not 0 <= bit < CODE_GROUPS[group]:
+        raise KeyError(f"{group}[{bit}]")
+    levels = [(CODE_SEGMENTS[0].code(group) >> bit) & 1] * len(CODE_LEAD)
+    for segment in CODE_SEGMENTS:
+        levels += [(segment.code(group) >> bit) & 1] * len(segment.bits)
+    return levels
 
 
 def slice_bits():
