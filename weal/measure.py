@@ -1,4 +1,4 @@
-"""Figures of the LFD slice bench, the post script of its signoff runs."""
+"""Post scripts of the benches: the LFD slice's figures here, the front end's in weal.front."""
 
 import argparse
 import math
@@ -350,7 +350,7 @@ def environment_number(name):
 
 def main(argv=None, targets=None):
     parser = argparse.ArgumentParser(prog="python3 -m weal.measure")
-    parser.add_argument("bench", choices=["slice"])
+    parser.add_argument("bench", choices=["slice", "front", "front_ac", "codes"])
     parser.add_argument("--kit", required=True)
     args = parser.parse_args(argv)
 
@@ -363,6 +363,10 @@ def main(argv=None, targets=None):
     except WealError as error:
         print(f"weal.measure: {error}", file=sys.stderr)
         return 2
+    if args.bench != "slice":
+        from weal import front
+
+        return front.main(args.bench, kit, folder)
 
     # The predictions come from weal.predict, so a missing or failing predictor
     # fails the two error figures and leaves the rest to be printed.
