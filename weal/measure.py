@@ -1,4 +1,4 @@
-"""Figures of the LFD slice bench, the post script of its signoff runs."""
+"""Post scripts of the benches: the LFD slice's figures here, the front end's in weal.front."""
 
 import argparse
 import math
@@ -52,6 +52,15 @@ def read_table(path, scale=None):
         raise WealError(f"{path}: first column is {names[0]}, expected {scale}")
     if len(set(names)) != len(names):
         raise WealError(f"{path}: header repeats a vector name")
+
+    # numpy reads a large file several times faster; anything it can't read, or reads with a
+    # value that is not finite, goes through the checks below for the line and the reason
+    try:
+        values = np.loadtxt(lines[1:], comments=None, ndmin=2)
+        if values.shape == (len(lines) - 1, len(names)) and np.all(np.isfinite(values)):
+            return {name: values[:, index] for index, name in enumerate(names)}
+    except ValueError:
+        pass
 
     rows = []
     for number, line in enumerate(lines[1:], 2):
@@ -341,7 +350,7 @@ def environment_number(name):
 
 def main(argv=None, targets=None):
     parser = argparse.ArgumentParser(prog="python3 -m weal.measure")
-    parser.add_argument("bench", choices=["slice"])
+    parser.add_argument("bench", choices=["slice", "front", "front_ac", "codes"])
     parser.add_argument("--kit", required=True)
     args = parser.parse_args(argv)
 
@@ -354,6 +363,10 @@ def main(argv=None, targets=None):
     except WealError as error:
         print(f"weal.measure: {error}", file=sys.stderr)
         return 2
+    if args.bench != "slice":
+        from weal import front
+
+        return front.main(args.bench, kit, folder)
 
     # The predictions come from weal.predict, so a missing or failing predictor
     # fails the two error figures and leaves the rest to be printed.
