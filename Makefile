@@ -3,8 +3,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 REBUILT := build/rebuilt
 
-GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml \
-	$(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice
+NETLISTS := $(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/netlists/ldd_hfd.spice \
+	$(addprefix $(REBUILT)/benches/sky130/,slice.spice front.spice tran_low.spice front_ac.spice codes.spice)
+GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml $(NETLISTS)
 LAYOUT := build/mag/ldd_lfd_slice.mag
 MERGED := build/merged/ldd_lfd_slice.spice
 
@@ -16,10 +17,10 @@ all: $(GENERATED) $(LAYOUT) $(MERGED)
 $(REBUILT)/weal/data/sky130_units.csv: weal/characterize.py weal/spice.py weal/kits/sky130.toml signoff/ldd_sky130.limits.toml
 	$(PYTHON) -m weal characterize --kit sky130 --out $@
 
-$(REBUILT)/designs/sky130.toml: weal/equations.py weal/size.py weal/targets.toml weal/data/sky130_units.csv benches/vcsel.spice
+$(REBUILT)/designs/sky130.toml: weal/equations.py weal/hfd.py weal/size.py weal/targets.toml weal/data/sky130_units.csv benches/vcsel.spice
 	$(PYTHON) -m weal size --kit sky130 --out $@
 
-$(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice &: designs/sky130.toml weal/netlist.py weal/bench.py $(wildcard weal/templates/*.j2)
+$(NETLISTS) &: designs/sky130.toml weal/netlist.py weal/bench.py $(wildcard weal/templates/*.j2)
 	$(PYTHON) -m weal netlist --kit sky130 --out $(REBUILT)
 
 $(LAYOUT): designs/sky130.toml $(wildcard weal/layout/*.py)

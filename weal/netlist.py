@@ -147,3 +147,40 @@ def render_front_bench(kit_name, design_path, codes=None, mod=7, title="Front-en
         slices=bench.SLICES, step_ps=bench.STEP_PS, stop_ns=len(bits) * ui_ns, code_nets=code_nets(codes),
         codes_text=", ".join(f"{key} {value}" for key, value in codes.items()), mod=mod, title=title,
         hfd_nets=hfd_inner_nets(kit_name, design_path), slice_nets=slice_nets)
+
+
+def _bench_environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def render_front_ac_bench(kit_name, design_path):
+    from weal import bench
+
+    point = design.load(design_path)
+    if point.get("hfd") is None:
+        raise WealError(f"{design_path}: the design has no [hfd] table")
+    return _bench_environment().get_template("front_ac_bench.spice.j2").render(
+        kit=kit_name, bias_ma=bench.BIAS_MA, i_nb_ua=point["slice"]["i_nb_ua"], slices=bench.SLICES,
+        code_nets=code_nets(point["hfd"]["codes"]))
+
+
+def render_codes_bench(kit_name, design_path):
+    from weal import bench, kit as kits
+
+    kit = kits.load(kit_name)
+    point = design.load(design_path)
+    if point.get("hfd") is None:
+        raise WealError(f"{design_path}: the design has no [hfd] table")
+    ui_ns = 1 / kit["bit_rate_gbps"]
+    edge_ns = bench.EDGE_UI * ui_ns
+    bits = bench.code_bits()
+    names = [name for name in HFD_PORTS if name.startswith(("p1_", "p2_", "s_", "sdly_"))]
+    waves = [("data", bench.pwl_points(bits, ui_ns, edge_ns))]
+    for name in names:
+        group, bit = name.rsplit("_", 1)
+        waves.append((name, bench.pwl_points(bench.code_levels(group, int(bit)), ui_ns, edge_ns)))
+    return _bench_environment().get_template("codes_bench.spice.j2").render(
+        kit=kit_name, bias_ma=bench.BIAS_MA, bits=bits, gbps=kit["bit_rate_gbps"], waves=waves,
+        code_names=names, i_nb_ua=point["slice"]["i_nb_ua"], slices=bench.SLICES, step_ps=bench.STEP_PS,
+        stop_ns=len(bits) * ui_ns)
