@@ -152,6 +152,27 @@ def limits_row(kit, name):
     raise WealError(f"{path}: no row {name}")
 
 
+def gate_node(tables, corner, length, width, density, ratio, budget):
+    """Threshold, on level, C_G and the Miller capacitance of the mirror gate at one corner."""
+    unit_area = width * length
+    vth = tables.get(corner.name, "thick_p", length, "vth_v", "vsg=1.2")
+    vsg_on = tables.vsg(corner.name, length, density)
+    vsg_off = vth - budget["off_margin_v"]
+    c_units = (1 + ratio) * unit_area * tables.cgg(corner.name, length, vsg_off, vsg_on)
+    c_gate = c_units + budget["gate_wire_ff"]
+    c_miller = ratio * width * tables.cgd(corner.name, length, vsg_off)
+    return dict(vth=vth, vsg_on=vsg_on, vov=vsg_on - vth, c_gate=c_gate, c_miller=c_miller)
+
+
+def gate_kick(tables, corner, side, entry):
+    """C_m of the drawn square, the kick dV_G at the corner's VDDL and the peak of G, added to a gate_node entry."""
+    cm = tables.get(corner.name, "mim", 0, "density_ff_um2", "") * (side + tables.get(corner.name, "mim", 0, "edge_um", "")) ** 2
+    entry["c_m"] = cm
+    entry["dv_g"] = corner.vdd * cm / (cm + entry["c_gate"])
+    entry["g_peak"] = corner.vddh - entry["vsg_on"] + entry["dv_g"]
+    return entry
+
+
 def size(kit_name, table_path=None):
     """The slice's design point for a kit, with the record of every step."""
     kit = kits.load(kit_name)
@@ -224,16 +245,7 @@ def size(kit_name, table_path=None):
                    budget=budget["mirror_error"])
 
     # gate node and kick, per corner
-    unit_area = width * length
-    gate = {}
-    for corner in corners:
-        vth = tables.get(corner.name, "thick_p", length, "vth_v", "vsg=1.2")
-        vsg_on = tables.vsg(corner.name, length, density)
-        vsg_off = vth - budget["off_margin_v"]
-        c_units = (1 + ratio) * unit_area * tables.cgg(corner.name, length, vsg_off, vsg_on)
-        c_gate = c_units + budget["gate_wire_ff"]
-        c_miller = ratio * width * tables.cgd(corner.name, length, vsg_off)
-        gate[corner.name] = dict(vth=vth, vsg_on=vsg_on, vov=vsg_on - vth, c_gate=c_gate, c_miller=c_miller)
+    gate = {corner.name: gate_node(tables, corner, length, width, density, ratio, budget) for corner in corners}
     worst_c = max(gate.values(), key=lambda entry: entry["c_gate"])
     record.add("c_gate", worst_c["c_gate"], "fF", "C_G = (1 + N) W L cgg(V_SG off..on) + C_wire, largest corner",
                N=ratio, W=width, L=length, C_wire_fF=budget["gate_wire_ff"])
@@ -277,11 +289,7 @@ def size(kit_name, table_path=None):
 
     # the kick at each corner and the clamp at the fast ones
     for corner in corners:
-        entry = gate[corner.name]
-        cm = tables.get(corner.name, "mim", 0, "density_ff_um2", "") * (side + tables.get(corner.name, "mim", 0, "edge_um", "")) ** 2
-        entry["c_m"] = cm
-        entry["dv_g"] = corner.vdd * cm / (cm + entry["c_gate"])
-        entry["g_peak"] = corner.vddh - entry["vsg_on"] + entry["dv_g"]
+        entry = gate_kick(tables, corner, side, gate[corner.name])
     fast = max(corners, key=lambda corner: gate[corner.name]["g_peak"] - corner.vddh)
     record.add("g_peak_over_vddh", gate[fast.name]["g_peak"] - fast.vddh, "V",
                "V_G,on + dV_G - VDDH at the highest corner; above the drain junction's clamp the kick loses charge",
