@@ -87,6 +87,26 @@ def test_predict_refuses_an_unknown_corner():
     assert "no corner" in result.stderr
 
 
+def test_predict_by_conditions_finds_the_locked_corner():
+    result = weal("predict", "--kit", "sky130", "--process", "ss", "--temp", "125", "--vdd", "1.62", "--vddh", "3.0",
+                  "--res", "high", "--cap", "low")
+    assert result.returncode == 0, result.stderr
+    assert "locked corner ss_hot" in result.stdout
+    assert "gate_swing_v = 0.6622" in result.stdout
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    (["--process", "noprocess", "--temp", "27", "--vdd", "1.8", "--vddh", "3.3"], "kit sky130 has no process 'noprocess'"),
+    (["--process", "tt", "--temp", "27", "--vdd", "1.8"], "give --corner NAME, or --process"),
+    (["--corner", "tt", "--vdd", "1.62"], "not both"),
+])
+def test_predict_refuses_an_unusable_corner(arguments, reason):
+    result = weal("predict", "--kit", "sky130", *arguments)
+    assert result.returncode == 1
+    assert reason in result.stderr
+    assert "gate_swing_v" not in result.stdout
+
+
 def test_explain_prints_every_size_with_its_relation():
     result = weal("explain", "--kit", "sky130")
     assert result.returncode == 0, result.stderr

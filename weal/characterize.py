@@ -1,9 +1,12 @@
-"""Unit-device tables: the kit's devices simulated at every locked corner."""
+"""Unit-device tables: the kit's devices simulated at every locked corner, or at any other on demand."""
 
 import csv
+import fcntl
+import hashlib
 import io
 import math
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -216,6 +219,32 @@ def run(kit_name, build_root, jobs=2):
     writer.writerow(HEADER)
     writer.writerows(rows)
     return buffer.getvalue()
+
+
+def at_corner(kit, corner, build_root=None):
+    """The unit-device table at one corner as {(label, device, l, quantity, bias): value}, keyed by
+    corner.label(). Simulated once per corner description into its own folder under build/ and
+    taken from there while the deck is unchanged."""
+    corner = replace(corner, name=corner.label())
+    folder = Path(build_root or ROOT / "build") / "characterize" / kit["name"] / "corners" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = _deck(kit, corner)
+    digest = hashlib.sha256(deck.encode()).hexdigest()
+    done = folder / "done"
+
+    # one run per folder even when several post scripts ask for the same corner at once
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.is_file() or done.read_text().strip() != digest:
+            done.unlink(missing_ok=True)
+            spice.run(kit, deck, folder)
+            done.write_text(digest + "\n")
+        rows = _extract(kit, corner, folder)
+
+    table = {}
+    for name, device, length, quantity, bias, value in rows:
+        table[(name, device, float(length), quantity, bias)] = float(value)
+    return table
 
 
 def table_path(kit_name):

@@ -80,7 +80,20 @@ def command_layout(arguments):
 
 
 def command_predict(arguments):
-    targets = predict.slice_targets(arguments.kit, arguments.corner)
+    kit = kits.load(arguments.kit)
+    given = [arguments.process, arguments.temp, arguments.vdd, arguments.vddh]
+    if arguments.corner:
+        if any(value is not None for value in given + [arguments.res, arguments.cap]):
+            raise WealError("give --corner or the conditions (--process --temp --vdd --vddh, --res --cap), not both")
+        corner = kits.corner(kit, arguments.corner)
+    else:
+        if any(value is None for value in given):
+            raise WealError("give --corner NAME, or --process, --temp, --vdd and --vddh (and --res, --cap if not typ)")
+        corner = kits.described(kit, "given", arguments.process, arguments.vdd, arguments.temp, arguments.vddh,
+                                arguments.res or "typ", arguments.cap or "typ")
+    locked = kits.locked(kit, corner)
+    print(f"# {corner.describe()}, " + (f"locked corner {locked.name}" if locked else "characterised on demand"))
+    targets = predict.slice_targets(arguments.kit, corner)
     print(f"ion_design_ma = {targets['ion_ma']:.5g}")
     print(f"gate_swing_v = {targets['gate_swing_v']:.4g}")
     print(f"vth_v = {targets['vth_v']:.4g}")
@@ -109,8 +122,14 @@ def parser():
     sub = add("layout", command_layout, "Magic layout of the slice")
     sub.add_argument("--design")
     sub.add_argument("--build", default=str(ROOT / "build"))
-    sub = add("predict", command_predict, "WEAL's predictions at one corner")
-    sub.add_argument("--corner", required=True)
+    sub = add("predict", command_predict, "WEAL's predictions at a locked corner or at any other given by its conditions")
+    sub.add_argument("--corner", help="a corner of the locked specification")
+    sub.add_argument("--process", help="tt, ss, ff, sf or fs")
+    sub.add_argument("--temp", type=float, help="temperature in C")
+    sub.add_argument("--vdd", type=float, help="VDDL in V")
+    sub.add_argument("--vddh", type=float, help="VDDH in V")
+    sub.add_argument("--res", choices=["typ", "low", "high"])
+    sub.add_argument("--cap", choices=["typ", "low", "high"])
     return top
 
 

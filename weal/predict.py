@@ -1,6 +1,8 @@
-"""WEAL's predictions for the benches, read from the committed design point."""
+"""WEAL's predictions for the benches, from the committed design point."""
 
-from weal import ROOT, design, kit as kits
+from dataclasses import replace
+
+from weal import ROOT, characterize, design, equations, kit as kits
 from weal.errors import WealError
 
 
@@ -8,14 +10,59 @@ def design_path(kit_name):
     return ROOT / "designs" / f"{kit_name}.toml"
 
 
-def slice_targets(kit_name, corner, path=None):
-    """Design on current of one slice and the predicted Cm gate swing at a corner."""
+def slice_targets(kit_name, corner, path=None, build_root=None):
+    """Design on current of one slice, the predicted Cm gate swing and the mirror's V_th at a corner.
+
+    corner is a locked corner's name or a kit.Corner. A corner with the conditions of a locked one
+    gets the committed prediction. Any other is characterised on demand, and the per-corner gate
+    equations are evaluated there for the committed sizes.
+    """
     kit = kits.load(kit_name)
-    kits.corner(kit, corner)
+    if isinstance(corner, str):
+        corner = kits.corner(kit, corner)
+    else:
+        corner = kits.described(kit, corner.name, corner.process, corner.vdd, corner.temp, corner.vddh, corner.res, corner.cap)
     point = design.load(path or design_path(kit_name))
     table = point["slice"]
     try:
-        return {"ion_ma": float(table["ion_design_ma"]), "gate_swing_v": float(table["gate_swing_v"][corner]),
-                "vth_v": float(table["vth_v"][corner])}
+        ion = float(table["ion_design_ma"])
     except (KeyError, TypeError, ValueError):
-        raise WealError(f"the design point of {kit_name} has no slice prediction for {corner}") from None
+        raise WealError(f"the design point of {kit_name} has no ion_design_ma") from None
+
+    locked = kits.locked(kit, corner)
+    if locked is not None:
+        try:
+            return {"ion_ma": ion, "gate_swing_v": float(table["gate_swing_v"][locked.name]),
+                    "vth_v": float(table["vth_v"][locked.name])}
+        except (KeyError, TypeError, ValueError):
+            raise WealError(f"the design point of {kit_name} has no slice prediction for {locked.name}") from None
+
+    entry = gate_at(kit, point, corner, build_root)
+    return {"ion_ma": ion, "gate_swing_v": entry["dv_g"], "vth_v": entry["vth"]}
+
+
+def design_sizes(point):
+    """The committed sizes that the gate equations need."""
+    table = point["slice"]
+    devices = {device.name: device for device in point["devices"]}
+    if "mr" not in devices or "cm" not in devices:
+        raise WealError("the design point has no mirror reference unit mr or kick capacitor cm")
+    try:
+        i_r, ratio = float(table["i_r_ua"]), int(table["mirror_ratio"])
+    except (KeyError, TypeError, ValueError):
+        raise WealError("the design point's [slice] lacks i_r_ua or mirror_ratio") from None
+    mirror = devices["mr"]
+    return {"length": mirror.l, "width": mirror.w, "density": i_r / mirror.w, "ratio": ratio, "side": devices["cm"].w}
+
+
+def gate_at(kit, point, corner, build_root=None, units=None):
+    """The gate equations for the design's sizes at a corner, on units (a unit-device table keyed by
+    the corner's name) or on a table characterised for the corner."""
+    sizes = design_sizes(point)
+    if units is None:
+        units = characterize.at_corner(kit, corner, build_root)
+        corner = replace(corner, name=corner.label())
+    tables = equations.Tables(units)
+    budget = equations.load_targets()["budget"]
+    entry = equations.gate_node(tables, corner, sizes["length"], sizes["width"], sizes["density"], sizes["ratio"], budget)
+    return equations.gate_kick(tables, corner, sizes["side"], entry)

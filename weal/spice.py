@@ -17,6 +17,8 @@ def model_lines(kit, corner):
     library = Path(kit["models"]["library"].replace("$PDK_ROOT", str(kits.pdk_root())))
     if not library.is_file():
         raise WealError(f"model library {library} is missing")
+    if corner.process not in kit["models"]["sections"]:
+        raise WealError(f"kit {kit['name']} has no process {corner.process!r}")
     section = kit["models"]["sections"][corner.process]
     text = library.read_text()
     match = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
