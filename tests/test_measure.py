@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from weal import bench, measure
+from weal.kit import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -435,12 +436,12 @@ def test_unknown_kit_fails():
 
 # command line
 
-def run_main(monkeypatch, capsys, folder, targets=TARGETS, vddh="3.3"):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_VDDH", vddh)
+def run_main(monkeypatch, capsys, folder, targets=TARGETS, vddh="3.3", **changes):
+    # what signoff sets for a post script at tt, found by printing the environment from one
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_VDDH": vddh, "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ"}
+    for name, text in (environment | changes).items():
+        monkeypatch.setenv(name, text)
     code = measure.main(["slice", "--kit", "sky130"], targets=targets)
     out, err = capsys.readouterr()
     printed = dict(re.findall(r"^(\w+) = (\S+)$", out, flags=re.M))
@@ -461,10 +462,32 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
 def test_main_asks_weal_predict(tmp_path, monkeypatch, capsys):
     asked = []
     monkeypatch.setattr(measure, "load_targets", lambda kit, corner: asked.append((kit, corner)) or TARGETS)
-    code, printed, _, err = run_main(monkeypatch, capsys, make_run(tmp_path / "run"), targets=None)
+    code, printed, out, err = run_main(monkeypatch, capsys, make_run(tmp_path / "run"), targets=None)
     assert code == 0, err
-    assert asked == [("sky130", "tt")]
+    assert asked == [("sky130", Corner("tt", "tt", 1.8, 27.0, "typ", "typ", 3.3))]
     assert "gate_err_pct" in printed
+    assert "predictions at tt, 27 C, VDDL 1.8 V, VDDH 3.3 V\n" in out
+
+
+def test_main_predicts_for_the_conditions_not_the_name(tmp_path, monkeypatch, capsys):
+    # a row's at = {vdd = 1.62, vddh = 3.0} keeps SIGNOFF_CORNER at tt
+    asked = []
+    monkeypatch.setattr(measure, "load_targets", lambda kit, corner: asked.append(corner) or TARGETS)
+    code, _, _, err = run_main(monkeypatch, capsys, make_run(tmp_path / "run"), targets=None, vddh="3.0", SIGNOFF_VDD="1.62")
+    assert code == 0, err
+    assert asked == [Corner("tt", "tt", 1.62, 27.0, "typ", "typ", 3.0)]
+
+
+@pytest.mark.parametrize("variable, text, reason", [
+    ("SIGNOFF_PROCESS", "noprocess", "kit sky130 has no process 'noprocess'"),
+    ("SIGNOFF_CAP", "", "SIGNOFF_CAP is not set"),
+    ("SIGNOFF_TEMP", "hot", "temp 'hot' is not a number"),
+])
+def test_main_with_an_unusable_corner_fails_the_predicted_figures(tmp_path, monkeypatch, capsys, variable, text, reason):
+    code, printed, _, err = run_main(monkeypatch, capsys, make_run(tmp_path / "run"), targets=None, **{variable: text})
+    assert code == 1
+    assert set(FIGURES) - set(printed) == {"ion_err_pct", "gate_err_pct", "disabled_margin_mv"}
+    assert reason in err
 
 
 def test_main_without_predictor_fails_after_printing(tmp_path, monkeypatch, capsys):

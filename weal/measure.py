@@ -329,6 +329,11 @@ def load_targets(kit, corner):
     return slice_targets(kit, corner)
 
 
+def signoff_corner(kit_name):
+    """The corner of this run, from its conditions as signoff sets them."""
+    return kits.from_environment(kits.load(kit_name))
+
+
 def environment_number(name):
     text = os.environ.get(name)
     if text is None:
@@ -356,13 +361,12 @@ def main(argv=None, targets=None):
         return 2
 
     # The predictions come from weal.predict, so a missing or failing predictor
-    # fails the two error figures and leaves the rest to be printed.
+    # fails the figures that need them and leaves the rest to be printed.
     if targets is None:
-        corner = os.environ.get("SIGNOFF_CORNER")
         try:
-            if not corner:
-                raise WealError("SIGNOFF_CORNER is not set")
+            corner = signoff_corner(args.kit)
             targets = load_targets(args.kit, corner)
+            print(f"predictions at {corner.describe()}")
         except WealError as error:
             targets = error
         except Exception as error:
