@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -220,6 +221,35 @@ def test_ioff_is_the_settled_magnitude(tmp_path, settled):
     levels[79] = settled
     results = figures(make_run(tmp_path / "run", columns(stepped(levels))))
     assert value(results, "ioff_ua") == pytest.approx(5.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("probed, disabled, ioff", [(6e-6, 6e-6, 6.0), (6e-6, 0.0, 6.0), (0.0, 6e-6, 0.0)])
+def test_ioff_shows_a_leak_that_both_slices_carry(tmp_path, probed, disabled, ioff):
+    # A leak of the cell (say an output unit with its gate on vddl) flows in the disabled slice
+    # too. 6 uA is past the 5 uA row; the replica difference read 0 uA when both carried it.
+    table = columns()
+    table["i(vdut_out)"] = table["i(vdut_out)"] + probed
+    table["i(voff_out)"] = table["i(voff_out)"] + disabled
+    folder = make_run(tmp_path / "run", table)
+    results = figures(folder)
+    assert value(results, "ioff_ua") == pytest.approx(ioff, rel=1e-9, abs=1e-9)
+    channel = measure.SliceRun(folder, KIT, TARGETS, VDDH).settled("zeros")
+    assert channel * 1e6 == pytest.approx((probed - disabled) * 1e6, abs=1e-9)
+
+
+def test_ioff_of_a_leaking_cell_on_the_schematic(tmp_path):
+    # The slice bench at tt on a netlist whose output unit xmo1 has its gate on vddl, through
+    # signoff and this post script: one ngspice run of about a minute. The replica difference
+    # read 0.00007 uA here.
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
+    run = subprocess.run(["signoff", "sim", "tests/cases/leak/ldd_sky130_leak.toml", "slice", "--corner", "tt",
+                          "--schematic", "-j", "1", "--out", str(tmp_path / "signoff")],
+                         cwd=ROOT, capture_output=True, text=True, env=environment, timeout=900)
+    printed = re.search(r"^slice tt: .*\bioff_ua=(\S+?),", run.stdout, flags=re.M)
+    assert printed, run.stdout + run.stderr
+    assert float(printed[1]) > 100
+    assert "row slice_ioff, missed on the schematic" in run.stdout
+    assert run.returncode == 1
 
 
 def test_first_bit_names_run_and_bit(tmp_path):

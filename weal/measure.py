@@ -200,7 +200,11 @@ class SliceRun:
         return max(abs(level / design - 1) for level in self.on_levels()) * 100
 
     def ioff_ua(self):
-        return abs(self.settled("zeros")) * 1e6
+        # Read on the probed slice's own port current, not on the replica difference, because a leak
+        # of the cell (an output unit stuck on, say) flows in the disabled slice too and would cancel.
+        # By the last of the 32 zeros out has been flat for 31 UI, dozens of its time constants, so
+        # the drain capacitance carries no displacement current and the replica is not needed.
+        return abs(float(self.at(OUT, [self.run_bits("zeros")[-1]])[0])) * 1e6
 
     def first_bit(self):
         swing = self.settled("ones") - self.settled("zeros")
