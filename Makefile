@@ -1,44 +1,63 @@
 # WEAL: design points, netlists, benches and layouts, then the tests and both sign-off runs.
-PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 REBUILT := build/rebuilt
+
+# WEAL runs in the active virtual environment, or else in its own under build/venv, made from the
+# first python3 on PATH. signoff starts the slice bench's post script as python3, so that
+# environment's bin folder goes first on PATH for every recipe.
+ifdef VIRTUAL_ENV
+VENV := $(VIRTUAL_ENV)
+READY :=
+else
+VENV := build/venv
+READY := $(VENV)/installed
+endif
+PYTHON := $(abspath $(VENV))/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml \
 	$(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice
 LAYOUT := build/mag/ldd_lfd_slice.mag
 MERGED := build/merged/ldd_lfd_slice.spice
 
-.PHONY: all test pytest checks signoff clean
+.PHONY: all venv test pytest checks signoff clean
 
 all: $(GENERATED) $(LAYOUT) $(MERGED)
 
+venv: $(READY)
+
+build/venv/installed: pyproject.toml
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
 # each generator runs from the committed inputs, so a rebuilt file differs only where its own step does
-$(REBUILT)/weal/data/sky130_units.csv: weal/characterize.py weal/spice.py weal/kits/sky130.toml signoff/ldd_sky130.limits.toml
+$(REBUILT)/weal/data/sky130_units.csv: weal/characterize.py weal/spice.py weal/kits/sky130.toml signoff/ldd_sky130.limits.toml | $(READY)
 	$(PYTHON) -m weal characterize --kit sky130 --out $@
 
-$(REBUILT)/designs/sky130.toml: weal/equations.py weal/size.py weal/targets.toml weal/data/sky130_units.csv benches/vcsel.spice
+$(REBUILT)/designs/sky130.toml: weal/equations.py weal/size.py weal/targets.toml weal/data/sky130_units.csv benches/vcsel.spice | $(READY)
 	$(PYTHON) -m weal size --kit sky130 --out $@
 
-$(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice &: designs/sky130.toml weal/netlist.py weal/bench.py $(wildcard weal/templates/*.j2)
+$(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice &: designs/sky130.toml weal/netlist.py weal/bench.py $(wildcard weal/templates/*.j2) | $(READY)
 	$(PYTHON) -m weal netlist --kit sky130 --out $(REBUILT)
 
-$(LAYOUT): designs/sky130.toml $(wildcard weal/layout/*.py)
+$(LAYOUT): designs/sky130.toml $(wildcard weal/layout/*.py) | $(READY)
 	$(PYTHON) -m weal layout --kit sky130
 
 # signoff's own Magic extraction, with the parallel fingers merged so the slice bench takes about
 # 30 s a corner instead of 8.5 minutes; signoff matches it against the schematic and Magic's
 # capacitance again
-$(MERGED): $(LAYOUT) netlists/ldd_lfd_slice.spice weal/merge.py
+$(MERGED): $(LAYOUT) netlists/ldd_lfd_slice.spice weal/merge.py | $(READY)
 	signoff extract signoff/ldd_sky130.toml ldd_lfd_slice -D extracted= --out build/signoff/extract
 	$(PYTHON) -m weal.merge build/extracted/ldd_lfd_slice.spice ldd_lfd_slice $@
 
 test: all pytest checks signoff
 
-pytest:
+pytest: | $(READY)
 	$(PYTHON) -m pytest -q
 
 # our own layout checks: guard ring (KLayout) and common centroid of the mirror row
-checks: $(LAYOUT)
+checks: $(LAYOUT) | $(READY)
 	$(PYTHON_EXE) -m weal.checks.guardring build/gds/ldd_lfd_slice.gds ldd_lfd_slice
 	$(PYTHON) -m weal.checks.centroid build/layout/ldd_lfd_slice.place.json
 

@@ -29,9 +29,19 @@ make        # unit-device tables, design point, netlists, benches and the slice 
 make test   # the above, then pytest, our own layout checks and both signoff runs
 ```
 
-`bash .ci/run` installs what the project uses into build/venv, runs `make test` and prints
-signoff/pending. The WEAL commands are `weal characterize | size | explain | netlist | layout |
-predict --kit sky130` (`python -m weal` works too).
+With no virtual environment active, `make` first makes its own in build/venv from the first
+python3 on PATH and installs WEAL there with `pip install -e '.[test]'`, so a fresh machine needs
+only the EDA tools, the kit and Python 3.11 or later with its venv module. With an environment
+active, `make` uses that one as it is. Either way its bin folder goes first on PATH, because
+signoff starts the slice bench's post script as python3. `bash .ci/run` checks the machine, runs
+`make test` in build/venv and prints signoff/pending.
+
+The WEAL commands are `weal characterize | size | explain | netlist | layout | predict --kit
+sky130` (`python -m weal` works too, in build/venv/bin). `weal predict` takes a locked corner
+(`--corner ss_hot`) or any other by its conditions (`--process ff --temp 125 --vdd 1.62 --vddh 3.0
+--res low --cap high`). A corner that the lock does not name is characterised on demand into
+build/characterize/sky130/corners/, one folder for each set of conditions, and the bench's post
+script does the same with the conditions that signoff gives it.
 
 ## Tools
 
@@ -43,7 +53,7 @@ predict --kit sky130` (`python -m weal` works too).
 | Netgen | LVS, called by signoff |
 | KLayout Python (`$PYTHON_EXE`, /opt/eda/bin/python3) | our guard ring check |
 | SKY130 in `$PDK_ROOT` (sky130A) | models, Magic device generators and decks |
-| Python 3.11 with Jinja2, NumPy and pytest | WEAL and its tests, installed from PyPI by .ci/run |
+| Python 3.11 or later with Jinja2, NumPy and pytest | WEAL and its tests, installed from PyPI into build/venv by `make` |
 
 Optuna is named in the plan for `weal refine`, which is not built yet, so it is not installed.
 
