@@ -93,14 +93,27 @@ The post script `python3 -m weal.measure slice` finds the sampling phase on the 
 and takes every bit centre at that phase. It takes the probed slice's current less that of the
 disabled slice. Both are the same cell on the same out and vddh, so the difference removes the
 displacement current of the drain capacitance and leaves the probed slice's channel current.
+The off current is the exception. It is read on the probed slice's own port at the last of the
+32 zeros, where out has been flat for 31 UI and no displacement current is left. In the
+difference, a leak that every copy of the cell carries would cancel. With the gate of one output
+unit on vddl, one run at tt on the schematic reads 249 uA at the port and 0.00007 uA in the
+difference (`signoff sim tests/cases/leak/ldd_sky130_leak.toml slice --corner tt --schematic`,
+the case that tests/test_measure.py runs).
+
+The predictions come from `weal predict` at the conditions that signoff gives the post script
+(process, temperature, VDDL, VDDH, res and cap), not from the corner's name, because a row's `at`
+changes the supplies under the same name. At the conditions of a locked corner they are the
+committed ones. At any other, the unit devices are characterised once into
+build/characterize/sky130/corners/ and the gate equations are evaluated there for the committed
+sizes.
 
 | Figure | Definition | Row |
 |---|---|---|
 | ion_ma | lower of the two settled on levels (last bit of each ones run) | at least 1.2 mA: seven slices give 8 mA with 5 % for mismatch |
 | ion_err_pct | larger deviation of those levels from 8 I_r | at most 10 %: the bias path shares the mirror, and its row allows 15 % |
-| ioff_ua | settled off current (last of the 32 zeros) | at most 5 uA: seven off slices add under 1 % of the 4 mA bias |
+| ioff_ua | the probed slice's own port current at the last of the 32 zeros, with no replica taken off | at most 5 uA: seven off slices add under 1 % of the 4 mA bias |
 | first_bit_pct | largest difference between a bit centre and the last bit centre of its 32-digit run, over both ones runs and the zeros, against the modulation | at most 5 %: half the droop row |
-| gate_err_pct | mean of the off and on steps of g around the zeros, against WEAL's dV_G | at most 25 %, as predict_gate |
+| gate_err_pct | mean of the off and on steps of g around the zeros, against WEAL's dV_G at the run's conditions | at most 25 %, as predict_gate |
 | tail_shift_pct | tail current (vddh current less out current, data high) at VDDL 1.62 V against 1.8 V | at most 3 % |
 | disabled_margin_mv | least distance of the disabled slice's gate past VDDH - V_th | at least 100 mV: the plan's off margin |
 | stress_thick_pct | largest terminal-pair voltage of the thick devices and the MIM against the kit rating | at most 100 % |
@@ -122,25 +135,38 @@ signoff/ldd_sky130.toml` at 709eca1, flat, against db79f6f, merged, same design 
 
 ## Results
 
-The figures below are from `bash .ci/run` on a clean clone of commit db79f6f (2 cores, stock
-ngspice 45), read from each corner's post.log. Every row is met at every corner after
-extraction.
+The figures below are from `bash .ci/run` on a clean clone of commit b55a424 (2 cores, stock
+ngspice 45, empty HOME), read from each corner's post.log. Every row is met at the seven locked
+corners after extraction. The last two corners are crossings that the lock does not name (see
+below).
 
 | Corner | ion_ma | ion_err_pct | ioff_ua | first_bit_pct | gate_swing_v | gate_err_pct | tail_shift_pct | disabled_margin_mv | stress_thick_pct | stress_thin_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.399 | 2.09 | 0.003 | 2.93 | 0.839 | 6.33 | 0.15 | 453 | 60.0 | 99.7 |
+| tt | 1.399 | 2.09 | 0.004 | 2.93 | 0.839 | 6.33 | 0.15 | 453 | 60.0 | 99.7 |
 | ss_cold | 1.353 | 5.30 | 0.002 | 3.29 | 0.710 | 7.04 | 0.12 | 360 | 54.5 | 92.0 |
-| ss_hot | 1.365 | 4.47 | 1.938 | 4.05 | 0.673 | 1.69 | 0.28 | 368 | 54.5 | 90.5 |
+| ss_hot | 1.365 | 4.47 | 1.956 | 4.05 | 0.673 | 1.69 | 0.28 | 368 | 54.5 | 90.5 |
 | ff_cold | 1.425 | 0.27 | 0.000 | 1.87 | 1.014 | 9.70 | 0.11 | 358 | 65.5 | 108.0 |
-| ff_hot | 1.456 | 1.94 | 0.026 | 2.42 | 0.967 | 4.80 | 0.05 | 322 | 65.5 | 107.5 |
-| fs_cold | 1.452 | 1.62 | 0.000 | 1.54 | 0.759 | 6.66 | 0.43 | 365 | 65.5 | 91.6 |
-| sf_hot | 1.356 | 5.07 | 0.008 | 1.30 | 0.907 | 4.60 | 0.19 | 322 | 54.5 | 108.0 |
+| ff_hot | 1.456 | 1.94 | 0.015 | 2.42 | 0.967 | 4.80 | 0.05 | 322 | 65.5 | 107.5 |
+| fs_cold | 1.452 | 1.62 | 0.001 | 1.54 | 0.759 | 6.66 | 0.43 | 365 | 65.5 | 91.6 |
+| sf_hot | 1.356 | 5.07 | 0.041 | 1.30 | 0.907 | 4.60 | 0.19 | 322 | 54.5 | 108.0 |
+| ff_hot_lowsupply | 1.365 | 4.46 | 0.343 | 5.40 | 0.775 | 2.73 | 0.02 | 330 | 54.5 | 89.3 |
+| ss_hot_highcap | 1.365 | 4.46 | 0.363 | 5.13 | 0.781 | 2.78 | 0.28 | 370 | 54.5 | 90.5 |
 | row | at least 1.2 | at most 10 | at most 5 | at most 5 | | at most 25 | at most 3 | at least 100 | at most 100 | no row |
+
+Only ioff_ua differs from the run on db79f6f, where it was the replica difference. The largest
+change is at sf_hot (0.008 uA then, 0.041 uA now), because the disabled slice leaks too.
 
 The worst first bit is the first one after the 32 zeros at ss_hot, 55 uA over the settled level:
 the gate drifts down by 4 to 9 mV over the zeros, so the on kick lands slightly low. This is far
 from the 60 mV drift that the second reading of the plan feared (case C1), because the off level
 here sits well past the threshold.
+
+The two crossings were run outside CI on 8dda0a8 and missed slice_first_bit there, so they are
+corners of the configuration now. ff_hot_lowsupply is ff_hot at VDDL 1.62 V and VDDH 3.0 V, and
+ss_hot_highcap is ss_hot with the res and cap corner of the fast corners (res low, cap high). In
+both the worst bit is the first of the 32 ones after the preamble (74 uA and 70 uA over the
+settled level). The row slice_first_bit_crossing holds them and is pending while the slice is
+re-sized for the HFD match, and slice_first_bit keeps the seven locked corners.
 
 The thin-oxide stress of the kick NAND reaches 108 % at the three corners with VDDL 1.98 V. The
 worst pair is V_BD of the pull-down `mna` at the rising data edge, where d couples through the
