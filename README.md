@@ -70,6 +70,10 @@ build that CI runs (`FARM_NGSPICE=0`), on a clean clone of commit db79f6f with a
 | signoff spec check, seven corners | 119 s |
 | whole `bash .ci/run` | 208 s (`make test` 191 s) |
 
+Two crossing corners and the schematic run of the leaking-cell case came later. On a clean clone
+of b55a424 with an empty HOME, on the same 2 cores, `make test` took 418 s, of which pytest took
+126 s and the signoff spec check at nine corners 224 s.
+
 The load time no longer matters: the budget is run count times transient time. Merging the
 fingers of the extracted netlist (weal/merge.py, signed off through signoff's `extracted` key)
 is what makes the slice fit, because the flat extraction would take about 30 minutes for the
