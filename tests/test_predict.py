@@ -1,3 +1,6 @@
+import hashlib
+from dataclasses import replace
+
 import pytest
 
 from weal import characterize, design, kit as kits, predict, spice
@@ -85,6 +88,22 @@ def test_interrupted_characterisation_runs_again(tmp_path, monkeypatch):
         predict.slice_targets("sky130", conditions(), build_root=tmp_path)
     assert runs == [folder]
     assert not (folder / "done").exists()
+
+
+def test_garbled_cached_table_fails(tmp_path, monkeypatch):
+    # a folder marked done for this very deck, whose ngspice output was cut short afterwards
+    corner = replace(conditions(), name=conditions().label())
+    deck = characterize._deck(KIT, corner)
+    folder = tmp_path / "characterize" / "sky130" / "corners" / corner.name
+    folder.mkdir(parents=True)
+    (folder / "done").write_text(hashlib.sha256(deck.encode()).hexdigest() + "\n")
+    monkeypatch.setattr(spice, "run", lambda *arguments: pytest.fail("simulated again"))
+    for text, reason in ((" v-sweep i(vmd_p0)\n 0.0 1e-9\n 0.002\n", "columns do not match the header"),
+                         ("", "columns do not match the header"),
+                         (" v-sweep i(vmd_p0)\n 0.0 1e-9\n 0.002 1e-9.5\n", "a value is not a number")):
+        (folder / "dc.txt").write_text(text)
+        with pytest.raises(WealError, match=f"dc.txt: {reason}"):
+            predict.slice_targets("sky130", conditions(), build_root=tmp_path)
 
 
 def test_each_description_has_its_own_folder():

@@ -108,13 +108,14 @@ def _read_wrdata(path):
         text = Path(path).read_text().splitlines()
     except FileNotFoundError:
         raise WealError(f"{path} was not written") from None
-    names = text[0].split()
+    lines = [line.split() for line in text if line.strip()]
+    if len(lines) < 2 or any(len(words) != len(lines[0]) for words in lines[1:]):
+        raise WealError(f"{path}: columns do not match the header")
+    names = lines[0]
     try:
-        rows = np.array([[float(word) for word in line.split()] for line in text[1:] if line.strip()])
+        rows = np.array([[float(word) for word in words] for words in lines[1:]])
     except ValueError:
         raise WealError(f"{path}: a value is not a number") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or not len(rows):
-        raise WealError(f"{path}: columns do not match the header")
     return {name: rows[:, column] for column, name in enumerate(names)}
 
 
