@@ -1,9 +1,12 @@
-"""Unit-device tables: the kit's devices simulated at every locked corner."""
+"""Unit-device tables: the kit's devices simulated at every locked corner, or at any other on demand."""
 
 import csv
+import fcntl
+import hashlib
 import io
 import math
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -185,13 +188,14 @@ def _read_wrdata(path):
         text = Path(path).read_text().splitlines()
     except FileNotFoundError:
         raise WealError(f"{path} was not written") from None
-    names = text[0].split()
+    lines = [line.split() for line in text if line.strip()]
+    if len(lines) < 2 or any(len(words) != len(lines[0]) for words in lines[1:]):
+        raise WealError(f"{path}: columns do not match the header")
+    names = lines[0]
     try:
-        rows = np.array([[float(word) for word in line.split()] for line in text[1:] if line.strip()])
+        rows = np.array([[float(word) for word in words] for words in lines[1:]])
     except ValueError:
         raise WealError(f"{path}: a value is not a number") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or not len(rows):
-        raise WealError(f"{path}: columns do not match the header")
     return {name: rows[:, column] for column, name in enumerate(names)}
 
 
@@ -297,6 +301,32 @@ def run(kit_name, build_root, jobs=2):
     writer.writerow(HEADER)
     writer.writerows(rows)
     return buffer.getvalue()
+
+
+def at_corner(kit, corner, build_root=None):
+    """The unit-device table at one corner as {(label, device, l, quantity, bias): value}, keyed by
+    corner.label(). Simulated once per corner description into its own folder under build/ and
+    taken from there while the deck is unchanged."""
+    corner = replace(corner, name=corner.label())
+    folder = Path(build_root or ROOT / "build") / "characterize" / kit["name"] / "corners" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = _deck(kit, corner)
+    digest = hashlib.sha256(deck.encode()).hexdigest()
+    done = folder / "done"
+
+    # one run per folder even when several post scripts ask for the same corner at once
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.is_file() or done.read_text().strip() != digest:
+            done.unlink(missing_ok=True)
+            spice.run(kit, deck, folder)
+            done.write_text(digest + "\n")
+        rows = _extract(kit, corner, folder)
+
+    table = {}
+    for name, device, length, quantity, bias, value in rows:
+        table[(name, device, float(length), quantity, bias)] = float(value)
+    return table
 
 
 def table_path(kit_name):

@@ -497,25 +497,9 @@ def codes_figures(run):
 
 # command line
 
-def signoff_corner(environ):
-    """The corner of this run as signoff describes it. A row's at = {...} changes vdd or vddh under the
-    same corner name, so the conditions count and the name does not."""
-    texts = {}
-    for key in ("corner", "process", "vdd", "temp", "vddh", "res", "cap"):
-        variable = f"SIGNOFF_{key.upper()}"
-        texts[key] = environ.get(variable, "").strip()
-        if not texts[key]:
-            raise WealError(f"{variable} is not set")
-    numbers = {}
-    for key in ("vdd", "temp", "vddh"):
-        try:
-            numbers[key] = float(texts[key])
-        except ValueError:
-            numbers[key] = math.nan
-        if not math.isfinite(numbers[key]):
-            raise WealError(f"SIGNOFF_{key.upper()} is {texts[key]!r}, not a number")
-    return kits.Corner(texts["corner"], texts["process"], numbers["vdd"], numbers["temp"], texts["res"],
-                       texts["cap"], numbers["vddh"])
+def signoff_corner(environ, kit_name="sky130"):
+    """The corner of this run as signoff describes it (see kit.from_environment)."""
+    return kits.from_environment(kits.load(kit_name), environ)
 
 
 def unit_interval(kit, environ):
@@ -537,7 +521,7 @@ def make_run(bench_name, folder, kit, environ):
     if bench_name == "codes":
         return CodesRun(folder, kit, ui), codes_figures
     try:
-        corner = signoff_corner(environ)
+        corner = signoff_corner(environ, kit["name"])
     except WealError as error:
         corner = error
     if bench_name == "front":

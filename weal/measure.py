@@ -209,7 +209,11 @@ class SliceRun:
         return max(abs(level / design - 1) for level in self.on_levels()) * 100
 
     def ioff_ua(self):
-        return abs(self.settled("zeros")) * 1e6
+        # Read on the probed slice's own port current, not on the replica difference, because a leak
+        # of the cell (an output unit stuck on, say) flows in the disabled slice too and would cancel.
+        # By the last of the 32 zeros out has been flat for 31 UI, dozens of its time constants, so
+        # the drain capacitance carries no displacement current and the replica is not needed.
+        return abs(float(self.at(OUT, [self.run_bits("zeros")[-1]])[0])) * 1e6
 
     def first_bit(self):
         swing = self.settled("ones") - self.settled("zeros")
@@ -338,6 +342,11 @@ def load_targets(kit, corner):
     return slice_targets(kit, corner)
 
 
+def signoff_corner(kit_name):
+    """The corner of this run, from its conditions as signoff sets them."""
+    return kits.from_environment(kits.load(kit_name))
+
+
 def environment_number(name):
     text = os.environ.get(name)
     if text is None:
@@ -369,13 +378,12 @@ def main(argv=None, targets=None):
         return front.main(args.bench, kit, folder)
 
     # The predictions come from weal.predict, so a missing or failing predictor
-    # fails the two error figures and leaves the rest to be printed.
+    # fails the figures that need them and leaves the rest to be printed.
     if targets is None:
-        corner = os.environ.get("SIGNOFF_CORNER")
         try:
-            if not corner:
-                raise WealError("SIGNOFF_CORNER is not set")
+            corner = signoff_corner(args.kit)
             targets = load_targets(args.kit, corner)
+            print(f"predictions at {corner.describe()}")
         except WealError as error:
             targets = error
         except Exception as error:
