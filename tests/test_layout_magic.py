@@ -10,7 +10,7 @@ import pytest
 
 from weal import ROOT, design
 from weal.errors import WealError
-from weal.layout import magic
+from weal.layout import common, magic
 from weal.layout.placer import mirror_row
 
 DESIGN = ROOT / "designs" / "sky130.toml"
@@ -253,23 +253,23 @@ rect -500 -500 500 500
 def test_read_mag_scales_to_nm(tmp_path, scale, nm):
     path = tmp_path / "cell.mag"
     path.write_text(MAG.format(scale=scale))
-    layers = magic.read_mag(path)
+    layers = common.read_mag(path)
     assert "checkpaint" not in layers
-    assert layers["metal1"][0] == magic.Rect(-23 * nm, -100 * nm, 23 * nm, 100 * nm)
+    assert layers["metal1"][0] == common.Rect(-23 * nm, -100 * nm, 23 * nm, 100 * nm)
 
 
 def test_cell_with_the_wrong_column_count_raises(tmp_path):
     path = tmp_path / "cell.mag"
     path.write_text(MAG.format(scale="magscale 1 2\n"))
-    assert len(magic.mos_cell("cell", path, 1).columns) == 2
+    assert len(common.mos_cell("cell", path, 1).columns) == 2
     with pytest.raises(WealError, match="2 source/drain columns for 2 fingers"):
-        magic.mos_cell("cell", path, 2)
+        common.mos_cell("cell", path, 2)
 
 
 def test_merge_gives_the_same_groups_in_either_order():
-    left = magic.Rect(0, 0, 10, 10)
-    touching = magic.Rect(10, 5, 30, 20)
-    apart = magic.Rect(50, 0, 60, 40)
-    groups = [magic.Rect(0, 0, 30, 20), magic.Rect(50, 0, 60, 40)]
-    assert magic.merge([left, touching, apart]) == groups
-    assert magic.merge([apart, touching, left]) == groups
+    left = common.Rect(0, 0, 10, 10)
+    touching = common.Rect(10, 5, 30, 20)
+    apart = common.Rect(50, 0, 60, 40)
+    groups = [common.Rect(0, 0, 30, 20), common.Rect(50, 0, 60, 40)]
+    assert common.merge([left, touching, apart]) == groups
+    assert common.merge([apart, touching, left]) == groups

@@ -1,32 +1,21 @@
 """Magic layout of the SKY130 LFD slice, drawn with the kit's own device generators."""
 
-import json
-import os
-import re
 import shutil
-import subprocess
 import tempfile
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from weal import ROOT, design
 from weal.errors import WealError
+from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, LANE, MIM, MIM_SIDE, RING, RISER, SESSION_UNIT, THICK_N,
+                                THICK_P, THIN_N, THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, bound, cell_key,
+                                generated_cells, make_cells, subckt_ports, tcl_script, um, write_layout)
 from weal.layout.placer import mirror_row
 
 CELL = "ldd_lfd_slice"
 TEMPLATE = ROOT / "weal" / "templates" / f"{CELL}.spice.j2"
 PROBED_NETS = ("g",)
 MIRROR = {"ref": "mr", "out": "mo", "dummy": "md"}
-
-THICK_P = "sky130_fd_pr__pfet_g5v0d10v5"
-THICK_N = "sky130_fd_pr__nfet_g5v0d10v5"
-THIN_N = "sky130_fd_pr__nfet_01v8"
-THIN_P = "sky130_fd_pr__pfet_01v8"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 LOWER_ORDER = (THICK_N, THIN_N, THIN_P, MIM)
-
-MIM_SIDE = (2.0, 30.0)  # um, the generator's own limits
-FINGER_MIN = 0.9  # um, room for a via1 on each column beside the bar gap
 MIRROR_FINGER_MIN = 1.25  # um, so the gate's met2 drop clears the source bars
 
 PORT_KIND = {"d": ("input", "signal"), "db": ("input", "signal"), "en": ("input", "signal"),
@@ -34,27 +23,10 @@ PORT_KIND = {"d": ("input", "signal"), "db": ("input", "signal"), "en": ("input"
              "vddh": ("inout", "power"), "vss": ("inout", "ground")}
 
 # Lengths from here on are integer nm on the kit's 5 nm grid.
-GRID = 5
-SESSION_UNIT = 5  # nm per internal unit once the kit's magicrc has halved the grid
-
-CUT = 170
-VIA1 = 260
-VIA2 = 280
-VIA3 = 320
-PAD1 = 180  # half width of met1 under a via1
-RING = 410
 RING_CLEAR = 600
-
-GATE_BAR = 420
-STRAP = 360
-STRAP_GAP = 500
-BAR_GAP = 70  # half the met2 space between a drain and a source bar
-BAR_MAX = 1500
 BAND_GAP = 250  # half the met3 space between the out and vddh bands over the mirror
 WIDE_SPACE = 450  # met3 beside a band over 3 um wide keeps 0.4 um (met3.3d)
 
-LANE = 900
-RISER = 400
 TRACK = 400
 TRACK_PITCH = 600
 
@@ -63,270 +35,6 @@ THIN_THICK_GAP = 2500
 MIM_GAP = 2000
 MIM_VIA_CLEAR = 1450  # unrelated met3 stays 1.34 um from the MIM (capm.11)
 WELL_MARGIN = RING_CLEAR + RING + 300
-GENERATOR_FAULT = re.compile(r"(width|height) must be at least")
-
-
-def snap(value_um):
-    return round(value_um * 1000 / GRID) * GRID
-
-
-def um(value):
-    return f"{value / 1000:.3f}"
-
-
-@dataclass(frozen=True)
-class Rect:
-    x0: int
-    y0: int
-    x1: int
-    y1: int
-
-    def moved(self, dx, dy):
-        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-
-    def union(self, other):
-        return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
-
-    def grown(self, margin):
-        return Rect(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
-
-    def touches(self, other):
-        return self.x0 <= other.x1 and other.x0 <= self.x1 and self.y0 <= other.y1 and other.y0 <= self.y1
-
-    @property
-    def width(self):
-        return self.x1 - self.x0
-
-    @property
-    def height(self):
-        return self.y1 - self.y0
-
-
-def bound(rects):
-    rects = list(rects)
-    box = rects[0]
-    for rect in rects[1:]:
-        box = box.union(rect)
-    return box
-
-
-def merge(rects):
-    """Bounding boxes of the groups of touching rectangles, left to right."""
-    groups = []
-    for rect in rects:
-        joined = [group for group in groups if any(rect.touches(member) for member in group)]
-        merged = [rect]
-        for group in joined:
-            merged.extend(group)
-            groups.remove(group)
-        groups.append(merged)
-    return sorted((bound(group) for group in groups), key=lambda box: (box.x0, box.y0))
-
-
-# Generated cells
-
-def read_mag(path):
-    """Rectangles of a .mag file by layer, in nm."""
-    layers = {}
-    layer = None
-    scale = 10  # Magic leaves out the magscale line when a cell fits the 10 nm grid
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if line.startswith("magscale"):
-            scale = 10 * int(words[1]) // int(words[2])
-        elif line.startswith("<< "):
-            layer = line[3:-3]
-        elif words[:1] == ["rect"] and layer:
-            layers.setdefault(layer, []).append(Rect(*(int(value) * scale for value in words[1:5])))
-    layers.pop("checkpaint", None)
-    return layers
-
-
-@dataclass
-class MosCell:
-    name: str
-    bbox: Rect
-    columns: list
-    column_top: int
-    top_pads: list
-    bottom_pads: list
-
-
-@dataclass
-class MimCell:
-    name: str
-    bbox: Rect
-    cap: Rect
-    plate: Rect
-    top_metal: Rect
-
-
-def mos_cell(name, path, fingers):
-    layers = read_mag(path)
-    metal = merge(layers.get("metal1", []) + layers.get("viali", []))
-    columns = [shape for shape in metal if shape.y0 < 0 < shape.y1]
-    top = [shape for shape in metal if shape.y0 > 0]
-    bottom = [shape for shape in metal if shape.y1 < 0]
-    if len(columns) != fingers + 1 or not top or not bottom:
-        raise WealError(f"{name}: the generator drew {len(columns)} source/drain columns for {fingers} fingers")
-    tops = {shape.y1 for shape in columns}
-    if len(tops) != 1 or {-shape.y0 for shape in columns} != tops:
-        raise WealError(f"{name}: the generator drew uneven source/drain columns")
-    centres = [(shape.x0 + shape.x1) // (2 * GRID) * GRID for shape in columns]
-    drawn = bound(rect for rects in layers.values() for rect in rects)
-    return MosCell(name, drawn, centres, tops.pop(), top, bottom)
-
-
-def mim_cell(name, path):
-    layers = read_mag(path)
-    cap = layers.get("mimcap", []) + layers.get("mimcapcontact", [])
-    plates = merge(layers.get("metal3", []) + layers.get("via3", []))
-    if not cap or len(plates) != 1:
-        raise WealError(f"{name}: the generator drew no single MIM plate")
-    cap = bound(cap)
-    top = [shape for shape in merge(layers.get("metal4", []) + layers.get("mimcapcontact", [])) if shape.touches(cap)]
-    if len(top) != 1:
-        raise WealError(f"{name}: the generator drew no single top plate")
-    drawn = bound(rect for rects in layers.values() for rect in rects)
-    return MimCell(name, drawn, cap, plates[0], top[0])
-
-
-# Drawing
-
-@dataclass
-class Drawing:
-    shapes: list = field(default_factory=list)
-    instances: list = field(default_factory=list)
-    labels: list = field(default_factory=list)
-
-    def box(self, layer, x0, y0, x1, y1):
-        if x0 >= x1 or y0 >= y1 or any(value % GRID for value in (x0, y0, x1, y1)):
-            raise WealError(f"internal: {layer} rectangle {x0} {y0} {x1} {y1} is empty or off the grid")
-        self.shapes.append((layer, Rect(x0, y0, x1, y1)))
-
-    def via1(self, x, y0, y1):
-        """A via1 column centred on x, with met1 widened beside it and met2 above and below."""
-        half = VIA1 // 2
-        self.box("via1", x - half, y0, x + half, y1)
-        self.box("m1", x - PAD1, y0, x + PAD1, y1)
-        self.box("m2", x - half, y0 - 50, x + half, y1 + 50)
-
-    def via2(self, x0, y0, x1, y1):
-        self.box("via2", x0, y0, x1, y1)
-        self.box("m2", x0, y0 - 50, x1, y1 + 50)
-        self.box("m3", x0 - 50, y0 - 25, x1 + 50, y1 + 25)
-
-    def via3(self, x0, y0, x1, y1):
-        self.box("via3", x0, y0, x1, y1)
-        self.box("m3", x0 - 50, y0, x1 + 50, y1)
-        self.box("m4", x0 - 5, y0 - 5, x1 + 5, y1 + 5)
-
-    def strip(self, rect, tap, contact):
-        """A tap strip with its contacts up to met1."""
-        inset = (RING - CUT) // 2
-        for layer in (tap, "li", "m1"):
-            self.box(layer, rect.x0, rect.y0, rect.x1, rect.y1)
-        for layer in (contact, "mcon"):
-            self.box(layer, rect.x0 + inset, rect.y0 + inset, rect.x1 - inset, rect.y1 - inset)
-
-    def ring(self, outer, tap, contact):
-        """A guard ring whose tap, contacts, li1, mcon and met1 all run round without a break."""
-        x0, y0, x1, y1 = outer.x0, outer.y0, outer.x1, outer.y1
-        for side in (Rect(x0, y0, x1, y0 + RING), Rect(x0, y1 - RING, x1, y1),
-                     Rect(x0, y0, x0 + RING, y1), Rect(x1 - RING, y0, x1, y1)):
-            self.strip(side, tap, contact)
-
-    def riser_stack(self, x, top):
-        """met1 up to a met3 riser at x, just under top; returns the riser's foot."""
-        self.via1(x, top - 335, top - 75)
-        self.box("m2", x - RISER // 2, top - 385, x + RISER // 2, top - 25)
-        self.via2(x - VIA2 // 2, top - 345, x + VIA2 // 2, top - 65)
-        return top - 370
-
-
-class Mos:
-    """A generated transistor with its gate bars, gate strap and met2 source and drain bars.
-
-    The drain and source columns alternate from the left, drains first. The bars lie
-    either side of the middle, so a riser or band reaches each one from above.
-    """
-
-    def __init__(self, instance, device, cell, via2_floor):
-        self.instance, self.device, self.cell = instance, device, cell
-        self.role = None
-        self.in_well = False
-        self.x = self.y = 0
-        self.lanes = {}
-        columns = cell.columns
-        top = min(pad.y0 for pad in cell.top_pads)
-        bottom = max(pad.y1 for pad in cell.bottom_pads)
-        strap_x0 = columns[0] - STRAP_GAP - STRAP
-        self.top_bar = Rect(strap_x0, top, max(pad.x1 for pad in cell.top_pads), top + GATE_BAR)
-        self.bottom_bar = Rect(strap_x0, bottom - GATE_BAR, max(pad.x1 for pad in cell.bottom_pads), bottom)
-        self.strap = Rect(strap_x0, self.bottom_bar.y0, strap_x0 + STRAP, self.top_bar.y1)
-        self.bar_high = max(min(cell.column_top, BAR_GAP + BAR_MAX), via2_floor + VIA2 + 50)
-        self.via1_top = min(self.bar_high, cell.column_top) - 50
-        if self.via1_top - (BAR_GAP + 50) < VIA1:
-            raise WealError(f"{instance}: its fingers leave no room for a via1")
-        self.bar_x = (columns[0] - PAD1, columns[-1] + PAD1)
-
-    def add_lanes(self, terminals):
-        """One riser lane per terminal, from the first column rightwards."""
-        for index, terminal in enumerate(terminals):
-            self.lanes[terminal] = self.cell.columns[0] + 100 + index * LANE
-        right = max(self.lanes.values()) + RISER // 2
-        self.bar_x = (self.bar_x[0], max(self.bar_x[1], right))
-        self.top_bar = Rect(self.top_bar.x0, self.top_bar.y0, max(self.top_bar.x1, right), self.top_bar.y1)
-
-    def extent(self):
-        """Everything this transistor draws, relative to its origin."""
-        parts = [self.cell.bbox, self.strap, self.top_bar, self.bottom_bar,
-                 Rect(self.bar_x[0], -self.bar_high, self.bar_x[1], self.bar_high)]
-        if "g" in self.lanes:
-            parts.append(self.gate_pad(self.lanes["g"]))
-        return bound(parts)
-
-    def gate_pad(self, x):
-        return Rect(x - RISER // 2, self.top_bar.y0 + 30, x + RISER // 2, self.top_bar.y0 + 390)
-
-    def draw(self, drawing, gate_bars=True):
-        x, y = self.x, self.y
-        drawing.instances.append((self.cell.name, self.instance, x, y))
-
-        if gate_bars:
-            for bar in (self.top_bar, self.bottom_bar, self.strap):
-                bar = bar.moved(x, y)
-                drawing.box("m1", bar.x0, bar.y0, bar.x1, bar.y1)
-
-        # source and drain bars
-        drawing.box("m2", x + self.bar_x[0], y + BAR_GAP, x + self.bar_x[1], y + self.bar_high)
-        drawing.box("m2", x + self.bar_x[0], y - self.bar_high, x + self.bar_x[1], y - BAR_GAP)
-        for column in self.cell.columns[0::2]:
-            drawing.via1(x + column, y + BAR_GAP + 50, y + self.via1_top)
-        for column in self.cell.columns[1::2]:
-            drawing.via1(x + column, y - self.via1_top, y - BAR_GAP - 50)
-
-    def risers(self, drawing):
-        """Vias under each lane's riser, as (net, x, lowest y of the riser)."""
-        found = []
-        half = VIA2 // 2
-        for terminal, lane in self.lanes.items():
-            x, y = self.x + lane, self.y
-            if terminal == "d":
-                drawing.via2(x - half, y + BAR_GAP + 50, x + half, y + self.bar_high - 50)
-                foot = y + BAR_GAP + 25
-            elif terminal == "s":
-                drawing.via2(x - half, y - self.bar_high + 50, x + half, y - BAR_GAP - 50)
-                foot = y - self.bar_high + 25
-            else:
-                bar = self.top_bar.moved(self.x, y)
-                pad = self.gate_pad(lane).moved(self.x, y)
-                drawing.via1(x, bar.y0 + 80, bar.y0 + 340)
-                drawing.box("m2", pad.x0, pad.y0, pad.x1, pad.y1)
-                drawing.via2(x - half, bar.y0 + 70, x + half, bar.y0 + 350)
-                foot = bar.y0 + 45
-            found.append((self.device.nets[terminal], x, foot))
-        return found
 
 
 class Mim:
@@ -381,17 +89,13 @@ class WellGroup:
 # Design point
 
 def ports():
-    match = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", TEMPLATE.read_text(), re.MULTILINE)
-    if not match:
-        raise WealError(f"{TEMPLATE}: no .subckt {CELL} line")
-    return match.group(1).split()
+    return subckt_ports(TEMPLATE, CELL)
 
 
-def finger(device):
+def check_finger(device):
     width = device.w / device.nf
     if width < FINGER_MIN:
         raise WealError(f"device {device.name}: fingers of {width:.3f} um are under the writer's {FINGER_MIN} um")
-    return snap(width), snap(device.l)
 
 
 def read_design(design_path):
@@ -427,7 +131,7 @@ def read_design(design_path):
             raise WealError(f"{where}: device {device.name}: only the mirror may reach {out.nets['d']}")
     for device in units + others:
         if device.model != MIM:
-            finger(device)
+            check_finger(device)
     if ref.w / ref.nf < MIRROR_FINGER_MIN:
         raise WealError(f"{where}: mirror fingers under {MIRROR_FINGER_MIN} um leave the gate drop no room")
 
@@ -440,75 +144,6 @@ def read_design(design_path):
     if missing:
         raise WealError(f"{where}: ports {', '.join(missing)} reach no device")
     return point, devices, others, substrate.pop(), wells.pop() if wells else None
-
-
-def cell_key(device):
-    """The generator and its parameters. Magic's w is one finger's width, the design's the whole device's."""
-    if device.model == MIM:
-        return device.model, f"w {um(snap(device.w))} l {um(snap(device.l))}"
-    width, length = finger(device)
-    return device.model, f"w {um(width)} l {um(length)} nf {device.nf} guard 0"
-
-
-# Magic runs
-
-def magic_command(script):
-    executable = shutil.which("magic")
-    if not executable:
-        raise WealError("magic is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    rcfile = Path(root or "/nonexistent") / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not root or not rcfile.is_file():
-        raise WealError(f"no sky130A magicrc under PDK_ROOT ({root or 'unset'})")
-    return [executable, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(Path(script).resolve())]
-
-
-def run_magic(script, workdir, log, timeout=600):
-    command = magic_command(script)
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(command, cwd=workdir, stdin=subprocess.DEVNULL, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise WealError(f"magic ran past {timeout} s on {script.name}") from None
-    except OSError as error:
-        raise WealError(f"magic could not start: {error}") from None
-
-    # Magic exits 0 after an error in a script, and the generators only print what they could not draw.
-    text = Path(log).read_text(errors="replace")
-    failures = [line for line in text.splitlines()
-                if line.startswith(("weal failed:", "Error parsing")) or GENERATOR_FAULT.search(line)]
-    if result.returncode or failures or "weal done" not in text:
-        reason = failures[0] if failures else f"exit status {result.returncode} and no completion line"
-        raise WealError(f"magic failed on {script.name}: {reason}")
-
-
-def tcl_script(header, body):
-    lines = [f"# {header}", "if {[catch {", "    units internal", "    snap internal", "    drc off"]
-    lines += [f"    {line}" if line else "" for line in body]
-    lines += ["} message]} {", '    puts "weal failed: [string map {\\n { }} $message]"', "    exit 1", "}",
-              'puts "weal done"', "quit -noprompt", ""]
-    return "\n".join(lines)
-
-
-def make_cells(keys):
-    return [f"set cell({index}) [magic::gencell_makecell sky130::{model} {parameters}]"
-            for index, (model, parameters) in enumerate(keys)]
-
-
-def probe(keys, folder):
-    """Draws each distinct device once, so the wiring follows the generator's own geometry."""
-    folder.mkdir()
-    body = make_cells(keys)
-    for index in range(len(keys)):
-        body += [f"load $cell({index})", f"save $cell({index})", f'puts "weal cell {index} $cell({index})"']
-    script = folder / "probe.tcl"
-    script.write_text(tcl_script(f"Probe of the device generators for {CELL}", body))
-    run_magic(script, folder, folder / "probe.log")
-    names = dict(re.findall(r"^weal cell (\d+) (\S+)$", (folder / "probe.log").read_text(), re.MULTILINE))
-    if len(names) != len(keys):
-        raise WealError("magic named fewer probe cells than it drew")
-    return [names[str(index)] for index in range(len(keys))]
 
 
 # Floorplan and wiring
@@ -805,6 +440,7 @@ class Slice:
 
 # Entry point
 
+
 def build(design_path, build_root):
     """Writes the slice's Magic script and placement and runs Magic for its .mag, GDS and LEF.
 
@@ -822,39 +458,12 @@ def build(design_path, build_root):
     fingers = {cell_key(device): device.nf for device in point["devices"]}
     work = Path(tempfile.mkdtemp(prefix=".layout-", dir=build_root))
     try:
-        names = probe(keys, work / "probe")
-        cells = {}
-        for key, name in zip(keys, names):
-            path = work / "probe" / f"{name}.mag"
-            if not path.is_file():
-                raise WealError(f"magic wrote no {path.name}")
-            cells[key] = mim_cell(name, path) if key[0] == MIM else mos_cell(name, path, fingers[key])
-
+        cells = generated_cells(keys, fingers, work / "probe", CELL)
         layout = Slice(devices, others, substrate, well, cells, source.as_posix())
         layout.place_mirror()
         layout.place_lower()
         layout.arrange()
         layout.draw()
-
-        folders = {name: work / name for name in ("layout", "mag", "gds", "lef")}
-        for folder in folders.values():
-            folder.mkdir()
-        written = {"tcl": folders["layout"] / f"{CELL}.tcl", "place": folders["layout"] / f"{CELL}.place.json",
-                   "log": folders["layout"] / "magic.log", "mag": folders["mag"] / f"{CELL}.mag",
-                   "gds": folders["gds"] / f"{CELL}.gds", "lef": folders["lef"] / f"{CELL}.lef"}
-        written["tcl"].write_text(layout.script(keys))
-        written["place"].write_text(json.dumps(layout.placement(), indent=1) + "\n")
-        run_magic(written["tcl"], folders["mag"], written["log"])
-        for path in written.values():
-            if not path.is_file() or path.stat().st_size == 0:
-                raise WealError(f"magic wrote no {path.name}")
-        lef = written["lef"]
-        lef.write_text(f"# Generated by weal layout --kit sky130 from {source.as_posix()} (Magic lef write)\n" + lef.read_text())
-
-        for name, folder in folders.items():
-            (build_root / name).mkdir(exist_ok=True)
-            for path in sorted(folder.iterdir()):
-                os.replace(path, build_root / name / path.name)
-        return {kind: build_root / path.parent.name / path.name for kind, path in written.items()}
+        return write_layout(CELL, layout.script(keys), layout.placement(), work, build_root, source.as_posix())
     finally:
         shutil.rmtree(work, ignore_errors=True)
