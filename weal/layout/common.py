@@ -228,9 +228,10 @@ class Mos:
     The drain and source columns alternate from the left, drains first. The bars lie
     either side of the middle, so a riser or band reaches each one from above.
 
-    A narrow transistor (one finger too short for the via1 columns) has its gate bar on
-    top only, and its drain and source reach out on met1 to a via1 beside each column, so
-    its drain bar lies to the left and its source bar to the right, both across the middle.
+    A narrow transistor (one finger too short for the via1 columns) has no strap, its gate
+    is reached on the top bar only, and its drain and source reach out on met1 to a via1
+    beside each column, so its drain bar lies to the left and its source bar to the right,
+    both across the middle.
     """
 
     def __init__(self, instance, device, cell, via2_floor, narrow=False):
@@ -247,10 +248,14 @@ class Mos:
                 raise WealError(f"{instance}: a finger under {FINGER_MIN} um can't be drawn as {len(columns) - 1} fingers")
             self.top_bar = Rect(min(pad.x0 for pad in cell.top_pads), top, max(pad.x1 for pad in cell.top_pads),
                                 top + GATE_BAR)
+            bottom = max(pad.y1 for pad in cell.bottom_pads)
+            self.bottom_bar = Rect(min(pad.x0 for pad in cell.bottom_pads), bottom - GATE_BAR,
+                                   max(pad.x1 for pad in cell.bottom_pads), bottom)
             if top + 20 - NARROW_BAR < 140:
                 raise WealError(f"{instance}: its gate contact leaves no room for the met2 bars")
             self.pad_x = (columns[0] - NARROW_REACH, columns[1] + NARROW_REACH)
-            self.bar_x = (self.pad_x[0] - VIA1 // 2, self.pad_x[1] + VIA1 // 2)
+            self.drain_x = (self.pad_x[0] - VIA1 // 2, self.pad_x[0] + VIA1 // 2)
+            self.source_x = (self.pad_x[1] - VIA1 // 2, self.pad_x[1] + VIA1 // 2)
             return
         bottom = max(pad.y1 for pad in cell.bottom_pads)
         strap_x0 = columns[0] - STRAP_GAP - STRAP
@@ -274,9 +279,9 @@ class Mos:
         left, right = x - RISER // 2, x + RISER // 2
         if self.narrow:
             if terminal == "d":
-                self.bar_x = (min(self.bar_x[0], left), self.bar_x[1])
+                self.drain_x = (min(self.drain_x[0], left), max(self.drain_x[1], right))
             elif terminal == "s":
-                self.bar_x = (self.bar_x[0], max(self.bar_x[1], right))
+                self.source_x = (min(self.source_x[0], left), max(self.source_x[1], right))
         elif terminal != "g":
             self.bar_x = (min(self.bar_x[0], left), max(self.bar_x[1], right))
         if terminal == "g" or not self.narrow:
@@ -284,16 +289,18 @@ class Mos:
             self.top_bar = Rect(min(bar.x0, left), bar.y0, max(bar.x1, right), bar.y1)
 
     def lane_range(self, terminal):
-        """Where a terminal's riser may stand, relative to the origin, before any bar is stretched."""
+        """Where a terminal's riser may stand, relative to the origin: a narrow drain left of the middle,
+        a narrow source right of it, so their bars keep apart however far they stretch."""
         if not self.narrow or terminal == "g":
             return None
-        return (None, self.pad_x[0]) if terminal == "d" else (self.pad_x[1], None)
+        middle = sum(self.cell.columns) // 2
+        return (None, middle - RISER // 2 - 70) if terminal == "d" else (middle + RISER // 2 + 70, None)
 
     def extent(self):
         """Everything this transistor draws, relative to its origin."""
         if self.narrow:
-            parts = [self.cell.bbox, self.top_bar,
-                     Rect(self.bar_x[0], -NARROW_BAR, self.bar_x[1], NARROW_BAR),
+            parts = [self.cell.bbox, self.top_bar, self.bottom_bar,
+                     Rect(self.drain_x[0], -NARROW_BAR, self.source_x[1], NARROW_BAR),
                      Rect(self.pad_x[0] - PAD1, -NARROW_BAR, self.pad_x[1] + PAD1, NARROW_BAR)]
         else:
             parts = [self.cell.bbox, self.strap, self.top_bar, self.bottom_bar,
@@ -327,16 +334,17 @@ class Mos:
 
     def draw_narrow(self, drawing):
         x, y = self.x, self.y
-        bar = self.top_bar.moved(x, y)
-        drawing.box("m1", bar.x0, bar.y0, bar.x1, bar.y1)
+        for bar in (self.top_bar, self.bottom_bar):
+            bar = bar.moved(x, y)
+            drawing.box("m1", bar.x0, bar.y0, bar.x1, bar.y1)
         half = VIA1 // 2
         drain, source = self.cell.columns
         drawing.box("m1", x + self.pad_x[0] - PAD1, y - half, x + drain, y + half)
         drawing.box("m1", x + source, y - half, x + self.pad_x[1] + PAD1, y + half)
         for pad in self.pad_x:
             drawing.via1(x + pad, y - half, y + half)
-        drawing.box("m2", x + self.bar_x[0], y - NARROW_BAR, x + self.pad_x[0] + half, y + NARROW_BAR)
-        drawing.box("m2", x + self.pad_x[1] - half, y - NARROW_BAR, x + self.bar_x[1], y + NARROW_BAR)
+        drawing.box("m2", x + self.drain_x[0], y - NARROW_BAR, x + self.drain_x[1], y + NARROW_BAR)
+        drawing.box("m2", x + self.source_x[0], y - NARROW_BAR, x + self.source_x[1], y + NARROW_BAR)
 
     def pads(self, drawing):
         """Vias under each lane's riser, as (terminal, net, met3 pad) in the parent's coordinates."""
@@ -431,6 +439,40 @@ def tcl_script(header, body):
 def make_cells(keys):
     return [f"set cell({index}) [magic::gencell_makecell sky130::{model} {parameters}]"
             for index, (model, parameters) in enumerate(keys)]
+
+
+def layout_script(cells, keys, drawings, source, port_kind, default_kind=("inout", "signal")):
+    """The Magic script that makes the generated cells and then each (name, drawing), the last one on top."""
+    body = make_cells(keys)
+
+    # the generator names a cell by a hash of its parameters, so a changed name means changed geometry
+    index_of = {}
+    for index, key in enumerate(keys):
+        name = cells[key].name
+        index_of[name] = index
+        body.append(f'if {{$cell({index}) ne "{name}"}} {{error "the generator gave $cell({index}), not {name}"}}')
+
+    for name, drawing in drawings:
+        body += ["", f"cellname create {name}", f"load {name}", "box values 0 0 0 0"]
+        for child, instance, x, y in drawing.instances:
+            reference = f"$cell({index_of[child]})" if child in index_of else child
+            body += [f"getcell {reference} child 0 0 parent {x // SESSION_UNIT} {y // SESSION_UNIT}",
+                     f"identify {instance}"]
+        body.append("")
+        for layer, rect in drawing.shapes:
+            body.append(f"box values {um(rect.x0)}um {um(rect.y0)}um {um(rect.x1)}um {um(rect.y1)}um; paint {layer}")
+        body.append("")
+        for net, layer, rect, port in drawing.labels:
+            body += [f"box values {um(rect.x0)}um {um(rect.y0)}um {um(rect.x1)}um {um(rect.y1)}um",
+                     f"label {net} FreeSans 0.4um 0 0 0 c {layer}"]
+            if port:
+                direction, use = port_kind.get(net, default_kind)
+                body += [f"port make {port}", f"port class {direction}", f"port use {use}"]
+    top = drawings[-1][0]
+    written = " ".join([name for name, _ in drawings[:-1]] + [f"$cell({index})" for index in range(len(keys))])
+    body += ["", "select top cell", f"writeall force {top} {written}", f"gds write ../gds/{top}.gds",
+             f"lef write ../lef/{top}.lef"]
+    return tcl_script(f"{top}, written by weal layout --kit sky130 from {source}; run it in the mag folder", body)
 
 
 def probe(keys, folder, cell):

@@ -6,9 +6,9 @@ from pathlib import Path
 
 from weal import ROOT, design
 from weal.errors import WealError
-from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, LANE, MIM, MIM_SIDE, RING, RISER, SESSION_UNIT, THICK_N,
-                                THICK_P, THIN_N, THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, bound, cell_key,
-                                generated_cells, make_cells, subckt_ports, tcl_script, um, write_layout)
+from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, LANE, MIM, MIM_SIDE, RING, RISER, THICK_N, THICK_P, THIN_N,
+                                THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, bound, cell_key, generated_cells,
+                                layout_script, subckt_ports, write_layout)
 from weal.layout.placer import mirror_row
 
 CELL = "ldd_lfd_slice"
@@ -408,34 +408,7 @@ class Slice:
         return {"cell": CELL, "rows": [{"name": "mirror", "units": units}]}
 
     def script(self, keys):
-        body = make_cells(keys)
-
-        # the generator names a cell by a hash of its parameters, so a changed name means changed geometry
-        index_of = {}
-        for index, key in enumerate(keys):
-            name = self.cells[key].name
-            index_of[name] = index
-            body.append(f'if {{$cell({index}) ne "{name}"}} {{error "the generator gave $cell({index}), not {name}"}}')
-
-        body += ["", f"cellname create {CELL}", f"load {CELL}", "box values 0 0 0 0"]
-        for name, instance, x, y in self.drawing.instances:
-            body += [f"getcell $cell({index_of[name]}) child 0 0 parent {x // SESSION_UNIT} {y // SESSION_UNIT}",
-                     f"identify {instance}"]
-        body.append("")
-        for layer, rect in self.drawing.shapes:
-            body.append(f"box values {um(rect.x0)}um {um(rect.y0)}um {um(rect.x1)}um {um(rect.y1)}um; paint {layer}")
-        body.append("")
-        for net, layer, rect, port in self.drawing.labels:
-            body += [f"box values {um(rect.x0)}um {um(rect.y0)}um {um(rect.x1)}um {um(rect.y1)}um",
-                     f"label {net} FreeSans 0.4um 0 0 0 c {layer}"]
-            if port:
-                direction, use = PORT_KIND.get(net, ("inout", "signal"))
-                body += [f"port make {port}", f"port class {direction}", f"port use {use}"]
-        cells = " ".join(f"$cell({index})" for index in range(len(keys)))
-        body += ["", "select top cell", f"writeall force {CELL} {cells}", f"gds write ../gds/{CELL}.gds",
-                 f"lef write ../lef/{CELL}.lef"]
-        header = f"{CELL}, written by weal layout --kit sky130 from {self.source}; run it in the mag folder"
-        return tcl_script(header, body)
+        return layout_script(self.cells, keys, [(CELL, self.drawing)], self.source, PORT_KIND)
 
 
 # Entry point
