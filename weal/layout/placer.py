@@ -39,3 +39,18 @@ def mirror_row(references: int, outputs: int, dummies: int = 1) -> list[Slot]:
         counts[role] += 1
         slots.append(Slot(role, counts[role], column))
     return slots
+
+
+def binary_row(bits: int) -> list[int]:
+    """The bit of each unit of a binary-weighted group, 2^bits - 1 units in a row.
+
+    The top bit takes every other place from the first, and the bits below fill the
+    places between in the same pattern, so for three bits the row reads 2 1 2 0 2 1 2.
+    The places of every bit are symmetric about the middle, so all bits share its centroid.
+    """
+    if bits < 1:
+        raise WealError(f"a binary group needs at least one bit, not {bits}")
+    if bits == 1:
+        return [0]
+    inner = binary_row(bits - 1)
+    return [bits - 1 if place % 2 == 0 else inner[place // 2] for place in range(2 ** bits - 1)]
