@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from weal.checks.centroid import check
-from weal.layout.placer import mirror_row
+from weal.layout.placer import binary_row, mirror_row
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "centroid"
@@ -184,3 +184,118 @@ def test_unit_without_numbers_fails_from_the_command_line(tmp_path):
     assert code == 1
     assert any("no number for y" in line for line in lines)
     assert lines[-1].startswith("centroid FAIL")
+
+
+# Binary-weighted groups of the HFD
+
+GROUP_PITCH = 15.0
+
+
+def binary_placement(bits=3, groups=("p1", "p2", "s"), order=None):
+    """Groups side by side, each a binary_row of identical units."""
+    listed = []
+    for number, name in enumerate(groups):
+        row = order or binary_row(bits)
+        seen = {}
+        units = []
+        for place, bit in enumerate(row):
+            seen[bit] = seen.get(bit, 0) + 1
+            units.append({"bit": bit, "instance": f"x{name}{bit}u{seen[bit]}",
+                          "x": 7.5 + GROUP_PITCH * (place + 8 * number), "y": 60.0, "w": 15.0, "h": 68.34})
+        listed.append({"name": name, "units": units})
+    return {"cell": "ldd_hfd", "groups": listed}
+
+
+def bit_units(placed, bit, group=0):
+    return [unit for unit in placed["groups"][group]["units"] if unit["bit"] == bit]
+
+
+@pytest.mark.parametrize("bits", [1, 2, 3, 4])
+def test_binary_rows_pass(bits):
+    assert check(binary_placement(bits)) == []
+
+
+@pytest.mark.parametrize("arrange", [list, lambda units: units[::-1], lambda units: units[3:] + units[:3]],
+                         ids=["as_placed", "reversed", "rotated"])
+def test_binary_units_in_any_list_order_pass(arrange):
+    placed = binary_placement()
+    for group in placed["groups"]:
+        group["units"] = arrange(group["units"])
+    assert check(placed) == []
+
+
+def test_grouped_bits_fail():
+    # every bit in one run: 0 1 1 2 2 2 2 puts each bit's centroid off the group's
+    faults = check(binary_placement(order=[0, 1, 1, 2, 2, 2, 2]))
+    assert len(faults) == 9 and all("centroid" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("ones, passes", [([(-1, 0), (1, 0)], True), ([(0, 1), (1, 0)], False)])
+def test_two_dimensional_group(ones, passes):
+    # bit 0 in the middle of a 3 x 3 grid, bit 2 on the corners
+    places = {0: [(0, 0)], 1: ones, 2: [(-1, -1), (1, 1), (-1, 1), (1, -1)]}
+    units = [{"bit": bit, "instance": f"xp1{bit}u{index}", "x": 50.0 + 15.0 * column, "y": 60.0 + 70.0 * row,
+              "w": 15.0, "h": 68.34}
+             for bit, spots in places.items() for index, (column, row) in enumerate(spots, 1)]
+    faults = check({"cell": "ldd_hfd", "groups": [{"name": "p1", "units": units}]})
+    assert (faults == []) is passes, faults
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("bit", [0, 1])
+@pytest.mark.parametrize("past, passes", [(0.0011, False), (0.0009, True)])
+def test_unit_moved_just_past_the_tolerance(axis, bit, past, passes):
+    # One unit of the bit moves by d: its bit's centroid by d / 2^bit, the group's by d / 7.
+    # A unit of bit 2 would take the other bits past the tolerance first.
+    placed = binary_placement()
+    shift = past / (1 / 2 ** bit - 1 / 7)
+    bit_units(placed, bit)[0][axis] += shift
+    faults = check(placed)
+    assert (faults == []) is passes, faults
+    if not passes:
+        assert len(faults) == 1 and f"group p1 bit {bit} centroid" in faults[0]
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (lambda placed: placed["groups"][0]["units"].pop(0), "not 1, 2, 4"),
+    (lambda placed: placed["groups"][1]["units"][3].update(bit=1), "not 1, 2, 4"),
+    (lambda placed: placed["groups"][0]["units"][2].update(w=15.5), "different sizes"),
+    (lambda placed: placed["groups"][0]["units"][2].update(bit=-1), "bit -1"),
+    (lambda placed: placed["groups"][0]["units"][2].update(bit=True), "bit True"),
+    (lambda placed: placed["groups"][0]["units"][2].pop("x"), "no number for x"),
+    (lambda placed: placed["groups"][0]["units"][2].update(h=0), "not positive"),
+    (lambda placed: placed["groups"][2]["units"][0].update(instance="xp10u1"), "appears 2 times"),
+    (lambda placed: placed["groups"][2].update(name="p1"), "appears twice"),
+    (lambda placed: placed["groups"][2].update(units=[]), "no units"),
+    (lambda placed: placed.update(groups=[]), "no groups"),
+    (lambda placed: placed.pop("cell"), "no cell"),
+    (lambda placed: placed.update(rows=[]), "both rows and groups"),
+], ids=["missing_unit", "wrong_weight", "mixed_sizes", "negative_bit", "boolean_bit", "no_x", "zero_height",
+        "duplicate_instance", "duplicate_group", "empty_group", "no_groups", "no_cell", "rows_too"])
+def test_incomplete_binary_placement_fails(edit, reason):
+    placed = binary_placement()
+    edit(placed)
+    faults = check(placed)
+    assert any(reason in fault for fault in faults), faults
+
+
+def test_committed_binary_placement_passes():
+    code, lines = run_cli(CASES / "hfd_groups.json")
+    assert code == 0, lines
+    assert lines[-1].startswith("centroid PASS ldd_hfd: every bit on its group's centroid, p1 (")
+
+
+@pytest.mark.parametrize("name", ["hfd_garbled.json", "hfd_absent.json"])
+def test_unusable_binary_file_fails(name):
+    code, lines = run_cli(CASES / name)
+    assert code == 2 and lines[-1].startswith("centroid FAIL")
+
+
+def test_binary_placement_just_past_the_tolerance_fails_from_the_command_line(tmp_path):
+    placed = binary_placement()
+    bit_units(placed, 0)[0]["x"] += 0.0011 * 7 / 6
+    path = tmp_path / "shifted.json"
+    path.write_text(json.dumps(placed))
+    code, lines = run_cli(path)
+    assert code == 1 and lines[-1] == "centroid FAIL " + str(path) + ": 1 faults", lines
+    assert "group p1 bit 0 centroid" in lines[0]

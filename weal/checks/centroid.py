@@ -1,4 +1,10 @@
-"""Common-centroid check of a mirror placement written by the layout writer."""
+"""Common-centroid check of a placement written by a layout writer.
+
+A mirror placement (rows of ref, out and dummy units) passes when its ref and out units
+share a centroid and dummies end every row. A binary placement (groups of units, each
+unit of one bit) passes when every group holds 2^b identical units of bit b and every
+bit's centroid is the group's.
+"""
 
 import argparse
 import json
@@ -101,6 +107,10 @@ def parse(placement):
 
 def check(placement: dict) -> list[str]:
     """The faults of a placement, empty when it passes."""
+    if isinstance(placement, dict) and "groups" in placement:
+        if "rows" in placement:
+            return ["placement has both rows and groups"]
+        return check_binary(placement)
     groups, faults = parse(placement)
     if faults:
         return faults
@@ -114,6 +124,102 @@ def check(placement: dict) -> list[str]:
             f"differ by ({dx:.4f}, {dy:.4f}) um, more than {TOLERANCE} um"
         )
     return faults
+
+
+# Binary-weighted groups
+
+def binary_unit_faults(unit, label):
+    if not isinstance(unit, dict):
+        return [f"{label} is not an object"]
+    faults = []
+    bit = unit.get("bit")
+    if isinstance(bit, bool) or not isinstance(bit, int) or bit < 0:
+        faults.append(f"{label} has bit {bit!r}, not a whole number from 0")
+    if not isinstance(unit.get("instance"), str) or not unit["instance"]:
+        faults.append(f"{label} has no instance name")
+    for key in ("x", "y", "w", "h"):
+        if not is_number(unit.get(key)):
+            faults.append(f"{label} has no number for {key}")
+    for key in ("w", "h"):
+        if is_number(unit.get(key)) and unit[key] <= 0:
+            faults.append(f"{label} has {key} {unit[key]}, which is not positive")
+    return faults
+
+
+def parse_binary(placement):
+    """Returns ({group name: units}, faults) after checking the form of the placement."""
+    faults = []
+    if not isinstance(placement.get("cell"), str) or not placement["cell"]:
+        faults.append("placement names no cell")
+    listed = placement.get("groups")
+    if not isinstance(listed, list) or not listed:
+        return {}, faults + ["placement has no groups"]
+
+    groups, names = {}, {}
+    for number, group in enumerate(listed, 1):
+        if not isinstance(group, dict):
+            faults.append(f"group {number} is not an object")
+            continue
+        name = group.get("name")
+        label = f"group {name or number}"
+        if not isinstance(name, str) or not name:
+            faults.append(f"group {number} has no name")
+        elif name in groups:
+            faults.append(f"group {name} appears twice")
+        units = group.get("units")
+        if not isinstance(units, list) or not units:
+            faults.append(f"{label} has no units")
+            continue
+        problems = []
+        for unit_number, unit in enumerate(units, 1):
+            instance = unit.get("instance") if isinstance(unit, dict) else None
+            problems += binary_unit_faults(unit, f"{label} unit {unit_number} ({instance or 'unnamed'})")
+        faults += problems
+        if problems or not isinstance(name, str) or not name:
+            continue
+        groups[name] = units
+        for unit in units:
+            names[unit["instance"]] = names.get(unit["instance"], 0) + 1
+    faults += [f"instance {name} appears {count} times" for name, count in names.items() if count > 1]
+    return groups, faults
+
+
+def check_binary(placement):
+    groups, faults = parse_binary(placement)
+    if faults:
+        return faults
+    for name, units in groups.items():
+        bits = sorted({unit["bit"] for unit in units})
+        counts = [sum(1 for unit in units if unit["bit"] == bit) for bit in range(max(bits) + 1)]
+        if counts != [2 ** bit for bit in range(len(counts))]:
+            faults.append(f"group {name} holds {counts} units of bits 0 up, not 1, 2, 4 and so on")
+        sizes = {(unit["w"], unit["h"]) for unit in units}
+        if max(w for w, _ in sizes) - min(w for w, _ in sizes) > TOLERANCE + ROUNDING \
+                or max(h for _, h in sizes) - min(h for _, h in sizes) > TOLERANCE + ROUNDING:
+            faults.append(f"group {name} mixes units of different sizes")
+        whole = centroid(units)
+        for bit in bits:
+            own = centroid([unit for unit in units if unit["bit"] == bit])
+            dx, dy = own[0] - whole[0], own[1] - whole[1]
+            if abs(dx) > TOLERANCE + ROUNDING or abs(dy) > TOLERANCE + ROUNDING:
+                faults.append(
+                    f"group {name} bit {bit} centroid ({own[0]:.4f}, {own[1]:.4f}) um and group centroid "
+                    f"({whole[0]:.4f}, {whole[1]:.4f}) um differ by ({dx:.4f}, {dy:.4f}) um, more than {TOLERANCE} um"
+                )
+    return faults
+
+
+def summary(placement):
+    if "groups" in placement:
+        groups, _ = parse_binary(placement)
+        centres = ", ".join(f"{name} ({x:.4f}, {y:.4f}) um" for name, (x, y) in
+                            ((name, centroid(units)) for name, units in groups.items()))
+        return f"centroid PASS {placement['cell']}: every bit on its group's centroid, {centres}"
+    groups, _ = parse(placement)
+    ref = centroid(groups["ref"])
+    out = centroid(groups["out"])
+    return (f"centroid PASS {placement['cell']}: ref centroid ({ref[0]:.4f}, {ref[1]:.4f}) um, "
+            f"out centroid ({out[0]:.4f}, {out[1]:.4f}) um, {len(placement['rows'])} rows")
 
 
 def main(argv=None):
@@ -134,13 +240,7 @@ def main(argv=None):
         print(f"centroid FAIL {arguments.placement}: {len(faults)} faults")
         return 1
 
-    groups, _ = parse(placement)
-    ref = centroid(groups["ref"])
-    out = centroid(groups["out"])
-    print(
-        f"centroid PASS {placement['cell']}: ref centroid ({ref[0]:.4f}, {ref[1]:.4f}) um, "
-        f"out centroid ({out[0]:.4f}, {out[1]:.4f}) um, {len(placement['rows'])} rows"
-    )
+    print(summary(placement))
     return 0
 
 
