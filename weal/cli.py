@@ -72,12 +72,18 @@ def command_netlist(arguments):
 
 
 def command_layout(arguments):
-    from weal.layout import magic
-
     kits.load(arguments.kit)
     design_path = Path(arguments.design) if arguments.design else predict.design_path(arguments.kit)
-    for path in magic.build(design_path, Path(arguments.build)).values():
-        print(f"wrote {path}")
+    writers = layout_writers()
+    for cell in [arguments.cell] if arguments.cell else list(writers):
+        for path in writers[cell](design_path, Path(arguments.build)).values():
+            print(f"wrote {path}")
+
+
+def layout_writers():
+    from weal.layout import hfd, magic
+
+    return {magic.CELL: magic.build, hfd.CELL: hfd.build}
 
 
 def command_predict(arguments):
@@ -107,9 +113,10 @@ def parser():
     sub = add("netlist", command_netlist, "Jinja2 templates to the netlists and benches")
     sub.add_argument("--design")
     sub.add_argument("--out", help="root folder to write under (default: the repository)")
-    sub = add("layout", command_layout, "Magic layout of the slice")
+    sub = add("layout", command_layout, "Magic layouts of the slice and the HFD")
     sub.add_argument("--design")
     sub.add_argument("--build", default=str(ROOT / "build"))
+    sub.add_argument("--cell", choices=list(layout_writers()), help="one cell only (default: every cell)")
     sub = add("predict", command_predict, "WEAL's predictions at one corner")
     sub.add_argument("--corner", required=True)
     return top
