@@ -5,8 +5,8 @@ REBUILT := build/rebuilt
 
 GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml \
 	$(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice
-LAYOUT := build/mag/ldd_lfd_slice.mag
-MERGED := build/merged/ldd_lfd_slice.spice
+LAYOUT := build/mag/ldd_lfd_slice.mag build/mag/ldd_hfd.mag
+MERGED := build/merged/ldd_lfd_slice.spice build/merged/ldd_hfd.spice
 
 .PHONY: all test pytest checks signoff clean
 
@@ -22,25 +22,27 @@ $(REBUILT)/designs/sky130.toml: weal/equations.py weal/size.py weal/targets.toml
 $(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/benches/sky130/slice.spice &: designs/sky130.toml weal/netlist.py weal/bench.py $(wildcard weal/templates/*.j2)
 	$(PYTHON) -m weal netlist --kit sky130 --out $(REBUILT)
 
-$(LAYOUT): designs/sky130.toml $(wildcard weal/layout/*.py)
-	$(PYTHON) -m weal layout --kit sky130
+# the HFD writer draws what weal netlist renders, so it follows the templates too
+build/mag/%.mag: designs/sky130.toml $(wildcard weal/layout/*.py) weal/netlist.py $(wildcard weal/templates/*.j2)
+	$(PYTHON) -m weal layout --kit sky130 --cell $*
 
 # signoff's own Magic extraction, with the parallel fingers merged so the slice bench takes about
 # 30 s a corner instead of 8.5 minutes; signoff matches it against the schematic and Magic's
 # capacitance again
-$(MERGED): $(LAYOUT) netlists/ldd_lfd_slice.spice weal/merge.py
-	signoff extract signoff/ldd_sky130.toml ldd_lfd_slice -D extracted= --out build/signoff/extract
-	$(PYTHON) -m weal.merge build/extracted/ldd_lfd_slice.spice ldd_lfd_slice $@
+build/merged/%.spice: build/mag/%.mag netlists/%.spice weal/merge.py
+	signoff extract signoff/ldd_sky130.toml $* -D extracted= --out build/signoff/extract/$*
+	$(PYTHON) -m weal.merge build/extracted/$*.spice $* $@
 
 test: all pytest checks signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-# our own layout checks: guard ring (KLayout) and common centroid of the mirror row
+# our own layout checks: guard ring (KLayout), common centroid of the mirror row and of the HFD groups
 checks: $(LAYOUT)
 	$(PYTHON_EXE) -m weal.checks.guardring build/gds/ldd_lfd_slice.gds ldd_lfd_slice
 	$(PYTHON) -m weal.checks.centroid build/layout/ldd_lfd_slice.place.json
+	$(PYTHON) -m weal.checks.centroid build/layout/ldd_hfd.place.json
 
 signoff: all
 	signoff run signoff/ldd_sky130.toml
