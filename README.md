@@ -19,13 +19,22 @@ nor kick. Every size comes from WEAL's equations on its own unit-device tables; 
 sky130` prints each one with the relation and inputs that set it. The design notes are in
 doc/slice.md and the project's table of the design review in doc/design_review.rst.
 
-The rest of the driver (bias path, HFD, top level, SG13G2) is not built yet. Every such part and
-every locked row that can't be measured yet stands in signoff/pending with its reason.
+The HFD for SKY130, `ldd_hfd`, is sized, netlisted and laid out, but has no bench yet. Each of its
+groups P1, P2 and S is a row of seven identical units of the subcell `ldd_hfd_unit` (coupling MIM,
+tri-state driver, pass gates, keeper) in the order 2 1 2 0 2 1 2, so every bit shares its group's
+centroid. A channel of met2 tracks through the middle of the unit row joins the units of one bit at
+every net, which lets weal.merge fold the extracted fingers into one device per unit device and bit.
+The MIMs line the top edge under the met5 band that takes `out` off the cell, and the decode, delay
+line, tap multiplexer and S-group buffer form a second bank along the bottom edge, where the other
+ports are labelled. `weal layout --kit sky130 --cell ldd_hfd` draws it in 7 s on this machine.
+
+The rest of the driver (bias path, the HFD's bench, top level, SG13G2) is not built yet. Every such
+part and every locked row that can't be measured yet stands in signoff/pending with its reason.
 
 ## Commands
 
 ```
-make        # unit-device tables, design point, netlists, benches and the slice layout, under build/
+make        # unit-device tables, design point, netlists, benches, the slice and HFD layouts, under build/
 make test   # the above, then pytest, our own layout checks and both signoff runs
 ```
 
