@@ -273,6 +273,7 @@ def set_lanes(slots, chosen):
 
 @dataclass
 class Lane:
+    """A met3 riser of one net at x, from low to high, serving the PMOS side (p), the NMOS side (n) or both."""
     x: int
     net: str
     low: int = None
@@ -622,6 +623,12 @@ def band_height(count):
 
 
 class Hfd:
+    """The top cell: supply spines at the left edge, each group of units behind its corridor, the logic below.
+
+    A corridor is a few lanes between two groups that bring the group's enables, their
+    complements and its data from the logic or the bottom edge up to the channel.
+    """
+
     def __init__(self, plan, cells, source):
         self.plan, self.cells, self.source = plan, cells, source
         self.unit = Unit(plan.unit, cells)
