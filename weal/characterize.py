@@ -114,9 +114,9 @@ def _logic_deck(kit, corner):
     lines = [f"logic devices of {kit['name']} at {corner.name}", spice.header(kit, corner).rstrip(),
              "vl vl 0 {vdd}"]
 
-    # keeper devices in the linear region, as they hold a parked node
-    lines += ["vkn kn 0 0.05", f"xkn kn vl 0 0 {thin_n} w=1 l={keeper_l} nf=1",
-              "vkp kp 0 {vdd-0.05}", f"xkp kp 0 vl vl {thin_p} w=1 l={keeper_l} nf=1"]
+    # keeper devices across half of VDDL, where they hold a parked node between them
+    lines += ["vkn kn 0 {vdd/2}", f"xkn kn vl 0 0 {thin_n} w=1 l={keeper_l} nf=1",
+              "vkp kp 0 {vdd/2}", f"xkp kp 0 vl vl {thin_p} w=1 l={keeper_l} nf=1"]
 
     # drain junctions at half VDDL, per area and per perimeter against the bare device
     for tag, model, bulk, gate in (("n", thin_n, "0", "0"), ("p", thin_p, "vl", "vl")):
@@ -164,8 +164,8 @@ def _logic_extract(kit, corner, folder):
             raise WealError(f"{corner.name}: {device} {quantity} {bias} came out as {value}")
         rows.append((corner.name, device, f"{length:g}", quantity, bias, f"{value:.6g}"))
 
-    add("thin_n", keeper_l, "ron_ohm_um", f"vgs={corner.vdd:g}", 0.05 / abs(float(op["i(vkn)"][0])))
-    add("thin_p", keeper_l, "ron_ohm_um", f"vgs={corner.vdd:g}", 0.05 / abs(float(op["i(vkp)"][0])))
+    add("thin_n", keeper_l, "rhalf_ohm_um", f"vgs={corner.vdd:g}", corner.vdd / 2 / abs(float(op["i(vkn)"][0])))
+    add("thin_p", keeper_l, "rhalf_ohm_um", f"vgs={corner.vdd:g}", corner.vdd / 2 / abs(float(op["i(vkp)"][0])))
 
     omega = 2 * math.pi * AC_HZ
     for tag, device in (("n", "thin_n"), ("p", "thin_p")):

@@ -1,8 +1,9 @@
 """The design equations of the HFD, on top of the LFD slice's design point.
 
-The HFD is three 3-bit groups (P1, P2, S) of one unit slice: pass gates that
-hand the data's complement to the output gates (or park them off), a tri-state
-output inverter, a weak keeper and the coupling capacitor C_u. P1 at code 7 matches the seven LFD
+The HFD is three 3-bit groups (P1, P2, S) of one unit slice: a gated predriver
+(a NAND for the pull-up gate, a NOR for the pull-down gate, their enable devices
+at the rails), a tri-state output inverter, a weak keeper and the coupling
+capacitor C_u. P1 at code 7 matches the seven LFD
 slices, so the unit comes from the flat-response equation on the output node.
 """
 
@@ -84,8 +85,9 @@ def size(kit, tables, targets, corners, slice_point, record):
 
     # keeper: the shortest stack of long devices that holds for keeper_runs runs of 32 digits
     keeper_l, keeper_w = geometry["keeper_l"], hfd["keeper_w"]
-    kn = {corner.name: tables.get(corner.name, "thin_n", keeper_l, "ron_ohm_um", f"vgs={corner.vdd:g}") for corner in corners}
-    kp = {corner.name: tables.get(corner.name, "thin_p", keeper_l, "ron_ohm_um", f"vgs={corner.vdd:g}") for corner in corners}
+    # V/I across half of VDDL, where the keeper holds the parked node between its two stacks
+    kn = {corner.name: tables.get(corner.name, "thin_n", keeper_l, "rhalf_ohm_um", f"vgs={corner.vdd:g}") for corner in corners}
+    kp = {corner.name: tables.get(corner.name, "thin_p", keeper_l, "rhalf_ohm_um", f"vgs={corner.vdd:g}") for corner in corners}
     keeper_wp = _round_up(keeper_w * kp[typical.name] / kn[typical.name], 0.01)
 
     # C_u from the flat step: the unit's own node capacitance enters through the off units
@@ -132,11 +134,13 @@ def size(kit, tables, targets, corners, slice_point, record):
                       tau_fall_ps=round(tau_fall * 1e12, 1))
     c_pg = w_po * cgg_p + hfd["gate_wire_ff"]
     c_ng = w_no * cgg_n + hfd["gate_wire_ff"]
-    pass_n = record.add("hfd_w_pass_n", _round_up(r_n * max(c_pg, c_ng) * 1e-15 / tau_pre, 0.05), "um",
-                        "W = R_on,n C_gate / tau_pre, the pass gates from db to the output gates pass the low level",
-                        C_pg_fF=round(c_pg, 1), C_ng_fF=round(c_ng, 1), tau_pre_ps=round(tau_pre * 1e12, 1))
-    pass_p = record.add("hfd_w_pass_p", _round_up(r_p * max(c_pg, c_ng) * 1e-15 / tau_pre, 0.05), "um",
-                        "W = R_on,p C_gate / tau_pre, and the high level")
+    nand_n = record.add("hfd_w_nand_n", _round_up(2 * r_n * c_pg * 1e-15 / tau_pre, 0.05), "um",
+                        "W = 2 R_on,n C_pg / tau_pre (two in series)", C_pg_fF=round(c_pg, 1),
+                        tau_pre_ps=round(tau_pre * 1e12, 1))
+    nand_p = record.add("hfd_w_nand_p", _round_up(r_p * c_pg * 1e-15 / tau_pre, 0.05), "um", "W = R_on,p C_pg / tau_pre")
+    nor_p = record.add("hfd_w_nor_p", _round_up(2 * r_p * c_ng * 1e-15 / tau_pre, 0.05), "um",
+                       "W = 2 R_on,p C_ng / tau_pre (two in series)", C_ng_fF=round(c_ng, 1))
+    nor_n = record.add("hfd_w_nor_n", _round_up(r_n * c_ng * 1e-15 / tau_pre, 0.05), "um", "W = R_on,n C_ng / tau_pre")
 
     # keeper stack against the runs, at the corner where it is strongest
     stack = 1
@@ -166,7 +170,7 @@ def size(kit, tables, targets, corners, slice_point, record):
                t_pair_ps=round(tables.get(typical.name, "thin_stage", thin_l, "pair_ps", ""), 1))
 
     # S buffer that drives the seven S units' data inputs
-    c_ds = UNITS * (c_pg + c_ng) + hfd["gate_wire_ff"]
+    c_ds = UNITS * ((nand_n + nand_p) * cgg_n + (nor_p + nor_n) * cgg_p) + hfd["gate_wire_ff"]
     buffer_n = record.add("hfd_w_buffer_n", _round_up(r_n * c_ds * 1e-15 / tau_pre, 0.05), "um",
                           "W = R_on,n C_ds / tau_pre, the S group's data line", C_ds_fF=round(c_ds, 1))
     buffer_p = record.add("hfd_w_buffer_p", _round_up(r_p * c_ds * 1e-15 / tau_pre, 0.05), "um", "W = R_on,p C_ds / tau_pre")
@@ -203,9 +207,20 @@ def size(kit, tables, targets, corners, slice_point, record):
                                 park_v=level, keeper_tau_ns=tau_k * 1e9, keeper_share_pct=keeper_share * 100,
                                 tap=taps[name])
 
-    units = dict(w_po=w_po, w_no=w_no, pass_n=pass_n, pass_p=pass_p,
-                 keeper_w=keeper_w, keeper_wp=keeper_wp, keeper_l=keeper_l, keeper_stack=stack, side=side,
-                 park_w=hfd['park_w'])
+    # decode inverter of the widest bit: enb is static, but it holds the NOR's enable and the
+    # keeper's long NMOS gates, whose channels follow a disabled unit's node, so it must recover
+    # from that coupling within decode_tau of a UI
+    keeper_gate = stack * keeper_w * keeper_l * cgg_n / thin_l
+    c_enb = 2 ** (BITS - 1) * (nor_p * cgg_p + keeper_gate) + hfd["gate_wire_ff"]
+    tau_decode = hfd["decode_tau_ui"] * ui
+    decode_n = record.add("hfd_w_decode_n", _round_up(r_n * c_enb * 1e-15 / tau_decode, 0.05), "um",
+                          "W = R_on,n C_enb / tau_decode, enb of the widest bit", C_enb_fF=round(c_enb, 1),
+                          tau_decode_ps=round(tau_decode * 1e12, 1))
+    decode_p = record.add("hfd_w_decode_p", _round_up(r_p * c_enb * 1e-15 / tau_decode, 0.05), "um",
+                          "W = R_on,p C_enb / tau_decode")
+
+    units = dict(w_po=w_po, w_no=w_no, nand_n=nand_n, nand_p=nand_p, nor_p=nor_p, nor_n=nor_n,
+                 keeper_w=keeper_w, keeper_wp=keeper_wp, keeper_l=keeper_l, keeper_stack=stack, side=side)
     return dict(codes=codes, sdly=default_tap - 1, c_u=c_u, c_node=c_node, c_on=c_on, units=units,
-                buffer_n=buffer_n, buffer_p=buffer_p, t_ring_ps=t_d, prediction=prediction,
+                buffer_n=buffer_n, buffer_p=buffer_p, decode_n=decode_n, decode_p=decode_p, t_ring_ps=t_d, prediction=prediction,
                 q_kick=q_kick, d_v=d_v, off_units=off_units)

@@ -62,7 +62,7 @@ def unit_ports(devices):
         for net in device.nets.values():
             if net not in nets:
                 nets.append(net)
-    first = [net for net in ("db", "en", "enb") if net in nets]
+    first = [net for net in ("d", "en", "enb") if net in nets]
     inner = [net for net in nets if net not in first and net not in HFD_GLOBAL]
     return first + inner + [net for net in HFD_GLOBAL if net in nets]
 
@@ -76,11 +76,11 @@ def render_hfd(kit_name, design_path):
     if hfd is None:
         raise WealError(f"{design_path}: the design has no [hfd] table")
     ports = unit_ports(hfd["devices"])
-    if ports[:3] != ["db", "en", "enb"]:
-        raise WealError(f"{design_path}: the HFD unit must take db, en and enb")
+    if ports[:3] != ["d", "en", "enb"]:
+        raise WealError(f"{design_path}: the HFD unit must take d, en and enb")
 
     def unit_nets(group, bit):
-        mapping = {"db": "dsb" if group == "s" else "db", "en": f"{group}_{bit}", "enb": f"enb_{group}{bit}"}
+        mapping = {"d": "ds" if group == "s" else "d", "en": f"{group}_{bit}", "enb": f"enb_{group}{bit}"}
         return [mapping.get(net, net if net in HFD_GLOBAL else f"{net}_{group}{bit}") for net in ports]
 
     def fingers(width):

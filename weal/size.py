@@ -78,19 +78,24 @@ def hfd_devices(kit, point):
         count, finger = _fingers(width, finger_max)
         return dict(w=round(count * finger, 2), nf=count)
 
+    # the enable devices sit at the rails, so their channels stay quiet while the data switches
     entries = [
-        dict(name="mtpn", role="pass gate to the pull-up gate", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_pass_n",
-             nets=dict(d="pg", g="en", s="db", b="vss"), **sized(unit["pass_n"])),
-        dict(name="mtpp", role="pass gate to the pull-up gate", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_pass_p",
-             nets=dict(d="pg", g="enb", s="db", b="vddl"), **sized(unit["pass_p"])),
-        dict(name="mtnn", role="pass gate to the pull-down gate", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_pass_n",
-             nets=dict(d="ng", g="en", s="db", b="vss"), **sized(unit["pass_n"])),
-        dict(name="mtnp", role="pass gate to the pull-down gate", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_pass_p",
-             nets=dict(d="ng", g="enb", s="db", b="vddl"), **sized(unit["pass_p"])),
-        dict(name="mpp", role="holds the pull-up off while disabled", model=thin_p, l=thin_l, count=1, sized_by="park_w",
-             nets=dict(d="pg", g="en", s="vddl", b="vddl"), **sized(unit["park_w"])),
-        dict(name="mnp", role="holds the pull-down off while disabled", model=thin_n, l=thin_l, count=1, sized_by="park_w",
-             nets=dict(d="ng", g="enb", s="vss", b="vss"), **sized(unit["park_w"])),
+        dict(name="mpa", role="NAND pull-up, data", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_nand_p",
+             nets=dict(d="pg", g="d", s="vddl", b="vddl"), **sized(unit["nand_p"])),
+        dict(name="mpb", role="NAND pull-up, enable", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_nand_p",
+             nets=dict(d="pg", g="en", s="vddl", b="vddl"), **sized(unit["nand_p"])),
+        dict(name="mna", role="NAND pull-down, data", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_nand_n",
+             nets=dict(d="pg", g="d", s="x", b="vss"), **sized(unit["nand_n"])),
+        dict(name="mnb", role="NAND pull-down, enable", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_nand_n",
+             nets=dict(d="x", g="en", s="vss", b="vss"), **sized(unit["nand_n"])),
+        dict(name="mpc", role="NOR pull-up, data", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_nor_p",
+             nets=dict(d="ng", g="d", s="y", b="vddl"), **sized(unit["nor_p"])),
+        dict(name="mpd", role="NOR pull-up, enable", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_nor_p",
+             nets=dict(d="y", g="enb", s="vddl", b="vddl"), **sized(unit["nor_p"])),
+        dict(name="mnc", role="NOR pull-down, data", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_nor_n",
+             nets=dict(d="ng", g="d", s="vss", b="vss"), **sized(unit["nor_n"])),
+        dict(name="mnd", role="NOR pull-down, enable", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_nor_n",
+             nets=dict(d="ng", g="enb", s="vss", b="vss"), **sized(unit["nor_n"])),
         dict(name="mpo", role="output pull-up", model=thin_p, l=thin_l, count=1, sized_by="hfd_w_out_p",
              nets=dict(d="n", g="pg", s="vddl", b="vddl"), **sized(unit["w_po"])),
         dict(name="mno", role="output pull-down", model=thin_n, l=thin_l, count=1, sized_by="hfd_w_out_n",
@@ -115,7 +120,8 @@ def hfd_logic(kit, point):
     hfd = point["hfd"]
     first_n = _round(math.sqrt(stage["wn"] * hfd["buffer_n"]))
     first_p = _round(math.sqrt(stage["wp"] * hfd["buffer_p"]))
-    return {"decode": dict(stage), "delay": dict(stage), "mux": dict(stage),
+    decode = {"wn": _round(max(stage["wn"], hfd["decode_n"])), "wp": _round(max(stage["wp"], hfd["decode_p"]))}
+    return {"decode": decode, "delay": dict(stage), "mux": dict(stage),
             "buffer1": {"wn": first_n, "wp": first_p},
             "buffer2": {"wn": _round(hfd["buffer_n"]), "wp": _round(hfd["buffer_p"])}}
 
