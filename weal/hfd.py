@@ -93,6 +93,9 @@ def size(kit, tables, targets, corners, slice_point, record):
     # C_u from the flat step: the unit's own node capacitance enters through the off units
     density = tables.get(typical.name, "mim", 0, "density_ff_um2", "")
     edge = tables.get(typical.name, "mim", 0, "edge_um", "")
+    # The HFD switches one predriver stage after the kick, so its charge reaches out that much
+    # later, and less of it is needed by the bit centre by exp(-delay / tau_out).
+    delay = math.log(2) * tau_pre
     c_u, w_po, w_no = 200.0, 50.0, 20.0
     for _ in range(60):
         nf_po, _ = _fingers(w_po, finger_max)
@@ -105,7 +108,9 @@ def size(kit, tables, targets, corners, slice_point, record):
         c_off = off_units * c_u * c_node / (c_u + c_node)
         c_rest = slices * slice_point["c_drain"] + hfd["pad_ff"] + c_off + hfd["out_wire_ff"]
         c_on = (c_rest * d_v + q_kick * 1e3) / (supply["vddl"]["nom"] - d_v)
-        c_u = c_on / codes["p1"]
+        tau_out = d_v / i_mod * (c_rest + c_on) * 1e-15
+        late = math.exp(-delay / tau_out)
+        c_u = c_on * late / codes["p1"] - hfd["plate_wire_ff"]
         w_po = r_p * (c_u + c_node) * 1e-15 / tau_rise
         w_no = r_n * (c_u + c_node) * 1e-15 / tau_fall
     record.add("hfd_c_node", c_node, "fF",
@@ -118,7 +123,10 @@ def size(kit, tables, targets, corners, slice_point, record):
                C_wire_out_fF=hfd["out_wire_ff"])
     c_on = record.add("hfd_c_on", c_on, "fF", "C_c,on = (C_rest dV_out + Q_kick) / (VDDL - dV_out), nominal VDDL",
                       VDDL=supply["vddl"]["nom"])
-    c_u = record.add("hfd_c_u", c_u, "fF", "C_u = C_c,on / 7, P1 at code 7 matching the seven slices")
+    record.add("hfd_late", late, "", "exp(-t_pre / tau_out), t_pre = ln 2 tau_pre the predriver's delay, "
+               "tau_out = (dV_out / I_mod) C_out", t_pre_ps=round(delay * 1e12, 1), tau_out_ps=round(tau_out * 1e12, 1))
+    c_u = record.add("hfd_c_u", c_u, "fF", "C_u = C_c,on exp(-t_pre / tau_out) / 7 - C_plate, P1 at code 7 matching the "
+                     "seven slices; C_plate is the unit's own wiring between out and its node", C_plate_fF=hfd["plate_wire_ff"])
     side = record.add("hfd_mim_side", _round_up(math.sqrt(c_u / density) - edge, 0.05), "um",
                       "C_u = density (w + edge)^2, square, typical density", density_fF_um2=density, edge_um=edge)
     c_u = density * (side + edge) ** 2
@@ -134,13 +142,16 @@ def size(kit, tables, targets, corners, slice_point, record):
                       tau_fall_ps=round(tau_fall * 1e12, 1))
     c_pg = w_po * cgg_p + hfd["gate_wire_ff"]
     c_ng = w_no * cgg_n + hfd["gate_wire_ff"]
+    # break before make: the device that turns an output transistor off gets half the time
     nand_n = record.add("hfd_w_nand_n", _round_up(2 * r_n * c_pg * 1e-15 / tau_pre, 0.05), "um",
-                        "W = 2 R_on,n C_pg / tau_pre (two in series)", C_pg_fF=round(c_pg, 1),
+                        "W = 2 R_on,n C_pg / tau_pre (two in series; turns the pull-up on)", C_pg_fF=round(c_pg, 1),
                         tau_pre_ps=round(tau_pre * 1e12, 1))
-    nand_p = record.add("hfd_w_nand_p", _round_up(r_p * c_pg * 1e-15 / tau_pre, 0.05), "um", "W = R_on,p C_pg / tau_pre")
+    nand_p = record.add("hfd_w_nand_p", _round_up(2 * r_p * c_pg * 1e-15 / tau_pre, 0.05), "um",
+                        "W = R_on,p C_pg / (tau_pre / 2) (turns the pull-up off first)")
     nor_p = record.add("hfd_w_nor_p", _round_up(2 * r_p * c_ng * 1e-15 / tau_pre, 0.05), "um",
-                       "W = 2 R_on,p C_ng / tau_pre (two in series)", C_ng_fF=round(c_ng, 1))
-    nor_n = record.add("hfd_w_nor_n", _round_up(r_n * c_ng * 1e-15 / tau_pre, 0.05), "um", "W = R_on,n C_ng / tau_pre")
+                       "W = 2 R_on,p C_ng / tau_pre (two in series; turns the pull-down on)", C_ng_fF=round(c_ng, 1))
+    nor_n = record.add("hfd_w_nor_n", _round_up(2 * r_n * c_ng * 1e-15 / tau_pre, 0.05), "um",
+                       "W = R_on,n C_ng / (tau_pre / 2) (turns the pull-down off first)")
 
     # keeper stack against the runs, at the corner where it is strongest
     stack = 1
