@@ -6,6 +6,8 @@ BIAS_MA = 4.0
 SLICES = 7
 EDGE_UI = 0.1
 STEP_PS = 2
+# largest internal step of the driver's transients: a quarter of the 40 ps data edge
+MAX_STEP_PS = 10
 
 PREAMBLE = [1, 0] * 8
 RUN = 32

@@ -93,9 +93,13 @@ def size(kit, tables, targets, corners, slice_point, record):
     # C_u from the flat step: the unit's own node capacitance enters through the off units
     density = tables.get(typical.name, "mim", 0, "density_ff_um2", "")
     edge = tables.get(typical.name, "mim", 0, "edge_um", "")
-    # The HFD switches one predriver stage after the kick, so its charge reaches out that much
-    # later, and less of it is needed by the bit centre by exp(-delay / tau_out).
-    delay = math.log(2) * tau_pre
+    # The HFD switches one predriver stage after the kick: that stage's own delay (ln 2 tau_pre)
+    # and the slower edge it hands to the output stage (half its 10 to 90 % time, 1.1 tau_pre).
+    # Its charge reaches out that much later, so less of it is needed by exp(-delay / tau_out).
+    delay_worst = (math.log(2) + 1.1) * tau_pre
+    speed_typical = (tables.get(typical.name, "thin_n", thin_l, "ron_ohm_um", f"vgs={typical.vdd:g}") / r_n
+                     + tables.get(typical.name, "thin_p", thin_l, "ron_ohm_um", f"vgs={typical.vdd:g}") / r_p) / 2
+    delay = delay_worst * speed_typical
     c_u, w_po, w_no = 200.0, 50.0, 20.0
     for _ in range(60):
         nf_po, _ = _fingers(w_po, finger_max)
@@ -123,12 +127,43 @@ def size(kit, tables, targets, corners, slice_point, record):
                C_wire_out_fF=hfd["out_wire_ff"])
     c_on = record.add("hfd_c_on", c_on, "fF", "C_c,on = (C_rest dV_out + Q_kick) / (VDDL - dV_out), nominal VDDL",
                       VDDL=supply["vddl"]["nom"])
-    record.add("hfd_late", late, "", "exp(-t_pre / tau_out), t_pre = ln 2 tau_pre the predriver's delay, "
+    record.add("hfd_late", late, "", "exp(-t_pre / tau_out), t_pre = (ln 2 + 1.1) tau_pre the predriver's delay, "
                "tau_out = (dV_out / I_mod) C_out", t_pre_ps=round(delay * 1e12, 1), tau_out_ps=round(tau_out * 1e12, 1))
     c_u = record.add("hfd_c_u", c_u, "fF", "C_u = C_c,on exp(-t_pre / tau_out) / 7 - C_plate, P1 at code 7 matching the "
                      "seven slices; C_plate is the unit's own wiring between out and its node", C_plate_fF=hfd["plate_wire_ff"])
     side = record.add("hfd_mim_side", _round_up(math.sqrt(c_u / density) - edge, 0.05), "um",
                       "C_u = density (w + edge)^2, square, typical density", density_fF_um2=density, edge_um=edge)
+    c_u = density * (side + edge) ** 2
+
+    # the step error that each corner predicts at a MIM side
+    def at_corner(corner, side_um):
+        name = corner.name
+        density_c = tables.get(name, "mim", 0, "density_ff_um2", "")
+        edge_c = tables.get(name, "mim", 0, "edge_um", "")
+        c_u_c = density_c * (side_um + edge_c) ** 2 + hfd["plate_wire_ff"]
+        c_on_c = codes["p1"] * c_u_c
+        c_off_c = off_units * c_u_c * c_node / (c_u_c + c_node)
+        c_rest_c = slices * slice_point["c_drain"] + hfd["pad_ff"] + c_off_c + hfd["out_wire_ff"]
+        c_out = c_rest_c + c_on_c
+        d_v_c = swing(corner)
+        tau = d_v_c / i_mod * c_out * 1e-15
+        # the predriver is sized at the weakest corner, so it is that much faster elsewhere
+        speed = (tables.get(name, "thin_n", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}") / r_n
+                 + tables.get(name, "thin_p", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}") / r_p) / 2
+        late_c = math.exp(delay_worst * speed / tau)
+        q_hfd = c_on_c * (corner.vdd - d_v_c) * late_c * 1e-3
+        q_need = c_rest_c * d_v_c * 1e-3 + slices * c_g_out * gate[name]["dv_g"] * 1e-3
+        return dict(c_u=c_u_c, c_out=c_out, d_v=d_v_c, tau=tau, error=(q_hfd - q_need) / (c_out * 1e-3 * d_v_c))
+
+    # centre the unit between the corners' predicted step errors, on the MIM's drawing grid
+    candidates = [round(side + step * 0.05, 2) for step in range(-60, 61) if side + step * 0.05 >= 2.0]
+    centred = min(candidates, key=lambda value: (max(abs(at_corner(corner, value)["error"]) for corner in corners),
+                                                 abs(value - side)))
+    spread = {corner.name: round(at_corner(corner, centred)["error"] * 100, 2) for corner in corners}
+    side = record.add("hfd_mim_side_centred", centred, "um",
+                      "the side whose worst predicted step error over the corners is least: error = (7 C_u (VDDL - dV_out) "
+                      "exp(t_pre / tau_out) - C_rest dV_out - Q_kick) / (C_out dV_out) at each corner",
+                      balance_um=round(side, 2), errors_pct=spread)
     c_u = density * (side + edge) ** 2
 
     # output stage and predriver
@@ -142,16 +177,13 @@ def size(kit, tables, targets, corners, slice_point, record):
                       tau_fall_ps=round(tau_fall * 1e12, 1))
     c_pg = w_po * cgg_p + hfd["gate_wire_ff"]
     c_ng = w_no * cgg_n + hfd["gate_wire_ff"]
-    # break before make: the device that turns an output transistor off gets half the time
     nand_n = record.add("hfd_w_nand_n", _round_up(2 * r_n * c_pg * 1e-15 / tau_pre, 0.05), "um",
-                        "W = 2 R_on,n C_pg / tau_pre (two in series; turns the pull-up on)", C_pg_fF=round(c_pg, 1),
+                        "W = 2 R_on,n C_pg / tau_pre (two in series)", C_pg_fF=round(c_pg, 1),
                         tau_pre_ps=round(tau_pre * 1e12, 1))
-    nand_p = record.add("hfd_w_nand_p", _round_up(2 * r_p * c_pg * 1e-15 / tau_pre, 0.05), "um",
-                        "W = R_on,p C_pg / (tau_pre / 2) (turns the pull-up off first)")
+    nand_p = record.add("hfd_w_nand_p", _round_up(r_p * c_pg * 1e-15 / tau_pre, 0.05), "um", "W = R_on,p C_pg / tau_pre")
     nor_p = record.add("hfd_w_nor_p", _round_up(2 * r_p * c_ng * 1e-15 / tau_pre, 0.05), "um",
-                       "W = 2 R_on,p C_ng / tau_pre (two in series; turns the pull-down on)", C_ng_fF=round(c_ng, 1))
-    nor_n = record.add("hfd_w_nor_n", _round_up(2 * r_n * c_ng * 1e-15 / tau_pre, 0.05), "um",
-                       "W = R_on,n C_ng / (tau_pre / 2) (turns the pull-down off first)")
+                       "W = 2 R_on,p C_ng / tau_pre (two in series)", C_ng_fF=round(c_ng, 1))
+    nor_n = record.add("hfd_w_nor_n", _round_up(r_n * c_ng * 1e-15 / tau_pre, 0.05), "um", "W = R_on,n C_ng / tau_pre")
 
     # keeper stack against the runs, at the corner where it is strongest
     stack = 1
@@ -186,25 +218,27 @@ def size(kit, tables, targets, corners, slice_point, record):
                           "W = R_on,n C_ds / tau_pre, the S group's data line", C_ds_fF=round(c_ds, 1))
     buffer_p = record.add("hfd_w_buffer_p", _round_up(r_p * c_ds * 1e-15 / tau_pre, 0.05), "um", "W = R_on,p C_ds / tau_pre")
 
-    # per corner: output node, cutoff and the predicted step error at the bit centre
+    # decode inverter of the widest bit: enb is static, but it holds the NOR's enable and the
+    # keeper's long NMOS gates, whose channels follow a disabled unit's node, so it must recover
+    # from that coupling within decode_tau of a UI
+    keeper_gate = stack * keeper_w * keeper_l * cgg_n / thin_l
+    c_enb = 2 ** (BITS - 1) * (nor_p * cgg_p + keeper_gate) + hfd["gate_wire_ff"]
+    tau_decode = hfd["decode_tau_ui"] * ui
+    decode_n = record.add("hfd_w_decode_n", _round_up(r_n * c_enb * 1e-15 / tau_decode, 0.05), "um",
+                          "W = R_on,n C_enb / tau_decode, enb of the widest bit", C_enb_fF=round(c_enb, 1),
+                          tau_decode_ps=round(tau_decode * 1e12, 1))
+    decode_p = record.add("hfd_w_decode_p", _round_up(r_p * c_enb * 1e-15 / tau_decode, 0.05), "um",
+                          "W = R_on,p C_enb / tau_decode")
+
+    # per corner: output node, cutoff, the predicted step error and the keeper
     prediction = {}
     for corner in corners:
         name = corner.name
-        density_c = tables.get(name, "mim", 0, "density_ff_um2", "")
-        edge_c = tables.get(name, "mim", 0, "edge_um", "")
-        c_u_c = density_c * (side + edge_c) ** 2
-        c_on_c = codes["p1"] * c_u_c
-        c_off_c = off_units * c_u_c * c_node / (c_u_c + c_node)
-        c_rest_c = slices * slice_point["c_drain"] + hfd["pad_ff"] + c_off_c + hfd["out_wire_ff"]
-        c_out = c_rest_c + c_on_c
-        d_v_c = swing(corner)
+        entry = at_corner(corner, side)
+        c_u_c, c_out, d_v_c, tau, error = entry["c_u"], entry["c_out"], entry["d_v"], entry["tau"], entry["error"]
         high = bias + i_mod
         r_small = model["rs"] + model["n"] * vcsel.BOLTZMANN_Q * (corner.temp + 273.15) / high
         r_large = d_v_c / i_mod
-        q_hfd = c_on_c * (corner.vdd - d_v_c) * 1e-3
-        q_need = c_rest_c * d_v_c * 1e-3 + slices * c_g_out * gate[name]["dv_g"] * 1e-3
-        error = (q_hfd - q_need) / (c_out * 1e-3 * d_v_c)
-        tau = r_large * c_out * 1e-15
         name_tau = tau / ui
         level = (kn[name] / keeper_w) / ((kn[name] / keeper_w) + (kp[name] / keeper_wp)) * corner.vdd
         r_k = stack * (kn[name] / keeper_w) * (kp[name] / keeper_wp) / ((kn[name] / keeper_w) + (kp[name] / keeper_wp))
@@ -217,18 +251,6 @@ def size(kit, tables, targets, corners, slice_point, record):
                                 droop_pct=abs(error) * math.exp(-0.5 / name_tau) * 100,
                                 park_v=level, keeper_tau_ns=tau_k * 1e9, keeper_share_pct=keeper_share * 100,
                                 tap=taps[name])
-
-    # decode inverter of the widest bit: enb is static, but it holds the NOR's enable and the
-    # keeper's long NMOS gates, whose channels follow a disabled unit's node, so it must recover
-    # from that coupling within decode_tau of a UI
-    keeper_gate = stack * keeper_w * keeper_l * cgg_n / thin_l
-    c_enb = 2 ** (BITS - 1) * (nor_p * cgg_p + keeper_gate) + hfd["gate_wire_ff"]
-    tau_decode = hfd["decode_tau_ui"] * ui
-    decode_n = record.add("hfd_w_decode_n", _round_up(r_n * c_enb * 1e-15 / tau_decode, 0.05), "um",
-                          "W = R_on,n C_enb / tau_decode, enb of the widest bit", C_enb_fF=round(c_enb, 1),
-                          tau_decode_ps=round(tau_decode * 1e12, 1))
-    decode_p = record.add("hfd_w_decode_p", _round_up(r_p * c_enb * 1e-15 / tau_decode, 0.05), "um",
-                          "W = R_on,p C_enb / tau_decode")
 
     units = dict(w_po=w_po, w_no=w_no, nand_n=nand_n, nand_p=nand_p, nor_p=nor_p, nor_n=nor_n,
                  keeper_w=keeper_w, keeper_wp=keeper_wp, keeper_l=keeper_l, keeper_stack=stack, side=side)

@@ -144,7 +144,8 @@ def render_front_bench(kit_name, design_path, codes=None, mod=7, title="Front-en
     return environment.get_template("front_bench.spice.j2").render(
         kit=kit_name, bias_ma=bench.BIAS_MA, bits=bits, gbps=kit["bit_rate_gbps"],
         points=bench.pwl_points(bits, ui_ns, bench.EDGE_UI * ui_ns), i_nb_ua=point["slice"]["i_nb_ua"],
-        slices=bench.SLICES, step_ps=bench.STEP_PS, stop_ns=len(bits) * ui_ns, code_nets=code_nets(codes),
+        slices=bench.SLICES, step_ps=bench.STEP_PS, max_step_ps=bench.MAX_STEP_PS, stop_ns=len(bits) * ui_ns,
+        code_nets=code_nets(codes),
         codes_text=", ".join(f"{key} {value}" for key, value in codes.items()), mod=mod, title=title,
         hfd_nets=hfd_inner_nets(kit_name, design_path), slice_nets=slice_nets)
 
@@ -183,4 +184,5 @@ def render_codes_bench(kit_name, design_path):
     return _bench_environment().get_template("codes_bench.spice.j2").render(
         kit=kit_name, bias_ma=bench.BIAS_MA, bits=bits, gbps=kit["bit_rate_gbps"], waves=waves,
         code_names=names, i_nb_ua=point["slice"]["i_nb_ua"], slices=bench.SLICES, step_ps=bench.STEP_PS,
+        max_step_ps=bench.MAX_STEP_PS,
         stop_ns=len(bits) * ui_ns)
