@@ -185,19 +185,15 @@ def size(kit, tables, targets, corners, slice_point, record):
                        "W = 2 R_on,p C_ng / tau_pre (two in series)", C_ng_fF=round(c_ng, 1))
     nor_n = record.add("hfd_w_nor_n", _round_up(r_n * c_ng * 1e-15 / tau_pre, 0.05), "um", "W = R_on,n C_ng / tau_pre")
 
-    # keeper stack against the runs, at the corner where it is strongest
+    # One long device a side: in a stack the middle node floats above the rail while the keeper is
+    # off, and overstresses it. Its time constant with C_u is held against the 32-digit run through
+    # the droop share that its recharge current puts on out (checked per corner below).
     stack = 1
-    while True:
-        tau_k = min(stack * (kn[name] / keeper_w) * (kp[name] / keeper_wp) / ((kn[name] / keeper_w) + (kp[name] / keeper_wp))
-                    * (c_u + c_node) * 1e-15 for name in kn)
-        if tau_k >= hfd["keeper_runs"] * RUN_DIGITS * ui or stack >= 8:
-            break
-        stack += 1
-    if tau_k < hfd["keeper_runs"] * RUN_DIGITS * ui:
-        raise WealError("no keeper stack of up to 8 devices holds long enough")
-    record.add("hfd_keeper_stack", stack, "", "least stack of L = keeper_l devices with (R_n || R_p)(C_u + C_node) "
-               ">= keeper_runs x 32 UI at the strongest corner", keeper_l_um=keeper_l, W_n=keeper_w, W_p=keeper_wp,
-               keeper_runs=hfd["keeper_runs"], tau_ns=round(tau_k * 1e9, 2))
+    tau_k = min((kn[name] / keeper_w) * (kp[name] / keeper_wp) / ((kn[name] / keeper_w) + (kp[name] / keeper_wp))
+                * (c_u + c_node) * 1e-15 for name in kn)
+    record.add("hfd_keeper_tau", tau_k * 1e9, "ns", "(R_n || R_p)(C_u + C_node), L = keeper_l, strongest corner, "
+               "against a 32-digit run", keeper_l_um=keeper_l, W_n=keeper_w, W_p=keeper_wp,
+               run_ns=round(RUN_DIGITS * ui * 1e9, 2))
 
     # delay line: taps from the ringing of the bond wire
     c_out_typical = c_rest + c_on
@@ -246,6 +242,9 @@ def size(kit, tables, targets, corners, slice_point, record):
         follow = d_v_c * c_u_c / (c_u_c + c_node)
         keeper_current = off_units * (c_u_c + c_node) * 1e-15 * follow / tau_k
         keeper_share = keeper_current * r_large * (1 - math.exp(-RUN_DIGITS * ui / tau_k)) / d_v_c
+        if keeper_share > hfd["keeper_share"]:
+            raise WealError(f"the keepers' recharge current puts {keeper_share:.2%} of the swing on out at {name}, "
+                            f"over {hfd['keeper_share']:.0%}")
         prediction[name] = dict(c_out_ff=c_out, c_u_ff=c_u_c, cutoff_ghz=1 / (2 * math.pi * r_small * c_out * 1e-15) / 1e9,
                                 tau_ui=name_tau, step_error_pct=error * 100,
                                 droop_pct=abs(error) * math.exp(-0.5 / name_tau) * 100,
