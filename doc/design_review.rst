@@ -1,8 +1,9 @@
 Design review findings and what covers them
 ===========================================
 
-The plan's design review raised findings R1 to R9, and a second reading of the plan
-raised three more cases (C1 to C3). This table keeps, for
+The plan's design review raised findings R1 to R9, a second reading of the plan
+raised three more cases (C1 to C3), the first review of built work raised S1 and S2, and
+a review of the corner-match change raised T1 to T5. This table keeps, for
 each finding, the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Where the covering part is not built yet, the part of the
 plan that will carry it is named and the item stands in ``signoff/pending``.
@@ -24,8 +25,11 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Park disabled nodes near VDDL/2 with a weak keeper, count its droop share, and take
        stress over every terminal pair.
      - ``tests/test_stress.py`` holds the stress measurement to every terminal pair with a
-       case where V_GD is the worst. The keeper and the tran_low bench belong to the HFD,
-       which is not built yet (``plan:hfd`` and ``plan:bench_tran_low`` in pending).
+       case where V_GD is the worst. Each HFD unit has a keeper of one long device a side,
+       sized by WEAL for the parked level and held to a droop share of 1 % (``weal explain``
+       prints the park level and the share per corner). The tran_low bench (mod 1, p1 1,
+       twenty units and six slices disabled) holds rows ``low_droop``, ``low_stress_thin`` and
+       ``low_stress_thick`` at every corner after extraction.
    * - R2
      - One P1 LSB slice at a quarter of its value moves droop by about 1 % at 2.5 Gb/s, so the
        lsb_quarter fault cannot break the 10 % droop row.
@@ -33,16 +37,17 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Keep the entry as planned, simulate it on the schematic first, list it as a miss with
        its numbers if it does not catch, and add hfd_unit_quarter on the row a run shows it
        breaking.
-     - The fault entries of the driver (``plan:faults`` in pending). Not built yet.
+     - The fault entries ``lsb_quarter`` (on ``front_droop``) and ``hfd_unit_quarter`` of the HFD,
+       each run on the schematic first (doc/hfd.md, Faults).
    * - R3
      - With Cm shorted, G is driven between 0 and VDDL and the eye stays open, while ibias reads
        about 13 mA and the gate swing about 1.8 V.
      - high
      - Keep the spec:eye entry, list it if a run confirms the open eye, and add entries on
        spec:ibias and spec:predict_gate.
-     - The fault entries of the driver (``plan:faults``). The slice row ``slice_gate`` already
-       holds the measured gate swing within 25 % of WEAL's prediction at every corner, which a
-       shorted Cm (swing near VDDL against about 0.8 V predicted) would break.
+     - The fault ``shorted_cm`` with entries on ``front_eye`` and ``slice_gate``, run on the
+       schematic first (doc/hfd.md, Faults). The entries on spec:ibias and spec:predict_gate
+       need the driver's dc and tran benches (``plan:faults``).
    * - R4
      - Thin-oxide stress fails at VDDL maximum in both kits (1.98 V against 1.95 V in SKY130).
      - medium
@@ -77,8 +82,9 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
        falls on the crossing and reads about 50 % droop on a perfect driver.
      - medium
      - Take every bit centre at the sampling phase found on the eye.
-     - ``tests/test_measure.py`` with a response delayed by half a UI, and the slice bench,
-       whose bit centres all come from the phase found on its toggle section.
+     - ``tests/test_measure.py`` and ``tests/test_front.py`` with a response delayed by half a UI,
+       and the slice and front benches, whose bit centres all come from the phase found on the
+       toggle section and the PRBS7 bits.
    * - R8
      - The SKY130 sign-off run needs about 120 core-minutes with an extracted transient of
        3 minutes, twice its CI share on 2 cores.
@@ -113,12 +119,65 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - medium
      - A dc sweep of all eight bias and mod codes with a limit on each step, and transients that
        exercise each P2 and S bit and each delay tap.
-     - Not built yet: the rule stands in ``review:control_codes`` in pending and belongs to the
-       driver's benches.
+     - The HFD's part: the codes bench switches the codes between isolated pulses and rows
+       ``code_p2_b0`` to ``code_s_b2`` hold each bit's step against its group's mean step per unit,
+       ``code_tap1`` to ``code_tap3`` and ``code_tap_step`` each tap's delay, so a dead or swapped
+       bit or tap fails (``tests/test_front.py`` plants each). The dc sweep of the bias and mod
+       codes belongs to the LFD array (``review:control_codes``).
    * - C3
      - The SG13G2 rows stay pending until its layout exists, and that layout is planned for the
        next release, so the first release can't be cut.
      - medium
-     - Open: the plan's release split has to change, either by moving the SG13G2 layout into the
-       first release or by changing what the first release holds.
-     - ``review:release_sg13g2`` in pending.
+     - The plan now moves the SG13G2 layout and its extracted sign-off into the first release.
+     - The SG13G2 layout is not built yet (``plan:sg13g2`` in pending).
+   * - S1
+     - The HFD and LFD steps do not match over corners with one capacitor: an ideal VDDL step
+       through a capacitor tuned flat at tt, scaled by the MIM corner, gave droop of 20.3 % at
+       ff_cold and 18.2 % at ss_hot, and the charge balance asked for 1.7 pF where 2.7 pF was flat.
+     - high
+     - WEAL predicts the step error per corner and centres C_u between the extremes; the levers
+       are tried as recorded attempts on the droop row.
+     - The front bench's ``front_droop`` at seven corners after extraction, the attempts and
+       the comparison of WEAL's per-corner prediction with the bench (doc/hfd.md, Matching over
+       corners).
+   * - S2
+     - The slice's post script exited at any corner the lock does not name, and two crossings
+       missed ``slice_first_bit``.
+     - medium
+     - WEAL and every post script work at any corner; the crossings are mended and kept as cases
+       of the configuration.
+     - ``tests/test_predict.py`` runs a corner outside the lock; corners ``ff_hot_lowsupply`` and
+       ``ss_hot_highcap`` with the row ``slice_first_bit_crossing`` (doc/slice.md).
+   * - T1
+     - Centring one capacitor cannot bring droop under 10 % (about 19 % left at both extremes).
+     - high
+     - The ordered levers: remove the extra charge, cut the LFD drain capacitance, and only with
+       those an HFD level that does not follow VDDL.
+     - The attempts on ``front_droop`` (doc/hfd.md, Matching over corners).
+   * - T2
+     - The charge balance gives 1.7 pF where the stand-in needed 2.7 pF, outside the refinement's
+       30 % window.
+     - high
+     - The equations carry the missing charge with its physics.
+     - ``weal explain`` prints each term of C_u; doc/hfd.md compares WEAL's per-corner prediction
+       with the bench. The extra charge of the stand-in was its timing: an ideal step 50 ps
+       ahead of the kicks.
+   * - T3
+     - An HFD level independent of VDDL needs 170 to 200 pF of decoupling and raises C_c and tau.
+     - medium
+     - Only together with the other levers, with its decoupling planned first.
+     - Not adopted: an exploratory run with an ideal 1.45 V level was worse at ss_cold
+       (doc/hfd.md, Matching over corners).
+   * - T4
+     - SG13G2 at 5 Gb/s could not be matched at ss_hot with SKY130's extra charge.
+     - high
+     - Stand-in study on one SG13G2 slice before its layout, and a limit of about 1.4 on the
+       needed jump over the swing.
+     - Not built yet (``plan:sg13g2``).
+   * - T5
+     - The SG13G2 run holds at least 35 transients, over its CI share, and a fault entry that
+       misses blocks the release.
+     - high
+     - SG13G2's transient held under about 40 s after extraction, fault entries on the cheapest
+       bench that the fault breaks, and shorted_cm settled on the built driver.
+     - Not built yet (``plan:sg13g2``, ``plan:faults``).

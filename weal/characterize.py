@@ -130,7 +130,8 @@ def _logic_deck(kit, corner):
     lines.append(f"vin c0 0 pwl(0 0 1n 0 {1 + rise:g}n {{vdd}} 3n {{vdd}} {3 + rise:g}n 0)")
     for index in range(1, CHAIN + 1):
         lines += [f"xcn{index} c{index} c{index - 1} 0 0 {thin_n} w={stage['wn']} l={thin_l} nf=1",
-                  f"xcp{index} c{index} c{index - 1} vl vl {thin_p} w={stage['wp']} l={thin_l} nf=1"]
+                  f"xcp{index} c{index} c{index - 1} vl vl {thin_p} w={stage['wp']} l={thin_l} nf=1",
+                  f"ccw{index} c{index} 0 {stage['wire_ff']}f"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               "op", "wrdata logic_op.txt i(vkn) i(vkp)",
               f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",

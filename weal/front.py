@@ -16,10 +16,9 @@ real() and imag() because wrdata gives both columns of a complex vector the same
 subckt called inside ldd_hfd that is not one of its ports is v(xhfd.CALL.NET), and the unit's nets
 are all ports, so the schematic needs none of these. No figure here reads i(vvddl) or i(vvddh).
 
-The step that a P2 or S bit adds is the peak of the junction current between its segment's rising
-and falling data edges, less the reference segment's peak. Each is compared with its group's mean
-step per unit (a seventh of the three bits' steps together), so that none of them needs a
-prediction. Each delay tap is timed by the half-height point on the leading side of the current
+The step that a P2 or S bit adds is the charge that its segment's junction current carries over the
+reference segment's through the ones. Each is compared with its group's mean step per unit (a
+seventh of the three bits' steps together), so that none of them needs a prediction. Each delay tap is timed by the half-height point on the leading side of the current
 that S adds to the reference segment. Limits we propose:
 
 | Figure | Limits | Catches |
@@ -80,6 +79,10 @@ def crossing(time, values, level, start, stop, upward):
         return None
     k = hits[0]
     return float(times[k] + (level - levels[k]) / (levels[k + 1] - levels[k]) * (times[k + 1] - times[k]))
+
+
+def charge(coulombs):
+    return f"{coulombs * 1e15:.4g} fC"
 
 
 def ns(seconds):
@@ -425,19 +428,34 @@ class CodesRun(Run):
     def group(self, name):
         return self._once(f"group {name}", lambda: self._group(name))
 
+    def added_charge(self, name):
+        """Charge that a segment's junction current carries over the reference's, through its ones.
+
+        A bit's capacitors add their charge at the edge, and out hands it to the VCSEL within a
+        few tau, so the charge grows with the bit's weight even where the peak of the current
+        does not (a primary bit adds to the edge's own peak)."""
+        start, stop = self.window("reference")
+        begin, end = self.window(name)
+        if not math.isclose(end - begin, stop - start):
+            raise WealError(f"segment {name} has ones of another length than the reference segment")
+        offsets = np.arange(0, stop - start, self.ui / GRID_STEPS_PER_UI)
+        time, values = self.table["time"], self.vector(JUNCTION)
+        added = np.interp(begin + offsets, time, values) - np.interp(start + offsets, time, values)
+        return float(np.sum((added[1:] + added[:-1]) / 2 * np.diff(offsets)))
+
     def _group(self, name):
-        reference = self.peak("reference")
-        steps = [self.peak(f"{name}_b{bit}") - reference for bit in range(GROUP_BITS)]
+        steps = [self.added_charge(f"{name}_b{bit}") for bit in range(GROUP_BITS)]
         unit = sum(steps) / GROUP_UNITS
-        if unit <= LEAST_STEP * self.reference_step:
-            raise WealError(f"the {name.upper()} group adds {current(unit)} per unit, under {LEAST_STEP:.0%} of the "
-                            f"reference segment's step of {current(self.reference_step)}")
+        least = LEAST_STEP * self.reference_step * self.ui
+        if unit <= least:
+            raise WealError(f"the {name.upper()} group adds {charge(unit)} per unit, under {charge(least)}, "
+                            f"{LEAST_STEP:.0%} of the reference segment's step over a UI")
         return steps, unit
 
     def ratio(self, name, bit):
         steps, unit = self.group(name)
-        note = (f"{name}_b{bit}_ratio: {current(steps[bit])} above the reference segment's peak, against "
-                f"{current(unit)} per unit from the {name.upper()} group's three bits")
+        note = (f"{name}_b{bit}_ratio: {charge(steps[bit])} over the reference segment's ones, against "
+                f"{charge(unit)} per unit from the {name.upper()} group's three bits")
         return steps[bit] / unit, note
 
     @property

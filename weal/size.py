@@ -121,6 +121,7 @@ def hfd_logic(kit, point):
     first_n = _round(math.sqrt(stage["wn"] * hfd["buffer_n"]))
     first_p = _round(math.sqrt(stage["wp"] * hfd["buffer_p"]))
     decode = {"wn": _round(max(stage["wn"], hfd["decode_n"])), "wp": _round(max(stage["wp"], hfd["decode_p"]))}
+    stage = {"wn": stage["wn"], "wp": stage["wp"]}
     return {"decode": decode, "delay": dict(stage), "mux": dict(stage),
             "buffer1": {"wn": first_n, "wp": first_p},
             "buffer2": {"wn": _round(hfd["buffer_n"]), "wp": _round(hfd["buffer_p"])}}
