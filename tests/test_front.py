@@ -30,12 +30,10 @@ CODES = ["p2_b0_ratio", "p2_b1_ratio", "p2_b2_ratio", "s_b0_ratio", "s_b1_ratio"
          "tap1_ps", "tap2_ps", "tap3_ps", "tap_step_ps"]
 
 # the limits proposed for the codes figures in weal.front
-CODE_LIMITS = {
-    "p2_b0_ratio": (0.75, 1.25), "p2_b1_ratio": (1.5, 2.5), "p2_b2_ratio": (3.0, 5.0),
-    "s_b0_ratio": (0.75, 1.25), "s_b1_ratio": (1.5, 2.5), "s_b2_ratio": (3.0, 5.0),
-    "tap1_ps": (15.0, 95.0), "tap2_ps": (30.0, 190.0), "tap3_ps": (45.0, 285.0),
-    "tap_step_ps": (10.0, None),
-}
+# the codes rows of the configuration, by figure
+CODE_LIMITS = {row["figure"].split(".", 1)[1]: (row.get("min"), row.get("max"))
+               for row in tomllib.loads((ROOT / "signoff" / "ldd_sky130.toml").read_text())["spec"]
+               if row["figure"].startswith("codes.")}
 
 TT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
       "SIGNOFF_VDDH": "3.3", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ"}
@@ -903,3 +901,9 @@ def test_prediction_of_a_design_point_without_the_corner(tmp_path):
         front.predict.hfd_prediction("sky130", "ss_hot", "droop_pct", path)
     assert not isinstance(caught.value, front.predict.NoPrediction)
     assert front.predict.hfd_prediction("sky130", "ff_cold", "cutoff_ghz", path) == design_prediction("ff_cold", "cutoff_ghz")
+
+
+def test_every_codes_figure_has_a_row():
+    expected = {f"{group}_b{bit}_ratio" for group in ("p2", "s") for bit in range(3)}
+    expected |= {f"tap{tap}_ps" for tap in (1, 2, 3)} | {"tap_step_ps"}
+    assert set(CODE_LIMITS) == expected
