@@ -49,6 +49,13 @@ def command_explain(arguments):
     for name, entry in point["gate"].items():
         print(f"{name:8} {entry['vth']:6.3f} {entry['vov']:6.3f} {entry['c_gate']:7.1f} {entry['c_m']:7.1f} "
               f"{entry['dv_g']:6.3f} {entry['g_peak']:8.3f}")
+    print("\n# HFD per corner: output node, cutoff, predicted step error at the edge and at the bit centre, keeper")
+    print(f"{'corner':8} {'C_u fF':>7} {'C_out fF':>8} {'tau UI':>6} {'f_c GHz':>7} {'step %':>7} {'droop %':>7} "
+          f"{'park V':>6} {'keeper %':>8} {'tap':>3}")
+    for name, entry in point["hfd"]["prediction"].items():
+        print(f"{name:8} {entry['c_u_ff']:7.1f} {entry['c_out_ff']:8.1f} {entry['tau_ui']:6.3f} {entry['cutoff_ghz']:7.3f} "
+              f"{entry['step_error_pct']:7.2f} {entry['droop_pct']:7.2f} {entry['park_v']:6.3f} "
+              f"{entry['keeper_share_pct']:8.3f} {entry['tap']:3d}")
     kit = kits.load(arguments.kit)
     print("\n# devices")
     for entry in size.devices(kit, point):

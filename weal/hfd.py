@@ -199,7 +199,7 @@ def size(kit, tables, targets, corners, slice_point, record):
     c_out_typical = c_rest + c_on
     t_d = record.add("hfd_t_ring_ps", ringing_delay(model, c_out_typical) * 1e12, "ps",
                      "t_d = pi sqrt(L_bond C_j C_out / (C_j + C_out)), half the ringing period",
-                     L_bond_nH=model["lbond"] * 1e9, C_j_fF=model["cj"] * 1e15)
+                     L_bond_nH=round(model["lbond"] * 1e9, 3), C_j_fF=round(model["cj"] * 1e15, 1))
     taps = {}
     for corner in corners:
         pair = tables.get(corner.name, "thin_stage", thin_l, "pair_ps", "")
