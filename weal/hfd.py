@@ -42,6 +42,42 @@ def ringing_delay(model, c_out_ff):
     return math.pi * math.sqrt(model["lbond"] * series)
 
 
+def corner_model(tables, corner, side_um, dv_g, inputs, vcsel_model):
+    """Output node and predicted step error of the HFD at one corner, for a MIM side.
+
+    inputs holds what the sizing fixed (see MODEL_INPUTS); the tables are the unit-device data of
+    that corner, under the corner's name, and dv_g is the slices' kick there.
+    """
+    name = corner.name
+    density = tables.get(name, "mim", 0, "density_ff_um2", "")
+    edge = tables.get(name, "mim", 0, "edge_um", "")
+    c_u = density * (side_um + edge) ** 2 + inputs["plate_wire_ff"]
+    c_node = inputs["c_node_ff"]
+    c_on = inputs["p1_units"] * c_u
+    c_off = inputs["off_units"] * c_u * c_node / (c_u + c_node)
+    c_rest = inputs["slices"] * inputs["c_d_ff"] + inputs["pad_ff"] + c_off + inputs["out_wire_ff"]
+    c_out = c_rest + c_on
+    i_mod, bias = inputs["i_mod_ma"] * 1e-3, inputs["bias_ma"] * 1e-3
+    d_v = (vcsel.anode_voltage(vcsel_model, bias + i_mod, corner.temp)
+           - vcsel.anode_voltage(vcsel_model, bias, corner.temp))
+    tau = d_v / i_mod * c_out * 1e-15
+    # the predriver is sized at the weakest corner, so it is that much faster elsewhere
+    thin_l = inputs["thin_l"]
+    speed = (tables.get(name, "thin_n", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}") / inputs["r_n_worst"]
+             + tables.get(name, "thin_p", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}") / inputs["r_p_worst"]) / 2
+    late = math.exp(inputs["delay_worst_ps"] * 1e-12 * speed / tau)
+    q_hfd = c_on * (corner.vdd - d_v) * late * 1e-3
+    q_need = c_rest * d_v * 1e-3 + inputs["slices"] * inputs["c_g_out_ff"] * dv_g * 1e-3
+    high = bias + i_mod
+    r_small = vcsel_model["rs"] + vcsel_model["n"] * vcsel.BOLTZMANN_Q * (corner.temp + 273.15) / high
+    return dict(c_u=c_u, c_out=c_out, d_v=d_v, tau=tau, error=(q_hfd - q_need) / (c_out * 1e-3 * d_v),
+                cutoff_ghz=1 / (2 * math.pi * r_small * c_out * 1e-15) / 1e9)
+
+
+MODEL_INPUTS = ("plate_wire_ff", "c_node_ff", "p1_units", "off_units", "slices", "c_d_ff", "pad_ff", "out_wire_ff",
+                "i_mod_ma", "bias_ma", "thin_l", "r_n_worst", "r_p_worst", "delay_worst_ps", "c_g_out_ff")
+
+
 def size(kit, tables, targets, corners, slice_point, record):
     """Sizes of the HFD, its default codes and its per-corner predictions."""
     hfd, budget = targets["hfd"], targets["budget"]
@@ -136,24 +172,13 @@ def size(kit, tables, targets, corners, slice_point, record):
     c_u = density * (side + edge) ** 2
 
     # the step error that each corner predicts at a MIM side
+    inputs = dict(plate_wire_ff=hfd["plate_wire_ff"], c_node_ff=c_node, p1_units=codes["p1"], off_units=off_units,
+                  slices=slices, c_d_ff=slice_point["c_drain"], pad_ff=hfd["pad_ff"], out_wire_ff=hfd["out_wire_ff"],
+                  i_mod_ma=i_mod * 1e3, bias_ma=bias * 1e3, thin_l=thin_l, r_n_worst=r_n, r_p_worst=r_p,
+                  delay_worst_ps=delay_worst * 1e12, c_g_out_ff=c_g_out)
+
     def at_corner(corner, side_um):
-        name = corner.name
-        density_c = tables.get(name, "mim", 0, "density_ff_um2", "")
-        edge_c = tables.get(name, "mim", 0, "edge_um", "")
-        c_u_c = density_c * (side_um + edge_c) ** 2 + hfd["plate_wire_ff"]
-        c_on_c = codes["p1"] * c_u_c
-        c_off_c = off_units * c_u_c * c_node / (c_u_c + c_node)
-        c_rest_c = slices * slice_point["c_drain"] + hfd["pad_ff"] + c_off_c + hfd["out_wire_ff"]
-        c_out = c_rest_c + c_on_c
-        d_v_c = swing(corner)
-        tau = d_v_c / i_mod * c_out * 1e-15
-        # the predriver is sized at the weakest corner, so it is that much faster elsewhere
-        speed = (tables.get(name, "thin_n", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}") / r_n
-                 + tables.get(name, "thin_p", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}") / r_p) / 2
-        late_c = math.exp(delay_worst * speed / tau)
-        q_hfd = c_on_c * (corner.vdd - d_v_c) * late_c * 1e-3
-        q_need = c_rest_c * d_v_c * 1e-3 + slices * c_g_out * gate[name]["dv_g"] * 1e-3
-        return dict(c_u=c_u_c, c_out=c_out, d_v=d_v_c, tau=tau, error=(q_hfd - q_need) / (c_out * 1e-3 * d_v_c))
+        return corner_model(tables, corner, side_um, gate[corner.name]["dv_g"], inputs, model)
 
     # centre the unit between the corners' predicted step errors, on the MIM's drawing grid
     candidates = [round(side + step * 0.05, 2) for step in range(-60, 61) if side + step * 0.05 >= 2.0]
@@ -232,8 +257,6 @@ def size(kit, tables, targets, corners, slice_point, record):
         name = corner.name
         entry = at_corner(corner, side)
         c_u_c, c_out, d_v_c, tau, error = entry["c_u"], entry["c_out"], entry["d_v"], entry["tau"], entry["error"]
-        high = bias + i_mod
-        r_small = model["rs"] + model["n"] * vcsel.BOLTZMANN_Q * (corner.temp + 273.15) / high
         r_large = d_v_c / i_mod
         name_tau = tau / ui
         level = (kn[name] / keeper_w) / ((kn[name] / keeper_w) + (kp[name] / keeper_wp)) * corner.vdd
@@ -245,7 +268,7 @@ def size(kit, tables, targets, corners, slice_point, record):
         if keeper_share > hfd["keeper_share"]:
             raise WealError(f"the keepers' recharge current puts {keeper_share:.2%} of the swing on out at {name}, "
                             f"over {hfd['keeper_share']:.0%}")
-        prediction[name] = dict(c_out_ff=c_out, c_u_ff=c_u_c, cutoff_ghz=1 / (2 * math.pi * r_small * c_out * 1e-15) / 1e9,
+        prediction[name] = dict(c_out_ff=c_out, c_u_ff=c_u_c, cutoff_ghz=entry["cutoff_ghz"],
                                 tau_ui=name_tau, step_error_pct=error * 100,
                                 droop_pct=abs(error) * math.exp(-0.5 / name_tau) * 100,
                                 park_v=level, keeper_tau_ns=tau_k * 1e9, keeper_share_pct=keeper_share * 100,
@@ -253,6 +276,6 @@ def size(kit, tables, targets, corners, slice_point, record):
 
     units = dict(w_po=w_po, w_no=w_no, nand_n=nand_n, nand_p=nand_p, nor_p=nor_p, nor_n=nor_n,
                  keeper_w=keeper_w, keeper_wp=keeper_wp, keeper_l=keeper_l, keeper_stack=stack, side=side)
-    return dict(codes=codes, sdly=default_tap - 1, c_u=c_u, c_node=c_node, c_on=c_on, units=units,
+    return dict(codes=codes, sdly=default_tap - 1, c_u=c_u, c_node=c_node, c_on=c_on, units=units, inputs=inputs,
                 buffer_n=buffer_n, buffer_p=buffer_p, decode_n=decode_n, decode_p=decode_p, t_ring_ps=t_d, prediction=prediction,
                 q_kick=q_kick, d_v=d_v, off_units=off_units)

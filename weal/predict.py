@@ -73,23 +73,44 @@ class NoPrediction(WealError):
     """The design point holds no prediction for the conditions asked about."""
 
 
-def hfd_prediction(kit_name, corner, key, path=None):
-    """One of the HFD's predictions ([hfd.prediction.NAME] of the design point) at a corner.
+def hfd_at(kit, point, corner, build_root=None):
+    """The HFD's output node, cutoff and predicted droop at any corner, for the committed sizes,
+    on unit-device data characterised for that corner."""
+    from weal import hfd, vcsel
 
-    corner is a locked corner's name or a kit.Corner. The design point predicts at the locked
-    corners only, so a kit.Corner is matched by its conditions, whatever its name, and one that
-    matches none raises NoPrediction.
+    model = point.get("hfd", {}).get("model")
+    if not isinstance(model, dict) or any(key not in model for key in hfd.MODEL_INPUTS):
+        raise WealError("the design point has no complete [hfd.model]")
+    mim = next((device for device in point["hfd"]["devices"] if device.is_cap), None)
+    if mim is None:
+        raise WealError("the design point's HFD unit has no MIM")
+    dv_g = gate_at(kit, point, corner, build_root)["dv_g"]
+    units = characterize.at_corner(kit, corner, build_root)
+    named = replace(corner, name=corner.label())
+    entry = hfd.corner_model(equations.Tables(units), named, mim.w, dv_g, model, vcsel.load())
+    tau_ui = entry["tau"] * kit["bit_rate_gbps"] * 1e9
+    return {"cutoff_ghz": entry["cutoff_ghz"], "c_out_ff": entry["c_out"], "step_error_pct": entry["error"] * 100,
+            "droop_pct": abs(entry["error"]) * math.exp(-0.5 / tau_ui) * 100, "tau_ui": tau_ui}
+
+
+def hfd_prediction(kit_name, corner, key, path=None, build_root=None):
+    """One of the HFD's predictions at a corner: [hfd.prediction.NAME] of the design point at a
+    locked corner, else evaluated for the committed sizes on the corner's own unit-device data.
+
+    corner is a locked corner's name or a kit.Corner, which is matched by its conditions, whatever
+    its name. A key that only the locked corners carry raises NoPrediction elsewhere.
     """
     kit = kits.load(kit_name)
+    path = path or design_path(kit_name)
     if isinstance(corner, str):
         locked = kits.corner(kit, corner)
     else:
         locked = kits.locked(kit, corner)
         if locked is None:
-            raise NoPrediction(f"no locked corner of {kit_name} has the conditions {corner.process}, {corner.temp:g} C, "
-                               f"VDDL {corner.vdd:g} V, VDDH {corner.vddh:g} V, res {corner.res}, cap {corner.cap}, "
-                               f"so the design point predicts nothing there")
-    path = path or design_path(kit_name)
+            values = hfd_at(kit, design.load(path), corner, build_root)
+            if key not in values:
+                raise NoPrediction(f"{key} is predicted at the locked corners only, not at {corner.describe()}")
+            return float(values[key])
     point = design.load(path)
     predictions = point.get("hfd", {}).get("prediction")
     table = predictions.get(locked.name) if isinstance(predictions, dict) else None

@@ -181,6 +181,9 @@ def render(kit_name):
               f"codes = {_toml_value(dict(hfd['codes'], sdly=hfd['sdly']))}"]
     for kind, sizes in hfd_logic(kit, point).items():
         lines.append(f"logic_{kind} = {_toml_value(sizes)}")
+    lines += ["", "[hfd.model]"]
+    lines += [f"{key} = {_toml_value(round(value, 6) if isinstance(value, float) else value)}"
+              for key, value in hfd["inputs"].items()]
     for name, entry in hfd["prediction"].items():
         lines += ["", f"[hfd.prediction.{name}]"]
         lines += [f"{key} = {_toml_value(round(value, 4) if isinstance(value, float) else value)}" for key, value in entry.items()]

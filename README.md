@@ -19,16 +19,19 @@ nor kick. Every size comes from WEAL's equations on its own unit-device tables; 
 sky130` prints each one with the relation and inputs that set it. The design notes are in
 doc/slice.md and the project's table of the design review in doc/design_review.rst.
 
-The HFD for SKY130, `ldd_hfd`, is sized, netlisted and laid out, but has no bench yet. Each of its
-groups P1, P2 and S is a row of seven identical units of the subcell `ldd_hfd_unit` (coupling MIM,
-tri-state driver, pass gates, keeper) in the order 2 1 2 0 2 1 2, so every bit shares its group's
-centroid. A channel of met2 tracks through the middle of the unit row joins the units of one bit at
-every net, which lets weal.merge fold the extracted fingers into one device per unit device and bit.
-The MIMs line the top edge under the met5 band that takes `out` off the cell, and the decode, delay
-line, tap multiplexer and S-group buffer form a second bank along the bottom edge, where the other
-ports are labelled. `weal layout --kit sky130 --cell ldd_hfd` draws it in 7 s on this machine.
+The HFD for SKY130, `ldd_hfd`, drives out through 21 identical units of the subcell
+`ldd_hfd_unit` (coupling MIM C_u, a gated NAND/NOR predriver, a tri-state output inverter and a
+keeper that parks a disabled unit's node near VDDL/2), in three 3-bit groups P1, P2 and S, the last
+behind a four-tap delay line. P1 at code 7 matches the seven slices. C_u comes from the flat-step
+equation on the output node (the slices' drain capacitance, the disabled units, the pad, the kicks'
+charge and the predriver's delay) and is centred between the corners' predicted step errors. Each
+group is a row of seven units in the order 2 1 2 0 2 1 2, so every bit shares its group's centroid,
+and the units of one bit are joined at every net so that weal.merge folds the extracted fingers into
+one device per unit device and bit. The front-end benches (front, front_ac, tran_low and codes) run
+ldd_hfd with seven extracted slices into the VCSEL model and hold the specification's eye, droop,
+rise, fall, imod and stress limits as project rows. The design notes are in doc/hfd.md.
 
-The rest of the driver (bias path, the HFD's bench, top level, SG13G2) is not built yet. Every such
+The rest of the driver (bias path, LFD array, top level, SG13G2) is not built yet. Every such
 part and every locked row that can't be measured yet stands in signoff/pending with its reason.
 
 ## Commands
