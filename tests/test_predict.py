@@ -171,10 +171,9 @@ def test_hfd_cutoff_by_hand_at_tt():
                                                      rel=1e-3)
 
 
-def test_hfd_prediction_outside_the_lock(tmp_path, monkeypatch):
+def test_hfd_prediction_outside_the_lock(tmp_path):
     # ff, 125 C, VDDL 1.62 V, VDDH 3.0 V, cap high: the MIM and the output node are ff_hot's, so the
     # cutoff is too, while the step error follows the lower VDDL down
-    monkeypatch.setattr(characterize, "CORNERS", tmp_path, raising=False)
     crossing = conditions()
     cutoff = predict.hfd_prediction("sky130", crossing, "cutoff_ghz", build_root=tmp_path)
     assert cutoff == pytest.approx(POINT["hfd"]["prediction"]["ff_hot"]["cutoff_ghz"], abs=1e-3)
