@@ -63,6 +63,35 @@ def test_steering_stack_by_hand(sized, tables):
     assert step(record, "stack_spare").value <= v_cs - dsat - 0.02 + 1e-9
 
 
+def test_kick_driver_by_hand(sized, tables):
+    point, record = sized
+    side = point["side"]
+    # drawn C_m at the high MIM corner (2.23 fF/um2, edge 0.245 um) in series with C_G at ss_hot,
+    # plus a tenth of C_m for the bottom plate
+    cm = 2.23 * (side + 0.245) ** 2
+    c_gate = point["gate"]["ss_hot"]["c_gate"]
+    c_kick = cm * c_gate / (cm + c_gate) + 0.1 * cm
+    assert c_kick == pytest.approx(515.6, abs=0.5)
+    # the on kick at VDDL 1.62 V must cover dV_G in the time the off kick covers V_ov
+    dv_g = 1.62 * cm / (cm + c_gate)
+    vov = point["gate"]["ss_hot"]["vov"]
+    tau = 0.035 * 400e-12
+    tau_on = tau * vov / dv_g
+    assert tau_on == pytest.approx(9.82e-12, rel=2e-3)
+    # two devices in series at 1436.37 ohm um
+    assert point["nand_n"] == pytest.approx(2 * 1436.37 * c_kick * 1e-15 / tau_on, abs=0.05)
+    assert step(record, "w_nand_n").inputs["corner"] == "ss_hot"
+    # the pull-up at ss_cold (4913.19 ohm um) may not lag the pull-down there (872.942 ohm um), whose
+    # time constant times dV_G / V_ov is under tau
+    c_gate = point["gate"]["ss_cold"]["c_gate"]
+    c_kick = cm * c_gate / (cm + c_gate) + 0.1 * cm
+    tau_n = 2 * 872.942 * c_kick * 1e-15 / point["nand_n"]
+    tau_off = tau_n * (1.62 * cm / (cm + c_gate)) / point["gate"]["ss_cold"]["vov"]
+    assert tau_off == pytest.approx(12.6e-12, rel=5e-3)
+    assert point["nand_p"] == pytest.approx(4913.19 * c_kick * 1e-15 / tau_off, abs=0.05)
+    assert step(record, "w_nand_p").inputs["corner"] == "ss_cold"
+
+
 def test_mirror_length_is_shortest_within_budget(sized):
     _, record = sized
     chosen = step(record, "l_mirror")

@@ -173,6 +173,22 @@ def gate_kick(tables, corner, side, entry):
     return entry
 
 
+def kick_corners(tables, corners, gate, side, thin_l, bottom_share):
+    """The kick NAND at each corner with the drawn C_m at the highest MIM density: its load (C_m in
+    series with C_G, and the bottom plate), the swing dV_G it gives, V_ov and the on resistances."""
+    cm = max(tables.get(corner.name, "mim", 0, "density_ff_um2", "")
+             * (side + tables.get(corner.name, "mim", 0, "edge_um", "")) ** 2 for corner in corners)
+    found = {}
+    for corner in corners:
+        c_gate = gate[corner.name]["c_gate"]
+        found[corner.name] = dict(
+            c_m=cm, c_gate=c_gate, c_kick=cm * c_gate / (cm + c_gate) + bottom_share * cm,
+            dv_g=corner.vdd * cm / (cm + c_gate), vov=gate[corner.name]["vov"],
+            r_n=tables.get(corner.name, "thin_n", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}"),
+            r_p=tables.get(corner.name, "thin_p", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}"))
+    return found
+
+
 def size(kit_name, table_path=None):
     """The slice's design point for a kit, with the record of every step."""
     kit = kits.load(kit_name)
@@ -334,14 +350,35 @@ def size(kit_name, table_path=None):
     record.add("stack_spare", spare, "V", "V_CS - V_dsat,tail - V_DS,en at VDDL_min, least corner")
 
     # kick driver
-    load_kick = cm_needed * entry["c_gate"] / (cm_needed + entry["c_gate"]) + budget["mim_bottom_share"] * cm_needed
+    # The slice stops conducting once the off kick has lifted G by V_ov, but starts only when the on
+    # kick has carried G down the whole dV_G. The pull-down therefore gets tau V_ov / dV_G, and the
+    # pull-up tau, but never more than the pull-down's time constant times dV_G / V_ov, so that at no
+    # corner the off kick lags the on kick. Both see the high MIM corner, which the spec pairs with
+    # any process and supply.
     tau = budget["kick_tau_ui"] * ui
-    r_on_p = max(tables.get(corner.name, "thin_p", geometry["thin_l"], "ron_ohm_um", f"vgs={corner.vdd:g}") for corner in corners)
-    nand_n = record.add("w_nand_n", _round_up(2 * r_on_n * load_kick * 1e-15 / tau, 0.05), "um",
-                        "W_n = 2 R_on,n C_kick / tau (two in series)", C_kick_fF=round(load_kick, 1),
-                        tau_ps=round(tau * 1e12, 1), R_on_n=round(r_on_n, 1))
-    nand_p = record.add("w_nand_p", _round_up(r_on_p * load_kick * 1e-15 / tau, 0.05), "um",
-                        "W_p = R_on,p C_kick / tau", R_on_p=round(r_on_p, 1))
+    kicks = kick_corners(tables, corners, gate, side, geometry["thin_l"], budget["mim_bottom_share"])
+    need_n = {name: 2 * kick["r_n"] * kick["c_kick"] * 1e-15 * kick["dv_g"] / (kick["vov"] * tau) for name, kick in kicks.items()}
+    on = max(need_n, key=need_n.get)
+    kick = kicks[on]
+    nand_n = record.add("w_nand_n", _round_up(need_n[on], 0.05), "um",
+                        "W_n = 2 R_on,n C_kick / tau_on (two in series), tau_on = tau V_ov / dV_G, "
+                        "C_kick = C_m C_G / (C_m + C_G) + C_bottom at the highest MIM density, at the corner with the largest W_n",
+                        corner=on, R_on_n=round(kick["r_n"], 1), C_kick_fF=round(kick["c_kick"], 1),
+                        C_m_fF=round(kick["c_m"], 1), C_G_fF=round(kick["c_gate"], 1), V_ov=round(kick["vov"], 3),
+                        dV_G=round(kick["dv_g"], 3), tau_ps=round(tau * 1e12, 1),
+                        tau_on_ps=round(tau * kick["vov"] / kick["dv_g"] * 1e12, 1))
+    need_p = {}
+    for name, kick in kicks.items():
+        tau_n = 2 * kick["r_n"] * kick["c_kick"] * 1e-15 / nand_n
+        tau_p = min(tau, tau_n * kick["dv_g"] / kick["vov"])
+        need_p[name] = (kick["r_p"] * kick["c_kick"] * 1e-15 / tau_p, tau_p)
+    off = max(need_p, key=lambda name: need_p[name][0])
+    kick = kicks[off]
+    nand_p = record.add("w_nand_p", _round_up(need_p[off][0], 0.05), "um",
+                        "W_p = R_on,p C_kick / tau_off, tau_off = min(tau, tau_n dV_G / V_ov) with tau_n the pull-down's "
+                        "at the same corner, at the corner with the largest W_p", corner=off, R_on_p=round(kick["r_p"], 1),
+                        C_kick_fF=round(kick["c_kick"], 1), V_ov=round(kick["vov"], 3), dV_G=round(kick["dv_g"], 3),
+                        tau_ps=round(tau * 1e12, 1), tau_off_ps=round(need_p[off][1] * 1e12, 1))
 
     # output node of the slice bench: eight slices and the pad, and the HFD stand-in for a flat step
     typical = next(corner for corner in corners if corner.process == "tt")
