@@ -51,7 +51,7 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - ``tests/test_stress.py`` (worst device, pair and time, thick and thin kept apart). The
        slice bench prints ``stress_thin_pct`` for the kick NAND: after extraction it reaches
        108 % at the three corners with VDDL 1.98 V (V_BD of the pull-down at the rising data
-       edge) and at most 99.7 % elsewhere. The driver row ``ldd_sky130:spec:stress_thin`` is
+       edge) and at most 99.9 % elsewhere. The driver row ``ldd_sky130:spec:stress_thin`` is
        pending with this analysis. No attempt has been recorded yet (``plan:stress_thin_attempts``).
    * - R5
      - G floats while a slice is off, so the 0-to-1 kick returns it to V_G,on whatever dV_G was,
@@ -105,9 +105,10 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - medium
      - The slice bench runs 32 ones after the 32 zeros and ``slice_first_bit`` includes that
        run. The driver's tran bench must do the same (rule in ``plan:bench_tran``).
-     - The slice bench after extraction at all seven corners: the worst first bit after the
-       zeros is 4.0 % at ss_hot, with the gate drifting 4 to 9 mV over the zeros, not the 60 mV
-       of the case (doc/slice.md, Results). The driver's tran bench is not built yet.
+     - The slice bench after extraction at all nine corners: the worst first bit after the
+       zeros is 4.35 % at ff_hot_lowsupply (3.9 % at fs_cold among the locked corners), with the
+       gate drifting 4 to 11 mV over the zeros, not the 60 mV of the case (LFD modulation
+       slice, Results). The driver's tran bench is not built yet.
    * - C2
      - Only bias code 4 and mod codes 7 and 1 are run, so swapped or dead control bits pass.
      - medium

@@ -55,13 +55,24 @@ step with its inputs, the per-corner gate figures and the device table. The chai
 5. At the fast corners the kick peaks 0.34 V under VDDH, so the drain junction never clamps g.
 6. The steering stack closes with 0.14 V to spare at VDDL 1.62 V (fs_cold). The tail runs at
    0.2 V overdrive and the steering units at the table's highest current density.
-7. The kick NAND is sized for R_on C_kick = 0.035 UI (14 ps) at its weakest corner.
+7. The kick NAND sees C_m at the high MIM corner (817 fF, which the spec allows with any process and
+   supply) in series with each corner's own C_G, plus a tenth of C_m for the bottom plate, about
+   516 fF. The pull-down
+   (on kick) gets R_on C_kick = 0.035 UI times V_ov / dV_G, which is 9.8 ps at ss_hot and gives
+   150.9 um per input. The pull-up (off kick) gets 0.035 UI (14 ps), but never more than the
+   pull-down's time constant times dV_G / V_ov at the same corner. That bound decides at ss_cold
+   (12.6 ps) and gives 201.0 um.
 
-The kick time constant is the budget that matters most for pattern dependence. While the kick is
-under way, `ms1` already sinks I_r from g and the reference unit does not yet conduct, so every
-on edge takes a little charge off g that the off edge does not quite return. After a toggling
-preamble the on level then sits a few millivolts away from its settled value and takes about
-4 UI to recover. The budget was tightened twice on the evidence of the slice bench:
+The kick time constant is the budget that matters most for pattern dependence. While the on kick
+is under way, `ms1` already sinks I_r from g and the reference unit does not yet conduct. While
+the off kick is under way, the reference unit still conducts and `ms1` no longer sinks. The two
+edges return the same charge only if the reference stops and starts after the same delay. The
+slice stops once the off kick has lifted g by V_ov, but starts only when the on kick has carried
+g down the whole dV_G, which is why the two sides of the NAND get different time constants
+(step 7). Any difference leaves g a few millivolts off its settled level after a toggling
+preamble, and at the hot corners the reference unit's small g_m (C_G + C_m over g_m is about
+2.3 ns at ss_hot_highcap) lets that offset last several bits. The budget was tightened twice on the
+evidence of the slice bench, still with one time constant for both sides:
 
 | kick_tau_ui | Run | Worst first_bit_pct |
 |---|---|---|
@@ -69,8 +80,9 @@ preamble the on level then sits a few millivolts away from its settled value and
 | 0.05 | `signoff run signoff/ldd_sky130.toml`, flat extraction, with the stand-in and replica subtraction | 5.2 % (ss_hot) |
 | 0.035 | the same run | 4.5 % (ss_hot) |
 
-The price is a large NAND (90.7 um NMOS and 155 um PMOS per input), about 200 fF of load per
-slice on D_CMOS, so the driver's data buffer must be sized for about 1.4 pF from the kicks alone.
+The price is a large NAND (150.9 um NMOS and 201.0 um PMOS per input), about 270 fF of gate per
+slice on D_CMOS, so the driver's data buffer must be sized for about 1.9 pF from the kicks alone.
+The slice cell is 115.4 um by 45.7 um (104.8 um wide with the NAND sized by one time constant).
 
 ## Slice bench
 
@@ -78,8 +90,8 @@ benches/sky130/slice.spice (rendered by `weal netlist` from weal/templates/slice
 drives seven enabled slices and one disabled slice from the same data into the VCSEL model, with
 the 4 mA bias from an ideal source. The pattern at 2.5 Gb/s is a 16-bit toggling preamble, 32 ones,
 32 zeros, 32 more ones and 16 toggling bits, so the first ones after a long off run are measured
-too. The probed slice has ammeters on out and vddh. A second part of the deck solves the operating
-point with data high at VDDL 1.62 V and 1.8 V for the tail current.
+too. The probed slice has ammeters on out and vddh. Before the pattern the deck solves the
+operating point with data high at VDDL 1.62 V and 1.8 V for the tail current.
 
 The HFD is not built yet, so the bench stands in for it with an ideal VDDL step through WEAL's
 C_c. Without it, out settled with a time constant of about 210 ps after each edge (the extracted
@@ -135,38 +147,105 @@ signoff/ldd_sky130.toml` at 709eca1, flat, against db79f6f, merged, same design 
 
 ## Results
 
-The figures below are from `bash .ci/run` on a clean clone of commit b55a424 (2 cores, stock
-ngspice 45, empty HOME), read from each corner's post.log. Every row is met at the seven locked
-corners after extraction. The last two corners are crossings that the lock does not name (see
-below).
+The figures below are from `signoff sim signoff/ldd_sky130.toml slice --corner NAME --out
+build/sim/final_NAME`, one corner at a time after `make all`, on commit ce249a7 (stock ngspice 45),
+read from each corner's post.log. Every row is met at all nine corners after extraction. The last
+two corners are crossings that the lock does not name (see below).
 
 | Corner | ion_ma | ion_err_pct | ioff_ua | first_bit_pct | gate_swing_v | gate_err_pct | tail_shift_pct | disabled_margin_mv | stress_thick_pct | stress_thin_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.399 | 2.09 | 0.004 | 2.93 | 0.839 | 6.33 | 0.15 | 453 | 60.0 | 99.7 |
-| ss_cold | 1.353 | 5.30 | 0.002 | 3.29 | 0.710 | 7.04 | 0.12 | 360 | 54.5 | 92.0 |
-| ss_hot | 1.365 | 4.47 | 1.956 | 4.05 | 0.673 | 1.69 | 0.28 | 368 | 54.5 | 90.5 |
-| ff_cold | 1.425 | 0.27 | 0.000 | 1.87 | 1.014 | 9.70 | 0.11 | 358 | 65.5 | 108.0 |
-| ff_hot | 1.456 | 1.94 | 0.015 | 2.42 | 0.967 | 4.80 | 0.05 | 322 | 65.5 | 107.5 |
-| fs_cold | 1.452 | 1.62 | 0.001 | 1.54 | 0.759 | 6.66 | 0.43 | 365 | 65.5 | 91.6 |
-| sf_hot | 1.356 | 5.07 | 0.041 | 1.30 | 0.907 | 4.60 | 0.19 | 322 | 54.5 | 108.0 |
-| ff_hot_lowsupply | 1.365 | 4.46 | 0.343 | 5.40 | 0.775 | 2.73 | 0.02 | 330 | 54.5 | 89.3 |
-| ss_hot_highcap | 1.365 | 4.46 | 0.363 | 5.13 | 0.781 | 2.78 | 0.28 | 370 | 54.5 | 90.5 |
+| tt | 1.399 | 2.10 | 0.004 | 2.72 | 0.839 | 6.39 | 0.15 | 453 | 60.0 | 99.9 |
+| ss_cold | 1.353 | 5.31 | 0.002 | 4.47 | 0.711 | 7.21 | 0.12 | 359 | 54.5 | 92.7 |
+| ss_hot | 1.365 | 4.48 | 1.950 | 3.14 | 0.673 | 1.60 | 0.28 | 368 | 54.5 | 90.8 |
+| ff_cold | 1.425 | 0.28 | 0.000 | 2.65 | 1.015 | 9.75 | 0.10 | 358 | 65.5 | 108.2 |
+| ff_hot | 1.456 | 1.91 | 0.015 | 0.90 | 0.966 | 4.72 | 0.05 | 323 | 65.5 | 107.7 |
+| fs_cold | 1.452 | 1.62 | 0.001 | 3.88 | 0.764 | 7.32 | 0.43 | 365 | 65.5 | 92.1 |
+| sf_hot | 1.356 | 5.08 | 0.041 | 2.50 | 0.910 | 4.90 | 0.19 | 323 | 54.5 | 108.2 |
+| ff_hot_lowsupply | 1.365 | 4.47 | 0.342 | 4.35 | 0.775 | 2.68 | 0.02 | 330 | 54.5 | 89.5 |
+| ss_hot_highcap | 1.365 | 4.47 | 0.362 | 3.43 | 0.780 | 2.69 | 0.28 | 370 | 54.5 | 90.8 |
 | row | at least 1.2 | at most 10 | at most 5 | at most 5 | | at most 25 | at most 3 | at least 100 | at most 100 | no row |
 
-Only ioff_ua differs from the run on db79f6f, where it was the replica difference. The largest
-change is at sf_hot (0.008 uA then, 0.041 uA now), because the disabled slice leaks too.
+Only the kick NAND changed against the previous results (commit 4d194a7, the same command). Of the
+other figures gate_err_pct moved most (6.66 % to 7.32 % at fs_cold), stress_thin_pct rose by up to
+0.7 points, and the rest moved by under 1 % of their values.
+The first bit splits into three runs, signed (positive when the bit reads high):
 
-The worst first bit is the first one after the 32 zeros at ss_hot, 55 uA over the settled level:
-the gate drifts down by 4 to 9 mV over the zeros, so the on kick lands slightly low. This is far
-from the 60 mV drift that the second reading of the plan feared (case C1), because the off level
-here sits well past the threshold.
+| Corner | ones after the preamble, before | after | ones after the zeros, before | after |
+|---|---|---|---|---|
+| tt | +1.81 | -2.24 (bit 2) | +2.93 | +2.72 |
+| ss_cold | -2.75 (bit 2) | -4.47 (bit 2) | +3.29 | +3.54 |
+| ss_hot | +3.99 | -1.84 (bit 3) | +4.05 | +3.14 |
+| ff_cold | -1.61 (bit 2) | -2.65 (bit 2) | +1.87 | +1.82 |
+| ff_hot | +2.42 | -0.71 (bit 2) | +1.65 | +0.90 |
+| fs_cold | -1.54 (bit 2) | -3.16 (bit 2) | +1.41 | +3.88 |
+| sf_hot | -0.67 (bit 3) | -2.02 (bit 2) | +1.30 | +2.50 |
+| ff_hot_lowsupply | +5.40 | +2.59 | +5.15 | +4.35 |
+| ss_hot_highcap | +5.13 | +1.93 | +4.35 | +3.43 |
 
-The two crossings were run outside CI on 8dda0a8 and missed slice_first_bit there, so they are
-corners of the configuration now. ff_hot_lowsupply is ff_hot at VDDL 1.62 V and VDDH 3.0 V, and
-ss_hot_highcap is ss_hot with the res and cap corner of the fast corners (res low, cap high). In
-both the worst bit is the first of the 32 ones after the preamble (74 uA and 70 uA over the
-settled level). The row slice_first_bit_crossing holds them and is pending while the slice is
-re-sized for the HFD match, and slice_first_bit keeps the seven locked corners.
+The zeros stay within 0.35 % everywhere. The gate drifts down by 4 to 11 mV over the zeros, far
+from the 60 mV that the second reading of the plan feared (case C1), because the off level sits
+well past the threshold.
+
+### The two crossings
+
+ff_hot_lowsupply is ff_hot at VDDL 1.62 V and VDDH 3.0 V, and ss_hot_highcap is ss_hot with the
+res and cap corner of the fast corners (res low, cap high). Both were run outside CI on 8dda0a8,
+missed slice_first_bit and became corners of the configuration, held by the row
+slice_first_bit_crossing. With the NAND sized by one time constant they read 5.40 % and 5.13 %,
+in both cases on the first of the 32 ones after the preamble (74 uA and 70 uA over the settled
+level).
+
+The waveforms of that bit (slice_tran.txt of each run) show where it comes from. At ss_hot_highcap
+the NAND's output kb crossed mid-rail 51 ps after d on the rising edge but 46 ps after d on the
+falling edge (43 and 38 ps at ff_hot_lowsupply). VDDL at its minimum makes both kicks slow, and
+the high MIM corner adds 28 % to the C_m the NAND was sized for. The on kick lags the off kick, so
+every toggle of the preamble takes a little more charge off g than it returns, and g sits 3.2 mV
+under its settled level after the preamble (2 mV at ff_hot_lowsupply). The slices also start late
+after the stand-in has stepped out. While they do, the VCSEL draws the new current from out and the
+seven kicks pull 0.6 pC off it through C_gd and the g-out wiring, so out dips to 1.92 V, 0.27 V
+under its settled level, and at the first bit centre it is still 0.10 V (ss_hot_highcap) and
+0.11 V (ff_hot_lowsupply) short. At VDDL 1.62 V the stand-in's step is 10 % short as well. The
+slice reads the low out twice. Its gate follows out through C_g,out (115 fF of about 1.75 pF), which
+puts it another 6.5 to 7.5 mV low, and the output units, at V_SD near 0.8 V with VDDH 3.0 V,
+conduct about 20 uA more through their output conductance. Of the 70 uA at ss_hot_highcap roughly
+35 uA come from g following out, 17 uA from the charge the toggles left missing and 19 uA from
+the output conductance.
+
+The mend is the NAND of step 7: the kick load at the high MIM corner with each corner's own gate, and
+a pull-down faster than the pull-up by V_ov / dV_G. We tried the sizes below on copies of the
+working tree (4d194a7 with the equation change in progress), each from a modified equation or
+with the widths written into designs/sky130.toml, then `make` and the same `signoff sim` command
+(the two crossings first, then the other corners). In the two rows with 150.9 / 180.9 and
+128.0 / 181.1 the operating points at ff_cold failed (see below), and its first bit comes from
+running the post script by hand on the transient.
+
+| W_n / W_p per input (um) | Sized by | ff_hot_lowsupply | ss_hot_highcap | Worst locked corner |
+|---|---|---|---|---|
+| 90.7 / 155.0 | one time constant, C_m at the low MIM corner (4d194a7) | 5.40 | 5.13 | 4.05 ss_hot |
+| 106.4 / 181.9 | one time constant, C_m at the high MIM corner | 5.21 | 4.71 | not run |
+| 148.9 / 254.7 | the same at kick_tau_ui 0.025 | 5.30 | not run | not run |
+| 159.6 / 181.9 | pull-down 1.5 times the above | 3.60 | 2.77 | not run |
+| 150.9 / 180.9 | pull-down tau V_ov / dV_G, pull-up tau | 3.75 | 2.92 | 4.88 ss_cold |
+| 128.0 / 181.1 | by hand, between the two | 4.49 | 3.60 | 4.10 ss_cold |
+| 150.9 / 201.0 | step 7 (ce249a7) | 4.35 | 3.43 | 4.47 ss_cold |
+
+Speeding up both sides alone does not help, because the sampling phase is found on the toggle
+section and moves earlier with the off kick, where out has settled less. A pull-down that is much
+faster than the pull-up leaves g high after the preamble at the cold corners, where the thin NMOS
+is 1.65 times stronger than at 125 C while the thin PMOS barely changes. That is the 4.88 % at
+ss_cold (the second bit, reading low), and it is why the pull-up may never be slower than the
+pull-down allows. The slice now keeps 0.5 and 0.65 points from the limit at ss_cold and
+ff_hot_lowsupply. The spread between the cold and the hot corners comes from the thin devices and can only be
+centred by the two widths. What is left at the crossings is the late out after each rising edge,
+which the driver's HFD match must settle.
+
+The larger NAND made the tail's operating points at ff_cold fail to converge (gmin stepping,
+source stepping and the transient operating point all failed). Whether they converged depended on
+the pull-down's width and finger count in no orderly way: one slice at VDDL 1.8 V converged with
+120 um in 13 fingers or 150.88 um in 30, not with 150.88 um in 16 or 19. The bench therefore
+solves them first, on the fresh circuit, by source stepping with gmin 1e-10 S, and runs the
+pattern after a reset with ngspice's defaults. The transient is unchanged by that, byte
+for byte at ff_cold, ss_cold and fs_cold.
 
 The thin-oxide stress of the kick NAND reaches 108 % at the three corners with VDDL 1.98 V. The
 worst pair is V_BD of the pull-down `mna` at the rising data edge, where d couples through the
