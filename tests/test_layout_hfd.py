@@ -200,7 +200,7 @@ def test_design_without_hfd_is_refused():
 
 
 @pytest.mark.parametrize("changes, reason", [
-    ({"mpp": {"w": 0.84, "nf": 2}}, "must be single"),
+    ({"mnc": {"w": 0.84, "nf": 2}}, "must be single"),
     ({"mpo": {"model": '"sky130_fd_pr__pfet_g5v0d10v5"'}}, "can't draw"),
     ({"cu": {"w": 30.5}}, "MIM side"),
     ({"cu": {"l": 1.9}}, "MIM side"),
