@@ -407,6 +407,7 @@ def size(kit_name, table_path=None):
 
     point = dict(i_r=i_r, c_drain=c_drain, c_hfd=c_hfd, i_mod=imod, length=length, count=count, finger=finger, width=width, side=side,
                  tail_unit=tail_unit, steer_unit=steer_unit, enable_unit=enable_unit, nand_n=nand_n, nand_p=nand_p,
-                 tail_ratio=tail_ratio, mirror_ratio=ratio, gate=gate, anode=anode, c_gate_out=c_gate_out)
+                 tail_ratio=tail_ratio, mirror_ratio=ratio, gate=gate, anode=anode, c_gate_out=c_gate_out,
+                 kick_tau_on=tau * kicks[on]["vov"] / kicks[on]["dv_g"], kick_tau_off=need_p[off][1])
     point["hfd"] = hfd.size(kit, tables, targets, corners, point, record)
     return point, record

@@ -114,13 +114,9 @@ def size(kit, tables, targets, corners, slice_point, record):
     r_p = max(tables.get(corner.name, "thin_p", thin_l, "ron_ohm_um", f"vgs={corner.vdd:g}") for corner in corners)
     cgg_n = tables.get(typical.name, "thin_n", thin_l, "cgg_ff_um", "on")
     cgg_p = tables.get(typical.name, "thin_p", thin_l, "cgg_ff_um", "on")
-    # The output inverter follows the kick NAND's two edges: the slices start when the on kick has
-    # carried G down the whole dV_G and stop once the off kick has lifted it by V_ov, so the NAND
-    # pulls down within tau V_ov / dV_G and up within tau. The HFD's rising edge goes with the on
-    # kick and its falling edge with the off kick.
-    share = gate[typical.name]["vov"] / gate[typical.name]["dv_g"]
-    tau_fall = budget["kick_tau_ui"] * ui
-    tau_rise = tau_fall * share
+    # The output inverter copies the kick NAND's two time constants, so the HFD's rising edge goes
+    # with the on kick and its falling edge with the off kick at every corner.
+    tau_rise, tau_fall = slice_point["kick_tau_on"], slice_point["kick_tau_off"]
     tau_pre = hfd["pre_tau_ui"] * ui
 
     # keeper: the shortest stack of long devices that holds for keeper_runs runs of 32 digits
@@ -197,12 +193,11 @@ def size(kit, tables, targets, corners, slice_point, record):
 
     # output stage and predriver
     w_po = record.add("hfd_w_out_p", _round_up(r_p * (c_u + c_node) * 1e-15 / tau_rise, 0.05), "um",
-                      "W_p = R_on,p (C_u + C_node) / tau_rise, tau_rise = kick_tau V_ov / dV_G, the on kick's",
-                      R_on_p=round(r_p, 1), V_ov=round(gate[typical.name]["vov"], 3),
-                      dV_G=round(gate[typical.name]["dv_g"], 3), tau_rise_ps=round(tau_rise * 1e12, 1))
+                      "W_p = R_on,p (C_u + C_node) / tau_rise, tau_rise = the kick NAND's pull-down (on kick) time constant",
+                      R_on_p=round(r_p, 1), tau_rise_ps=round(tau_rise * 1e12, 1))
     w_no = record.add("hfd_w_out_n", _round_up(r_n * (c_u + c_node) * 1e-15 / tau_fall, 0.05), "um",
-                      "W_n = R_on,n (C_u + C_node) / tau_fall, tau_fall = kick_tau, the off kick's", R_on_n=round(r_n, 1),
-                      tau_fall_ps=round(tau_fall * 1e12, 1))
+                      "W_n = R_on,n (C_u + C_node) / tau_fall, tau_fall = the kick NAND's pull-up (off kick) time constant",
+                      R_on_n=round(r_n, 1), tau_fall_ps=round(tau_fall * 1e12, 1))
     c_pg = w_po * cgg_p + hfd["gate_wire_ff"]
     c_ng = w_no * cgg_n + hfd["gate_wire_ff"]
     nand_n = record.add("hfd_w_nand_n", _round_up(2 * r_n * c_pg * 1e-15 / tau_pre, 0.05), "um",
