@@ -57,27 +57,28 @@ table of the HFD's predictions per corner. The chain is:
 3. C_node is the capacitance of a unit's driver node: the drain junctions of its output and
    keeper devices, a tenth of C_u for the MIM's bottom plate, and 33 fF of wiring taken from the
    extracted layout. The fourteen units that are off at the default codes load out with C_u in
-   series with C_node, C_c,off = 0.86 pF.
-4. C_rest = 7 C_d + C_pad + C_c,off + C_wire,out = 3.06 pF, with the slice's C_d of 292 fF.
-5. The flat step needs C_c,on (VDDL - dV_out) = C_rest dV_out + Q_kick, so C_c,on = 1.91 pF.
+   series with C_node.
+4. C_rest = 7 C_d + C_pad + C_c,off + C_wire,out, with the slice's C_d of 292 fF.
+5. The flat step needs C_c,on (VDDL - dV_out) = C_rest dV_out + Q_kick at nominal VDDL.
 6. The HFD switches one predriver stage after the kick, so its charge reaches out t_pre =
-   (ln 2 + 1.1) tau_pre = 38.5 ps later and less of it is needed, by exp(-t_pre / tau_out) with
-   tau_out = (dV_out / I_mod) C_out = 281 ps. Each unit also carries 15 fF between out and n
-   besides its MIM (extracted). C_u = 1.91 pF x 0.872 / 7 - 15 fF = 223 fF, a 10.45 um square.
+   (ln 2 + 1.1) tau_pre later (the stage's own delay and half the 10 to 90 % edge it hands on) and
+   less of it is needed, by exp(-t_pre / tau_out) with tau_out = (dV_out / I_mod) C_out. Each unit
+   also carries 15 fF between out and n besides its MIM (extracted). This gives a 10.45 um square.
 7. WEAL then evaluates the step error at every corner, with the MIM density, VDDL, swing, kick
-   and predriver speed of that corner, and centres the side between the corners: 10.3 um, which
-   leaves a predicted step error from -17.8 % (ss_hot) to +17.7 % (ff_cold).
-8. The output pull-up is sized for R_on (C_u + C_node) = 14 ps at the weakest corner, the kick
-   NAND's own budget, so the two edges track over corners. The pull-down gets tau_rise V_ov /
-   dV_G = 7.6 ps, because the LFD stops as soon as its gate has risen by V_ov but starts only
-   after the whole kick.
+   and predriver speed of that corner, and centres the side between the corners: 10.35 um (C_u
+   236 fF at tt), which leaves a predicted step error from -17.5 % (ss_hot) to +18.0 % (ff_cold).
+8. The output inverter copies the kick NAND's two time constants at the weakest corner, so the two
+   paths switch alike over corners: the pull-up (rising edge, with the on kick) R_on (C_u + C_node)
+   = 9.8 ps, the NAND's pull-down, and the pull-down (falling edge, with the off kick) 12.6 ps, the
+   NAND's pull-up. The slices start only when the on kick has carried G down the whole dV_G but stop
+   once the off kick has lifted it by V_ov, so the NAND's pull-down is the faster (doc/slice.md).
 9. The NAND and the NOR are sized for 0.08 UI (32 ps) on their extracted gate loads. A faster
    predriver couples more of the data edge into the output gates through its own gate-drain
    capacitance: at 0.05 UI the bump on ng put 1.98 V across the output NMOS at tt (101.7 %).
 10. The keeper devices are sized where they hold the parked node, at half VDDL: the PMOS is 2.63
-   um wide against the NMOS's 0.42 um to park near VDDL/2. Their time constant with C_u + C_node
-   is 12.1 ns at the strongest corner, about one 32-digit run, and the share of the swing that
-   their recharge current puts on out over a run is 0.2 to 0.9 % (limit 1 %).
+   um wide against the NMOS's 0.42 um to park near VDDL/2 (0.58 to 1.22 V over the corners). Their
+   time constant with C_u + C_node is about one 32-digit run at the strongest corner, and the share
+   of the swing that their recharge current puts on out over a run is 0.2 to 0.9 % (limit 1 %).
 11. The delay taps come from half the ringing period of L_bond with C_j in series with C_out,
    t_d = 27 ps. A pair of delay-line stages, characterised with the 20 fF of wiring that each
    node carries in the layout, takes 76 to 149 ps, so the default tap is the first (sdly 0).
@@ -100,14 +101,20 @@ signoff/ldd_sky130.toml front --corner NAME` at every corner, at the commit name
 
 | Attempt | Commit | tt | ss_cold | ss_hot | ff_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|---|---|
-| Charge balance, pass-gate unit, C_u 270 fF | 66e395f | 3.5 | 6.8 | 10.5 | 10.5 | 4.6 | 3.5 | 3.9 |
-| NAND/NOR unit, keeper at half VDDL, C_u 270 fF | f91c2e1 | 4.6 | 5.2 | 3.6 | 16.2 | 4.7 | 2.7 | 3.3 |
-| Break before make, extracted gate loads, predriver delay and plate terms, C_u 249 fF | 4d194a7 | 1.6 | 1.8 | 7.5 | 9.1 | 2.1 | 1.6 | 2.9 |
-| Slower predriver (0.08 UI), C_u 240 fF | f5 in the table note | 1.3 | 2.4 | 6.0 | 10.1 | 3.1 | 0.5 | 1.5 |
-| Centred between the corners, C_u 219 fF | febf0ce | 3.0 | 2.3 | 7.9 | 7.0 | 3.5 | 2.5 | 4.5 |
+| 1. Charge balance, pass-gate unit, C_u 270 fF | 66e395f | 3.5 | 6.8 | 10.5 | 10.5 | 4.6 | 3.5 | 3.9 |
+| 2. NAND/NOR unit, keeper at half VDDL | f91c2e1 | 4.6 | 5.2 | 3.6 | 16.2 | 4.7 | 2.7 | 3.3 |
+| 3. Extracted gate loads, predriver delay and plate terms, break before make | 4d194a7 | 1.6 | 1.8 | 7.5 | 9.1 | 2.1 | 1.6 | 2.9 |
+| 4. Predriver at 0.08 UI, no break before make | see below | 1.3 | 2.4 | 6.0 | 10.1 | 3.1 | 0.5 | 1.5 |
+| 5. C_u centred between the corners, one-device keeper, delay line against its wiring | fa2e98c | 2.9 | 2.1 | 8.1 | 6.1 | 2.8 | 2.8 | 4.1 |
+| 6. The slice's faster on kick (crossing mend) | dc43f77 | 2.7 | 3.9 | 7.8 | 12.1 | 2.6 | 2.6 | 3.9 |
+| 7. HFD rise at kick_tau V_ov / dV_G, fall at kick_tau | c8bedf8 | 3.6 | 4.5 | 6.1 | 6.1 | 3.4 | 3.9 | 4.7 |
+| 8. HFD edges copy the kick NAND's own time constants | e90a7ea | 2.6 | 4.2 | 6.3 | 4.9 | 2.3 | 3.1 | 3.4 |
 
-Droop in % of imod, row at most 10. The fourth line ran the tree of 4d194a7 with pre_tau_ui at
-0.08 and break before make removed, before it was committed with the centring as febf0ce.
+Droop in % of imod, row at most 10. Attempt 4 ran the tree of 4d194a7 with pre_tau_ui at 0.08
+and break before make removed, before it was committed together with the centring as febf0ce.
+Attempt 7 met the droop row everywhere but moved the lowest-code bench's phase early at four
+corners (low_droop up to 27 %) and put 101.7 % across a thin device at tt, so attempt 8 replaced
+it. Attempt 8 is the design.
 
 The fast cold corner is the hard one, for a reason of the figure's definition as much as of the
 design. Where the HFD gives slightly too much charge, every first bit overshoots a little, the
@@ -159,7 +166,72 @@ the front figures moved by at most 0.1 point of droop and 2 % of rise time again
 
 ## Results
 
-RESULTS
+All runs are `signoff sim signoff/ldd_sky130.toml BENCH --corner NAME` on the extracted cells at
+e90a7ea. WEAL's predicted droop is its step error at the edge decayed to the bit centre,
+exp(-0.5 UI / tau_out), and the cutoff prediction is 1 / (2 pi R_L C_out).
+
+| Corner | imod mA | eye % | droop % | WEAL droop % | rise UI | fall UI | thin % | thick % | f_c GHz | f_c error % | phase UI |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.78 | 95.6 | 2.6 | 0.5 | 0.074 | 0.078 | 100.9 | 60.0 | 0.533 | 14.9 | 0.98 |
+| ss_cold | 9.45 | 95.6 | 4.2 | 6.1 | 0.093 | 0.102 | 91.1 | 54.5 | 0.550 | 17.7 | 0.98 |
+| ss_hot | 9.53 | 87.1 | 6.3 | 8.2 | 0.122 | 0.128 | 91.6 | 54.5 | 0.554 | 13.9 | 0.98 |
+| ff_cold | 9.94 | 98.0 | 4.9 | 8.7 | 0.049 | 0.051 | 110.1 | 65.5 | 0.489 | 19.3 | 0.34 |
+| ff_hot | 10.16 | 95.9 | 2.3 | 6.2 | 0.076 | 0.079 | 110.0 | 65.5 | 0.481 | 17.5 | 0.98 |
+| fs_cold | 10.14 | 95.0 | 3.1 | 4.0 | 0.081 | 0.089 | 91.4 | 65.5 | 0.512 | 19.5 | 0.98 |
+| sf_hot | 9.48 | 93.2 | 3.4 | 2.8 | 0.078 | 0.079 | 110.3 | 54.5 | 0.522 | 14.8 | 0.98 |
+| row | at least 8 | at least 60 | at most 10 | | at most 0.3 | at most 0.3 | at most 100 | at most 100 | | at most 25 | |
+
+Every front row is met at every corner but front_stress_thin: 100.9 % at tt, and 110.0 to
+110.3 % at the three corners with VDDL 1.98 V (R4). The worst device is the output pull-down of a
+unit, across V_GD: a rising data edge lifts the NOR's output ng about 0.15 V over VDDL through
+the NOR's own gate-drain capacitance before the NOR pulls it down, while n sits a few mV under
+ground. A faster predriver makes the bump larger (101.7 % at 0.05 UI). No attempt of R4's three
+is made here; they belong to the driver.
+
+WEAL's droop prediction follows the bench in order of size at the slow and skewed corners
+(6.1 against 4.2 % at ss_cold, 8.2 against 6.3 % at ss_hot, 2.8 against 3.4 % at sf_hot), and
+overstates the fast corners, where the slices' own kick feedthrough and the faster HFD edges
+cancel more than its charge balance holds. Its sign (over at ff, under at ss) matches the bench's
+first bits at late phases. The cutoff is 14 to 20 % under the prediction, because the junction
+sits behind L_bond, R_s and C_j, which the single pole leaves out.
+
+The crossings (`--corner ff_hot_lowsupply` and `ss_hot_highcap`, run once outside CI): droop 4.2
+and 2.2 %, eye 90.6 and 95.0 %, thin stress 91.1 and 91.6 %, cutoff error 13.7 and 14.2 %,
+lowest-code droop 2.6 and 2.0 %.
+
+The lowest codes (tran_low, mod 1 and p1 1):
+
+| Corner | imod mA | droop % | thin % | thick % | phase UI |
+|---|---|---|---|---|---|
+| tt | 1.446 | 3.7 | 100.8 | 60.0 | 0.96 |
+| ss_cold | 1.407 | 8.8 | 91.0 | 54.5 | 0.64 |
+| ss_hot | 1.431 | 6.4 | 91.7 | 54.5 | 0.98 |
+| ff_cold | 1.458 | 12.1 | 109.7 | 65.5 | 0.96 |
+| ff_hot | 1.495 | 4.0 | 109.8 | 65.5 | 0.92 |
+| fs_cold | 1.488 | 5.6 | 91.2 | 65.5 | 0.82 |
+| sf_hot | 1.422 | 2.3 | 110.0 | 54.5 | 0.98 |
+
+ff_cold misses low_droop: at mod 1 the kicks' charge, which follows VDDL and the MIM density as
+the HFD's does, is a seventh of the default codes', so the HFD's 23 % excess there reaches out
+almost whole. The disabled units' nodes stay between 0.26 and 1.03 V (tt), inside the rails, so
+the stress at the lowest codes is the same device and bump as above (R1).
+
+The codes bench (`signoff sim ... codes` at the three corners its rows name):
+
+| Corner | p2 b0 | p2 b1 | p2 b2 | s b0 | s b1 | s b2 | tap 1 ps | tap 2 ps | tap 3 ps | least step ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.05 | 2.04 | 3.91 | 1.24 | 2.04 | 3.72 | 143 | 302 | 419 | 117 |
+| ss_cold | 1.15 | 2.08 | 3.77 | 1.31 | 2.05 | 3.64 | 221 | 460 | 642 | 182 |
+| ff_cold | 1.04 | 2.03 | 3.94 | 1.22 | 2.02 | 3.76 | 103 | 219 | 301 | 82 |
+
+The S bits are not binary in charge: four S units lift out far enough to compress the slices'
+current during the pulse, so bit 2 reads 3.6 to 3.8 and bit 0 1.2 to 1.3. The tap windows were
+first set from the delay-line pairs characterised without the multiplexer; tap 2 read 459 ps at
+ss_cold against that window's 447, so each window now reaches twice k times the slowest pair.
+
+The HFD is 333.5 x 107.4 um (35,800 um2, from its LEF) and the slice 115.4 x 45.7 um (5,270 um2)
+after the crossing mend, so seven slices and the HFD already take about 73,000 um2 against the
+40,000 um2 of the area row (stretch).
 
 ## Faults
 
