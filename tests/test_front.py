@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weal import bench, front, measure
+from weal import bench, front, measure, predict
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "front"
@@ -561,13 +561,15 @@ def test_main_prints_every_front_figure(tmp_path, monkeypatch, capsys):
     assert err == ""
 
 
-def test_main_leaves_out_the_prediction_at_an_unlocked_corner(tmp_path, monkeypatch, capsys):
-    # tt with VDDL 1.7 V is no locked corner: every other figure is printed and the run passes
+def test_main_prints_the_prediction_at_an_unlocked_corner(tmp_path, monkeypatch, capsys):
+    # tt with VDDL 1.7 V is no locked corner: WEAL predicts it from the corner's own unit-device data
     code, printed, _, err = run_main(monkeypatch, capsys, "front", make_run(tmp_path / "run"), SIGNOFF_VDD="1.7")
     assert code == 0, err
-    assert list(printed) == FRONT[:-1]
-    assert "droop_pred_pct" in err and "VDDL 1.7 V" in err
-    assert len(err.strip().splitlines()) == 1
+    assert list(printed) == FRONT
+    expected = predict.hfd_prediction("sky130", corner(SIGNOFF_VDD="1.7"), "droop_pct")
+    assert float(printed["droop_pred_pct"]) == pytest.approx(expected, rel=1e-5)
+    # the corner's own supply is used, not tt's
+    assert float(printed["droop_pred_pct"]) != pytest.approx(design_prediction("tt", "droop_pct"), rel=1e-3)
 
 
 def test_main_with_an_undescribed_corner_fails_the_prediction(tmp_path, monkeypatch, capsys):
@@ -664,7 +666,10 @@ def test_cutoff_of_a_first_order_low_pass(tmp_path, resistance, capacitance):
     results = ac_figures(write_ac(tmp_path / "ac", 0.9 * low_pass(cutoff)))
     assert value(results, "cutoff_ghz") == pytest.approx(cutoff / 1e9, rel=2e-3)
     predicted = design_prediction("tt", "cutoff_ghz")
-    assert value(results, "cutoff_err_pct") == pytest.approx(abs(cutoff / 1e9 / predicted - 1) * 100, rel=1e-2)
+    measured = value(results, "cutoff_ghz")
+    assert value(results, "cutoff_err_pct") == pytest.approx(abs(measured / predicted - 1) * 100, rel=1e-6)
+    # within 0.2 % of the exact pole, the error is within 0.25 points of the exact pole's error
+    assert value(results, "cutoff_err_pct") == pytest.approx(abs(cutoff / 1e9 / predicted - 1) * 100, abs=0.25)
 
 
 def test_cutoff_is_the_first_crossing(tmp_path):
@@ -710,11 +715,16 @@ def test_cutoff_needs_a_usable_sweep(tmp_path):
 
 
 def test_cutoff_error_needs_a_prediction(tmp_path, monkeypatch, capsys):
+    # a run whose corner is not described has a cutoff but no prediction to hold it against
     folder = write_ac(tmp_path / "ac", low_pass(0.6e9))
-    code, printed, _, err = run_main(monkeypatch, capsys, "front_ac", folder, SIGNOFF_VDD="1.7")
+    code, printed, _, err = run_main(monkeypatch, capsys, "front_ac", folder, SIGNOFF_PROCESS=None)
     assert code == 1
     assert list(printed) == ["cutoff_ghz"]
-    assert "cutoff_err_pct (no locked corner of sky130" in err
+    assert "cutoff_err_pct (SIGNOFF_PROCESS is not set)" in err
+    code, printed, _, err = run_main(monkeypatch, capsys, "front_ac", folder, SIGNOFF_PROCESS="nokit")
+    assert code == 1
+    assert list(printed) == ["cutoff_ghz"]
+    assert "cutoff_err_pct (" in err and "nokit" in err
     code, printed, _, err = run_main(monkeypatch, capsys, "front_ac", folder)
     assert code == 0, err
     assert list(printed) == AC
