@@ -37,8 +37,14 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Keep the entry as planned, simulate it on the schematic first, list it as a miss with
        its numbers if it does not catch, and add hfd_unit_quarter on the row a run shows it
        breaking.
-     - The fault entries ``lsb_quarter`` (on ``front_droop``) and ``hfd_unit_quarter`` of the HFD,
-       each run on the schematic first (doc/hfd.md, Faults).
+     - The fault entries ``lsb_quarter`` (on ``front_droop``) and ``hfd_unit_quarter`` (on
+       ``front_cutoff``), each run on the schematic first (HFD (SKY130), Faults). After extraction
+       lsb_quarter leaves droop at 2.4 to 8.8 % and misses, as this finding foresaw; it stands in
+       ``signoff/pending`` with its numbers. The same patch on ``low_droop``
+       (``lsb_quarter_low``), where that unit is P1's only one on, reads 19.7 to 34.0 %.
+       hfd_unit_quarter broke no row on the schematic. After extraction it breaks front_fall
+       (0.40 to 0.58 UI), front_rise, front_droop and front_cutoff (36 to 45 %) at all seven
+       corners, and its entry sits on the cheapest of them, the ac bench's front_cutoff.
    * - R3
      - With Cm shorted, G is driven between 0 and VDDL and the eye stays open, while ibias reads
        about 13 mA and the gate swing about 1.8 V.
@@ -46,8 +52,10 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Keep the spec:eye entry, list it if a run confirms the open eye, and add entries on
        spec:ibias and spec:predict_gate.
      - The fault ``shorted_cm`` with entries on ``front_eye`` and ``slice_gate``, run on the
-       schematic first (doc/hfd.md, Faults). The entries on spec:ibias and spec:predict_gate
-       need the driver's dc and tran benches (``plan:faults``).
+       schematic first (HFD (SKY130), Faults). On the schematic the eye stays open (73.1 to 83.3 %),
+       as this finding foresaw; after extraction it closes to 52.4 % at ss_hot and the entry
+       catches, and slice_gate reads 108.6 to 139.6 % at all nine slice corners. The entries on
+       spec:ibias and spec:predict_gate need the driver's dc and tran benches, not built yet.
    * - R4
      - Thin-oxide stress fails at VDDL maximum in both kits (1.98 V against 1.95 V in SKY130).
      - medium
@@ -56,8 +64,12 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - ``tests/test_stress.py`` (worst device, pair and time, thick and thin kept apart). The
        slice bench prints ``stress_thin_pct`` for the kick NAND: after extraction it reaches
        108 % at the three corners with VDDL 1.98 V (V_BD of the pull-down at the rising data
-       edge) and at most 99.9 % elsewhere. The driver row ``ldd_sky130:spec:stress_thin`` is
-       pending with this analysis. No attempt has been recorded yet (``plan:stress_thin_attempts``).
+       edge) and at most 99.9 % elsewhere. The front bench holds ``front_stress_thin`` at
+       the four other corners and ``front_stress_thin_vddl_max`` at the three with VDDL 1.98 V,
+       where it reads 110.0 to 110.3 % (V_GD of an HFD unit's output pull-down at the rising
+       data edge); tt reads 100.9 %. Both stand in ``signoff/pending`` with this analysis, as
+       does the driver row ``ldd_sky130:spec:stress_thin``. No attempt has been recorded yet
+       (``plan:stress_thin_attempts``).
    * - R5
      - G floats while a slice is off, so the 0-to-1 kick returns it to V_G,on whatever dV_G was,
        and the real error terms are the Miller charge through C_gd and drift over 32 off digits.
@@ -139,7 +151,7 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - WEAL predicts the step error per corner and centres C_u between the extremes; the levers
        are tried as recorded attempts on the droop row.
      - The front bench's ``front_droop`` at seven corners after extraction, the attempts and
-       the comparison of WEAL's per-corner prediction with the bench (doc/hfd.md, Matching over
+       the comparison of WEAL's per-corner prediction with the bench (HFD (SKY130), Matching over
        corners).
    * - S2
      - The slice's post script exited at any corner the lock does not name, and two crossings
@@ -148,19 +160,20 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - WEAL and every post script work at any corner; the crossings are mended and kept as cases
        of the configuration.
      - ``tests/test_predict.py`` runs a corner outside the lock; corners ``ff_hot_lowsupply`` and
-       ``ss_hot_highcap`` with the row ``slice_first_bit_crossing`` (doc/slice.md).
+       ``ss_hot_highcap`` with the row ``slice_first_bit_crossing`` (LFD modulation slice (SKY130),
+       The two crossings).
    * - T1
      - Centring one capacitor cannot bring droop under 10 % (about 19 % left at both extremes).
      - high
      - The ordered levers: remove the extra charge, cut the LFD drain capacitance, and only with
        those an HFD level that does not follow VDDL.
-     - The attempts on ``front_droop`` (doc/hfd.md, Matching over corners).
+     - The attempts on ``front_droop`` (HFD (SKY130), Matching over corners).
    * - T2
      - The charge balance gives 1.7 pF where the stand-in needed 2.7 pF, outside the refinement's
        30 % window.
      - high
      - The equations carry the missing charge with its physics.
-     - ``weal explain`` prints each term of C_u; doc/hfd.md compares WEAL's per-corner prediction
+     - ``weal explain`` prints each term of C_u; HFD (SKY130) compares WEAL's per-corner prediction
        with the bench. The extra charge of the stand-in was its timing: an ideal step 50 ps
        ahead of the kicks.
    * - T3
@@ -168,7 +181,7 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - medium
      - Only together with the other levers, with its decoupling planned first.
      - Not adopted: an exploratory run with an ideal 1.45 V level was worse at ss_cold
-       (doc/hfd.md, Matching over corners).
+       (HFD (SKY130), Matching over corners).
    * - T4
      - SG13G2 at 5 Gb/s could not be matched at ss_hot with SKY130's extra charge.
      - high

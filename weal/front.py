@@ -40,7 +40,7 @@ import numpy as np
 from weal import bench, predict, stress
 from weal import kit as kits
 from weal.errors import WealError
-from weal.measure import column, read_table, read_transient
+from weal.measure import column, print_figures, read_table, read_transient
 
 PHASE_STEPS = 50
 JUNCTION = "i(v.xload.vlight)"
@@ -574,24 +574,4 @@ def main(bench_name, kit, folder, environ=None):
         print(f"weal.measure: {error}", file=sys.stderr)
         return 2
 
-    reasons, remarks = [], []
-    try:
-        for name, value, note, problem in evaluate(figures(run)):
-            if problem == "fails":
-                reasons.append(f"{name} ({note})")
-            elif problem:
-                remarks.append(f"{name} ({note})")
-            else:
-                print(f"{name} = {value:.6g}")
-                if note:
-                    print(note)
-    except Exception as error:
-        reasons.append(f"crashed with {type(error).__name__}: {error}")
-    sys.stdout.flush()
-
-    if remarks:
-        print("weal.measure: not printed, for comparison only: " + ", ".join(remarks), file=sys.stderr)
-    if reasons:
-        print("weal.measure: not computed: " + ", ".join(reasons), file=sys.stderr)
-        return 1
-    return 0
+    return print_figures(evaluate(figures(run)))

@@ -390,19 +390,34 @@ def main(argv=None, targets=None):
             targets = WealError(f"weal.predict.slice_targets failed: {type(error).__name__}: {error}")
 
     run = SliceRun(folder, kit, targets, environment_number("SIGNOFF_VDDH"))
-    reasons = []
+    results = ((name, value, note, "fails" if value is None else None)
+               for name, value, note in slice_figures(run))
+    return print_figures(results)
+
+
+def print_figures(results):
+    """Prints each figure that came out and returns the exit code.
+
+    results yields (name, value, note, problem); problem "fails" fails the run, any other
+    problem leaves the figure out with a remark.
+    """
+    reasons, remarks = [], []
     try:
-        for name, value, note in slice_figures(run):
-            if value is None:
+        for name, value, note, problem in results:
+            if problem == "fails":
                 reasons.append(f"{name} ({note})")
-                continue
-            print(f"{name} = {value:.6g}")
-            if note:
-                print(note)
+            elif problem:
+                remarks.append(f"{name} ({note})")
+            else:
+                print(f"{name} = {value:.6g}")
+                if note:
+                    print(note)
     except Exception as error:
         reasons.append(f"crashed with {type(error).__name__}: {error}")
     sys.stdout.flush()
 
+    if remarks:
+        print("weal.measure: not printed, for comparison only: " + ", ".join(remarks), file=sys.stderr)
     if reasons:
         print("weal.measure: not computed: " + ", ".join(reasons), file=sys.stderr)
         return 1

@@ -117,6 +117,19 @@ def before_parameters(tokens):
     return tokens
 
 
+def rated_device(tokens, ratings, where):
+    """(device, model, nodes) of an instance line; device is None where the model has no rating."""
+    head = before_parameters(tokens)
+    model = head[-1] if len(head) > 1 else ""
+    nodes = tuple(head[1:-1])
+    if model not in ratings:
+        return None, model, nodes
+    if len(nodes) != ratings[model].terminals:
+        raise WealError(f"{where}: {tokens[0]} ({model}) has {len(nodes)} terminals, "
+                        f"expected {ratings[model].terminals}")
+    return Device(tokens[0], model, nodes), model, nodes
+
+
 def read_subckt(path, cell, ratings):
     """Ports and rated devices of one subckt. Parasitic R, L and C lines are left out."""
     cell = cell.lower()
@@ -142,15 +155,9 @@ def read_subckt(path, cell, ratings):
         if tokens[0].startswith("."):
             continue
 
-        head = before_parameters(tokens)
-        model = head[-1] if len(head) > 1 else ""
-        if model in ratings:
-            rating = ratings[model]
-            nodes = tuple(head[1:-1])
-            if len(nodes) != rating.terminals:
-                raise WealError(f"{path}:{number}: {tokens[0]} ({model}) has {len(nodes)} terminals, "
-                                f"expected {rating.terminals}")
-            devices.append(Device(tokens[0], model, nodes))
+        device, model, _ = rated_device(tokens, ratings, f"{path}:{number}")
+        if device:
+            devices.append(device)
         elif tokens[0][0] in PARASITIC:
             continue
         else:
@@ -207,17 +214,11 @@ def read_cells(path, ratings):
             continue
 
         cell = cells[name]
-        head = before_parameters(tokens)
-        model = head[-1] if len(head) > 1 else ""
-        if model in ratings:
-            rating = ratings[model]
-            nodes = tuple(head[1:-1])
-            if len(nodes) != rating.terminals:
-                raise WealError(f"{path}:{number}: {tokens[0]} ({model}) has {len(nodes)} terminals, "
-                                f"expected {rating.terminals}")
-            cell.devices.append(Device(tokens[0], model, nodes))
+        device, model, nodes = rated_device(tokens, ratings, f"{path}:{number}")
+        if device:
+            cell.devices.append(device)
         elif tokens[0][0] == "x" and model in names:
-            cell.calls.append((tokens[0], tuple(head[1:-1]), model))
+            cell.calls.append((tokens[0], nodes, model))
         elif tokens[0][0] in PARASITIC:
             continue
         elif cell.problem is None:

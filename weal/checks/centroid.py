@@ -23,12 +23,8 @@ def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def unit_faults(unit, label):
-    if not isinstance(unit, dict):
-        return [f"{label} is not an object"]
+def box_faults(unit, label):
     faults = []
-    if unit.get("role") not in ROLES:
-        faults.append(f"{label} has role {unit.get('role')!r}, not one of {', '.join(ROLES)}")
     if not isinstance(unit.get("instance"), str) or not unit["instance"]:
         faults.append(f"{label} has no instance name")
     for key in ("x", "y", "w", "h"):
@@ -38,6 +34,15 @@ def unit_faults(unit, label):
         if is_number(unit.get(key)) and unit[key] <= 0:
             faults.append(f"{label} has {key} {unit[key]}, which is not positive")
     return faults
+
+
+def unit_faults(unit, label):
+    if not isinstance(unit, dict):
+        return [f"{label} is not an object"]
+    faults = []
+    if unit.get("role") not in ROLES:
+        faults.append(f"{label} has role {unit.get('role')!r}, not one of {', '.join(ROLES)}")
+    return faults + box_faults(unit, label)
 
 
 def end_faults(units, row_label):
@@ -135,15 +140,7 @@ def binary_unit_faults(unit, label):
     bit = unit.get("bit")
     if isinstance(bit, bool) or not isinstance(bit, int) or bit < 0:
         faults.append(f"{label} has bit {bit!r}, not a whole number from 0")
-    if not isinstance(unit.get("instance"), str) or not unit["instance"]:
-        faults.append(f"{label} has no instance name")
-    for key in ("x", "y", "w", "h"):
-        if not is_number(unit.get(key)):
-            faults.append(f"{label} has no number for {key}")
-    for key in ("w", "h"):
-        if is_number(unit.get(key)) and unit[key] <= 0:
-            faults.append(f"{label} has {key} {unit[key]}, which is not positive")
-    return faults
+    return faults + box_faults(unit, label)
 
 
 def parse_binary(placement):

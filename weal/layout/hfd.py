@@ -97,6 +97,18 @@ class Plan:
     bits: int = 0
 
 
+def draw_members(slots, drawing, lanes):
+    """Draws every member of the slots and runs each pin's lane up to its pad."""
+    for slot in slots:
+        for member in slot.members:
+            member.draw(drawing)
+            for _, net, pad in member.pads(drawing):
+                lane = lanes[(pad.x0 + pad.x1) // 2]
+                if lane.net != net:
+                    raise WealError(f"internal: {member.instance} lands on a lane of {lane.net}")
+                lane.reach(pad.y0, pad.y1)
+
+
 def check_device(device, where):
     if device.model == MIM:
         if not all(MIM_SIDE[0] <= side <= MIM_SIDE[1] for side in (device.w, device.l)):
@@ -415,14 +427,7 @@ class Unit:
     def draw(self):
         drawing = self.drawing
         lanes = self.lanes
-        for slot in self.slots:
-            for member in slot.members:
-                member.draw(drawing)
-                for _, net, pad in member.pads(drawing):
-                    lane = lanes[(pad.x0 + pad.x1) // 2]
-                    if lane.net != net:
-                        raise WealError(f"internal: {member.instance} lands on a lane of {lane.net}")
-                    lane.reach(pad.y0, pad.y1)
+        draw_members(self.slots, drawing, lanes)
 
         # supply lanes down to both tap strips of their half
         for lane in lanes.values():
@@ -576,14 +581,7 @@ class Logic:
     def draw(self):
         drawing = self.drawing
         lanes = {x: Lane(x, net) for x, net in self.lane_nets.items()}
-        for slot in self.slots:
-            for member in slot.members:
-                member.draw(drawing)
-                for _, net, pad in member.pads(drawing):
-                    lane = lanes[(pad.x0 + pad.x1) // 2]
-                    if lane.net != net:
-                        raise WealError(f"internal: {member.instance} lands on a lane of {lane.net}")
-                    lane.reach(pad.y0, pad.y1)
+        draw_members(self.slots, drawing, lanes)
         for lane in lanes.values():
             if lane.low is None:
                 continue

@@ -71,7 +71,8 @@ table of the HFD's predictions per corner. The chain is:
    paths switch alike over corners: the pull-up (rising edge, with the on kick) R_on (C_u + C_node)
    = 9.8 ps, the NAND's pull-down, and the pull-down (falling edge, with the off kick) 12.6 ps, the
    NAND's pull-up. The slices start only when the on kick has carried G down the whole dV_G but stop
-   once the off kick has lifted it by V_ov, so the NAND's pull-down is the faster (doc/slice.md).
+   once the off kick has lifted it by V_ov, so the NAND's pull-down is the faster (LFD modulation
+   slice (SKY130), The two crossings).
 9. The NAND and the NOR are sized for 0.08 UI (32 ps) on their extracted gate loads. A faster
    predriver couples more of the data edge into the output gates through its own gate-drain
    capacitance: at 0.05 UI the bump on ng put 1.98 V across the output NMOS at tt (101.7 %).
@@ -185,8 +186,11 @@ Every front row is met at every corner but front_stress_thin: 100.9 % at tt, and
 110.3 % at the three corners with VDDL 1.98 V (R4). The worst device is the output pull-down of a
 unit, across V_GD: a rising data edge lifts the NOR's output ng about 0.15 V over VDDL through
 the NOR's own gate-drain capacitance before the NOR pulls it down, while n sits a few mV under
-ground. A faster predriver makes the bump larger (101.7 % at 0.05 UI). No attempt of R4's three
-is made here; they belong to the driver.
+ground. A faster predriver makes the bump larger (101.7 % at 0.05 UI), and a slower one is no
+better: with pre_tau_ui at 0.13 and the sizes that WEAL gives for it (C_u 201 fF), a copy of
+0f44a15 read 101.6 % at tt and 110.8 to 111.4 % at ff_cold, ff_hot and sf_hot (`signoff sim ...
+front` at six corners, outside the flow, fs_cold not run). Its droop was 1.0 to 9.2 %, the worst
+at ss_cold, so 0.08 UI stays. No attempt of R4's three is made here; they belong to the driver.
 
 WEAL's droop prediction follows the bench in order of size at the slow and skewed corners
 (6.1 against 4.2 % at ss_cold, 8.2 against 6.3 % at ss_hot, 2.8 against 3.4 % at sf_hot), and
@@ -235,4 +239,31 @@ after the crossing mend, so seven slices and the HFD already take about 73,000 u
 
 ## Faults
 
-FAULTS
+Each fault is a patch in tests/faults that says in its first lines that it is a deliberate test
+bug. signoff applies it to a copy of the project, which runs `weal size`, `weal netlist`, `weal
+layout`, the extraction and the finger merge again before the entry's rows are simulated at every
+corner that they name.
+
+| Entry | Patch | Row | Schematic (tt, ss_hot, ff_cold) | Extracted, every corner of the row | Outcome |
+|---|---|---|---|---|---|
+| lsb_quarter | the unit of p1[0] gets a MIM of half the side, a quarter of C_u | front_droop | droop 5.4, 2.5, 9.1 % | droop 2.4 (ff_cold) to 8.8 % (ss_hot) | missed, as R2 foresaw (signoff/pending) |
+| lsb_quarter_low | the same patch | low_droop | not run | droop 19.7 (ff_cold) to 34.0 % (ss_hot) at the seven corners | caught (outside CI, `signoff sim ... tran_low` of the patched copy on 0f44a15) |
+| hfd_unit_quarter | every unit's MIM at half the side | front_cutoff | fall 0.22, 0.23, 0.21 UI; rise 0.25, 0.22, 0.25 UI; droop 3.8, 3.4, 4.5 % | cutoff 0.84 to 0.93 GHz, 36 to 45 % over the prediction (outside CI on 0f44a15); in the faults run on front_fall, fall 0.40 (ss_cold) to 0.58 UI (sf_hot), rise 0.40 to 0.53 UI, droop 12.3 to 17.7 % | caught |
+| shorted_cm_eye | the slice's Cm replaced by a short from G to the NAND's output kb, in the netlist and the layout | front_eye | eye 80.2, 73.1, 83.3 %; imod 14.6, 11.3, 14.5 mA | eye 52.4 (ss_hot) to 94.8 % (fs_cold), three under 60 | caught |
+| shorted_cm_gate | the same patch | slice_gate | gate error 124, 140 %, op failed at ff_cold | gate error 108.6 to 139.6 % at all nine slice corners | caught |
+
+The schematic runs are `signoff sim` of the patched copy's netlists without parasitics at tt,
+ss_hot and ff_cold; the extracted runs are `signoff run signoff/ldd_sky130.toml --only faults` on
+7424bbf (15 minutes on 8 cores). The clean schematic front end reads droop 31.4, 10.7 and 34.2 %
+at the same corners: without the wiring's capacitance on out, C_u over-compensates, so the
+schematic is no guide to which droop entry catches. On the schematic hfd_unit_quarter broke no
+row. Extracted, it breaks front_fall, front_rise, front_droop and front_cutoff at every corner,
+and its entry sits on front_cutoff, because an ac run of the front end takes seconds where its
+transient takes over a minute. shorted_cm keeps the eye open on the schematic (R3), but after
+extraction the slices' gates follow the NAND's full swing and the eye closes at the slow and
+skewed corners.
+
+lsb_quarter stays on front_droop as the plan names it, and misses there. The lowest codes
+(tran_low, mod 1 and p1 1) run that very unit alone, so the same patch has a second entry,
+lsb_quarter_low, on low_droop, where the HFD's step falls to a quarter. At the six corners that
+the row holds droop reads 23.5 to 34.0 % against at most 8.8 % clean (19.7 % at ff_cold).
