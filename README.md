@@ -31,6 +31,13 @@ one device per unit device and bit. The front-end benches (front, front_ac, tran
 ldd_hfd with seven extracted slices into the VCSEL model and hold the specification's eye, droop,
 rise, fall, imod and stress limits as project rows. The design notes are in doc/hfd.md.
 
+Planted faults are [[fault]] entries of signoff/ldd_sky130.toml, each a patch in tests/faults that
+signoff applies to a copy of the project before it builds the patched cell again: lsb_quarter
+(the unit of p1[0] with a quarter of its MIM, on front_droop and on low_droop), hfd_unit_quarter
+(every HFD unit so, on front_cutoff) and shorted_cm (the slice's Cm shorted, on front_eye and
+slice_gate). lsb_quarter misses front_droop, as the design review foresaw (R2), and stands in
+signoff/pending with its figures.
+
 The rest of the driver (bias path, LFD array, top level, SG13G2) is not built yet. Every such
 part and every locked row that can't be measured yet stands in signoff/pending with its reason.
 
@@ -71,27 +78,32 @@ Optuna is named in the plan for `weal refine`, which is not built yet, so it is 
 
 ## Run time (R8)
 
-Measured on this machine (8 cores; CI held to 2 with `taskset -c 0,1`) with the stock ngspice 45
-build that CI runs (`FARM_NGSPICE=0`), on a clean clone of commit db79f6f with an empty HOME.
+Measured on this machine (8 cores, CI held to 2 with `taskset -c 0,1`) with the stock ngspice 45
+build, by `bash .ci/run` on a clean clone of 0f44a15 with an empty HOME. The bench times are
+those of signoff's spec check in that run, from the deck's writing to the last output, two runs
+at a time.
 
 | Step | Time |
 |---|---|
-| model load, the expanded tt section that signoff writes | 0.2 to 0.3 s a run (6.3 to 6.6 s through `.lib sky130.lib.spice tt`) |
-| slice transient per corner, extracted, fingers merged (eight slice instances, 128 bits, 51.2 ns) | 24 to 31 s, two corners at a time |
-| the same at tt with Magic's flat extraction (one device per finger, 137 a slice), `bash .ci/run` on a clean clone of ad930a4, stopped after that corner | 8.5 min |
-| signoff spec check, seven corners | 119 s |
-| whole `bash .ci/run` | 208 s (`make test` 191 s) |
+| venv, unit-device tables, design point, netlists | 46 s |
+| slice and HFD layouts (`weal layout`), extraction and finger merge | 75 s (HFD writer 51 s) |
+| pytest | 370 s |
+| signoff DRC, LVS, extraction and LEF of both cells | 99 s |
+| front transient per corner (HFD and seven slices, 239 bits, 95.6 ns) | 42 to 53 s |
+| tran_low transient per corner | 41 to 67 s |
+| codes transient per corner (three corners) | 67 to 77 s |
+| front_ac per corner | 1 to 4 s |
+| slice transient per corner (nine corners) | 23 to 72 s |
+| signoff spec check, 33 runs | 646 s |
+| signoff faults check, four entries on 0f44a15 | 874 s |
+| whole `bash .ci/run` | 33.5 min (`make test` 2013 s) |
 
-Two crossing corners and the schematic run of the leaking-cell case came later. On a clean clone
-of b55a424 with an empty HOME, on the same 2 cores, `make test` took 418 s, of which pytest took
-126 s and the signoff spec check at nine corners 224 s.
-
-The load time no longer matters: the budget is run count times transient time. Merging the
-fingers of the extracted netlist (weal/merge.py, signed off through signoff's `extracted` key)
-is what makes the slice fit, because the flat extraction would take about 30 minutes for the
-seven corners alone on 2 cores. For the whole driver on 2 cores we expect its transient at
-about twice the slice bench (more devices and a 200-bit pattern), so about 1 minute a corner and
-4 minutes for the seven corners. The fault entries dominate as R8 foresaw: five entries on
-transient rows re-simulate seven corners each, about 20 minutes, which leaves little of the
-30-minute share for mismatch samples. That estimate is to be replaced by a measurement when the
-driver lands (`plan:budget_driver` in signoff/pending).
+Each fault entry builds its patched cell again (about 80 s for the HFD) and re-simulates its row
+at every corner that the row names, so the faults cost more than the spec check itself, as R8
+foresaw. An entry sits on the cheapest bench that its fault breaks: hfd_unit_quarter moved from
+front_fall to front_cutoff after 0f44a15, whose ac runs take seconds. Merging the extracted
+fingers (weal/merge.py, signed off through signoff's `extracted` key) keeps every transient near
+a minute, where the slice alone took 8.5 minutes a corner with Magic's flat extraction. The
+model load is 0.2 to 0.3 s a run from the expanded section that signoff writes. The 60-minute CI
+budget on 2 cores leaves about 25 minutes for the bias path, the array, the top level and
+SG13G2.

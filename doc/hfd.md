@@ -168,7 +168,8 @@ the front figures moved by at most 0.1 point of droop and 2 % of rise time again
 ## Results
 
 All runs are `signoff sim signoff/ldd_sky130.toml BENCH --corner NAME` on the extracted cells at
-e90a7ea. WEAL's predicted droop is its step error at the edge decayed to the bit centre,
+e90a7ea. The spec check of `bash .ci/run` on a clean clone of 0f44a15, whose cells are the same,
+gave the same worst values of every front, low and code row. WEAL's predicted droop is its step error at the edge decayed to the bit centre,
 exp(-0.5 UI / tau_out), and the cutoff prediction is 1 / (2 pi R_L C_out).
 
 | Corner | imod mA | eye % | droop % | WEAL droop % | rise UI | fall UI | thin % | thick % | f_c GHz | f_c error % | phase UI |
