@@ -40,7 +40,7 @@ import numpy as np
 from weal import bench, predict, stress
 from weal import kit as kits
 from weal.errors import WealError
-from weal.measure import column, print_figures, read_table, read_transient
+from weal.measure import Memo, column, print_figures, read_table, read_transient
 
 PHASE_STEPS = 50
 JUNCTION = "i(v.xload.vlight)"
@@ -93,7 +93,7 @@ def current(amps):
     return f"{amps * 1e3:.4g} mA" if abs(amps) >= 1e-3 else f"{amps * 1e6:.4g} uA"
 
 
-class Run:
+class Run(Memo):
     """One run folder and the file its deck wrote. Each input is read once, and a failure to read it is kept."""
 
     file_name = None
@@ -102,18 +102,6 @@ class Run:
         self.folder = Path(folder)
         self.kit = kit
         self.ui = ui
-        self._memo = {}
-
-    def _once(self, key, work):
-        if key not in self._memo:
-            try:
-                self._memo[key] = (True, work())
-            except WealError as error:
-                self._memo[key] = (False, error)
-        done, value = self._memo[key]
-        if not done:
-            raise value
-        return value
 
     @property
     def path(self):

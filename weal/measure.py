@@ -104,7 +104,23 @@ def read_op(path):
 
 # measurement
 
-class SliceRun:
+class Memo:
+    """Work done once per key. A WealError is kept and raised again at every later call."""
+
+    def _once(self, key, work):
+        memo = self.__dict__.setdefault("_memo", {})
+        if key not in memo:
+            try:
+                memo[key] = (True, work())
+            except WealError as error:
+                memo[key] = (False, error)
+        done, value = memo[key]
+        if not done:
+            raise value
+        return value
+
+
+class SliceRun(Memo):
     """One run folder of the slice bench. Each input is read once, and a failure to read it is kept."""
 
     def __init__(self, folder, kit, targets=None, vddh=None):
@@ -114,18 +130,6 @@ class SliceRun:
         self.targets = targets
         self.vddh = vddh
         self.bits = bench.slice_bits()
-        self._memo = {}
-
-    def _once(self, key, work):
-        if key not in self._memo:
-            try:
-                self._memo[key] = (True, work())
-            except WealError as error:
-                self._memo[key] = (False, str(error))
-        done, value = self._memo[key]
-        if not done:
-            raise WealError(value)
-        return value
 
     @property
     def tran_path(self):
