@@ -83,6 +83,11 @@ table of the HFD's predictions per corner. The chain is:
 11. The delay taps come from half the ringing period of L_bond with C_j in series with C_out,
    t_d = 27 ps. A pair of delay-line stages, characterised with the 20 fF of wiring that each
    node carries in the layout, takes 76 to 149 ps, so the default tap is the first (sdly 0).
+   Wider stages can't bring a pair down to t_d, because their own gate and drain load grows with
+   them. The same characterisation deck, run outside the flow with the stage scaled, gave at tt
+   169, 103, 71, 55 and 48 ps for 0.5, 1, 2, 4 and 8 times 2.52/5.04 um (ss_cold 251 to 67 ps,
+   ff_cold 128 to 34 ps). The taps therefore step by 82 to 182 ps, three to seven times t_d. The
+   delay of the first tap against the P groups was not measured.
 
 ## Matching over corners
 
@@ -191,7 +196,9 @@ ground. A faster predriver makes the bump larger (101.7 % at 0.05 UI), and a slo
 better: with pre_tau_ui at 0.13 and the sizes that WEAL gives for it (C_u 201 fF), a copy of
 0f44a15 read 101.6 % at tt and 110.8 to 111.4 % at ff_cold, ff_hot and sf_hot (`signoff sim ...
 front` at six corners, outside the flow, fs_cold not run). Its droop was 1.0 to 9.2 %, the worst
-at ss_cold, so 0.08 UI stays. No attempt of R4's three is made here; they belong to the driver.
+at ss_cold, so 0.08 UI stays. Moving the NOR's data PMOS to the rail, so that its gate-drain
+capacitance couples into the stack's middle node instead of ng, made it worse: 107.8 % at tt
+(V_DS of a stacked PMOS, whose middle node now swings past the rails) on a copy of 7d30c97. No attempt of R4's three is made here; they belong to the driver.
 
 WEAL's droop prediction follows the bench in order of size at the slow and skewed corners
 (6.1 against 4.2 % at ss_cold, 8.2 against 6.3 % at ss_hot, 2.8 against 3.4 % at sf_hot), and
