@@ -104,8 +104,8 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Keep the budget as run count times (load plus run time) plus layout checks, measured on
        the slice first and on the driver when it lands.
      - The model load time, each bench's transient per corner and the whole CI time are
-       measured and written in the README: 33.5 minutes for the whole CI on 2 cores (``bash
-       .ci/run`` on 0f44a15), of which the spec check took 11 and the four fault entries 15.
+       measured and written in the README: 34.0 minutes for the whole CI on 2 cores (``bash
+       .ci/run`` on 7aa9632), of which the spec check took 10 and the five fault entries 15.
        Merged fingers in the extracted netlist (``weal/merge.py``) hold the slice transient at
        about 30 s a corner against 8.5 minutes flat, and the front end's at 42 to 53 s. Fault
        entries sit on the cheapest bench that their fault breaks. The whole driver's benches

@@ -95,15 +95,17 @@ at a time.
 | front_ac per corner | 1 to 4 s |
 | slice transient per corner (nine corners) | 23 to 72 s |
 | signoff spec check, 33 runs | 646 s |
-| signoff faults check, four entries on 0f44a15 | 874 s |
+| signoff faults check, four entries | 874 s |
 | whole `bash .ci/run` | 33.5 min (`make test` 2013 s) |
+| the same on 7aa9632, with five fault entries (907 s) and hfd_unit_quarter on front_cutoff | 34.0 min (`make test` 2042 s) |
 
 Each fault entry builds its patched cell again (about 80 s for the HFD) and re-simulates its row
 at every corner that the row names, so the faults cost more than the spec check itself, as R8
 foresaw. An entry sits on the cheapest bench that its fault breaks: hfd_unit_quarter moved from
-front_fall to front_cutoff after 0f44a15, whose ac runs take seconds. Merging the extracted
+front_fall to front_cutoff after 0f44a15, because the ac runs take seconds, and that bought the
+new entry lsb_quarter_low on low_droop. Merging the extracted
 fingers (weal/merge.py, signed off through signoff's `extracted` key) keeps every transient near
 a minute, where the slice alone took 8.5 minutes a corner with Magic's flat extraction. The
 model load is 0.2 to 0.3 s a run from the expanded section that signoff writes. The 60-minute CI
-budget on 2 cores leaves about 25 minutes for the bias path, the array, the top level and
+budget on 2 cores leaves about 26 minutes for the bias path, the array, the top level and
 SG13G2.

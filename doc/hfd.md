@@ -255,14 +255,16 @@ corner that they name.
 | Entry | Patch | Row | Schematic (tt, ss_hot, ff_cold) | Extracted, every corner of the row | Outcome |
 |---|---|---|---|---|---|
 | lsb_quarter | the unit of p1[0] gets a MIM of half the side, a quarter of C_u | front_droop | droop 5.4, 2.5, 9.1 % | droop 2.4 (ff_cold) to 8.8 % (ss_hot) | missed, as R2 foresaw (signoff/pending) |
-| lsb_quarter_low | the same patch | low_droop | not run | droop 19.7 (ff_cold) to 34.0 % (ss_hot) at the seven corners | caught (outside CI, `signoff sim ... tran_low` of the patched copy on 0f44a15) |
-| hfd_unit_quarter | every unit's MIM at half the side | front_cutoff | fall 0.22, 0.23, 0.21 UI; rise 0.25, 0.22, 0.25 UI; droop 3.8, 3.4, 4.5 % | cutoff 0.84 to 0.93 GHz, 36 to 45 % over the prediction (outside CI on 0f44a15); in the faults run on front_fall, fall 0.40 (ss_cold) to 0.58 UI (sf_hot), rise 0.40 to 0.53 UI, droop 12.3 to 17.7 % | caught |
+| lsb_quarter_low | the same patch | low_droop | not run | droop 23.5 (fs_cold) to 34.0 % (ss_hot) at the row's six corners, 19.7 % at ff_cold | caught |
+| hfd_unit_quarter | every unit's MIM at half the side | front_cutoff | fall 0.22, 0.23, 0.21 UI; rise 0.25, 0.22, 0.25 UI; droop 3.8, 3.4, 4.5 % | cutoff 0.84 to 0.93 GHz, 36 (ss_cold) to 45 % (ff_hot) over the prediction; on 7424bbf, entered on front_fall, fall 0.40 (ss_cold) to 0.58 UI (sf_hot), rise 0.40 to 0.53 UI, droop 12.3 to 17.7 % | caught |
 | shorted_cm_eye | the slice's Cm replaced by a short from G to the NAND's output kb, in the netlist and the layout | front_eye | eye 80.2, 73.1, 83.3 %; imod 14.6, 11.3, 14.5 mA | eye 52.4 (ss_hot) to 94.8 % (fs_cold), three under 60 | caught |
 | shorted_cm_gate | the same patch | slice_gate | gate error 124, 140 %, op failed at ff_cold | gate error 108.6 to 139.6 % at all nine slice corners | caught |
 
 The schematic runs are `signoff sim` of the patched copy's netlists without parasitics at tt,
-ss_hot and ff_cold; the extracted runs are `signoff run signoff/ldd_sky130.toml --only faults` on
-7424bbf (15 minutes on 8 cores). The clean schematic front end reads droop 31.4, 10.7 and 34.2 %
+ss_hot and ff_cold. The extracted figures are from the faults check of `bash .ci/run` on a clean
+clone of 7aa9632 (15 minutes on 2 cores), and for the first four entries also from `signoff run
+signoff/ldd_sky130.toml --only faults` on 7424bbf, which gave the same numbers. The ff_cold
+figure of lsb_quarter_low is from `signoff sim ... tran_low` of the patched copy on 0f44a15. The clean schematic front end reads droop 31.4, 10.7 and 34.2 %
 at the same corners: without the wiring's capacitance on out, C_u over-compensates, so the
 schematic is no guide to which droop entry catches. On the schematic hfd_unit_quarter broke no
 row. Extracted, it breaks front_fall, front_rise, front_droop and front_cutoff at every corner,
