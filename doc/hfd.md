@@ -262,9 +262,10 @@ corner that they name.
 
 The schematic runs are `signoff sim` of the patched copy's netlists without parasitics at tt,
 ss_hot and ff_cold. The extracted figures are from the faults check of `bash .ci/run` on a clean
-clone of 7aa9632 (15 minutes on 2 cores), and for the first four entries also from `signoff run
-signoff/ldd_sky130.toml --only faults` on 7424bbf, which gave the same numbers. The ff_cold
-figure of lsb_quarter_low is from `signoff sim ... tran_low` of the patched copy on 0f44a15. The clean schematic front end reads droop 31.4, 10.7 and 34.2 %
+clone of 7aa9632 (15 minutes on 2 cores). lsb_quarter, shorted_cm_eye and shorted_cm_gate read
+the same in `signoff run signoff/ldd_sky130.toml --only faults` on 7424bbf, where hfd_unit_quarter
+was entered on front_fall. The ff_cold figure of lsb_quarter_low is from `signoff sim ...
+tran_low` of the patched copy on 0f44a15. The clean schematic front end reads droop 31.4, 10.7 and 34.2 %
 at the same corners: without the wiring's capacitance on out, C_u over-compensates, so the
 schematic is no guide to which droop entry catches. On the schematic hfd_unit_quarter broke no
 row. Extracted, it breaks front_fall, front_rise, front_droop and front_cutoff at every corner,
