@@ -68,7 +68,9 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
        the four other corners and ``front_stress_thin_vddl_max`` at the three with VDDL 1.98 V,
        where it reads 110.0 to 110.3 % (V_GD of an HFD unit's output pull-down at the rising
        data edge); tt reads 100.9 %. Both stand in ``signoff/pending`` with this analysis, as
-       does the driver row ``ldd_sky130:spec:stress_thin``. No attempt has been recorded yet
+       does the driver row ``ldd_sky130:spec:stress_thin``. Two attempts are recorded on the
+       front end, both worse: the predriver at 0.13 UI (110.8 to 111.4 %) and the NOR's data
+       PMOS at the rail (117.9 and 119.9 % at ff_cold and ff_hot). The third is not made
        (``plan:stress_thin_attempts``).
    * - R5
      - G floats while a slice is off, so the 0-to-1 kick returns it to V_G,on whatever dV_G was,

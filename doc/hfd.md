@@ -198,7 +198,9 @@ better: with pre_tau_ui at 0.13 and the sizes that WEAL gives for it (C_u 201 fF
 front` at six corners, outside the flow, fs_cold not run). Its droop was 1.0 to 9.2 %, the worst
 at ss_cold, so 0.08 UI stays. Moving the NOR's data PMOS to the rail, so that its gate-drain
 capacitance couples into the stack's middle node instead of ng, made it worse: 107.8 % at tt
-(V_DS of a stacked PMOS, whose middle node now swings past the rails) on a copy of 7d30c97. No attempt of R4's three is made here; they belong to the driver.
+(V_DS of a stacked PMOS, whose middle node now swings past the rails) on a copy of 7d30c97, and
+117.9 and 119.9 % at ff_cold and ff_hot (sf_hot not run). These two count as attempts on the
+three high-VDDL corners of R4; a third is not made.
 
 WEAL's droop prediction follows the bench in order of size at the slow and skewed corners
 (6.1 against 4.2 % at ss_cold, 8.2 against 6.3 % at ss_hot, 2.8 against 3.4 % at sf_hot), and
