@@ -139,8 +139,9 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - The HFD's part: the codes bench switches the codes between isolated pulses and rows
        ``code_p2_b0`` to ``code_s_b2`` hold each bit's step against its group's mean step per unit,
        ``code_tap1`` to ``code_tap3`` and ``code_tap_step`` each tap's delay, so a dead or swapped
-       bit or tap fails (``tests/test_front.py`` plants each). The dc sweep of the bias and mod
-       codes belongs to the LFD array (``review:control_codes``).
+       bit or tap fails (``tests/test_front.py`` plants each). ``code_s_b0`` (1.31 at ss_cold)
+       and ``code_tap2`` (460 ps at ss_cold) miss and stand in ``signoff/pending``. The dc sweep
+       of the bias and mod codes belongs to the LFD array (``review:control_codes``).
    * - C3
      - The SG13G2 rows stay pending until its layout exists, and that layout is planned for the
        next release, so the first release can't be cut.

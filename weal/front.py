@@ -18,16 +18,10 @@ are all ports, so the schematic needs none of these. No figure here reads i(vvdd
 
 The step that a P2 or S bit adds is the charge that its segment's junction current carries over the
 reference segment's through the ones. Each is compared with its group's mean step per unit (a
-seventh of the three bits' steps together), so that none of them needs a prediction. Each delay tap is timed by the half-height point on the leading side of the current
-that S adds to the reference segment. Limits we propose:
-
-| Figure | Limits | Catches |
-|---|---|---|
-| p2_b0_ratio, s_b0_ratio | 0.75 to 1.25 | a dead bit (0), bits 0 and 1 swapped (2), a dead bit 1 (1.4) |
-| p2_b1_ratio, s_b1_ratio | 1.5 to 2.5 | a dead bit (0), a swap with bit 0 (1) or bit 2 (4) |
-| p2_b2_ratio, s_b2_ratio | 3 to 5 | a dead bit (0), a swap with bit 1 (2) or bit 0 (1) |
-| tap1_ps, tap2_ps, tap3_ps | 15 k to 95 k ps for tap k | a dead delay line (a tap pair takes 33 to 62 ps at the locked corners) |
-| tap_step_ps | at least 10 ps | a dead or repeated tap (0) and swapped taps (negative) |
+seventh of the three bits' steps together), so that none of them needs a prediction. Each delay
+tap is timed by the half-height point on the leading side of the current that S adds to the
+reference segment. The limits are the codes rows of the configuration: a dead bit reads 0, two
+swapped bits read each other's weight, a dead tap 0 and two swapped taps a negative step.
 """
 
 import math

@@ -156,7 +156,7 @@ def read_subckt(path, cell, ratings):
             continue
 
         device, model, _ = rated_device(tokens, ratings, f"{path}:{number}")
-        if device:
+        if device is not None:
             devices.append(device)
         elif tokens[0][0] in PARASITIC:
             continue
@@ -215,7 +215,7 @@ def read_cells(path, ratings):
 
         cell = cells[name]
         device, model, nodes = rated_device(tokens, ratings, f"{path}:{number}")
-        if device:
+        if device is not None:
             cell.devices.append(device)
         elif tokens[0][0] == "x" and model in names:
             cell.calls.append((tokens[0], nodes, model))

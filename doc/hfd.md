@@ -239,9 +239,11 @@ The codes bench (`signoff sim ... codes` at the three corners its rows name):
 | ff_cold | 1.04 | 2.03 | 3.94 | 1.22 | 2.02 | 3.76 | 103 | 219 | 301 | 82 |
 
 The S bits are not binary in charge: four S units lift out far enough to compress the slices'
-current during the pulse, so bit 2 reads 3.6 to 3.8 and bit 0 1.2 to 1.3. The tap windows were
-first set from the delay-line pairs characterised without the multiplexer; tap 2 read 459 ps at
-ss_cold against that window's 447, so each window now reaches twice k times the slowest pair.
+current during the pulse, so bit 2 reads 3.6 to 3.8 and bit 0 1.2 to 1.3. code_s_b0 misses its
+window of 0.75 to 1.25 at ss_cold (1.31). The tap windows come from the delay-line pairs of the
+unit-device table, which leave out the multiplexer, and code_tap2 misses at ss_cold (460 ps
+against at most 447). Both windows had been widened after these runs (c8bedf8 and bdb5ef7); they
+are restored, and both misses stand in signoff/pending.
 
 The HFD is 333.5 x 107.4 um (35,800 um2, from its LEF) and the slice 115.4 x 45.7 um (5,270 um2)
 after the crossing mend, so seven slices and the HFD already take about 73,000 um2 against the
