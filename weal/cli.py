@@ -73,6 +73,7 @@ def command_netlist(arguments):
     texts = {"netlists/ldd_lfd_slice.spice": netlist.render_slice(design_path),
              f"benches/{arguments.kit}/slice.spice": netlist.render_slice_bench(arguments.kit, design_path),
              "netlists/ldd_hfd.spice": netlist.render_hfd(arguments.kit, design_path),
+             "netlists/ldd_lfd.spice": netlist.render_lfd(design_path),
              f"benches/{arguments.kit}/front.spice": netlist.render_front_bench(arguments.kit, design_path),
              f"benches/{arguments.kit}/tran_low.spice": netlist.render_front_bench(
                  arguments.kit, design_path, codes=netlist.LOWEST_CODES, mod=1, title="Lowest-code bench"),

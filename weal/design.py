@@ -101,4 +101,11 @@ def load(path):
                 raise WealError(f"{path}: [hfd] has no logic_{kind}")
             for key in ("wn", "wp"):
                 _number(sizes, key, f"{path} [hfd] logic_{kind}")
+    lfd = table.get("lfd")
+    if lfd is not None:
+        if not isinstance(lfd, dict):
+            raise WealError(f"{path}: [lfd] is not a table")
+        lfd["devices"] = parse_devices(lfd.get("device"), f"{path} [lfd]")
+        for key in ("slices", "bias_code", "bias_ref_units"):
+            _number(lfd, key, f"{path} [lfd]", integer=True)
     return table

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weal import ROOT, characterize, hfd, kit as kits, vcsel
+from weal import ROOT, characterize, hfd, kit as kits, lfd, vcsel
 from weal.errors import WealError
 
 TARGETS = Path(__file__).resolve().parent / "targets.toml"
@@ -408,6 +408,7 @@ def size(kit_name, table_path=None):
     point = dict(i_r=i_r, c_drain=c_drain, c_hfd=c_hfd, i_mod=imod, length=length, count=count, finger=finger, width=width, side=side,
                  tail_unit=tail_unit, steer_unit=steer_unit, enable_unit=enable_unit, nand_n=nand_n, nand_p=nand_p,
                  tail_ratio=tail_ratio, mirror_ratio=ratio, gate=gate, anode=anode, c_gate_out=c_gate_out,
-                 kick_tau_on=tau * kicks[on]["vov"] / kicks[on]["dv_g"], kick_tau_off=need_p[off][1])
+                 kick_tau_on=tau * kicks[on]["vov"] / kicks[on]["dv_g"], kick_tau_off=need_p[off][1], v_a_max=v_a_max)
     point["hfd"] = hfd.size(kit, tables, targets, corners, point, record)
+    point["lfd"] = lfd.size(kit, tables, targets, corners, point, record)
     return point, record

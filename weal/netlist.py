@@ -10,6 +10,10 @@ from weal.errors import WealError
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 SLICE_PORTS = ("d", "db", "en", "nb", "out", "vddl", "vddh", "vss")
+LFD_PORTS = ("d", "db", "mod_0", "mod_1", "mod_2", "bias_0", "bias_1", "bias_2", "iref", "out", "vddl", "vddh", "vss")
+LFD_GLOBAL = ("d", "db", "out", "vddl", "vddh", "vss")
+# the slice's own row-end dummies give way to the array's
+SLICE_DUMMY = "md"
 HFD_GROUPS = ("p1", "p2", "s")
 HFD_PORTS = ("d", "db", "p1_0", "p1_1", "p1_2", "p2_0", "p2_1", "p2_2", "s_0", "s_1", "s_2", "sdly_0", "sdly_1",
              "out", "vddl", "vss")
@@ -35,6 +39,49 @@ def render_slice(design_path):
         pass
     return environment.get_template("ldd_lfd_slice.spice.j2").render(
         kit=point["kit"], source=source.as_posix(), slice=point["slice"], devices=point["devices"])
+
+
+def enable_bit(index):
+    """The mod bit that enables slice index (1 to 7): groups of one, two and four slices."""
+    if not 1 <= index <= 7:
+        raise WealError(f"there is no slice {index}")
+    return index.bit_length() - 1
+
+
+def lfd_devices(point):
+    """Every device of ldd_lfd: the seven slices with their nets renamed, then the bias path and the array's dummies."""
+    from dataclasses import replace
+
+    lfd = point.get("lfd")
+    if lfd is None:
+        raise WealError("the design has no [lfd] table")
+    devices = []
+    for index in range(1, lfd["slices"] + 1):
+        for device in point["devices"]:
+            if device.name == SLICE_DUMMY:
+                continue
+            nets = {}
+            for pin, net in device.nets.items():
+                if net == "en":
+                    nets[pin] = f"mod_{enable_bit(index)}"
+                elif net in LFD_GLOBAL:
+                    nets[pin] = net
+                else:
+                    nets[pin] = f"{net}{index}"
+            devices.append(replace(device, name=f"s{index}{device.name}", role=f"slice {index}, {device.role}", nets=nets))
+    return devices + list(lfd["devices"])
+
+
+def render_lfd(design_path):
+    point = design.load(design_path)
+    devices = lfd_devices(point)
+    nets = {net for device in devices for net in device.nets.values()}
+    missing = [port for port in LFD_PORTS if port not in nets]
+    if missing:
+        raise WealError(f"{design_path}: ports {', '.join(missing)} of ldd_lfd reach no device")
+    return _bench_environment().get_template("ldd_lfd.spice.j2").render(
+        kit=point["kit"], source=_relative(design_path), ports=LFD_PORTS, devices=devices, lfd=point["lfd"],
+        ratio=point["slice"]["mirror_ratio"])
 
 
 def render_slice_bench(kit_name, design_path):

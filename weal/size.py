@@ -114,6 +114,54 @@ def hfd_devices(kit, point):
     return entries
 
 
+def lfd_devices(kit, point):
+    """Devices of ldd_lfd besides its seven slices: the bias path, the iref legs and the array's dummies."""
+    names, geometry, targets = kit["devices"], kit["geometry"], equations.load_targets()
+    thick_p, thick_n, thin_n = names["thick_p"], names["thick_n"], names["thin_n"]
+    finger_max = geometry["finger_w_max"]
+    lfd = point["lfd"]
+    unit = dict(w=round(point["count"] * point["finger"], 2), l=point["length"], nf=point["count"])
+
+    def sized(width):
+        count, finger = _fingers(width, finger_max)
+        return dict(w=round(count * finger, 2), nf=count)
+
+    entries = [
+        dict(name="bmr", role="bias mirror reference units", model=thick_p, count=lfd["bias_ref_units"],
+             sized_by="w_unit l_mirror bias_ref_units", nets=dict(d="gb", g="gb", s="vddh", b="vddh"), **unit),
+        dict(name="bmo", role="bias mirror output units", model=thick_p, count=lfd["bias_ref_units"] * point["mirror_ratio"],
+             sized_by="w_unit l_mirror bias_ref_units", nets=dict(d="out", g="gb", s="vddh", b="vddh"), **unit),
+        dict(name="amd", role="row-end dummies of the mirror array", model=thick_p, count=2 * targets["lfd"]["array_rows"],
+             sized_by="w_unit l_mirror", nets=dict(d="vddh", g="vddh", s="vddh", b="vddh"), **unit),
+    ]
+    for bit in range(3):
+        count = 2 ** bit
+        entries += [
+            dict(name=f"dt{bit}", role=f"bias DAC bit {bit}, units", model=thick_n, l=geometry["tail_l"], count=count,
+                 sized_by="w_dac_unit", nets=dict(d=f"dx{bit}", g="iref", s=f"ds{bit}", b="vss"), **sized(lfd["dac_tail"])),
+            dict(name=f"dc{bit}", role=f"bias DAC bit {bit}, cascodes", model=thick_n, l=geometry["steer_l"], count=count,
+                 sized_by="w_dac_cascode", nets=dict(d="gb", g="vddl", s=f"dx{bit}", b="vss"), **sized(lfd["dac_cascode"])),
+            dict(name=f"dw{bit}", role=f"bias DAC bit {bit}, switches", model=thin_n, l=geometry["thin_l"], count=count,
+                 sized_by="w_dac_switch", nets=dict(d=f"ds{bit}", g=f"bias_{bit}", s="vss", b="vss"), **sized(lfd["dac_switch"])),
+        ]
+    for prefix, role, top in (("r", "iref reference", "iref"), ("f", "sink of the slices' feed", "pf")):
+        entries += [
+            dict(name=f"{prefix}c", role=f"{role}, replica cascode", model=thick_n, l=geometry["steer_l"], count=1,
+                 sized_by="w_iref_cascode", nets=dict(d=top, g="vddl", s=f"{prefix}x", b="vss"), **sized(lfd["ref_cascode"])),
+            dict(name=f"{prefix}t", role=f"{role}, unit", model=thick_n, l=geometry["tail_l"], count=1,
+                 sized_by="w_iref_unit", nets=dict(d=f"{prefix}x", g="iref", s=f"{prefix}s", b="vss"), **sized(lfd["ref_tail"])),
+            dict(name=f"{prefix}w", role=f"{role}, replica switch", model=thin_n, l=geometry["thin_l"], count=1,
+                 sized_by="w_iref_switch", nets=dict(d=f"{prefix}s", g="vddl", s="vss", b="vss"), **sized(lfd["ref_switch"])),
+        ]
+    entries.append(dict(name="fp", role="feed mirror reference", model=thick_p, l=lfd["feed_l"], count=1,
+                        sized_by="w_feed_ref l_feed", nets=dict(d="pf", g="pf", s="vddh", b="vddh"), **sized(lfd["feed_in"])))
+    for index in range(1, point["lfd"]["slices"] + 1):
+        entries.append(dict(name=f"fo{index}", role=f"feed of slice {index}'s reference leg", model=thick_p, l=lfd["feed_l"],
+                            count=1, sized_by="w_feed_out l_feed", nets=dict(d=f"nb{index}", g="pf", s="vddh", b="vddh"),
+                            **sized(lfd["feed_out"])))
+    return entries
+
+
 def hfd_logic(kit, point):
     """Sizes of the decode inverters, the delay line, its multiplexer and the S group's data buffer."""
     stage = kit["geometry"]["delay_stage"]
@@ -189,4 +237,15 @@ def render(kit_name):
         lines += [f"{key} = {_toml_value(round(value, 4) if isinstance(value, float) else value)}" for key, value in entry.items()]
     for entry in hfd_devices(kit, point):
         lines += ["", "[[hfd.unit]]"] + [f"{key} = {_toml_value(value)}" for key, value in entry.items()]
+
+    lfd = point["lfd"]
+    lines += ["", "[lfd]",
+              f"slices = {lfd['slices']}",
+              f"bias_code = {lfd['code']}",
+              f"bias_ref_units = {lfd['bias_ref_units']}",
+              f"i_dac_ua = {_toml_value(round(lfd['i_dac_ua'], 3))}",
+              f"iref_ua = {_toml_value(round(lfd['iref_ua'], 3))}",
+              f"i_nb_ua = {_toml_value(round(lfd['i_nb_ua'], 3))}"]
+    for entry in lfd_devices(kit, point):
+        lines += ["", "[[lfd.device]]"] + [f"{key} = {_toml_value(value)}" for key, value in entry.items()]
     return "\n".join(lines) + "\n", record
