@@ -61,6 +61,10 @@ def command_explain(arguments):
     for entry in size.devices(kit, point):
         print(f"x{entry['name']:5} {entry['model'].removeprefix('sky130_fd_pr__'):18} w={entry['w']:<7g} l={entry['l']:<5g} "
               f"nf={entry.get('nf', 1):<3} count={entry['count']:<2} from {entry['sized_by']}")
+    print("\n# ldd_lfd besides its seven slices: bias mirror, bias DAC, iref legs and the array's dummies")
+    for entry in size.lfd_devices(kit, point):
+        print(f"x{entry['name']:5} {entry['model'].removeprefix('sky130_fd_pr__'):18} w={entry['w']:<7g} l={entry['l']:<5g} "
+              f"nf={entry.get('nf', 1):<3} count={entry['count']:<2} from {entry['sized_by']}")
     print("\n# energy floor of the driver (stretch row energy, at most 4 pJ/bit)")
     for corner, floor in energy.floors(arguments.kit, point):
         print(f"{corner:8} {floor['headroom_pj']:.2f} pJ/bit headroom + {floor['reference_pj']:.2f} pJ/bit references "

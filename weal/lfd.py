@@ -32,6 +32,13 @@ def headroom_density(tables, corners, length, v_ds_min, headroom):
     return density
 
 
+def reference_units(current, density, width):
+    """Least number of mirror units that carry a current at no more than a density each."""
+    if not (current > 0 and density > 0 and width > 0):
+        raise WealError(f"can't share {current} uA among units of {width} um at {density} uA/um")
+    return math.ceil(current / (density * width) * (1 - 1e-9))
+
+
 def mirror_error(tables, corners, length, density, spans):
     """Largest |ratio - 1| of a thick PMOS mirror over the output V_SD spans of every corner."""
     error, where = 0.0, None
@@ -66,7 +73,7 @@ def size(kit, tables, targets, corners, point, record):
     v_a_max = point["v_a_max"]
     v_ds_min = supply["vddh"]["min"] - v_a_max
     allowed = headroom_density(tables, corners, length, v_ds_min, budget["headroom_margin_v"])
-    units = record.add("bias_ref_units", math.ceil(i_ref / (allowed * width) - 1e-9), "",
+    units = record.add("bias_ref_units", reference_units(i_ref, allowed, width), "",
                        "n_b = ceil(I_ref / (j_max W)), j_max from V_ov = V_DS,min - margin at the slow corners",
                        I_ref_uA=round(i_ref, 1), W_um=width, j_max_uA_um=round(allowed, 3), V_DS_min=round(v_ds_min, 3))
     density = i_ref / (units * width)
