@@ -2,9 +2,6 @@
 
 from weal import kit as kits, vcsel
 
-IREF_MA = 0.05
-
-
 def floor(vddh, anode, i_avg_ma, references_ma, gbps):
     """pJ per bit from the headroom loss (VDDH - V_A) I_avg and the references drawn from VDDH."""
     headroom = (vddh - anode) * i_avg_ma * 1e-3 / (gbps * 1e9) * 1e12
@@ -13,9 +10,10 @@ def floor(vddh, anode, i_avg_ma, references_ma, gbps):
 
 
 def references_ma(point, bias_ma, slices):
-    """7 I_r, the slices' own reference legs, the bias mirror's reference (I_bias / N) and iref."""
-    i_r = point["i_r"] * 1e-3
-    return slices * i_r + slices * i_r / point["tail_ratio"] + bias_ma / point["mirror_ratio"] + IREF_MA
+    """7 I_r, the slices' own reference legs, the bias mirror's reference (I_bias / N), iref, and the
+    reference leg of the PMOS mirror that feeds the slices' legs, which draws one more iref."""
+    i_r, iref = point["i_r"] * 1e-3, point["lfd"]["iref_ua"] * 1e-3
+    return slices * i_r + slices * i_r / point["tail_ratio"] + bias_ma / point["mirror_ratio"] + 2 * iref
 
 
 def floors(kit_name, point):
