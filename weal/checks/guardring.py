@@ -1,13 +1,15 @@
-"""Guard ring check (SKY130): closed rings on tap, licon1, li1, mcon and met1 around every thick-oxide gate."""
+"""Guard ring check (SKY130): N- and P-tap rings closed from tap to met1, tied to their nets, around every thick-oxide gate."""
 
 import argparse
 import sys
 import time
 import traceback
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
 LAYERS = {
+    "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -15,21 +17,57 @@ LAYERS = {
     "li1": (67, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "hvi": (75, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "capm2": (97, 44),
 }
 RING_LAYERS = ("tap", "licon1", "li1", "mcon", "met1")
-CUT_LAYERS = ("licon1", "mcon")
+REQUIRED = ("diff", "poly", "hvi") + RING_LAYERS
 
-# Contact cuts never merge into a loop, so licon1 and mcon are judged on their
-# ring cuts (over neither diff nor poly), each grown by half of CUT_BRIDGE first.
-# A gap up to CUT_BRIDGE (um) is bridged. One cut left out of a row at the
-# minimum licon1 pitch (0.34 um) opens 0.51 um and is caught, while the corners
-# of Magic's own guard rings (0.44 um by 0.31 um) are bridged.
-CUT_BRIDGE = 0.5
+# wiring from the tap up, as (lower, cut, upper)
+STACK = (("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"),
+         ("met3", "via3", "met4"), ("met4", "via4", "met5"))
+METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
+RESISTOR = 13
+TEXT_DATATYPES = (20, 5, 16)
+
+# A gap between two ring cuts up to BRIDGE (um) is taken as closed. Magic's own rings
+# need 0.34 um (licon1) and 0.37 um (mcon) next to their corners, and the generator's
+# device rings leave the corner licon1 out, which opens 0.44 um. One cut left out of a
+# row opens at least 0.51 um (licon1) and 0.55 um (mcon), so it is caught. A missing
+# corner cut is not, because the generator's rings never have one.
+BRIDGE = {"licon1": 0.45, "mcon": 0.40}
+
+ROLES = ("N-ring", "thin N-ring", "P-ring")
+NETS = {"N-ring": "vddh", "P-ring": "vss"}
 
 
 class UnusableInput(Exception):
     pass
+
+
+@dataclass
+class Ring:
+    role: str
+    tap: db.Polygon
+    hole: db.Polygon
+    where: str
+    net: str = ""
+    gates: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return f"{self.role} at {self.where}"
 
 
 def layer_name(name):
@@ -50,11 +88,24 @@ def load(path, cell_name):
     return layout, cell
 
 
-def flat_region(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
+def flat_region(layout, cell, number, datatype):
+    index = layout.find_layer(number, datatype)
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index))
+
+
+def flat_texts(layout, cell, number, datatype):
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return []
+    texts = db.Texts(cell.begin_shapes_rec(index))
+    return [(text.string, text.position()) for text in texts.each()]
+
+
+def box_text(box, dbu):
+    box = box.to_dtype(dbu)
+    return f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
 
 
 def hole_region(region):
@@ -64,6 +115,23 @@ def hole_region(region):
         for hole in range(polygon.holes()):
             holes.insert(db.Polygon(list(polygon.each_point_hole(hole))))
     return holes.merged()
+
+
+def inner_point(polygon):
+    """A point inside the polygon, for probing its net."""
+    pieces = sorted(polygon.decompose_trapezoids(), key=lambda piece: piece.area(), reverse=True)
+    points = list(pieces[0].each_point())
+    x = sum(point.x for point in points) // len(points)
+    y = sum(point.y for point in points) // len(points)
+    return db.Point(x, y)
+
+
+def coverage(shape, region):
+    if (shape & region).is_empty():
+        return "none"
+    if (shape - region).is_empty():
+        return "all"
+    return "part"
 
 
 def gate_owners(layout, cell, gate_box):
@@ -77,48 +145,193 @@ def gate_owners(layout, cell, gate_box):
     return sorted(owners)
 
 
+# Rings
+
+def find_rings(regions, dbu, faults):
+    """Every hole in the merged tap is a ring, named by its implant and well."""
+    rings = []
+    for tap in sorted(regions["tap"].merged(True, 0).each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
+        if not tap.holes():
+            continue
+        shape = db.Region(tap)
+        where = box_text(tap.bbox(), dbu)
+        cover = {name: coverage(shape, regions[name]) for name in ("nsdm", "psdm", "nwell", "hvi")}
+        if (cover["nsdm"], cover["psdm"], cover["nwell"]) == ("all", "none", "all"):
+            if cover["hvi"] == "part":
+                faults.append(f"N-tap loop at {where}: hvi covers only part of it, so it is neither a thick nor a thin N-ring")
+                continue
+            role = "N-ring" if cover["hvi"] == "all" else "thin N-ring"
+        elif (cover["nsdm"], cover["psdm"], cover["nwell"]) == ("none", "all", "none"):
+            role = "P-ring"
+        else:
+            faults.append(f"tap loop at {where} is neither an N-ring nor a P-ring: nsdm over {cover['nsdm']} of it, "
+                          f"psdm over {cover['psdm']} of it, nwell under {cover['nwell']} of it")
+            continue
+        for index in range(tap.holes()):
+            rings.append(Ring(role, tap, db.Polygon(list(tap.each_point_hole(index))), where))
+    return sorted(rings, key=lambda ring: ROLES.index(ring.role))
+
+
+def open_layers(ring, regions, dbu):
+    """The ring layers that don't run round the ring's hole over its own tap."""
+    footprint = db.Region(ring.tap)
+    hole = db.Region(ring.hole)
+    found = []
+    for name in RING_LAYERS[1:]:
+        if name in BRIDGE:
+            # only the cuts on this tap count, so a stray cut beside the ring bridges nothing
+            grow = round(BRIDGE[name] / 2 / dbu)
+            material = regions[name].inside(footprint).sized(grow)
+            inner = hole.sized(-(grow + 1))
+            if inner.is_empty():
+                found.append(f"{name} (its hole is too small to judge)")
+                continue
+        else:
+            material = regions[name] & footprint
+            inner = hole
+        if inner.not_inside(hole_region(material)).count():
+            found.append(name)
+    return found
+
+
+def nesting_faults(rings):
+    faults = []
+    for outer in rings:
+        for inner in rings:
+            if inner is outer or inner.role != outer.role or inner.tap == outer.tap:
+                continue
+            if not db.Region(inner.tap).inside(db.Region(outer.hole)).is_empty():
+                faults.append(f"{inner.name} lies inside {outer.name}; the check can't decide which of the "
+                              f"two is the {inner.role}")
+    return faults
+
+
+# Nets
+
+def connectivity(regions, layout, cell):
+    """Flat netlist of the wiring from tap, diffusion and poly up to met5."""
+    conductors = {
+        "tap": regions["tap"],
+        "sd": regions["diff"] - regions["poly"],
+        "poly": regions["poly"],
+        "licon1": regions["licon1"],
+    }
+    for name in METALS:
+        number, _ = LAYERS[name]
+        conductors[name] = regions[name] - flat_region(layout, cell, number, RESISTOR)
+    conductors["met3"] -= regions["capm"]
+    conductors["met4"] -= regions["capm2"]
+    for name in ("mcon", "via", "via2", "via3", "via4", "capm", "capm2"):
+        conductors[name] = regions[name]
+
+    network = db.LayoutToNetlist(cell.name, layout.dbu)
+    for name, region in conductors.items():
+        network.register(region, name)
+        network.connect(region)
+    for name in ("tap", "sd", "poly"):
+        network.connect(conductors[name], conductors["licon1"])
+    network.connect(conductors["licon1"], conductors["li1"])
+    for lower, cut, upper in STACK:
+        network.connect(conductors[lower], conductors[cut])
+        network.connect(conductors[cut], conductors[upper])
+
+    # a MIM top plate meets the via above it, never the metal below
+    network.connect(conductors["capm"], conductors["via3"])
+    network.connect(conductors["capm2"], conductors["via4"])
+    network.extract_netlist()
+    return network, conductors
+
+
+def net_labels(network, conductors, layout, cell):
+    """Label names per net cluster, with unreadable labels kept as None."""
+    labels = {}
+    for name in METALS:
+        number, _ = LAYERS[name]
+        for datatype in TEXT_DATATYPES:
+            for text, position in flat_texts(layout, cell, number, datatype):
+                net = network.probe_net(conductors[name], position)
+                if net is None:
+                    continue
+                readable = text and text.isprintable() and not any(character.isspace() for character in text)
+                labels.setdefault(net.cluster_id, set()).add(text if readable else None)
+    return labels
+
+
+def net_faults(ring, network, conductors, labels):
+    net = network.probe_net(conductors["tap"], inner_point(ring.tap))
+    names = labels.get(net.cluster_id, set()) if net is not None else set()
+    wanted = NETS.get(ring.role)
+    readable = sorted(name for name in names if name is not None)
+    if None in names:
+        return [f"{ring.name}: its net carries a label the check can't read"]
+    if not readable:
+        return [f"{ring.name}: reaches no label" + (f" (it must reach {wanted})" if wanted else "")]
+    if wanted and readable != [wanted]:
+        return [f"{ring.name}: reaches {', '.join(readable)}, but it must reach {wanted} only"]
+    if len(readable) > 1:
+        return [f"{ring.name}: reaches {', '.join(readable)}, so its net is not one supply"]
+    ring.net = readable[0]
+    return []
+
+
+# Check
+
 def check(layout, cell):
-    """Returns (gate count, fault lines)."""
-    regions = {name: flat_region(layout, cell, name) for name in LAYERS}
+    """Returns (rings, thick gates as PMOS or NMOS in the order of their place, fault lines)."""
+    regions = {name: flat_region(layout, cell, *LAYERS[name]) for name in LAYERS}
+    dbu = layout.dbu
     faults = []
 
-    for name in ("diff", "poly", "hvi"):
+    for name in REQUIRED:
         if regions[name].is_empty():
             faults.append(f"layer {layer_name(name)} has no shapes in {cell.name}")
-    gates = (regions["poly"] & regions["diff"]).merged(True, 0)
-    gates = gates.overlapping(regions["hvi"])
+    gates = (regions["poly"] & regions["diff"]).merged(True, 0).overlapping(regions["hvi"])
     if gates.is_empty():
         faults.append(f"no thick-oxide gate in {cell.name}, so there is nothing to prove")
-        return 0, faults
+        return [], {}, faults
+    pmos = set(gates.interacting(regions["nwell"]).each())
 
-    # ring material per layer
-    terminals = regions["diff"] + regions["poly"]
-    bridge = round(CUT_BRIDGE / 2 / layout.dbu)
-    holes = {}
-    for name in RING_LAYERS:
-        material = regions[name]
-        if material.is_empty():
-            faults.append(f"layer {layer_name(name)} has no shapes in {cell.name}")
-        if name in CUT_LAYERS:
-            material = material.not_overlapping(terminals).sized(bridge)
-        holes[name] = hole_region(material)
+    rings = find_rings(regions, dbu, faults)
+    faults += nesting_faults(rings)
+    network, conductors = connectivity(regions, layout, cell)
+    labels = net_labels(network, conductors, layout, cell)
+    for ring in rings:
+        for name in open_layers(ring, regions, dbu):
+            faults.append(f"{ring.name}: {name} is not closed over its tap")
+        faults += net_faults(ring, network, conductors, labels)
+        ring.gates = set(gates.inside(db.Region(ring.hole)).each())
 
-    # gates in the order of their place, bottom row first
-    open_layers = {}
-    for name in RING_LAYERS:
-        for gate in gates.not_inside(holes[name]).each():
-            open_layers.setdefault(gate, []).append(name)
+    # enclosure, gates in the order of their place, bottom row first
     ordered = sorted(gates.each(), key=lambda gate: (gate.bbox().bottom, gate.bbox().left))
+    kinds = {gate: "PMOS" if gate in pmos else "NMOS" for gate in ordered}
+    open_taps = [tap for tap in regions["tap"].merged(True, 0).each() if not tap.holes()]
     for number, gate in enumerate(ordered, 1):
-        outside = open_layers.get(gate, [])
-        if not outside:
+        kind = kinds[gate]
+        needed = ("N-ring", "P-ring") if kind == "PMOS" else ("P-ring",)
+        missing = [role for role in needed if not any(ring.role == role and gate in ring.gates for ring in rings)]
+        if not missing:
             continue
-        box = gate.bbox().to_dtype(layout.dbu)
         owners = ", ".join(gate_owners(layout, cell, gate.bbox()))
-        where = f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
-        for name in outside:
-            faults.append(f"gate {number} of {owners} at {where}: no closed ring on {layer_name(name)}")
-    return len(ordered), faults
+        hint = ""
+        around = [tap for tap in open_taps if gate.bbox().inside(tap.bbox())]
+        if around:
+            hint = f" (the tap at {box_text(around[0].bbox(), dbu)} around it is open)"
+        for role in missing:
+            faults.append(f"thick {kind} gate {number} of {owners} at {box_text(gate.bbox(), dbu)} "
+                          f"lies in no {role}{hint}")
+    return rings, kinds, faults
+
+
+def count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+def summary(rings, gates):
+    pmos = list(gates.values()).count("PMOS")
+    parts = [f"{count(len(gates), 'thick-oxide gate')} ({pmos} PMOS, {len(gates) - pmos} NMOS)"]
+    for ring in rings:
+        parts.append(f"{ring.name} on {ring.net} round {count(len(ring.gates), 'gate')}")
+    return "; ".join(parts)
 
 
 def main(argv=None):
@@ -130,7 +343,7 @@ def main(argv=None):
 
     try:
         layout, cell = load(arguments.gds, arguments.cell)
-        gates, faults = check(layout, cell)
+        rings, gates, faults = check(layout, cell)
     except UnusableInput as error:
         print(f"guardring FAIL {error}")
         return 2
@@ -140,13 +353,14 @@ def main(argv=None):
         return 2
 
     seconds = time.monotonic() - start
-    rings = ", ".join(RING_LAYERS)
     if faults:
         for fault in faults:
             print(fault)
-        print(f"guardring FAIL {cell.name}: {len(faults)} faults, {gates} thick-oxide gates, {seconds:.2f} s")
+        print(f"guardring FAIL {cell.name}: {len(faults)} faults, {len(rings)} rings, "
+              f"{len(gates)} thick-oxide gates, {seconds:.2f} s")
         return 1
-    print(f"guardring PASS {cell.name}: {gates} thick-oxide gates inside closed rings on {rings}, {seconds:.2f} s")
+    print(f"guardring PASS {cell.name}: {summary(rings, gates)}; every ring closed on "
+          f"{', '.join(RING_LAYERS)}, {seconds:.2f} s")
     return 0
 
 
