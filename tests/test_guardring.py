@@ -213,7 +213,8 @@ def test_missing_corner_cut_fails(cases):
     faults(cases, "missing_corner_licon1")
 
 
-@pytest.mark.xfail(strict=True, reason="a cut missing where a tap strip joins the ring is bridged by the strip's first cut")
+@pytest.mark.xfail(strict=True,
+                   reason="a cut missing where a tap strip joins the ring is bridged by the strip's first cut")
 def test_cut_missing_at_a_strip_junction_fails(cases):
     faults(cases, "missing_at_strip_licon1")
 
@@ -297,6 +298,16 @@ def test_pmos_across_the_n_ring_fails(cases):
 ])
 def test_nested_rings_of_one_role_fail_as_undecided(cases, cell, expected):
     assert faults(cases, cell) == [expected]
+
+
+def test_nested_rings_drawn_outer_first_give_the_same_fault(cases):
+    assert faults(cases, "nested_N_rings_outer_first") == faults(cases, "nested_N_rings")
+
+
+def test_thick_pmos_in_a_thin_n_ring_fails(cases):
+    assert faults(cases, "thick_pmos_in_thin_ring") == [
+        "thick PMOS gate 3 of thick_pmos_in_thin_ring at (10.250, -1.000; 10.750, 1.000) um lies in no N-ring "
+        "(it lies in the thin N-ring at (8.255, -2.585; 12.745, 2.585) um)"]
 
 
 def test_cell_without_thick_device_fails(cases):

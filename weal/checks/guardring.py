@@ -1,4 +1,4 @@
-"""Guard ring check (SKY130): N- and P-tap rings closed from tap to met1, tied to their nets, around every thick-oxide gate."""
+"""Guard ring check (SKY130): closed N- and P-tap rings on their own nets round every thick-oxide gate."""
 
 import argparse
 import sys
@@ -39,13 +39,16 @@ STACK = (("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met
          ("met3", "via3", "met4"), ("met4", "via4", "met5"))
 METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 RESISTOR = 13
+
+# net names: drawing, label and pin datatypes
 TEXT_DATATYPES = (20, 5, 16)
 
-# A gap between two ring cuts up to BRIDGE (um) is taken as closed. Magic's own rings
-# need 0.34 um (licon1) and 0.37 um (mcon) next to their corners, and the generator's
-# device rings leave the corner licon1 out, which opens 0.44 um. One cut left out of a
-# row opens at least 0.51 um (licon1) and 0.55 um (mcon), so it is caught. A missing
-# corner cut is not, because the generator's rings never have one.
+# A gap between two ring cuts up to BRIDGE (um) is taken as closed. The strip rings we
+# paint in Magic (psd/psc, mvnsd/mvnsc) need up to 0.34 um (licon1) and 0.37 um (mcon)
+# next to their corners, measured on 76 ring sizes, and the generator's device rings
+# leave the corner licon1 out, which opens 0.44 um. One cut left out of a row opens at
+# least 0.51 um (licon1) and 0.55 um (mcon), so it is caught. A missing corner cut is
+# not, because the generator's rings never have one.
 BRIDGE = {"licon1": 0.45, "mcon": 0.40}
 
 ROLES = ("N-ring", "thin N-ring", "P-ring")
@@ -63,7 +66,7 @@ class Ring:
     hole: db.Polygon
     where: str
     net: str = ""
-    gates: list = field(default_factory=list)
+    gates: set = field(default_factory=set)
 
     @property
     def name(self):
@@ -150,7 +153,8 @@ def gate_owners(layout, cell, gate_box):
 def find_rings(regions, dbu, faults):
     """Every hole in the merged tap is a ring, named by its implant and well."""
     rings = []
-    for tap in sorted(regions["tap"].merged(True, 0).each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
+    taps = sorted(regions["tap"].merged(True, 0).each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left))
+    for tap in taps:
         if not tap.holes():
             continue
         shape = db.Region(tap)
@@ -158,7 +162,8 @@ def find_rings(regions, dbu, faults):
         cover = {name: coverage(shape, regions[name]) for name in ("nsdm", "psdm", "nwell", "hvi")}
         if (cover["nsdm"], cover["psdm"], cover["nwell"]) == ("all", "none", "all"):
             if cover["hvi"] == "part":
-                faults.append(f"N-tap loop at {where}: hvi covers only part of it, so it is neither a thick nor a thin N-ring")
+                faults.append(f"N-tap loop at {where}: hvi covers only part of it, "
+                              "so it is neither a thick nor a thin N-ring")
                 continue
             role = "N-ring" if cover["hvi"] == "all" else "thin N-ring"
         elif (cover["nsdm"], cover["psdm"], cover["nwell"]) == ("none", "all", "none"):
@@ -312,10 +317,10 @@ def check(layout, cell):
         if not missing:
             continue
         owners = ", ".join(gate_owners(layout, cell, gate.bbox()))
-        hint = ""
-        around = [tap for tap in open_taps if gate.bbox().inside(tap.bbox())]
-        if around:
-            hint = f" (the tap at {box_text(around[0].bbox(), dbu)} around it is open)"
+        hints = [f"it lies in the {ring.name}" for ring in rings if ring.role == "thin N-ring" and gate in ring.gates]
+        hints += [f"the tap at {box_text(tap.bbox(), dbu)} around it is open" for tap in open_taps
+                  if gate.bbox().inside(tap.bbox())]
+        hint = f" ({'; '.join(hints)})" if hints else ""
         for role in missing:
             faults.append(f"thick {kind} gate {number} of {owners} at {box_text(gate.bbox(), dbu)} "
                           f"lies in no {role}{hint}")
@@ -356,8 +361,8 @@ def main(argv=None):
     if faults:
         for fault in faults:
             print(fault)
-        print(f"guardring FAIL {cell.name}: {len(faults)} faults, {len(rings)} rings, "
-              f"{len(gates)} thick-oxide gates, {seconds:.2f} s")
+        print(f"guardring FAIL {cell.name}: {count(len(faults), 'fault')}, {count(len(rings), 'ring')}, "
+              f"{count(len(gates), 'thick-oxide gate')}, {seconds:.2f} s")
         return 1
     print(f"guardring PASS {cell.name}: {summary(rings, gates)}; every ring closed on "
           f"{', '.join(RING_LAYERS)}, {seconds:.2f} s")

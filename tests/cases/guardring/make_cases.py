@@ -117,8 +117,8 @@ class Case:
             region &= db.Region(db.DBox(*within).to_itype(self.layout.dbu))
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
 
-    def ring(self, box, role="N", implant=None, well=None, hvi=None, skip=(), slots=None, missing=None, gap=None,
-             kissing=(), strays=()):
+    def ring(self, box, role="N", implant=None, well=None, hvi=None, slots=None, missing=None, gap=None, kissing=(),
+             strays=()):
         """A Magic-style ring on tap, licon1, li1, mcon and met1 round the centre line box.
 
         implant is nsdm, psdm or mixed (nsdm on the left half, psdm on the right half).
@@ -141,8 +141,9 @@ class Case:
         outer = BAND / 2 + IMPLANT_MARGIN
         if implant == "mixed":
             middle = (left + right) / 2
-            self.loop("nsdm", left, bottom, right, top, width=2 * outer, within=(left - 1, bottom - 1, middle, top + 1))
-            self.loop("psdm", left, bottom, right, top, width=2 * outer, within=(middle, bottom - 1, right + 1, top + 1))
+            halves = {"nsdm": (left - 1, bottom - 1, middle, top + 1), "psdm": (middle, bottom - 1, right + 1, top + 1)}
+            for layer, half in halves.items():
+                self.loop(layer, left, bottom, right, top, width=2 * outer, within=half)
         else:
             self.loop(implant, left, bottom, right, top, width=2 * outer)
         grow = BAND / 2 + WELL_MARGIN
@@ -158,14 +159,11 @@ class Case:
         row_y = self.column(bottom, top, "licon1")
         slot_y = (row_y[len(row_y) // 2] + row_y[len(row_y) // 2 + 1]) / 2
         for layer in ("tap", "li1", "met1"):
-            if layer not in skip:
-                slot = (slot_y, slots[layer]) if layer in slots else None
-                self.loop(layer, left, bottom, right, top, slot=slot, kissing=layer in kissing)
+            slot = (slot_y, slots[layer]) if layer in slots else None
+            self.loop(layer, left, bottom, right, top, slot=slot, kissing=layer in kissing)
 
         # cuts, corners included on the bottom and top rows
         for layer in ("licon1", "mcon"):
-            if layer in skip:
-                continue
             for x in self.column(left, right, layer):
                 self.cut(layer, x, bottom)
                 self.cut(layer, x, top)
@@ -199,7 +197,7 @@ class Case:
         for shape in list(shapes.each_overlapping(db.DBox(x - 0.01, y - 0.01, x + 0.01, y + 0.01))):
             shapes.erase(shape)
 
-    def tie(self, x, y, top="met3", net=None, datatype=LABEL, extra=()):
+    def tie(self, x, y, top="met3", net=None, datatype=LABEL):
         """A via stack from the ring's met1 at (x, y) up to top, labelled net there."""
         layer = "met1"
         for cut, size, metal, pad in STACK:
@@ -210,8 +208,6 @@ class Case:
                 break
         if net is not None:
             self.text(layer, datatype, net, x, y)
-        for name in extra:
-            self.text(layer, datatype, name, x, y)
 
     def standard(self, n_net="vddh", p_net="vss", n_ring=None, p_ring=None, datatype=LABEL, thick=True):
         """The N-ring round a thick PMOS, the P-ring round it and a thick NMOS, both tied."""
@@ -341,10 +337,21 @@ def build(path):
     nested.standard()
     nested.ring((-2.8, -3.1, 2.8, 3.1), "N")
     nested.tie(-2.8, 0, top="met3", net="vddh")
+    nested = case("nested_N_rings_outer_first")
+    nested.ring((-2.8, -3.1, 2.8, 3.1), "N")
+    nested.tie(-2.8, 0, top="met3", net="vddh")
+    nested.standard()
     nested = case("nested_P_rings")
     nested.standard()
     nested.ring((NMOS_X - 1.7, -2.3, NMOS_X + 1.7, 2.7), "P")
     nested.tie(NMOS_X, -2.3, top="met4", net="vss")
+
+    # a thick PMOS in a thin N-ring
+    thick_in_thin = case("thick_pmos_in_thin_ring")
+    thick_in_thin.standard()
+    thick_in_thin.ring(moved(N_RING, RIGHT_SLOT), "N", hvi=False)
+    thick_in_thin.device(RIGHT_SLOT, 0, well=True)
+    thick_in_thin.tie(RIGHT_SLOT, N_TIE[1], top="met2", net="vddl")
 
     # a thin N-ring on its own net, labelled or not
     for name, net in (("thin_N_ring", "vddl"), ("thin_N_unlabelled", None)):
