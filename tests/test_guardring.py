@@ -166,11 +166,8 @@ def test_open_p_tap_leaves_every_gate_in_no_p_ring(cases):
         "no P-ring (the tap at (-9.205, -4.205; 14.205, 4.205) um around it is open)"] * 2
 
 
-@pytest.mark.parametrize("cell, layer", [
-    ("gap_N_tap", "tap"), ("missing_1_N_licon1", "licon1"), ("gap_N_li1", "li1"),
-    ("missing_1_N_mcon", "mcon"), ("gap_N_met1", "met1"),
-])
-def test_open_inner_ring_inside_closed_outer_ring_is_reported(cases, cell, layer):
+@pytest.mark.parametrize("cell", ["gap_N_tap", "missing_1_N_licon1", "gap_N_li1", "missing_1_N_mcon", "gap_N_met1"])
+def test_open_inner_ring_inside_closed_outer_ring_is_reported(cases, cell):
     lines = faults(cases, cell)
     assert lines and all(N_RING in line or "lies in no N-ring" in line for line in lines), lines
     assert not any("P-ring" in line for line in lines), lines
