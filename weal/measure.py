@@ -363,7 +363,7 @@ def environment_number(name):
 
 def main(argv=None, targets=None):
     parser = argparse.ArgumentParser(prog="python3 -m weal.measure")
-    parser.add_argument("bench", choices=["slice", "front", "front_ac", "codes"])
+    parser.add_argument("bench", choices=["slice", "front", "front_ac", "codes", "dc"])
     parser.add_argument("--kit", required=True)
     args = parser.parse_args(argv)
 
@@ -376,6 +376,10 @@ def main(argv=None, targets=None):
     except WealError as error:
         print(f"weal.measure: {error}", file=sys.stderr)
         return 2
+    if args.bench == "dc":
+        from weal import dc
+
+        return dc.main(folder)
     if args.bench != "slice":
         from weal import front
 

@@ -233,3 +233,43 @@ def render_codes_bench(kit_name, design_path):
         code_names=names, i_nb_ua=point["slice"]["i_nb_ua"], slices=bench.SLICES, step_ps=bench.STEP_PS,
         max_step_ps=bench.MAX_STEP_PS,
         stop_ns=len(bits) * ui_ns)
+
+
+def render_dc_bench(kit_name, design_path):
+    from weal import dc, kit as kits
+
+    kit = kits.load(kit_name)
+    point = design.load(design_path)
+    lfd = point.get("lfd")
+    if lfd is None:
+        raise WealError(f"{design_path}: the design has no [lfd] table")
+    bias = lfd["bias_code"]
+    if not 0 <= bias <= dc.FULL_CODE:
+        raise WealError(f"{design_path}: bias_code {bias} is not a 3-bit code")
+
+    state = {"vdata": 0, **{f"v{pin}_set": 0 for pin in dc.CODE_PINS}}
+
+    def setting(mod, bias_code, data):
+        wanted = {"vdata": data}
+        for bit in range(dc.BITS):
+            wanted[f"vmod_{bit}_set"] = mod >> bit & 1
+            wanted[f"vbias_{bit}_set"] = bias_code >> bit & 1
+        changes = [(source, level) for source, level in wanted.items() if state[source] != level]
+        state.update(wanted)
+        return changes
+
+    sweeps = []
+    for name, title in (("bias", f"bias codes at mod {dc.FULL_CODE}"), ("mod", f"mod codes at bias {bias}")):
+        points = []
+        for code in range(dc.FULL_CODE + 1):
+            for data in (0, 1):
+                mod, bias_code = (dc.FULL_CODE, code) if name == "bias" else (code, bias)
+                points.append({"changes": setting(mod, bias_code, data)})
+        sweeps.append({"title": title, "file": dc.FILES[name], "points": points})
+    ac_points = [{"file": dc.COUT_FILES[data], "data": "high" if data else "low",
+                  "changes": setting(dc.FULL_CODE, bias, data)} for data in (1, 0)]
+
+    return _bench_environment().get_template("dc_bench.spice.j2").render(
+        kit=kit_name, iref_ua=lfd["iref_ua"], code_pins=dc.CODE_PINS, sweeps=sweeps, op_vectors=dc.OP_VECTORS,
+        ac_points=ac_points, ac_vectors=dc.AC_VECTORS, bias_code=bias, mod_full=dc.FULL_CODE,
+        frequency_mhz=dc.frequency_hz(kit) / 1e6)

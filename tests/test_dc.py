@@ -1,0 +1,439 @@
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from weal import dc, design, netlist
+from weal.errors import WealError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "dc"
+DESIGN = ROOT / "designs" / "sky130.toml"
+FIGURES = ["ibias_ma", "imod_ma", "bias_step_min_ma", "bias_step_max_ma", "mod_step_min_ratio",
+           "mod_step_max_ratio", "cout_on_pf", "cout_off_pf"]
+VDDL = 1.8
+
+# steps of the sound case, in mA for bias 0 to 7 (mod 7, data low) and in slices for mod 0 to 7
+# (bias 4, data high), least and greatest apart
+BIAS_STEPS = [1.0, 1.1, 0.9, 1.0, 1.2, 0.8, 1.0]
+MOD_STEPS = [1.0, 1.1, 0.9, 1.0, 0.8, 1.2, 1.0]
+SLICE_MA = 1.5
+
+
+# run folders
+
+def sound_run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "sound", folder)
+    return folder
+
+
+def write_sweep(folder, sweep, currents):
+    """Rewrites the load current of each point, {(code, data): amps}, keeping the pin voltages."""
+    path = folder / dc.FILES[sweep]
+    lines = path.read_text().splitlines()
+    for index in range(1, len(lines)):
+        fields = lines[index].split()
+        data = int(float(fields[2]) > VDDL / 2)
+        pins = [int(float(field) > VDDL / 2) for field in fields[4:10]]
+        mod = pins[0] + 2 * pins[1] + 4 * pins[2]
+        bias = pins[3] + 2 * pins[4] + 4 * pins[5]
+        code = bias if sweep == "bias" else mod
+        if (code, data) in currents:
+            fields[-1] = f"{currents[code, data]:.8e}"
+        lines[index] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def levels(steps, unit):
+    currents = [0.0]
+    for step in steps:
+        currents.append(currents[-1] + step * unit)
+    return currents
+
+
+def set_bias_steps(folder, steps):
+    write_sweep(folder, "bias", {(code, 0): current for code, current in enumerate(levels(steps, 1e-3))})
+
+
+def set_mod_steps(folder, steps):
+    write_sweep(folder, "mod", {(code, 1): 4e-3 + current for code, current in enumerate(levels(steps, SLICE_MA * 1e-3))})
+    write_sweep(folder, "mod", {(code, 0): 4e-3 for code in range(8)})
+
+
+def figures(folder):
+    return {name: (value, note) for name, value, note, _ in dc.evaluate(dc.dc_figures(dc.DcRun(folder)))}
+
+
+def value(results, name):
+    number, note = results[name]
+    assert number is not None, f"{name} not computed: {note}"
+    return number
+
+
+def failed(results, name):
+    return results[name][0] is None
+
+
+def swapped_weights(first, second):
+    """Units of each code 0 to 7 when the bits first and second trade places."""
+    weights = [1, 2, 4]
+    weights[first], weights[second] = weights[second], weights[first]
+    return [sum(weights[bit] for bit in range(3) if code >> bit & 1) for code in range(8)]
+
+
+def steps_of(units):
+    return [units[code] - units[code - 1] for code in range(1, 8)]
+
+
+# the sound case
+
+def test_sound_case():
+    results = figures(CASES / "sound")
+    assert value(results, "ibias_ma") == pytest.approx(4.0, rel=1e-9)
+    assert results["ibias_ma"][1] == "ibias_ma and imod_ma at bias 4, mod 7"
+    assert value(results, "imod_ma") == pytest.approx(10.5, rel=1e-9)
+    assert value(results, "bias_step_min_ma") == pytest.approx(0.8, rel=1e-6)
+    assert results["bias_step_min_ma"][1] == "bias_step_min_ma is set by bias 5 to 6"
+    assert value(results, "bias_step_max_ma") == pytest.approx(1.2, rel=1e-6)
+    assert results["bias_step_max_ma"][1] == "bias_step_max_ma is set by bias 4 to 5"
+    assert value(results, "mod_step_min_ratio") == pytest.approx(0.8, rel=1e-6)
+    assert results["mod_step_min_ratio"][1] == "mod_step_min_ratio is set by mod 4 to 5"
+    assert value(results, "mod_step_max_ratio") == pytest.approx(1.2, rel=1e-6)
+    assert results["mod_step_max_ratio"][1] == "mod_step_max_ratio is set by mod 5 to 6"
+    # written as i = -(G + j 2 pi f C) v at 1.25 GHz
+    assert value(results, "cout_on_pf") == pytest.approx(1.2, rel=1e-6)
+    assert value(results, "cout_off_pf") == pytest.approx(1.1, rel=1e-6)
+
+
+# least and greatest steps
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_bias_steps_in_both_orders(tmp_path, order):
+    steps = BIAS_STEPS if order == "as written" else BIAS_STEPS[::-1]
+    folder = sound_run(tmp_path)
+    set_bias_steps(folder, steps)
+    results = figures(folder)
+    assert value(results, "bias_step_min_ma") == pytest.approx(0.8, rel=1e-6)
+    assert value(results, "bias_step_max_ma") == pytest.approx(1.2, rel=1e-6)
+    least, greatest = steps.index(0.8) + 1, steps.index(1.2) + 1
+    assert results["bias_step_min_ma"][1] == f"bias_step_min_ma is set by bias {least - 1} to {least}"
+    assert results["bias_step_max_ma"][1] == f"bias_step_max_ma is set by bias {greatest - 1} to {greatest}"
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_mod_steps_in_both_orders(tmp_path, order):
+    steps = MOD_STEPS if order == "as written" else MOD_STEPS[::-1]
+    folder = sound_run(tmp_path)
+    set_mod_steps(folder, steps)
+    results = figures(folder)
+    assert value(results, "imod_ma") == pytest.approx(7 * SLICE_MA, rel=1e-9)
+    assert value(results, "mod_step_min_ratio") == pytest.approx(0.8, rel=1e-6)
+    assert value(results, "mod_step_max_ratio") == pytest.approx(1.2, rel=1e-6)
+    least, greatest = steps.index(0.8) + 1, steps.index(1.2) + 1
+    assert results["mod_step_min_ratio"][1] == f"mod_step_min_ratio is set by mod {least - 1} to {least}"
+    assert results["mod_step_max_ratio"][1] == f"mod_step_max_ratio is set by mod {greatest - 1} to {greatest}"
+
+
+def test_swapped_bits_step_back_by_one(tmp_path):
+    # bits 0 and 1 traded: codes read 0, 2, 1, 3, 4, 6, 5, 7 units
+    folder = sound_run(tmp_path)
+    steps = steps_of(swapped_weights(0, 1))
+    set_bias_steps(folder, steps)
+    set_mod_steps(folder, steps)
+    results = figures(folder)
+    assert value(results, "bias_step_min_ma") == pytest.approx(-1.0, rel=1e-6)
+    assert value(results, "bias_step_max_ma") == pytest.approx(2.0, rel=1e-6)
+    assert value(results, "mod_step_min_ratio") == pytest.approx(-1.0, rel=1e-6)
+    assert value(results, "mod_step_max_ratio") == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("bit, least, greatest", [(0, 0.0, 2.0), (1, -1.0, 3.0), (2, -3.0, 1.0)])
+def test_dead_bit(tmp_path, bit, least, greatest):
+    units = [sum(1 << index for index in range(3) if code >> index & 1 and index != bit) for code in range(8)]
+    folder = sound_run(tmp_path)
+    set_bias_steps(folder, steps_of(units))
+    results = figures(folder)
+    assert value(results, "bias_step_min_ma") == pytest.approx(least, abs=1e-9)
+    assert value(results, "bias_step_max_ma") == pytest.approx(greatest, rel=1e-6)
+
+    # imod at mod 7 is then short of the dead bit's slices, and each step is read against it
+    set_mod_steps(folder, steps_of(units))
+    results = figures(folder)
+    slices = 7 - (1 << bit)
+    assert value(results, "imod_ma") == pytest.approx(slices * SLICE_MA, rel=1e-9)
+    assert value(results, "mod_step_min_ratio") == pytest.approx(least * 7 / slices, abs=1e-9)
+    assert value(results, "mod_step_max_ratio") == pytest.approx(greatest * 7 / slices, rel=1e-6)
+
+
+def test_no_modulation_fails(tmp_path):
+    folder = sound_run(tmp_path)
+    write_sweep(folder, "mod", {(7, 1): 4e-3})
+    results = figures(folder)
+    assert "data high gives 0 mA over data low at mod 7" in results["imod_ma"][1]
+    assert failed(results, "mod_step_min_ratio") and failed(results, "mod_step_max_ratio")
+    assert not failed(results, "ibias_ma")
+
+
+# points that the file does not hold as expected
+
+def replace_line(path, index, change):
+    lines = path.read_text().splitlines()
+    lines[index] = change(lines[index])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_point_written_twice_fails(tmp_path):
+    # a failed op leaves the previous plot, which wrdata writes again in the next point's place
+    folder = sound_run(tmp_path)
+    lines = (folder / "dc_bias.txt").read_text().splitlines()
+    replace_line(folder / "dc_bias.txt", 6, lambda line: lines[5])
+    results = figures(folder)
+    assert "dc_bias.txt row 6: mod 7, bias 2, data low is written twice" in results["bias_step_min_ma"][1]
+    assert failed(results, "bias_step_max_ma")
+    assert not failed(results, "mod_step_min_ratio")
+
+
+def test_missing_point_fails(tmp_path):
+    folder = sound_run(tmp_path)
+    lines = (folder / "dc_mod.txt").read_text().splitlines()
+    (folder / "dc_mod.txt").write_text("\n".join(lines[:-1]) + "\n")
+    results = figures(folder)
+    for name in ("imod_ma", "mod_step_min_ratio", "mod_step_max_ratio"):
+        assert results[name][1] == "dc_mod.txt has no point at mod 7 with data high", name
+    assert not failed(results, "ibias_ma") and not failed(results, "bias_step_min_ma")
+
+
+@pytest.mark.parametrize("column, text, reason", [
+    (5, "9.00000000e-01", "v(mod_1) is 0.9 V, at neither rail of VDDL 1.8 V"),
+    (3, "1.80000000e+00", "d and db are both high"),
+    (1, "0.00000000e+00", "VDDL is 0 V"),
+])
+def test_unreadable_levels_fail(tmp_path, column, text, reason):
+    folder = sound_run(tmp_path)
+
+    def change(line):
+        fields = line.split()
+        fields[column] = text
+        return " " + " ".join(fields)
+
+    replace_line(folder / "dc_mod.txt", 4, change)
+    results = figures(folder)
+    assert f"dc_mod.txt row 4: {reason}" in results["ibias_ma"][1]
+
+
+def test_mod_sweep_must_hold_one_bias_setting(tmp_path):
+    folder = sound_run(tmp_path)
+
+    def change(line):
+        fields = line.split()
+        fields[7] = "1.80000000e+00"
+        return " " + " ".join(fields)
+
+    replace_line(folder / "dc_mod.txt", 3, change)
+    assert "dc_mod.txt holds bias [4, 5], not one setting" in figures(folder)["ibias_ma"][1]
+
+
+def test_bias_sweep_must_hold_mod_7(tmp_path):
+    folder = sound_run(tmp_path)
+
+    def change(line):
+        fields = line.split()
+        fields[4] = "0.00000000e+00"
+        return " " + " ".join(fields)
+
+    replace_line(folder / "dc_bias.txt", 16, change)
+    assert "dc_bias.txt holds mod [6, 7], not only 7" in figures(folder)["bias_step_min_ma"][1]
+
+
+# capacitance
+
+def write_ac(path, frequency, current, voltage):
+    path.write_text(" frequency real(i(vdut)) imag(i(vdut)) real(v(out)) imag(v(out))\n"
+                    f" {frequency:.8e} {current.real:.8e} {current.imag:.8e} {voltage.real:.8e} {voltage.imag:.8e}\n")
+
+
+def test_capacitance_of_a_reversed_probe_fails(tmp_path):
+    # the same admittance read through a probe the other way round gives -1.2 pF
+    folder = sound_run(tmp_path)
+    voltage = 30 - 10j
+    current = (5e-3 + 2j * math.pi * 1.25e9 * 1.2e-12) * voltage
+    write_ac(folder / "dc_cout_on.txt", 1.25e9, current, voltage)
+    results = figures(folder)
+    assert "dc_cout_on.txt: the admittance at out reads -1.2 pF, not a capacitance" in results["cout_on_pf"][1]
+    assert not failed(results, "cout_off_pf")
+
+
+@pytest.mark.parametrize("frequency, voltage, reason", [
+    (0.0, 30 - 10j, "frequency is 0 Hz"),
+    (1.25e9, 0j, "no AC voltage at out"),
+])
+def test_capacitance_needs_a_frequency_and_a_voltage(tmp_path, frequency, voltage, reason):
+    folder = sound_run(tmp_path)
+    write_ac(folder / "dc_cout_off.txt", frequency, -1e-3 + 0j, voltage)
+    assert reason in figures(folder)["cout_off_pf"][1]
+
+
+def test_capacitance_needs_one_frequency(tmp_path):
+    folder = sound_run(tmp_path)
+    path = folder / "dc_cout_on.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0], lines[1], lines[1].replace("1.25000000e+09", "2.50000000e+09")]) + "\n")
+    assert "expected one frequency, found 2" in figures(folder)["cout_on_pf"][1]
+
+
+# unusable files
+
+def test_garbled_file_fails(tmp_path):
+    folder = sound_run(tmp_path)
+    shutil.copy(CASES / "dc_mod_garbled.txt", folder / "dc_mod.txt")
+    results = figures(folder)
+    for name in ("ibias_ma", "imod_ma", "mod_step_min_ratio", "mod_step_max_ratio"):
+        assert "dc_mod.txt:9: unreadable number" in results[name][1], name
+    for name in ("bias_step_min_ma", "bias_step_max_ma", "cout_on_pf", "cout_off_pf"):
+        assert not failed(results, name)
+
+
+@pytest.mark.parametrize("name", ["dc_bias.txt", "dc_mod.txt", "dc_cout_on.txt", "dc_cout_off.txt"])
+def test_missing_file_fails(tmp_path, name):
+    folder = sound_run(tmp_path)
+    (folder / name).unlink()
+    results = figures(folder)
+    lost = {"dc_bias.txt": ["bias_step_min_ma", "bias_step_max_ma"],
+            "dc_mod.txt": ["ibias_ma", "imod_ma", "mod_step_min_ratio", "mod_step_max_ratio"],
+            "dc_cout_on.txt": ["cout_on_pf"], "dc_cout_off.txt": ["cout_off_pf"]}[name]
+    for figure in FIGURES:
+        assert failed(results, figure) == (figure in lost), figure
+    assert "can't read" in results[lost[0]][1]
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("dc_bias.txt", "5.20000000e-03", "nan"),
+    ("dc_cout_on.txt", "3.00000000e+01", "inf"),
+])
+def test_non_finite_value_fails(tmp_path, name, old, new):
+    folder = sound_run(tmp_path)
+    path = folder / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    results = figures(folder)
+    failing = [figure for figure in FIGURES if failed(results, figure)]
+    assert failing == (["bias_step_min_ma", "bias_step_max_ma"] if name == "dc_bias.txt" else ["cout_on_pf"])
+    assert "value that is not finite" in results[failing[0]][1]
+
+
+def test_empty_file_fails(tmp_path):
+    folder = sound_run(tmp_path)
+    (folder / "dc_bias.txt").write_text("")
+    assert "empty" in figures(folder)["bias_step_min_ma"][1]
+
+
+# command line
+
+def post(folder, kit="sky130"):
+    return subprocess.run([sys.executable, "-m", "weal.measure", "dc", "--kit", kit], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120, env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder)})
+
+
+def printed(run):
+    return dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, flags=re.M))
+
+
+def test_post_prints_every_figure():
+    run = post(CASES / "sound")
+    assert run.returncode == 0, run.stderr
+    assert list(printed(run)) == FIGURES
+    assert run.stderr == ""
+
+
+def test_post_fails_after_printing_the_rest(tmp_path):
+    folder = sound_run(tmp_path)
+    (folder / "dc_cout_off.txt").unlink()
+    run = post(folder)
+    assert run.returncode == 1
+    assert list(printed(run)) == FIGURES[:-1]
+    assert "not computed: cout_off_pf (can't read" in run.stderr
+
+
+def test_post_refuses_an_unknown_kit():
+    run = post(CASES / "sound", kit="nokit")
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert "unknown kit 'nokit'" in run.stderr
+
+
+# the bench with stand-ins for ldd_lfd whose figures are known, run with ngspice
+
+def run_bench(folder, stand_in):
+    """Runs the committed dc bench on a stand-in subckt, as signoff would with the models left out."""
+    folder.mkdir()
+    title, body = (ROOT / "benches" / "sky130" / "dc.spice").read_text().split("\n", 1)
+    body = body.replace(".include benches/vcsel.spice", f".include {ROOT / 'benches' / 'vcsel.spice'}")
+    (folder / "stand_in.spice").write_text(stand_in)
+    (folder / "run.sp").write_text(f"{title}\n.param vdd={VDDL} vddh=3.3\n.include stand_in.spice\n{body}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return figures(folder)
+
+
+def test_capacitance_of_a_known_capacitor(tmp_path):
+    # 2 pF and 1 kOhm from out to ground: 1 mS against 15.7 mS of susceptance at 1.25 GHz
+    results = run_bench(tmp_path / "run", (CASES / "capacitor.spice").read_text())
+    assert value(results, "cout_on_pf") == pytest.approx(2.0, rel=0.02)
+    assert value(results, "cout_off_pf") == pytest.approx(2.0, rel=0.02)
+    assert failed(results, "imod_ma")
+
+
+@pytest.mark.parametrize("weights, least, greatest", [
+    ("", 1.0, 1.0),
+    ("bias_w0=2 bias_w1=1 bias_w2=4", -1.0, 2.0),
+    ("mod_w0=2 mod_w1=1 mod_w2=4", -1.0, 2.0),
+])
+def test_bench_on_ideal_sources(tmp_path, weights, least, greatest):
+    # 1 mA a bias unit and 1.4 mA a slice, the bits weighted 1, 2, 4 or two of them traded
+    stand_in = (CASES / "ideal_sources.spice").read_text()
+    if weights:
+        stand_in += f".param {weights}\n"
+    results = run_bench(tmp_path / "run", stand_in)
+    assert value(results, "ibias_ma") == pytest.approx(4.0, rel=1e-6)
+    assert value(results, "imod_ma") == pytest.approx(9.8, rel=1e-6)
+    bias = (least, greatest) if weights.startswith("bias") else (1.0, 1.0)
+    mod = (least, greatest) if weights.startswith("mod") else (1.0, 1.0)
+    assert value(results, "bias_step_min_ma") == pytest.approx(bias[0], rel=1e-6)
+    assert value(results, "bias_step_max_ma") == pytest.approx(bias[1], rel=1e-6)
+    assert value(results, "mod_step_min_ratio") == pytest.approx(mod[0], rel=1e-6)
+    assert value(results, "mod_step_max_ratio") == pytest.approx(mod[1], rel=1e-6)
+    assert value(results, "cout_on_pf") == pytest.approx(1.5, rel=1e-3)
+
+
+# the deck
+
+def test_committed_bench_is_the_rendered_one():
+    assert netlist.render_dc_bench("sky130", DESIGN) == (ROOT / "benches" / "sky130" / "dc.spice").read_text()
+
+
+def test_bench_sets_every_code_with_data_low_then_high():
+    text = (ROOT / "benches" / "sky130" / "dc.spice").read_text()
+    control = text[text.index(".control"):]
+    assert control.count("\nop\n") == 32
+    assert control.count("wrdata dc_bias.txt") == 16 and control.count("wrdata dc_mod.txt") == 16
+    assert "ac lin 1 1250meg 1250meg" in control
+    assert re.search(r"^xdut d db mod_0 mod_1 mod_2 bias_0 bias_1 bias_2 iref out_dut vddl vddh 0 ldd_lfd$", text, re.M)
+    assert re.search(r"^iiref vddh iref 50u$", text, re.M)
+
+
+def test_design_without_lfd_fails(monkeypatch):
+    point = design.load(DESIGN)
+    del point["lfd"]
+    monkeypatch.setattr(design, "load", lambda path: point)
+    with pytest.raises(WealError, match="no \\[lfd\\] table"):
+        netlist.render_dc_bench("sky130", DESIGN)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(WealError, match="unknown kit 'nokit'"):
+        netlist.render_dc_bench("nokit", DESIGN)

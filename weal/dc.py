@@ -1,0 +1,204 @@
+"""Figures of the LFD's dc bench: bias and modulation currents, code steps and the capacitance at out."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from weal.errors import WealError
+from weal.measure import Memo, column, print_figures, read_table
+
+BITS = 3
+FULL_CODE = 2 ** BITS - 1
+CODE_PINS = tuple(f"{group}_{bit}" for group in ("mod", "bias") for bit in range(BITS))
+
+FILES = {"bias": "dc_bias.txt", "mod": "dc_mod.txt"}
+COUT_FILES = {1: "dc_cout_on.txt", 0: "dc_cout_off.txt"}
+
+SUPPLY = "v(vddl)"
+LOAD = "i(vload)"
+DUT = "i(vdut)"
+OUT = "v(out)"
+OP_VECTORS = (SUPPLY, "v(d)", "v(db)", *(f"v({pin})" for pin in CODE_PINS), LOAD)
+AC_VECTORS = tuple(f"{part}({name})" for name in (DUT, OUT) for part in ("real", "imag"))
+
+# a logic pin must sit within this share of VDDL from a rail
+RAIL_SHARE = 0.1
+
+
+def frequency_hz(kit):
+    """Half the bit rate, the fundamental of a 1010 pattern, where the HFD works against this capacitance."""
+    return kit["bit_rate_gbps"] * 1e9 / 2
+
+
+# operating points
+
+def logic_level(voltage, supply, name, where):
+    if abs(voltage) <= RAIL_SHARE * supply:
+        return 0
+    if abs(voltage - supply) <= RAIL_SHARE * supply:
+        return 1
+    raise WealError(f"{where}: {name} is {voltage:.4g} V, at neither rail of VDDL {supply:.4g} V")
+
+
+def decode(table, path):
+    """{(mod, bias, data): load current} of every row of an operating-point file."""
+    # Each row's codes come from its pin voltages, not from its place in the file, so a point that
+    # is written twice or left out fails instead of shifting every code after it.
+    supplies = column(table, SUPPLY, path)
+    currents = column(table, LOAD, path)
+    pins = {pin: column(table, f"v({pin})", path) for pin in ("d", "db", *CODE_PINS)}
+    points = {}
+    for row, supply in enumerate(supplies):
+        where = f"{path.name} row {row + 1}"
+        if not supply > 0:
+            raise WealError(f"{where}: VDDL is {supply:.4g} V")
+        levels = {pin: logic_level(values[row], supply, f"v({pin})", where) for pin, values in pins.items()}
+        if levels["d"] == levels["db"]:
+            raise WealError(f"{where}: d and db are both {'high' if levels['d'] else 'low'}")
+        mod = sum(levels[f"mod_{bit}"] << bit for bit in range(BITS))
+        bias = sum(levels[f"bias_{bit}"] << bit for bit in range(BITS))
+        key = (mod, bias, levels["d"])
+        if key in points:
+            raise WealError(f"{where}: mod {mod}, bias {bias}, data {describe(levels['d'])} is written twice")
+        points[key] = float(currents[row])
+    return points
+
+
+def describe(data):
+    return "high" if data else "low"
+
+
+def steps(currents):
+    """(least, its code, greatest, its code) of I(k) - I(k - 1) over k = 1 .. 7."""
+    differences = [(currents[code] - currents[code - 1], code) for code in range(1, FULL_CODE + 1)]
+    least = min(differences)
+    greatest = max(differences)
+    return least[0], least[1], greatest[0], greatest[1]
+
+
+class DcRun(Memo):
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def points(self, sweep):
+        return self._once(sweep, lambda: self._read(sweep))
+
+    def _read(self, sweep):
+        path = self.folder / FILES[sweep]
+        return decode(read_table(path), path)
+
+    def sweep_current(self, sweep, code, data):
+        """Load current at one code of a sweep, the other code held as the file holds it."""
+        points = self.points(sweep)
+        held = self.held(sweep)
+        key = (FULL_CODE, code, data) if sweep == "bias" else (code, held, data)
+        if key not in points:
+            name = f"bias {code}" if sweep == "bias" else f"mod {code}"
+            raise WealError(f"{FILES[sweep]} has no point at {name} with data {describe(data)}")
+        return points[key]
+
+    def held(self, sweep):
+        """The code that a sweep holds still: mod 7 for the bias sweep, the bias setting for the mod sweep."""
+        points = self.points(sweep)
+        if sweep == "bias":
+            others = {mod for mod, _, _ in points}
+            if others != {FULL_CODE}:
+                raise WealError(f"{FILES[sweep]} holds mod {sorted(others)}, not only {FULL_CODE}")
+            return FULL_CODE
+        others = {bias for _, bias, _ in points}
+        if len(others) != 1:
+            raise WealError(f"{FILES[sweep]} holds bias {sorted(others)}, not one setting")
+        return others.pop()
+
+    def curve(self, sweep, data):
+        return [self.sweep_current(sweep, code, data) for code in range(FULL_CODE + 1)]
+
+    # figures
+
+    def ibias_ma(self):
+        bias = self.held("mod")
+        return self.sweep_current("mod", FULL_CODE, 0) * 1e3, f"ibias_ma and imod_ma at bias {bias}, mod {FULL_CODE}"
+
+    def imod(self):
+        imod = self.sweep_current("mod", FULL_CODE, 1) - self.sweep_current("mod", FULL_CODE, 0)
+        if not imod > 0:
+            raise WealError(f"data high gives {imod * 1e3:.4g} mA over data low at mod {FULL_CODE}")
+        return imod
+
+    def imod_ma(self):
+        return self.imod() * 1e3
+
+    def bias_steps(self):
+        return steps(self.curve("bias", 0))
+
+    def bias_step_min_ma(self):
+        least, code, _, _ = self.bias_steps()
+        return least * 1e3, f"bias_step_min_ma is set by bias {code - 1} to {code}"
+
+    def bias_step_max_ma(self):
+        _, _, greatest, code = self.bias_steps()
+        return greatest * 1e3, f"bias_step_max_ma is set by bias {code - 1} to {code}"
+
+    def mod_steps(self):
+        slice_current = self.imod() / FULL_CODE
+        least, low_code, greatest, high_code = steps(self.curve("mod", 1))
+        return least / slice_current, low_code, greatest / slice_current, high_code
+
+    def mod_step_min_ratio(self):
+        least, code, _, _ = self.mod_steps()
+        return least, f"mod_step_min_ratio is set by mod {code - 1} to {code}"
+
+    def mod_step_max_ratio(self):
+        _, _, greatest, code = self.mod_steps()
+        return greatest, f"mod_step_max_ratio is set by mod {code - 1} to {code}"
+
+    def cout_pf(self, data):
+        path = self.folder / COUT_FILES[data]
+        table = read_table(path, scale="frequency")
+        frequency = column(table, "frequency", path)
+        if len(frequency) != 1:
+            raise WealError(f"{path.name}: expected one frequency, found {len(frequency)}")
+        current, voltage = (complex(float(column(table, f"real({name})", path)[0]),
+                                    float(column(table, f"imag({name})", path)[0])) for name in (DUT, OUT))
+        if not frequency[0] > 0:
+            raise WealError(f"{path.name}: frequency is {frequency[0]:.4g} Hz")
+        if voltage == 0:
+            raise WealError(f"{path.name}: no AC voltage at out")
+        # vdut's current flows out of the DUT, so the DUT's own admittance is -i / v
+        capacitance = (-current / voltage).imag / (2 * math.pi * frequency[0])
+        if not capacitance > 0:
+            raise WealError(f"{path.name}: the admittance at out reads {capacitance * 1e12:.4g} pF, not a capacitance")
+        return capacitance * 1e12
+
+
+def dc_figures(run):
+    return (
+        ("ibias_ma", run.ibias_ma),
+        ("imod_ma", run.imod_ma),
+        ("bias_step_min_ma", run.bias_step_min_ma),
+        ("bias_step_max_ma", run.bias_step_max_ma),
+        ("mod_step_min_ratio", run.mod_step_min_ratio),
+        ("mod_step_max_ratio", run.mod_step_max_ratio),
+        ("cout_on_pf", lambda: run.cout_pf(1)),
+        ("cout_off_pf", lambda: run.cout_pf(0)),
+    )
+
+
+def evaluate(figures):
+    """(name, value, note, problem) of each figure; problem is "fails" with value None."""
+    for name, work in figures:
+        try:
+            value = work()
+        except WealError as error:
+            yield name, None, str(error), "fails"
+            continue
+        value, note = value if isinstance(value, tuple) else (value, None)
+        if np.isfinite(value):
+            yield name, float(value), note, None
+        else:
+            yield name, None, f"came out as {value}", "fails"
+
+
+def main(folder):
+    return print_figures(evaluate(dc_figures(DcRun(folder))))
