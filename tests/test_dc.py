@@ -421,7 +421,7 @@ def test_bench_sets_every_code_with_data_low_then_high():
     control = text[text.index(".control"):]
     assert control.count("\nop\n") == 32
     assert control.count("wrdata dc_bias.txt") == 16 and control.count("wrdata dc_mod.txt") == 16
-    assert "ac lin 1 1250meg 1250meg" in control
+    assert "ac lin 1 630meg 630meg" in control  # the predicted cutoff at tt, 0.626 GHz
     assert re.search(r"^xdut d db mod_0 mod_1 mod_2 bias_0 bias_1 bias_2 iref out_dut vddl vddh 0 ldd_lfd$", text, re.M)
     assert re.search(r"^iiref vddh iref 50u$", text, re.M)
 
@@ -437,3 +437,14 @@ def test_design_without_lfd_fails(monkeypatch):
 def test_unknown_kit_fails():
     with pytest.raises(WealError, match="unknown kit 'nokit'"):
         netlist.render_dc_bench("nokit", DESIGN)
+
+
+def test_capacitance_is_read_at_the_predicted_cutoff():
+    from weal import design, kit as kits
+
+    point = design.load(ROOT / "designs" / "sky130.toml")
+    assert dc.frequency_hz(kits.load("sky130"), point) == pytest.approx(point["hfd"]["prediction"]["tt"]["cutoff_ghz"] * 1e9,
+                                                                       abs=5e6)
+    del point["hfd"]["prediction"]["tt"]
+    with pytest.raises(WealError, match="no predicted cutoff"):
+        dc.frequency_hz(kits.load("sky130"), point)

@@ -26,9 +26,20 @@ AC_VECTORS = tuple(f"{part}({name})" for name in (DUT, OUT) for part in ("real",
 RAIL_SHARE = 0.1
 
 
-def frequency_hz(kit):
-    """Half the bit rate, the fundamental of a 1010 pattern, where the HFD works against this capacitance."""
-    return kit["bit_rate_gbps"] * 1e9 / 2
+def frequency_hz(kit, point):
+    """WEAL's predicted output cutoff at the typical corner, rounded to 10 MHz.
+
+    Below the pole the on mirrors' gates follow out and multiply their gate-drain capacitance
+    (7 pF at 1 MHz on the schematic), so the capacitance that sets tau is read near the pole.
+    """
+    from weal import kit as kits
+
+    typical = next(corner.name for corner in kits.corners(kit) if corner.process == "tt")
+    try:
+        cutoff = point["hfd"]["prediction"][typical]["cutoff_ghz"]
+    except (KeyError, TypeError):
+        raise WealError(f"the design has no predicted cutoff at {typical}") from None
+    return round(cutoff * 100) * 1e7
 
 
 # operating points

@@ -272,4 +272,4 @@ def render_dc_bench(kit_name, design_path):
     return _bench_environment().get_template("dc_bench.spice.j2").render(
         kit=kit_name, iref_ua=lfd["iref_ua"], code_pins=dc.CODE_PINS, sweeps=sweeps, op_vectors=dc.OP_VECTORS,
         ac_points=ac_points, ac_vectors=dc.AC_VECTORS, bias_code=bias, mod_full=dc.FULL_CODE,
-        frequency_mhz=dc.frequency_hz(kit) / 1e6)
+        frequency_mhz=dc.frequency_hz(kit, point) / 1e6)

@@ -1,0 +1,60 @@
+# LFD array (SKY130)
+
+`ldd_lfd` is the whole low-frequency driver: the seven modulation slices, the bias path and the
+distribution of the reference current. It carries all of the driver's DC current, because the
+HFD reaches out only through its coupling capacitors. The bias, its mismatch and the modulation
+mismatch are therefore measured on this cell, and those figures are the driver's until the top
+cell ldd_sky130 exists.
+
+## Circuit
+
+| Port | Direction | Function |
+|---|---|---|
+| d, db | input, VDDL | data and its complement (D_CMOS of the driver) |
+| mod_0, mod_1, mod_2 | input, VDDL | modulation code, enabling one, two and four slices |
+| bias_0, bias_1, bias_2 | input, VDDL | bias code, 1 mA per step; code 4 gives 4 mA |
+| iref | input | 50 uA reference current into the block |
+| out | output | to the VCSEL anode |
+| vddl, vddh, vss | supply | |
+
+The net g1 (the mirror gate of slice 1, enabled by mod_0) is labelled in the layout for the gate
+swing figure.
+
+Each slice is the circuit of the slice cell (LFD modulation slice (SKY130), Circuit), with its
+mirror units moved into the common array and its enable taken from its mod bit. Slice 1 is
+enabled by mod_0, slices 2 and 3 by mod_1 and slices 4 to 7 by mod_2.
+
+The bias path is the same 1:8 mirror without switching. Its reference (`bmr`, three units) is
+fed by a 3-bit NMOS current DAC of 125 uA units: bit b has 2^b units, each a thick NMOS `dt`
+under a cascode `dc` whose gate is on VDDL, and a thin switch `dw` at the ground end driven by
+bias_b. The units mirror the iref leg, so at code 4 the reference carries 500 uA and the output
+(`bmo`, 24 units) 4 mA.
+
+The reference current comes in on iref into a leg of the same three devices as a DAC unit (the
+unit `rt` diode-connected through its replica cascode `rc` and replica switch `rw`), so every
+DAC unit sees the V_DS of the leg at any code. The slices' reference legs need their 44.6 uA
+sourced into nb, so a second copy of the leg (`ft`, `fc`, `fw`) sinks 50 uA from a thick PMOS
+diode `fp` on VDDH, and seven outputs `fo1` to `fo7` of 0.893 times its width feed the slices.
+
+## Sizing
+
+`weal size --kit sky130` sizes the bias path after the slices and the HFD (weal/lfd.py), from the
+same unit-device table and budgets, and `weal explain --kit sky130` prints each step and the
+device table of ldd_lfd. The chain is:
+
+1. The DAC step is I_bias / code = 1 mA, so a DAC unit carries 1 mA / 8 = 125 uA.
+2. The bias mirror uses the slice's own unit (44.95 um, L = 1 um), so the two share the array.
+   The slow corners allow 3.97 uA/um in a unit at the slice's headroom (V_ov 0.25 V under
+   V_DS,min = 0.783 V), so the 500 uA reference at code 4 needs three units, 3.71 uA/um each.
+3. The bias mirror's ratio error over the output's V_SD span, with data low and high, is at most
+   6.3 % (ss_cold, V_SD 0.79 V), within the 7 % budget of the slices.
+4. At the top code, 7 mA with full modulation, the reference units' V_ov exceeds V_DS by 0.08 V
+   at the slow corners, so the bias mirror leaves saturation there. No row is set at code 7, and
+   the bias steps are measured with data low, where V_DS is 0.5 V larger.
+5. The DAC unit, its cascode and its switch take the slice's tail, steering and enable densities
+   at 125 uA: 61.3 um (L = 1 um), 7.85 um (L = 0.5 um) and 9.1 um. Their stack keeps 0.14 V over
+   V_dsat and the switch's drop at VDDL 1.62 V, as the slice's steering stack does.
+6. The iref leg and its copy take 50 uA at the same densities (24.5, 3.15 and 3.65 um).
+7. The PMOS feed of the slices' legs runs at the slice mirror's density. Its outputs sit at
+   VDDH - V_nb, up to 2.74 V against the diode's 1.1 V, so L is the shortest candidate that keeps
+   the ratio within 7 %: 1.5 um gives 4.8 % (1 um gave 9.4 % at ff_hot).
