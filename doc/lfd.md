@@ -58,3 +58,34 @@ device table of ldd_lfd. The chain is:
 7. The PMOS feed of the slices' legs runs at the slice mirror's density. Its outputs sit at
    VDDH - V_nb, up to 2.74 V against the diode's 1.1 V, so L is the shortest candidate that keeps
    the ratio within 7 %: 1.5 um gives 4.8 % (1 um gave 9.4 % at ff_hot).
+
+## Benches
+
+The dc bench (benches/sky130/dc.spice, from weal/templates/dc_bench.spice.j2) drives the VCSEL
+model from ldd_lfd with 50 uA into iref from VDDH. It holds the data low and then high at every
+bias code with mod 7 and at every mod code with bias 4, one operating point each, and then reads
+the capacitance that ldd_lfd puts on out from an AC analysis at bias 4 and mod 7, with the data
+high and low. `python3 -m weal.measure dc --kit sky130` (weal/dc.py) prints:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| ibias_ma | current into the VCSEL with data low, bias 4, mod 7 | ibias (3.4 to 4.6 mA), and ibias_mc over 40 mismatch samples at tt |
+| imod_ma | data high less data low, bias 4, mod 7 | dc_imod (at least 8 mA), and imod_mc over 40 samples at tt |
+| bias_step_min_ma, bias_step_max_ma | least and greatest step between neighbouring bias codes, data low | bias_step_min (at least 0.75 mA), bias_step_max (at most 1.25 mA) |
+| mod_step_min_ratio, mod_step_max_ratio | least and greatest step between neighbouring mod codes, data high, over imod / 7 | mod_step_min (at least 0.75), mod_step_max (at most 1.25) |
+| cout_on_pf, cout_off_pf | capacitance on out at WEAL's predicted cutoff, data high and low | lfd_cout_on, lfd_cout_off (stretch, at most 2.04 pF) |
+
+Neighbouring codes differ by one step when the bits weigh 1, 2 and 4, so a dead bit gives a step
+of 0 or 2 and two swapped bits a step of -1 somewhere, and either breaks a step row (review case
+C2, the LFD's part). The codes of each point are read back from the pin voltages, so a point
+that is missing or written twice fails the post script instead of shifting the codes.
+
+The capacitance depends strongly on frequency. Below the output's pole the on mirrors' gates
+follow out and multiply their gate-drain capacitance, so on the schematic at tt with data high it
+reads 7.1 pF at 1 MHz, 3.9 pF at 100 MHz and 1.06 pF at 1.25 GHz. The bench reads it at WEAL's
+predicted cutoff at tt (630 MHz), where it sets tau = R_L C_out.
+
+The HFD carries no DC current, so ibias and imod on this bench are the driver's own until the
+top cell exists; the bench then moves to ldd_sky130. The slice bench stays on the slice cell
+ldd_lfd_slice, which keeps its own layout as the characterised unit of one slice, because ldd_lfd
+draws the same devices flat with the mirror units in the common array.
