@@ -94,9 +94,9 @@ def command_layout(arguments):
 
 
 def layout_writers():
-    from weal.layout import hfd, magic
+    from weal.layout import hfd, lfd, magic
 
-    return {magic.CELL: magic.build, hfd.CELL: hfd.build}
+    return {magic.CELL: magic.build, hfd.CELL: hfd.build, lfd.CELL: lfd.build}
 
 
 def command_predict(arguments):

@@ -5,6 +5,7 @@ import math
 
 from weal import ROOT, characterize, equations, kit as kits
 from weal.errors import WealError
+from weal.layout.placer import array_dummies
 
 
 def _digest(path):
@@ -131,7 +132,8 @@ def lfd_devices(kit, point):
              sized_by="w_unit l_mirror bias_ref_units", nets=dict(d="gb", g="gb", s="vddh", b="vddh"), **unit),
         dict(name="bmo", role="bias mirror output units", model=thick_p, count=lfd["bias_ref_units"] * point["mirror_ratio"],
              sized_by="w_unit l_mirror bias_ref_units", nets=dict(d="out", g="gb", s="vddh", b="vddh"), **unit),
-        dict(name="amd", role="row-end dummies of the mirror array", model=thick_p, count=2 * targets["lfd"]["array_rows"],
+        dict(name="amd", role="row-end dummies of the mirror array", model=thick_p,
+             count=array_dummies(targets["lfd"]["array_rows"], point["mirror_ratio"], lfd["slices"] + lfd["bias_ref_units"]),
              sized_by="w_unit l_mirror", nets=dict(d="vddh", g="vddh", s="vddh", b="vddh"), **unit),
     ]
     for bit in range(3):
