@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from weal.checks.centroid import check
-from weal.layout.placer import binary_row, mirror_row
+from weal.layout.placer import binary_row, block_order, mirror_array, mirror_row
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "centroid"
@@ -299,3 +299,117 @@ def test_binary_placement_just_past_the_tolerance_fails_from_the_command_line(tm
     code, lines = run_cli(path)
     assert code == 1 and lines[-1] == "centroid FAIL " + str(path) + ": 1 faults", lines
     assert "group p1 bit 0 centroid" in lines[0]
+
+
+# Several mirrors in one array (ldd_lfd)
+
+def array_placement(ratio=8, rows=3, order=None):
+    """An ldd_lfd placement from mirror_array, at fixed pitches."""
+    order = order or block_order(7, 3)
+    counters = {}
+    layout = {row: [] for row in range(rows)}
+    for slot in mirror_array(rows, ratio, order):
+        key = (slot.group, slot.role)
+        counters[key] = counters.get(key, 0) + 1
+        unit = {"role": slot.role, "instance": f"x{slot.group or 'amd'}{slot.role[0]}{counters[key]}",
+                "x": 4.0 + 8.135 * slot.column, "y": 5.0 + 12.24 * slot.row, "w": 7.1, "h": 9.99}
+        if slot.group:
+            unit["group"] = slot.group
+        layout[slot.row].append(unit)
+    return {"cell": "ldd_lfd", "mirrors": list(dict.fromkeys(order)),
+            "rows": [{"name": f"row {row + 1}", "units": units} for row, units in layout.items()]}
+
+
+def array_units(placed, group, role):
+    return [unit for row in placed["rows"] for unit in row["units"] if unit.get("group") == group and unit["role"] == role]
+
+
+@pytest.mark.parametrize("ratio", [8, 4, 6, 2])
+def test_array_placement_passes(ratio):
+    assert check(array_placement(ratio)) == []
+
+
+@pytest.mark.parametrize("group", ["s1", "s7", "bias"])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shift, passes", [(0.0011, False), (0.001, True)])
+def test_array_reference_just_past_the_tolerance(group, axis, shift, passes):
+    # one reference of three moves the bias path's ref centroid by a third of its shift
+    placed = array_placement()
+    refs = array_units(placed, group, "ref")
+    refs[0][axis] += shift * len(refs)
+    faults = check(placed)
+    assert (faults == []) is passes, faults
+    if not passes:
+        assert faults == [faults[0]] and faults[0].startswith(f"mirror {group}: ref centroid")
+
+
+@pytest.mark.parametrize("first, second", [("s1", "s2"), ("s2", "s1"), ("s3", "bias")])
+def test_references_swapped_between_mirrors_fail(first, second):
+    # each unit keeps its place but names the other mirror, so both groups lose their centroid
+    placed = array_placement()
+    one, other = array_units(placed, first, "ref")[0], array_units(placed, second, "ref")[0]
+    one["group"], other["group"] = second, first
+    faults = check(placed)
+    assert any(fault.startswith(f"mirror {first}: ref centroid") for fault in faults), faults
+    assert any(fault.startswith(f"mirror {second}: ref centroid") for fault in faults), faults
+
+
+def test_reference_swapped_with_its_own_output_fails():
+    placed = array_placement()
+    ref, out = array_units(placed, "s4", "ref")[0], array_units(placed, "s4", "out")[0]
+    ref["role"], out["role"] = "out", "ref"
+    faults = check(placed)
+    assert faults == [faults[0]] and faults[0].startswith("mirror s4: ref centroid"), faults
+
+
+def test_references_of_one_mirror_off_while_others_hold_fails():
+    # the whole array's ref and out centroids may agree while one mirror's do not
+    placed = array_placement()
+    for unit in array_units(placed, "s2", "ref"):
+        unit["x"] += 8.135
+    for unit in array_units(placed, "s3", "ref"):
+        unit["x"] -= 8.135
+    faults = check(placed)
+    assert len(faults) == 2 and {fault.split(":")[0] for fault in faults} == {"mirror s2", "mirror s3"}
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (lambda placed: placed["mirrors"].append("s8"), "mirror s8 has no ref and no out unit"),
+    (lambda placed: placed["mirrors"].remove("s5"), "names mirror 's5', which is not listed"),
+    (lambda placed: [unit.pop("group") for unit in array_units(placed, "s6", "out")[:1]],
+     "names mirror None, which is not listed"),
+    (lambda placed: [unit.update(role="dummy") for unit in array_units(placed, "bias", "ref")],
+     "dummy"),
+    (lambda placed: placed.update(mirrors=[]), "placement lists no mirrors"),
+    (lambda placed: placed.update(mirrors=["s1", "s1"]), "mirror s1 is listed twice"),
+])
+def test_missing_or_wrong_mirror_fails(edit, reason):
+    placed = array_placement()
+    edit(placed)
+    faults = check(placed)
+    assert any(reason in fault for fault in faults), faults
+
+
+def test_array_row_without_end_dummy_fails():
+    placed = array_placement()
+    placed["rows"][2]["units"].pop()
+    faults = check(placed)
+    assert faults == [faults[0]] and "row row 3 ends with out unit" in faults[0], faults
+
+
+@pytest.mark.parametrize("name", ["array_garbled.json", "array_truncated.json"])
+def test_unusable_array_file_fails(name):
+    code, lines = run_cli(CASES / name)
+    assert code == 2 and lines[-1].startswith("centroid FAIL"), lines
+
+
+def test_array_file_just_past_the_tolerance_fails_from_the_command_line(tmp_path):
+    placed = array_placement()
+    array_units(placed, "bias", "out")[0]["y"] += 0.0011 * 24
+    path = tmp_path / "array.json"
+    path.write_text(json.dumps(placed))
+    code, lines = run_cli(path)
+    assert code == 1 and lines[-1].startswith("centroid FAIL"), lines
+    path.write_text(json.dumps(array_placement()))
+    code, lines = run_cli(path)
+    assert code == 0 and lines[-1].startswith("centroid PASS ldd_lfd: each of 8 mirrors"), lines

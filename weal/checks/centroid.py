@@ -1,7 +1,9 @@
 """Common-centroid check of a placement written by a layout writer.
 
 A mirror placement (rows of ref, out and dummy units) passes when its ref and out units
-share a centroid and dummies end every row. A binary placement (groups of units, each
+share a centroid and dummies end every row. When it lists mirrors, each ref and out unit
+names its mirror, and every mirror's ref units must share the centroid of its own out units.
+A binary placement (groups of units, each
 unit of one bit) passes when every group holds 2^b identical units of bit b and every
 bit's centroid is the group's.
 """
@@ -119,15 +121,55 @@ def check(placement: dict) -> list[str]:
     groups, faults = parse(placement)
     if faults:
         return faults
+    if "mirrors" in placement:
+        return check_mirrors(placement, groups)
+    return centroid_faults(groups["ref"], groups["out"], "")
 
-    ref = centroid(groups["ref"])
-    out = centroid(groups["out"])
+
+def centroid_faults(refs, outs, label):
+    ref = centroid(refs)
+    out = centroid(outs)
     dx, dy = out[0] - ref[0], out[1] - ref[1]
     if abs(dx) > TOLERANCE + ROUNDING or abs(dy) > TOLERANCE + ROUNDING:
-        faults.append(
-            f"ref centroid ({ref[0]:.4f}, {ref[1]:.4f}) um and out centroid ({out[0]:.4f}, {out[1]:.4f}) um "
+        return [
+            f"{label}ref centroid ({ref[0]:.4f}, {ref[1]:.4f}) um and out centroid ({out[0]:.4f}, {out[1]:.4f}) um "
             f"differ by ({dx:.4f}, {dy:.4f}) um, more than {TOLERANCE} um"
-        )
+        ]
+    return []
+
+
+# Several mirrors in one array
+
+def mirror_names(placement):
+    """The listed mirrors and the faults of the list."""
+    listed = placement.get("mirrors")
+    if not isinstance(listed, list) or not listed:
+        return [], ["placement lists no mirrors"]
+    faults = [f"mirror {name!r} is not a name" for name in listed if not isinstance(name, str) or not name]
+    names = [name for name in listed if isinstance(name, str) and name]
+    faults += [f"mirror {name} is listed twice" for name in dict.fromkeys(names) if names.count(name) > 1]
+    return list(dict.fromkeys(names)), faults
+
+
+def check_mirrors(placement, groups):
+    names, faults = mirror_names(placement)
+    members = {name: {"ref": [], "out": []} for name in names}
+    for role in ("ref", "out"):
+        for unit in groups[role]:
+            mirror = unit.get("group")
+            if mirror not in members:
+                faults.append(f"{role} unit {unit['instance']} names mirror {mirror!r}, which is not listed")
+            else:
+                members[mirror][role].append(unit)
+    for unit in groups["dummy"]:
+        if "group" in unit:
+            faults.append(f"dummy {unit['instance']} names mirror {unit['group']!r}; a dummy belongs to none")
+    for name, roles in members.items():
+        missing = [role for role in ("ref", "out") if not roles[role]]
+        if missing:
+            faults.append(f"mirror {name} has no {' and no '.join(missing)} unit")
+            continue
+        faults += centroid_faults(roles["ref"], roles["out"], f"mirror {name}: ")
     return faults
 
 
@@ -213,6 +255,9 @@ def summary(placement):
                             ((name, centroid(units)) for name, units in groups.items()))
         return f"centroid PASS {placement['cell']}: every bit on its group's centroid, {centres}"
     groups, _ = parse(placement)
+    if "mirrors" in placement:
+        return (f"centroid PASS {placement['cell']}: each of {len(placement['mirrors'])} mirrors has its ref units "
+                f"on the centroid of its own out units, {len(placement['rows'])} rows")
     ref = centroid(groups["ref"])
     out = centroid(groups["out"])
     return (f"centroid PASS {placement['cell']}: ref centroid ({ref[0]:.4f}, {ref[1]:.4f}) um, "

@@ -38,13 +38,13 @@ N_P_GAP = 1000  # keeps thick N-diffusion 0.825 um from the thin PMOS well (hvi.
 WELL_OVER = 300
 RING_CLEAR = 600
 HV_WELL_OVER = 400
-TILE_GAP = 2000  # between tiles of different kinds, whose wells and MIMs must keep apart
+TILE_GAP = 2600  # between tiles of different kinds: an HV well keeps 2 um from an LV one (nwell.8)
 CAPM_SPACE = 1340 + 60  # unrelated met3 keeps 1.34 um from a MIM (capm.11)
 MIM_VIA_CLEAR = 1450
 MIM_LIFT = 1000  # the bottom plate over the well, so the capm keeps 1.34 um from the top strip's stacks
 WIDTH_STEPS = 24
-ORDER_TRIES = 120
-ORDER_SEARCH = 4000
+ORDER_TRIES = 60
+ORDER_SEARCH = 1500
 
 TRACK4 = 400
 TRACK4_PITCH = 800
@@ -867,6 +867,7 @@ class Lfd:
         drawing.box("m2", x - 200, y - 200, x + 200, y + 200)
         drawing.via2(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
         drawing.via3(x - VIA3 // 2 + 40, y - VIA3 // 2, x + VIA3 // 2 + 40, y + VIA3 // 2)
+        drawing.box("m3", x - 200, y - 250, x + 300, y + 250)
 
     def draw_labels(self):
         drawing = self.drawing
