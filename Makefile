@@ -18,8 +18,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 NETLISTS := $(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/netlists/ldd_hfd.spice $(REBUILT)/netlists/ldd_lfd.spice \
 	$(addprefix $(REBUILT)/benches/sky130/,slice.spice front.spice tran_low.spice front_ac.spice codes.spice)
 GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml $(NETLISTS)
-LAYOUT := build/mag/ldd_lfd_slice.mag build/mag/ldd_hfd.mag
-MERGED := build/merged/ldd_lfd_slice.spice build/merged/ldd_hfd.spice
+LAYOUT := build/mag/ldd_lfd_slice.mag build/mag/ldd_hfd.mag build/mag/ldd_lfd.mag
+MERGED := build/merged/ldd_lfd_slice.spice build/merged/ldd_hfd.spice build/merged/ldd_lfd.spice
 
 .PHONY: all venv test pytest checks signoff clean
 
@@ -58,11 +58,14 @@ test: all pytest checks signoff
 pytest: | $(READY)
 	$(PYTHON) -m pytest -q
 
-# our own layout checks: guard ring (KLayout), common centroid of the mirror row and of the HFD groups
+# our own layout checks: guard rings (KLayout), common centroid of the mirror row, of the HFD groups
+# and of every mirror in the LFD's array
 checks: $(LAYOUT)
 	$(PYTHON_EXE) -m weal.checks.guardring build/gds/ldd_lfd_slice.gds ldd_lfd_slice
+	$(PYTHON_EXE) -m weal.checks.guardring build/gds/ldd_lfd.gds ldd_lfd
 	$(PYTHON) -m weal.checks.centroid build/layout/ldd_lfd_slice.place.json
 	$(PYTHON) -m weal.checks.centroid build/layout/ldd_hfd.place.json
+	$(PYTHON) -m weal.checks.centroid build/layout/ldd_lfd.place.json
 
 signoff: all
 	signoff run signoff/ldd_sky130.toml

@@ -54,6 +54,22 @@ def test_garbled_netlists_fail(text, reason):
         merge.merge(text, "cellx")
 
 
+@pytest.mark.parametrize("written, value", [("5.77528k", 5775.28), ("811.00818", 811.00818), ("2.5u", 2.5e-6),
+                                            ("1.5meg", 1.5e6), ("3e-2", 0.03), ("4M", 4e-3)])
+def test_scaled_numbers_merge(written, value):
+    # Magic writes a dummy's share of the ring's junction with a suffix
+    # X1 is X0 flipped, so its ps adds to the merged pd
+    merged = devices(merge.merge(FLAT.replace("ps=9.28", f"ps={written}", 1), "cellx"))
+    output = merged[("out", "g", "vddh", "vddh", "sky130_fd_pr__pfet_g5v0d10v5", "1")]
+    assert float(output["pd"]) == pytest.approx(9.28 + value, rel=1e-6)
+
+
+@pytest.mark.parametrize("written", ["5.7x", "k", "1.2.3", "5kk"])
+def test_unknown_suffixes_fail(written):
+    with pytest.raises(WealError, match="not a number"):
+        merge.merge(FLAT.replace("l=0.5", f"l={written}", 1), "cellx")
+
+
 def test_merged_device_draws_the_current_of_its_fingers(tmp_path):
     # second simulation: the flat and the merged mirror output carry the same current
     body = """* {name}

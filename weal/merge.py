@@ -19,11 +19,17 @@ MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 GEOMETRY = ("ad", "as", "pd", "ps")
 
 
+# SPICE scale suffixes, which Magic writes on large junction perimeters (ps=5.77528k)
+SUFFIX = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
 def _number(text, where):
-    try:
-        return float(text)
-    except ValueError:
-        raise WealError(f"{where}: {text!r} is not a number") from None
+    match = SUFFIX.match(text)
+    if not match:
+        raise WealError(f"{where}: {text!r} is not a number")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
 
 
 def _device(words, where):
