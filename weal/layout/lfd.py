@@ -640,9 +640,7 @@ class Lfd:
         plan = self.plan
         slices = [tile for tile in self.tiles if tile.mim_cell]
         bias = [tile for tile in self.tiles if not tile.mim_cell]
-        slices[0].plan()
-        reference = slices[0]
-        for tile in slices[1:]:
+        for tile in slices:
             tile.plan()
         height = max(tile.height_of(tile.rows) for tile in slices)
         for tile in bias:
@@ -670,7 +668,8 @@ class Lfd:
             previous = tile
         self.tiles_right = x
         self.tiles_top = max(tile.top for tile in ordered)
-        del reference
+        self.array.place(TILES_X0, 0)
+        self.width = max(self.tiles_right, self.array.well.x1) + 1000 + RING
 
     def draw(self):
         drawing = self.drawing
@@ -719,7 +718,7 @@ class Lfd:
         self.track_rects = {}
         for net, (y0, y1) in rows.items():
             if net in SUPPLIES:
-                x0, x1 = 0, self.tiles_right
+                x0, x1 = 0, self.width
             else:
                 x0, x1 = spans[net]
                 x0 = max(x0 // GRID * GRID, 0)
@@ -817,7 +816,6 @@ class Lfd:
         drawing = self.drawing
         array = self.array
         ring = array.ring
-        self.width = max(self.tiles_right, array.well.x1) + 1000 + RING
         self.vddh_band = Rect(0, self.channel_bottom, self.width - RING - 300, ring.y0 + RING + 300)
         self.out_band = Rect(array.band_x[0], ring.y1 + 300, array.band_x[1], ring.y1 + 300 + 4000)
         self.height = self.out_band.y1
@@ -846,11 +844,18 @@ class Lfd:
                 drawing.via3(x - VIA3 // 2, y0 - 30, x + VIA3 // 2, y0 + VIA3 - 30)
                 drawing.box("m3", x - 350, y0 - 60, x + 350, y0 + VIA1 + 60)
 
-        # the tiles' vddh track up the left spine to the band
+        # the tiles' vddh track up the left spine to the band, and on to the ring's left side at every row
         track = self.track_rects["vddh"]
-        drawing.box("m3", SPINE_X0, track.y0, SPINE_X1, self.vddh_band.y1)
+        drawing.box("m3", SPINE_X0, track.y0, SPINE_X1, ring.y1 - RING)
         drawing.via3(SPINE_X0 + 100, track.y0 + 100, SPINE_X1 - 100, track.y1 - 100)
         drawing.via3(SPINE_X0 + 100, self.vddh_band.y0 + 100, SPINE_X1 - 100, self.vddh_band.y1 - 100)
+        x = ring.x0 + RING // 2
+        for row in range(self.plan.rows):
+            y = array.units[0].y + row * array.row_pitch
+            drawing.via1(x, y - VIA1 // 2, y + VIA1 // 2)
+            drawing.box("m2", x - 200, y - 250, x + 200, y + 250)
+            drawing.via2(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+            drawing.box("m3", SPINE_X0, y - 250, x + 200, y + 250)
 
     def draw_ring(self):
         drawing = self.drawing
@@ -859,15 +864,15 @@ class Lfd:
         self.out_band = Rect(self.out_band.x0, self.out_band.y0, self.out_band.x1, self.height)
         drawing.box("m4", self.out_band.x0, self.out_band.y0, self.out_band.x1, self.out_band.y1)
 
-        # vss track down to the ring's left side
+        # vss track down to both sides of the ring
         track = self.track_rects["vss"]
-        x = 250
         y = (track.y0 + track.y1) // 2
-        drawing.via1(x, y - VIA1 // 2, y + VIA1 // 2)
-        drawing.box("m2", x - 200, y - 200, x + 200, y + 200)
-        drawing.via2(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
-        drawing.via3(x - VIA3 // 2 + 40, y - VIA3 // 2, x + VIA3 // 2 + 40, y + VIA3 // 2)
-        drawing.box("m3", x - 200, y - 250, x + 300, y + 250)
+        for x in (250, self.width - 250):
+            drawing.via1(x, y - VIA1 // 2, y + VIA1 // 2)
+            drawing.box("m2", x - 200, y - 200, x + 200, y + 200)
+            drawing.via2(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+            drawing.via3(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
+            drawing.box("m3", x - 250, y - 250, x + 250, y + 250)
 
     def draw_labels(self):
         drawing = self.drawing
