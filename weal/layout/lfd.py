@@ -45,6 +45,9 @@ MIM_LIFT = 1000  # the bottom plate over the well, so the capm keeps 1.34 um fro
 WIDTH_STEPS = 24
 ORDER_TRIES = 60
 ORDER_SEARCH = 1500
+# a tile held to the slices' height takes the first width that routes, so it tries fewer orders at each
+LIMITED_TRIES = 12
+LIMITED_SEARCH = 800
 
 TRACK4 = 400
 TRACK4_PITCH = 800
@@ -294,18 +297,18 @@ class Tile:
                 found.append((("mim", "c0"), gate, centre + top.x0 + 500, centre + top.x1 - 500))
         return found
 
-    def route(self, width, rows):
+    def route(self, width, rows, tries=ORDER_TRIES, search=ORDER_SEARCH):
         positions = grid(ROW_EDGE + SLOT_EDGE, width - ROW_EDGE - SLOT_EDGE, ROW_EDGE + SLOT_EDGE)
         listed = [(group, row) for group in rows for row in rows[group]]
         extra = self.extra_terminals(width)
         for attempt, orders in enumerate(product(*(permutations(row) for _, row in listed))):
-            if attempt == ORDER_TRIES:
+            if attempt == tries:
                 return None
             for (group, _), row in zip(listed, orders):
                 side = self.ring_side(group)
                 justify(list(row), ROW_EDGE + side, width - ROW_EDGE - side)
             slots = [slot for row in orders for slot in row]
-            result = assign_lanes(terminals(slots) + extra, positions, limit=ORDER_SEARCH)
+            result = assign_lanes(terminals(slots) + extra, positions, limit=search)
             if result is not None:
                 placed = {}
                 for (group, _), row in zip(listed, orders):
@@ -330,7 +333,10 @@ class Tile:
                 continue
             if best is not None and (area >= best[0] or height_limit is not None):
                 continue
-            found = self.route(width, rows)
+            if height_limit is None:
+                found = self.route(width, rows)
+            else:
+                found = self.route(width, rows, LIMITED_TRIES, LIMITED_SEARCH)
             if found is not None:
                 best = (area, width, *found)
                 if height_limit is not None:
