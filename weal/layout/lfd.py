@@ -8,14 +8,14 @@ across the tiles. Between the tiles and the array a channel of met2 tracks takes
 
 import shutil
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from itertools import permutations, product
 from pathlib import Path
 
 from weal import ROOT, design, equations, netlist
 from weal.errors import WealError
 from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, MIM, MIM_SIDE, RING, RISER, THICK_N, THICK_P, THIN_N,
-                                THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, bound, cell_key, finger,
+                                THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, cell_key,
                                 generated_cells, layout_script, snap, um, write_layout)
 from weal.layout.hfd import (LANE_PITCH, ROW_EDGE, SLOT_EDGE, Lane, draw_lanes, grid, justify, make_slot, set_lanes,
                              shelves, strip_stack, terminals)
