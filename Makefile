@@ -42,8 +42,9 @@ $(REBUILT)/designs/sky130.toml: weal/equations.py weal/hfd.py weal/lfd.py weal/s
 $(NETLISTS) &: designs/sky130.toml weal/netlist.py weal/bench.py $(wildcard weal/templates/*.j2) | $(READY)
 	$(PYTHON) -m weal netlist --kit sky130 --out $(REBUILT)
 
-# the HFD writer draws what weal netlist renders, so it follows the templates too
-build/mag/%.mag: designs/sky130.toml $(wildcard weal/layout/*.py) weal/netlist.py $(wildcard weal/templates/*.j2) | $(READY)
+# the HFD writer draws what weal netlist renders, so it follows the templates too; the LFD array's rows come from
+# weal/targets.toml
+build/mag/%.mag: designs/sky130.toml weal/targets.toml $(wildcard weal/layout/*.py) weal/netlist.py $(wildcard weal/templates/*.j2) | $(READY)
 	$(PYTHON) -m weal layout --kit sky130 --cell $*
 
 # signoff's own Magic extraction, with the parallel fingers merged so the slice bench takes about
