@@ -31,20 +31,30 @@ one device per unit device and bit. The front-end benches (front, front_ac, tran
 ldd_hfd with seven extracted slices into the VCSEL model and hold the specification's eye, droop,
 rise, fall, imod and stress limits as project rows. The design notes are in doc/hfd.md.
 
+The LFD array for SKY130, `ldd_lfd`, holds the seven slices, the bias path and the distribution
+of the reference current in one cell. The bias path is the slices' 1:8 mirror without switching,
+fed by a 3-bit NMOS current DAC of 125 uA units, so code 4 gives 4 mA. The 50 uA on iref is
+mirrored into the DAC units and, through a PMOS mirror on VDDH, into each slice's reference leg.
+The mirror units of the bias path and of the seven slices sit in one common-centroid array in one
+N-well inside the guard rings. The dc bench holds ibias, its mismatch and the modulation mismatch
+on the extracted cell, and rows on every bias and mod step. The design notes are in doc/lfd.md,
+and the rules of our guard ring check in doc/guardring.md.
+
 Planted faults are [[fault]] entries of signoff/ldd_sky130.toml, each a patch in tests/faults that
 signoff applies to a copy of the project before it builds the patched cell again: lsb_quarter
 (the unit of p1[0] with a quarter of its MIM, on front_droop and on low_droop), hfd_unit_quarter
-(every HFD unit so, on front_cutoff) and shorted_cm (the slice's Cm shorted, on front_eye and
-slice_gate). lsb_quarter misses front_droop, as the design review foresaw (R2), and stands in
-signoff/pending with its figures.
+(every HFD unit so, on front_cutoff), shorted_cm (the slice's Cm shorted, on front_eye and
+slice_gate) and mirror_1to4 (every LFD mirror at a ratio of 4, on ibias and dc_imod).
+lsb_quarter misses front_droop, as the design review foresaw (R2), and stands in signoff/pending
+with its figures.
 
-The rest of the driver (bias path, LFD array, top level, SG13G2) is not built yet. Every such
-part and every locked row that can't be measured yet stands in signoff/pending with its reason.
+The top cell ldd_sky130 and the SG13G2 driver are not built yet. Every such part and every locked
+row that can't be measured yet stands in signoff/pending with its reason.
 
 ## Commands
 
 ```
-make        # unit-device tables, design point, netlists, benches, the slice and HFD layouts, under build/
+make        # unit-device tables, design point, netlists, benches, the slice, HFD and LFD layouts, under build/
 make test   # the above, then pytest, our own layout checks and both signoff runs
 ```
 
