@@ -140,8 +140,12 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
        ``code_p2_b0`` to ``code_s_b2`` hold each bit's step against its group's mean step per unit,
        ``code_tap1`` to ``code_tap3`` and ``code_tap_step`` each tap's delay, so a dead or swapped
        bit or tap fails (``tests/test_front.py`` plants each). ``code_s_b0`` (1.31 at ss_cold)
-       and ``code_tap2`` (460 ps at ss_cold) miss and stand in ``signoff/pending``. The dc sweep
-       of the bias and mod codes belongs to the LFD array (``review:control_codes``).
+       and ``code_tap2`` (460 ps at ss_cold) miss and stand in ``signoff/pending``. The LFD's
+       part: the dc bench on the extracted ``ldd_lfd`` holds every bias and mod code with the
+       data low and high, and rows ``bias_step_min``, ``bias_step_max``, ``mod_step_min`` and
+       ``mod_step_max`` hold the step between every pair of neighbouring codes at the seven
+       locked corners, so a dead bit (step 0 or 2) or two swapped bits (step -1) fail
+       (``tests/test_dc.py`` plants both on ideal sources in ngspice).
    * - C3
      - The SG13G2 rows stay pending until its layout exists, and that layout is planned for the
        next release, so the first release can't be cut.
@@ -172,7 +176,12 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - high
      - The ordered levers: remove the extra charge, cut the LFD drain capacitance, and only with
        those an HFD level that does not follow VDDL.
-     - The attempts on ``front_droop`` (HFD (SKY130), Matching over corners).
+     - The attempts on ``front_droop`` (HFD (SKY130), Matching over corners). The bias path's
+       share of C_out is measured on the extracted ``ldd_lfd`` by the dc bench (stretch rows
+       ``lfd_cout_on`` and ``lfd_cout_off``): the whole array puts 2.73 pF on out at 630 MHz,
+       against the 2.04 pF of seven slices that the HFD is sized for, because the bias mirror
+       takes three units' worth of slices at the slices' headroom (LFD array (SKY130), Sizing).
+       The HFD is resized for it in the top cell (``plan:hfd_top``).
    * - T2
      - The charge balance gives 1.7 pF where the stand-in needed 2.7 pF, outside the refinement's
        30 % window.

@@ -89,3 +89,35 @@ The HFD carries no DC current, so ibias and imod on this bench are the driver's 
 top cell exists; the bench then moves to ldd_sky130. The slice bench stays on the slice cell
 ldd_lfd_slice, which keeps its own layout as the characterised unit of one slice, because ldd_lfd
 draws the same devices flat with the mirror units in the common array.
+
+## Layout
+
+The writer (weal/layout/lfd.py) draws ldd_lfd flat, from the same device list as the netlist
+(`netlist.lfd_devices`), with the kit's own device generators. The cell is 266.35 by 110.21 um,
+29,355 um2, against 33,796 um2 for seven copies of the first slice layout (4,828 um2 each).
+
+Every mirror unit (the seven slices' 9 units, the bias path's 27 and the dummies) sits in one
+array in one N-well: three rows of 32 units, made of ten blocks of three by three units side by
+side, each with its reference unit in the centre, so every mirror's reference is on the centroid
+of its own outputs. The bias path has three blocks, at places 1, 5 and 8 of 10 (1 and 8 are
+symmetric about the array's centre, 5 is half a block off it). Every row ends in a dummy on both
+sides. For a ratio under 8 the blocks keep their shape and take filler dummies at their corners;
+one function (`array_dummies` in weal/layout/placer.py) gives the count to both `weal size` and
+the writer, so the schematic and the layout always agree. The array's N-tap ring is on vddh, tied
+on its bottom side and at every row on its left side.
+
+Under the array, one tile per slice holds its NMOS rows, its kick NAND's PMOS in their own VDDL
+well and its MIM, right under the slice's block. Three more tiles hold the iref legs with the feed
+PMOS (in their own N-well and N-tap ring on vddh) and the DAC. A channel of met2 tracks between
+the tiles and the array takes each gate up to its block. One P-tap ring on vss encloses the whole
+cell and is tied on both sides. The ports are on met4 at the cell edge, and g1 is labelled on its
+track in the gate channel.
+
+The out and vddh wiring is sized for 17 mA (bias code 7 and full modulation): a met3 band of
+4.07 um per row for each, sixteen met4 straps of 3.0 um each with via3 arrays at every crossing,
+a met4 band of 5.41 um along the top edge for out and of 3.71 um under the array for vddh.
+
+`make checks` runs our guard ring check (doc/guardring.md), which finds the array's N-ring on
+vddh round its 480 PMOS gates, the feed's N-ring on vddh round 16 and the P-ring on vss round all
+728 thick gates, and the centroid check, which judges each of the eight mirrors on its own with
+the unit positions that the writer drew.
