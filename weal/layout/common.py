@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -526,3 +527,59 @@ def write_layout(cell, script, placement, work, build_root, source):
         for path in sorted(folder.iterdir()):
             os.replace(path, build_root / name / path.name)
     return {kind: build_root / path.parent.name / path.name for kind, path in written.items()}
+
+
+def wire_mirror_unit(drawing, unit, band_gap):
+    """Sources down and drains up to the met3 bands on via2; a reference drain tied to its gate
+    bar (a diode), a dummy tied whole on a met2 strap over its met1 one."""
+    x, y = unit.x, unit.y
+    left, right = unit.cell.columns[0] - 100, unit.cell.columns[-1] + 100
+    drawing.via2(x + left, y - unit.bar_high + 50, x + right, y - band_gap - 25)
+    if unit.role == "out":
+        drawing.via2(x + left, y + band_gap + 25, x + right, y + unit.bar_high - 50)
+    elif unit.role == "ref":
+        bar = unit.top_bar.moved(x, y)
+        drawing.box("m2", x - RISER // 2, y + BAR_GAP, x + RISER // 2, bar.y0 + 390)
+        drawing.via1(x, bar.y0 + 80, bar.y0 + 340)
+    else:
+        strap = unit.strap.moved(x, y)
+        drawing.box("m2", strap.x0, y - unit.bar_high, strap.x1, y + unit.bar_high)
+        drawing.via1((strap.x0 + strap.x1) // 2, y - 130, y + 130)
+
+
+def load_design(design_path, table):
+    """A sky130 design point that has the writer's table, with its path for messages."""
+    from weal import design
+
+    point = design.load(design_path)
+    where = str(design_path)
+    if point["kit"] != "sky130":
+        raise WealError(f"{where}: the Magic writer draws sky130 only, not {point['kit']!r}")
+    if point.get(table) is None:
+        raise WealError(f"{where}: the design has no [{table}] table")
+    return point, where
+
+
+def build_cell(cell, design_path, build_root, devices, make):
+    """Draws a cell in a scratch folder inside build_root and moves its script, placement, .mag, GDS
+    and LEF into build_root/layout, mag, gds and lef only when every file is there.
+
+    make(cells, source) returns the drawn layout, with script(keys) and placement().
+    """
+    from weal import ROOT
+
+    build_root = Path(build_root).resolve()
+    build_root.mkdir(parents=True, exist_ok=True)
+    source = Path(design_path).resolve()
+    if source.is_relative_to(ROOT):
+        source = source.relative_to(ROOT)
+
+    keys = list(dict.fromkeys(cell_key(device) for device in devices))
+    fingers = {cell_key(device): device.nf for device in devices}
+    work = Path(tempfile.mkdtemp(prefix=".layout-", dir=build_root))
+    try:
+        cells = generated_cells(keys, fingers, work / "probe", cell)
+        layout = make(cells, source.as_posix())
+        return write_layout(cell, layout.script(keys), layout.placement(), work, build_root, source.as_posix())
+    finally:
+        shutil.rmtree(work, ignore_errors=True)

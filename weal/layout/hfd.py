@@ -1,17 +1,14 @@
 """Magic layout of the SKY130 HFD: one unit cell placed 21 times over a shared channel, its logic below."""
 
 import re
-import shutil
-import tempfile
 from dataclasses import dataclass, field
 from itertools import permutations, product
-from pathlib import Path
 
-from weal import ROOT, design, netlist
+from weal import design, netlist
 from weal.errors import WealError
 from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, MIM, MIM_SIDE, RING, RISER, THIN_N, THIN_P, VIA2,
-                                Drawing, Mos, Rect, cell_key, finger, generated_cells, layout_script, snap, um,
-                                write_layout)
+                                Drawing, Mos, Rect, build_cell, cell_key, finger, layout_script, load_design, snap,
+                                um)
 from weal.layout.placer import binary_row
 from weal.layout.router import assign_lanes, assign_tracks
 
@@ -125,13 +122,8 @@ def check_device(device, where):
 
 
 def read_design(design_path):
-    point = design.load(design_path)
-    where = str(design_path)
-    if point["kit"] != "sky130":
-        raise WealError(f"{where}: the Magic writer draws sky130 only, not {point['kit']!r}")
-    hfd = point.get("hfd")
-    if hfd is None:
-        raise WealError(f"{where}: the design has no [hfd] table")
+    point, where = load_design(design_path, "hfd")
+    hfd = point["hfd"]
     text = netlist.render_hfd(point["kit"], design_path)
 
     unit_pins, unit_lines = parse_subckt(text, UNIT)
@@ -838,21 +830,11 @@ class Hfd:
 def build(design_path, build_root):
     """Writes the HFD's Magic script and placement and runs Magic for its .mag, GDS and LEF."""
     plan = read_design(design_path)
-    build_root = Path(build_root).resolve()
-    build_root.mkdir(parents=True, exist_ok=True)
-    source = Path(design_path).resolve()
-    if source.is_relative_to(ROOT):
-        source = source.relative_to(ROOT)
 
-    devices = plan.unit + plan.logic
-    keys = list(dict.fromkeys(cell_key(device) for device in devices))
-    fingers = {cell_key(device): device.nf for device in devices}
-    work = Path(tempfile.mkdtemp(prefix=".layout-", dir=build_root))
-    try:
-        cells = generated_cells(keys, fingers, work / "probe", CELL)
-        layout = Hfd(plan, cells, source.as_posix())
+    def make(cells, source):
+        layout = Hfd(plan, cells, source)
         layout.arrange()
         layout.draw()
-        return write_layout(CELL, layout.script(keys), layout.placement(), work, build_root, source.as_posix())
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
+        return layout
+
+    return build_cell(CELL, design_path, build_root, plan.unit + plan.logic, make)

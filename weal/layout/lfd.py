@@ -6,17 +6,14 @@ met3 lanes that hold one net each over the tile's height, and met4 tracks over t
 across the tiles. Between the tiles and the array a channel of met2 tracks takes each gate to its block.
 """
 
-import shutil
-import tempfile
 from dataclasses import dataclass
 from itertools import permutations, product
-from pathlib import Path
 
-from weal import ROOT, design, equations, netlist
+from weal import equations, netlist
 from weal.errors import WealError
 from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, MIM, MIM_SIDE, RING, RISER, THICK_N, THICK_P, THIN_N,
-                                THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, cell_key,
-                                generated_cells, layout_script, snap, um, write_layout)
+                                THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, build_cell, cell_key, layout_script,
+                                load_design, snap, um, wire_mirror_unit)
 from weal.layout.hfd import (LANE_PITCH, ROW_EDGE, SLOT_EDGE, Lane, draw_lanes, grid, justify, make_slot, set_lanes,
                              shelves, strip_stack, terminals)
 from weal.layout.placer import block_columns, block_order, block_pattern, mirror_array
@@ -89,13 +86,8 @@ def check_mos(device, where):
 
 
 def read_design(design_path):
-    point = design.load(design_path)
-    where = str(design_path)
-    if point["kit"] != "sky130":
-        raise WealError(f"{where}: the Magic writer draws sky130 only, not {point['kit']!r}")
-    lfd = point.get("lfd")
-    if lfd is None:
-        raise WealError(f"{where}: the design has no [lfd] table")
+    point, where = load_design(design_path, "lfd")
+    lfd = point["lfd"]
     ratio = point["slice"].get("mirror_ratio")
     if isinstance(ratio, bool) or not isinstance(ratio, int):
         raise WealError(f"{where}: mirror_ratio must be a whole number, not {ratio!r}")
@@ -570,19 +562,7 @@ class Array:
                 drawing.box("m1", strap.x0, lower.y + lower.top_bar.y1, strap.x1, upper.y + upper.bottom_bar.y0)
 
         for unit in self.units:
-            x, y = unit.x, unit.y
-            left, right = unit.cell.columns[0] - 100, unit.cell.columns[-1] + 100
-            drawing.via2(x + left, y - unit.bar_high + 50, x + right, y - BAND_GAP - 25)
-            if unit.role == "out":
-                drawing.via2(x + left, y + BAND_GAP + 25, x + right, y + unit.bar_high - 50)
-            elif unit.role == "ref":
-                bar = unit.top_bar.moved(x, y)
-                drawing.box("m2", x - RISER // 2, y + BAR_GAP, x + RISER // 2, bar.y0 + 390)
-                drawing.via1(x, bar.y0 + 80, bar.y0 + 340)
-            else:
-                strap = unit.strap.moved(x, y)
-                drawing.box("m2", strap.x0, y - unit.bar_high, strap.x1, y + unit.bar_high)
-                drawing.via1((strap.x0 + strap.x1) // 2, y - 130, y + 130)
+            wire_mirror_unit(drawing, unit, BAND_GAP)
 
         # bands of each row
         unit = self.units[0]
@@ -931,22 +911,13 @@ class Lfd:
 def build(design_path, build_root):
     """Writes the LFD's Magic script and placement and runs Magic for its .mag, GDS and LEF."""
     plan = read_design(design_path)
-    build_root = Path(build_root).resolve()
-    build_root.mkdir(parents=True, exist_ok=True)
-    source = Path(design_path).resolve()
-    if source.is_relative_to(ROOT):
-        source = source.relative_to(ROOT)
-
     devices = [device for _, members, _, _ in plan.tiles for _, device in members]
     devices += [mim[1] for _, _, mim, _ in plan.tiles if mim] + [plan.unit]
-    keys = list(dict.fromkeys(cell_key(device) for device in devices))
-    fingers = {cell_key(device): device.nf for device in devices}
-    work = Path(tempfile.mkdtemp(prefix=".layout-", dir=build_root))
-    try:
-        cells = generated_cells(keys, fingers, work / "probe", CELL)
-        layout = Lfd(plan, cells, source.as_posix())
+
+    def make(cells, source):
+        layout = Lfd(plan, cells, source)
         layout.arrange()
         layout.draw()
-        return write_layout(CELL, layout.script(keys), layout.placement(), work, build_root, source.as_posix())
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
+        return layout
+
+    return build_cell(CELL, design_path, build_root, devices, make)

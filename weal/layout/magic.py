@@ -1,14 +1,10 @@
 """Magic layout of the SKY130 LFD slice, drawn with the kit's own device generators."""
 
-import shutil
-import tempfile
-from pathlib import Path
-
 from weal import ROOT, design
 from weal.errors import WealError
 from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, LANE, MIM, MIM_SIDE, RING, RISER, THICK_N, THICK_P, THIN_N,
-                                THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, bound, cell_key, generated_cells,
-                                layout_script, subckt_ports, write_layout)
+                                THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, bound, build_cell, cell_key, layout_script,
+                                subckt_ports, wire_mirror_unit)
 from weal.layout.placer import mirror_row
 
 CELL = "ldd_lfd_slice"
@@ -289,21 +285,7 @@ class Slice:
             drawing.box("m1", strap.x0, strap.y0, strap.x1, strap.y1)
 
         for unit in self.units:
-            x, y = unit.x, unit.y
-            left, right = unit.cell.columns[0] - 100, unit.cell.columns[-1] + 100
-            drawing.via2(x + left, y - unit.bar_high + 50, x + right, y - BAND_GAP - 25)
-            if unit.role == "out":
-                drawing.via2(x + left, y + BAND_GAP + 25, x + right, y + unit.bar_high - 50)
-            elif unit.role == "ref":
-                # diode: drain bar up to the top gate bar
-                bar = unit.top_bar.moved(x, y)
-                drawing.box("m2", x - RISER // 2, y + BAR_GAP, x + RISER // 2, bar.y0 + 390)
-                drawing.via1(x, bar.y0 + 80, bar.y0 + 340)
-            else:
-                # dummy: gate, drain and source tied on a met2 strap over the met1 one
-                strap = unit.strap.moved(x, y)
-                drawing.box("m2", strap.x0, y - unit.bar_high, strap.x1, y + unit.bar_high)
-                drawing.via1((strap.x0 + strap.x1) // 2, y - 130, y + 130)
+            wire_mirror_unit(drawing, unit, BAND_GAP)
 
     def draw_channel(self, risers):
         drawing = self.drawing
@@ -415,28 +397,15 @@ class Slice:
 
 
 def build(design_path, build_root):
-    """Writes the slice's Magic script and placement and runs Magic for its .mag, GDS and LEF.
-
-    Everything is made in a scratch folder inside build_root and moved into
-    build_root/layout, mag, gds and lef only when every file is there.
-    """
+    """Writes the slice's Magic script and placement and runs Magic for its .mag, GDS and LEF."""
     point, devices, others, substrate, well = read_design(design_path)
-    build_root = Path(build_root).resolve()
-    build_root.mkdir(parents=True, exist_ok=True)
-    source = Path(design_path).resolve()
-    if source.is_relative_to(ROOT):
-        source = source.relative_to(ROOT)
 
-    keys = list(dict.fromkeys(cell_key(device) for device in point["devices"]))
-    fingers = {cell_key(device): device.nf for device in point["devices"]}
-    work = Path(tempfile.mkdtemp(prefix=".layout-", dir=build_root))
-    try:
-        cells = generated_cells(keys, fingers, work / "probe", CELL)
-        layout = Slice(devices, others, substrate, well, cells, source.as_posix())
+    def make(cells, source):
+        layout = Slice(devices, others, substrate, well, cells, source)
         layout.place_mirror()
         layout.place_lower()
         layout.arrange()
         layout.draw()
-        return write_layout(CELL, layout.script(keys), layout.placement(), work, build_root, source.as_posix())
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
+        return layout
+
+    return build_cell(CELL, design_path, build_root, point["devices"], make)
