@@ -12,6 +12,8 @@ from weal.errors import WealError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "dc"
+sys.path.insert(0, str(CASES))
+import make_cases  # noqa: E402  (the case generator beside its cases)
 DESIGN = ROOT / "designs" / "sky130.toml"
 FIGURES = ["ibias_ma", "imod_ma", "bias_step_min_ma", "bias_step_max_ma", "mod_step_min_ratio",
            "mod_step_max_ratio", "cout_on_pf", "cout_off_pf"]
@@ -27,9 +29,8 @@ SLICE_MA = 1.5
 # run folders
 
 def sound_run(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "sound", folder)
-    return folder
+    """A fresh copy of the sound run from the case generator, with the garbled sweep beside it."""
+    return make_cases.write(tmp_path / "cases") / "sound"
 
 
 def write_sweep(folder, sweep, currents):
@@ -92,8 +93,8 @@ def steps_of(units):
 
 # the sound case
 
-def test_sound_case():
-    results = figures(CASES / "sound")
+def test_sound_case(tmp_path):
+    results = figures(sound_run(tmp_path))
     assert value(results, "ibias_ma") == pytest.approx(4.0, rel=1e-9)
     assert results["ibias_ma"][1] == "ibias_ma and imod_ma at bias 4, mod 7"
     assert value(results, "imod_ma") == pytest.approx(10.5, rel=1e-9)
@@ -290,7 +291,7 @@ def test_capacitance_needs_one_frequency(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     folder = sound_run(tmp_path)
-    shutil.copy(CASES / "dc_mod_garbled.txt", folder / "dc_mod.txt")
+    shutil.copy(folder.parent / "dc_mod_garbled.txt", folder / "dc_mod.txt")
     results = figures(folder)
     for name in ("ibias_ma", "imod_ma", "mod_step_min_ratio", "mod_step_max_ratio"):
         assert "dc_mod.txt:9: unreadable number" in results[name][1], name
@@ -343,8 +344,8 @@ def printed(run):
     return dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, flags=re.M))
 
 
-def test_post_prints_every_figure():
-    run = post(CASES / "sound")
+def test_post_prints_every_figure(tmp_path):
+    run = post(sound_run(tmp_path))
     assert run.returncode == 0, run.stderr
     assert list(printed(run)) == FIGURES
     assert run.stderr == ""
@@ -359,8 +360,8 @@ def test_post_fails_after_printing_the_rest(tmp_path):
     assert "not computed: cout_off_pf (can't read" in run.stderr
 
 
-def test_post_refuses_an_unknown_kit():
-    run = post(CASES / "sound", kit="nokit")
+def test_post_refuses_an_unknown_kit(tmp_path):
+    run = post(sound_run(tmp_path), kit="nokit")
     assert run.returncode != 0
     assert run.stdout == ""
     assert "unknown kit 'nokit'" in run.stderr

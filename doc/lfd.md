@@ -121,3 +121,14 @@ a met4 band of 5.41 um along the top edge for out and of 3.71 um under the array
 vddh round its 480 PMOS gates, the feed's N-ring on vddh round 16 and the P-ring on vss round all
 728 thick gates, and the centroid check, which judges each of the eight mirrors on its own with
 the unit positions that the writer drew.
+
+## Faults
+
+mirror_1to4 (tests/faults/mirror_1to4.patch) builds every LFD mirror 1:4 through the equations,
+while the slices' I_r and the bias DAC stay sized for 1:8, so the netlist and the layout both
+carry four output units a reference unit (the array's blocks take filler dummies). It has two
+entries, on ibias and on dc_imod. It was run on the schematic first (`signoff sim
+signoff/ldd_sky130.toml dc --schematic` on a patched copy of 0653eac): ibias read 2.07, 2.03 and
+2.11 mA and imod 5.17, 4.94 and 5.51 mA at tt, ss_cold and ff_hot, half the design values, so
+both rows break. The patched copy laid out, extracted and merged read the same 2.07 and 5.17 mA
+at tt, because the extraction adds only capacitance.
