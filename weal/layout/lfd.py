@@ -14,8 +14,8 @@ from weal.errors import WealError
 from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, MIM, MIM_SIDE, RING, RISER, THICK_N, THICK_P, THIN_N,
                                 THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, build_cell, cell_key, layout_script,
                                 load_design, snap, um, wire_mirror_unit)
-from weal.layout.hfd import (LANE_PITCH, ROW_EDGE, SLOT_EDGE, Lane, draw_lanes, grid, justify, make_slot, set_lanes,
-                             shelves, strip_stack, terminals)
+from weal.layout.hfd import (LANE_PITCH, ROW_EDGE, SLOT_EDGE, Lane, draw_lanes, draw_members, grid, justify,
+                             make_slot, set_lanes, shelves, strip_stack, terminals)
 from weal.layout.placer import block_columns, block_order, block_pattern, mirror_array
 from weal.layout.router import assign_lanes, assign_tracks
 
@@ -416,14 +416,7 @@ class Tile:
     def draw(self, drawing):
         """Draws the members and the lanes up to their pads; returns {x: Lane}."""
         lanes = {x: Lane(x, net) for x, net in self.owner.items()}
-        for slot in self.slots:
-            for member in slot.members:
-                member.draw(drawing)
-                for _, net, pad in member.pads(drawing):
-                    lane = lanes[(pad.x0 + pad.x1) // 2]
-                    if lane.net != net:
-                        raise WealError(f"internal: {member.instance} lands on a lane of {lane.net}")
-                    lane.reach(pad.y0, pad.y1)
+        draw_members(self.slots, drawing, lanes)
 
         # supply lanes over every strip of their net
         for strip in self.strips:
