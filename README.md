@@ -17,7 +17,8 @@ reference see the same V_DS. A NAND of data and enable on VDDL kicks G through a
 on every edge, so G jumps to its new level at once, and a disabled slice gets neither tail current
 nor kick. Every size comes from WEAL's equations on its own unit-device tables; `weal explain --kit
 sky130` prints each one with the relation and inputs that set it. The design notes are in
-doc/slice.md and the project's table of the design review in doc/design_review.rst.
+"LFD modulation slice (SKY130)" and the project's table of the design review in "Design review
+findings and what covers them", both under doc/.
 
 The HFD for SKY130, `ldd_hfd`, drives out through 21 identical units of the subcell
 `ldd_hfd_unit` (coupling MIM C_u, a gated NAND/NOR predriver, a tri-state output inverter and a
@@ -29,7 +30,7 @@ group is a row of seven units in the order 2 1 2 0 2 1 2, so every bit shares it
 and the units of one bit are joined at every net so that weal.merge folds the extracted fingers into
 one device per unit device and bit. The front-end benches (front, front_ac, tran_low and codes) run
 ldd_hfd with seven extracted slices into the VCSEL model and hold the specification's eye, droop,
-rise, fall, imod and stress limits as project rows. The design notes are in doc/hfd.md.
+rise, fall, imod and stress limits as project rows. The design notes are in "HFD (SKY130)".
 
 The LFD array for SKY130, `ldd_lfd`, holds the seven slices, the bias path and the distribution
 of the reference current in one cell. The bias path is the slices' 1:8 mirror without switching,
@@ -37,8 +38,8 @@ fed by a 3-bit NMOS current DAC of 125 uA units, so code 4 gives 4 mA. The 50 uA
 mirrored into the DAC units and, through a PMOS mirror on VDDH, into each slice's reference leg.
 The mirror units of the bias path and of the seven slices sit in one common-centroid array in one
 N-well inside the guard rings. The dc bench holds ibias, its mismatch and the modulation mismatch
-on the extracted cell, and rows on every bias and mod step. The design notes are in doc/lfd.md,
-and the rules of our guard ring check in doc/guardring.md.
+on the extracted cell, and rows on every bias and mod step. The design notes are in "LFD array
+(SKY130)", and the rules of our guard ring check in "Guard ring check".
 
 Planted faults are [[fault]] entries of signoff/ldd_sky130.toml, each a patch in tests/faults that
 signoff applies to a copy of the project before it builds the patched cell again: lsb_quarter
@@ -88,34 +89,40 @@ Optuna is named in the plan for `weal refine`, which is not built yet, so it is 
 
 ## Run time (R8)
 
-Measured on this machine (8 cores, CI held to 2 with `taskset -c 0,1`) with the stock ngspice 45
-build, by `bash .ci/run` on a clean clone of 0f44a15 with an empty HOME. The bench times are
-those of signoff's spec check in that run, from the deck's writing to the last output, two runs
-at a time.
+Measured by `bash .ci/run` on a clean clone of 0b1fdd8 with an empty HOME, held to 2 of the
+machine's 8 cores with `taskset -c 0,1`, with the stock ngspice 45 build. The bench times are
+those of signoff's spec check in that run, from the deck's writing to the last output, two runs at
+a time.
 
 | Step | Time |
 |---|---|
-| venv, unit-device tables, design point, netlists | 46 s |
-| slice and HFD layouts (`weal layout`), extraction and finger merge | 75 s (HFD writer 51 s) |
-| pytest | 370 s |
-| signoff DRC, LVS, extraction and LEF of both cells | 99 s |
-| front transient per corner (HFD and seven slices, 239 bits, 95.6 ns) | 42 to 53 s |
-| tran_low transient per corner | 41 to 67 s |
-| codes transient per corner (three corners) | 67 to 77 s |
-| front_ac per corner | 1 to 4 s |
-| slice transient per corner (nine corners) | 23 to 72 s |
-| signoff spec check, 33 runs | 646 s |
-| signoff faults check, four entries | 874 s |
-| whole `bash .ci/run` | 33.5 min (`make test` 2013 s) |
-| the same on 7aa9632, with five fault entries (907 s) and hfd_unit_quarter on front_cutoff | 34.0 min (`make test` 2042 s) |
+| venv, unit-device tables, design point, netlists | 26 s |
+| slice, HFD and LFD layouts (`weal layout`) | 32 s (HFD writer 26 s, LFD writer 6 s) |
+| extraction and finger merge of the three cells | 23 s |
+| pytest | 169 s |
+| signoff DRC, LVS, extraction and LEF of the three cells | 81 s |
+| front transient per corner (HFD and seven slices, 239 bits, 95.6 ns) | 21 to 24 s |
+| tran_low transient per corner | 20 to 24 s |
+| codes transient per corner (three corners) | 19 to 22 s |
+| front_ac per corner | 1 to 3 s |
+| slice transient per corner (nine corners) | 13 to 17 s |
+| dc per corner (nine corners: 25 operating points and two AC points on ldd_lfd) | 2 to 26 s |
+| dc per mismatch sample (40 samples at tt) | 2 to 4 s, 70 s for all 40 |
+| signoff spec check, 53 items | 378 s |
+| signoff faults check, seven entries (each mirror_1to4 entry about 50 s) | 412 s |
+| whole `bash .ci/run` | 17.4 min (`make test` 1044 s) |
 
-Each fault entry builds its patched cell again (about 80 s for the HFD) and re-simulates its row
-at every corner that the row names, so the faults cost more than the spec check itself, as R8
-foresaw. An entry sits on the cheapest bench that its fault breaks: hfd_unit_quarter moved from
-front_fall to front_cutoff after 0f44a15, because the ac runs take seconds, and that bought the
-new entry lsb_quarter_low on low_droop. Merging the extracted
-fingers (weal/merge.py, signed off through signoff's `extracted` key) keeps every transient near
-a minute, where the slice alone took 8.5 minutes a corner with Magic's flat extraction. The
-model load is 0.2 to 0.3 s a run from the expanded section that signoff writes. The 60-minute CI
-budget on 2 cores leaves about 26 minutes for the bias path, the array, the top level and
-SG13G2.
+This machine runs the same benches about twice as fast as the one that measured 34.0 minutes for
+the whole CI on 7aa9632 (front 42 to 53 s a corner there, 21 to 24 s here), so CI times compare
+only within one machine. Scaled by that factor, the LFD's dc runs and its two fault entries would
+add about 7 minutes on the slower machine, about 41 minutes in all (an estimate, not a run).
+
+Each fault entry builds its patched cell again and re-simulates its row at every corner that the
+row names, so the faults cost more than the spec check itself, as R8 foresaw. An entry sits on
+the cheapest bench that its fault breaks: hfd_unit_quarter is on front_cutoff, because the ac
+runs take seconds, and mirror_1to4 is on the dc bench. Merging the extracted fingers
+(weal/merge.py, signed off through signoff's `extracted` key) keeps every transient near half a
+minute, where the slice alone took 8.5 minutes a corner with Magic's flat extraction (on the
+slower machine). The model load was 0.2 to 0.3 s a run there, from the expanded section that
+signoff writes. The 60-minute CI budget on 2 cores leaves about 40 minutes here for the top
+level and SG13G2.

@@ -117,10 +117,12 @@ The out and vddh wiring is sized for 17 mA (bias code 7 and full modulation): a 
 4.07 um per row for each, sixteen met4 straps of 3.0 um each with via3 arrays at every crossing,
 a met4 band of 5.41 um along the top edge for out and of 3.71 um under the array for vddh.
 
-`make checks` runs our guard ring check (doc/guardring.md), which finds the array's N-ring on
+`make checks` runs our guard ring check (Guard ring check), which finds the array's N-ring on
 vddh round its 480 PMOS gates, the feed's N-ring on vddh round 16 and the P-ring on vss round all
 728 thick gates, and the centroid check, which judges each of the eight mirrors on its own with
-the unit positions that the writer drew.
+the unit positions that the writer drew. The array's N-tap has a strip between neighbouring rows,
+so it has three holes, and the check judges each as a ring of 160 gates. It prints the bounding
+box of the whole tap for each of the three, so the PASS line names the same box three times.
 
 ## Faults
 
@@ -132,3 +134,56 @@ signoff/ldd_sky130.toml dc --schematic` on a patched copy of 0653eac): ibias rea
 2.11 mA and imod 5.17, 4.94 and 5.51 mA at tt, ss_cold and ff_hot, half the design values, so
 both rows break. The patched copy laid out, extracted and merged read the same 2.07 and 5.17 mA
 at tt, because the extraction adds only capacitance.
+
+## Results
+
+Figures of the extracted ldd_lfd on the dc bench, from `signoff run signoff/ldd_sky130.toml` in
+`bash .ci/run` on a clean clone of 0b1fdd8. Currents in mA, capacitance in pF, the mod steps as a
+ratio to imod / 7.
+
+| Corner | ibias | imod | bias step, least to greatest | mod step, least to greatest | C_out on / off |
+|---|---|---|---|---|---|
+| tt | 4.102 | 9.938 | 0.962 to 1.056 | 0.957 to 1.038 | 2.73 / 2.60 |
+| ss_cold | 4.022 | 9.431 | 0.939 to 1.032 | 0.947 to 1.046 | 2.84 / 2.68 |
+| ss_hot | 4.089 | 9.561 | 0.929 to 1.059 | 0.934 to 1.056 | 2.77 / 2.63 |
+| ff_cold | 4.240 | 10.323 | 1.007 to 1.092 | 0.966 to 1.031 | 2.72 / 2.58 |
+| ff_hot | 4.180 | 10.633 | 0.979 to 1.081 | 0.962 to 1.035 | 2.62 / 2.52 |
+| fs_cold | 4.283 | 10.507 | 1.012 to 1.099 | 0.966 to 1.031 | 2.68 / 2.53 |
+| sf_hot | 4.029 | 9.577 | 0.921 to 1.046 | 0.933 to 1.056 | 2.82 / 2.68 |
+
+Every locked row and every own row of the dc bench is met, except our two stretch rows on C_out
+(below). ibias stays between 4.02 mA (ss_cold) and 4.28 mA (fs_cold) against 3.4 to 4.6 mA, and sits
+2.6 % over the design's 4 mA at tt, inside the 6.3 % of mirror error that WEAL allows at the worst
+corner. The bias steps lie between 0.921 mA (sf_hot) and 1.099 mA (fs_cold), and the mod steps
+between 0.933 and 1.056 of imod / 7 (both at sf_hot), against 0.75 to 1.25.
+
+Over 40 mismatch samples at tt, ibias has a mean of 4.097 mA and a sigma of 0.061 mA (3.934 to 4.231
+mA), and imod a mean of 9.906 mA and a sigma of 0.187 mA (9.541 to 10.286 mA). Three sigma lies well
+inside both rows.
+
+The two crossings of the configuration were run once outside CI with `signoff sim
+signoff/ldd_sky130.toml dc --corner NAME` on the same build, each with its 40 mismatch samples:
+
+| Crossing | ibias | imod | bias step | mod step | ibias over mismatch | imod over mismatch |
+|---|---|---|---|---|---|---|
+| ff_hot_lowsupply | 4.028 | 9.642 | 0.918 to 1.047 | 0.932 to 1.058 | 3.898 to 4.122 | 9.354 to 9.895 |
+| ss_hot_highcap | 4.089 | 9.561 | 0.929 to 1.059 | 0.934 to 1.056 | 3.963 to 4.172 | 9.296 to 9.800 |
+
+Both are met. The slow and cold crossing is the locked corner ss_cold.
+
+The capacitance that ldd_lfd puts on out is 2.52 to 2.84 pF, against 0.29 pF for one slice cell (LFD
+modulation slice (SKY130), Results), so by that figure seven slices account for about 2.03 pF of it.
+By the same estimate, not a separate extraction, most of the rest is the bias path, whose 24 output
+units are three slices' worth of drain junctions (about 0.5 pF at the slice's 0.17 pF of devices for
+eight units), and the wide out wiring for 17 mA. The HFD's C_u was sized for the seven slices' 2.04
+pF, which is also the limit of our stretch rows lfd_cout_on and lfd_cout_off, so both rows miss at
+every corner. The HFD concluded that the slices stay at full width (HFD (SKY130), Matching over
+corners, lever 2 not adopted), so the array keeps them, and the HFD is sized again against ldd_lfd's
+C_out when both go into the top cell (`plan:hfd_top`). With tau = R_L C_out, the droop of the whole
+driver is measured there.
+
+The cell's bounding box is 29,449 um2 (signoff's figure), 13 % under the 33,796 um2 of seven slice
+layouts, which our lfd_area row holds. The locked area row (stretch, 40,000 um2) is for the whole
+driver. ldd_hfd alone takes 35,823 um2 (its LEF size, 333.52 by 107.41 um), so the two blocks take
+about 65,300 um2 before the input buffer, and the area row is out of reach with the blocks as they
+are.
