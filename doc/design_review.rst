@@ -108,8 +108,8 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - The model load time, each bench's transient per corner and the whole CI time are
        measured and written in the README: 17.4 minutes for the whole CI on 2 cores (``bash
        .ci/run`` on 0b1fdd8), of which the spec check took 6.3 (53 items, the dc bench's nine
-       corners and 40 mismatch samples among them) and the seven fault entries 6.9. The same
-       CI took 34.0 minutes on 7aa9632 on a machine about half as fast. Merged fingers in the
+       corners and 40 mismatch samples among them) and the seven fault entries 6.9. The CI on
+       7aa9632, before the LFD array, took 34.0 minutes on a machine about half as fast. Merged fingers in the
        extracted netlist (``weal/merge.py``) hold the slice transient at 13 to 17 s a corner,
        where it took 8.5 minutes flat on the slower machine. Fault entries sit on the cheapest
        bench that their fault breaks. The top cell's benches and SG13G2 are not built yet

@@ -396,21 +396,21 @@ def test_capacitance_of_a_known_capacitor(tmp_path):
 ])
 def test_bench_on_ideal_sources(tmp_path, weights, least, greatest):
     # 1 mA a bias unit and 1.4 mA a slice, the bits weighted 1, 2, 4 or two of them traded. The
-    # bench's 1 nS shunts take about 3 nA from the VCSEL's nodes at 1 mA (the step from code 0
-    # read 0.999997 mA), so the figures are held to 1e-5 of their value, where a dead or doubled
-    # bit moves a step by a whole 1.
+    # bench's 1 nS shunts take about 3 nA from the VCSEL's nodes at 1 mA, all of it in the bias
+    # step from code 0 (0.999997 mA), so the bias steps are held to 1e-5 and the rest to 1e-6. A
+    # dead or doubled bit moves a step by a whole 1.
     stand_in = (CASES / "ideal_sources.spice").read_text()
     if weights:
         stand_in += f".param {weights}\n"
     results = run_bench(tmp_path / "run", stand_in)
-    assert value(results, "ibias_ma") == pytest.approx(4.0, rel=1e-5)
-    assert value(results, "imod_ma") == pytest.approx(9.8, rel=1e-5)
+    assert value(results, "ibias_ma") == pytest.approx(4.0, rel=1e-6)
+    assert value(results, "imod_ma") == pytest.approx(9.8, rel=1e-6)
     bias = (least, greatest) if weights.startswith("bias") else (1.0, 1.0)
     mod = (least, greatest) if weights.startswith("mod") else (1.0, 1.0)
     assert value(results, "bias_step_min_ma") == pytest.approx(bias[0], rel=1e-5)
     assert value(results, "bias_step_max_ma") == pytest.approx(bias[1], rel=1e-5)
-    assert value(results, "mod_step_min_ratio") == pytest.approx(mod[0], rel=1e-5)
-    assert value(results, "mod_step_max_ratio") == pytest.approx(mod[1], rel=1e-5)
+    assert value(results, "mod_step_min_ratio") == pytest.approx(mod[0], rel=1e-6)
+    assert value(results, "mod_step_max_ratio") == pytest.approx(mod[1], rel=1e-6)
     assert value(results, "cout_on_pf") == pytest.approx(1.5, rel=1e-3)
 
 

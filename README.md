@@ -106,7 +106,7 @@ a time.
 | codes transient per corner (three corners) | 19 to 22 s |
 | front_ac per corner | 1 to 3 s |
 | slice transient per corner (nine corners) | 13 to 17 s |
-| dc per corner (nine corners: 25 operating points and two AC points on ldd_lfd) | 2 to 26 s |
+| dc per corner (nine corners: 32 operating points and two AC points on ldd_lfd) | 2 to 26 s |
 | dc per mismatch sample (40 samples at tt) | 2 to 4 s, 70 s for all 40 |
 | signoff spec check, 53 items | 378 s |
 | signoff faults check, seven entries (each mirror_1to4 entry about 50 s) | 412 s |
