@@ -16,6 +16,7 @@ PYTHON := $(abspath $(VENV))/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 NETLISTS := $(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/netlists/ldd_hfd.spice $(REBUILT)/netlists/ldd_lfd.spice \
+	$(REBUILT)/netlists/ldd_sky130.spice \
 	$(addprefix $(REBUILT)/benches/sky130/,slice.spice front.spice tran_low.spice front_ac.spice codes.spice dc.spice)
 GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml $(NETLISTS)
 LAYOUT := build/mag/ldd_lfd_slice.mag build/mag/ldd_hfd.mag build/mag/ldd_lfd.mag
@@ -36,7 +37,7 @@ build/venv/installed: pyproject.toml
 $(REBUILT)/weal/data/sky130_units.csv: weal/characterize.py weal/spice.py weal/kits/sky130.toml signoff/ldd_sky130.limits.toml | $(READY)
 	$(PYTHON) -m weal characterize --kit sky130 --out $@
 
-$(REBUILT)/designs/sky130.toml: weal/equations.py weal/hfd.py weal/lfd.py weal/size.py weal/targets.toml weal/data/sky130_units.csv benches/vcsel.spice | $(READY)
+$(REBUILT)/designs/sky130.toml: weal/equations.py weal/hfd.py weal/inbuf.py weal/lfd.py weal/size.py weal/targets.toml weal/data/sky130_units.csv benches/vcsel.spice | $(READY)
 	$(PYTHON) -m weal size --kit sky130 --out $@
 
 $(NETLISTS) &: designs/sky130.toml weal/netlist.py weal/bench.py weal/dc.py $(wildcard weal/templates/*.j2) | $(READY)

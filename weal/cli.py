@@ -65,6 +65,19 @@ def command_explain(arguments):
     for entry in size.lfd_devices(kit, point):
         print(f"x{entry['name']:5} {entry['model'].removeprefix('sky130_fd_pr__'):18} w={entry['w']:<7g} l={entry['l']:<5g} "
               f"nf={entry.get('nf', 1):<3} count={entry['count']:<2} from {entry['sized_by']}")
+    share = equations.load_targets()["inbuf"]
+    print(f"\n# input buffer per corner: d's 10 to 90 % edge (at most {share['edge_ui']} UI) and the time between "
+          f"the two chains' mid-VDDL crossings before the cross-coupled pair pulls them together (the tran bench "
+          f"holds the crossings of d and db to {share['skew_ui']} UI), the worse data edge of each")
+    print(f"{'corner':8} {'edge UI':>7} {'edge ps':>7} {'skew UI':>7} {'skew ps':>7}")
+    ui_ps = 1e3 / kit["bit_rate_gbps"]
+    for name, entry in point["inbuf"]["prediction"].items():
+        print(f"{name:8} {entry['edge_ui']:7.3f} {entry['edge_ui'] * ui_ps:7.1f} {entry['skew_ui']:7.3f} "
+              f"{entry['skew_ui'] * ui_ps:7.1f}")
+    print("\n# ldd_inbuf: din -> i1 -> i2 -> i3 -> i4 = d, i1 -> j2 -> j3 = db, k1 (d to db) and k2 (db to d) cross-coupled")
+    for entry in size.inbuf_devices(kit, point):
+        print(f"x{entry['name']:5} {entry['model'].removeprefix('sky130_fd_pr__'):18} w={entry['w']:<7g} l={entry['l']:<5g} "
+              f"nf={entry.get('nf', 1):<3} count={entry['count']:<2} from {entry['sized_by']}")
     print("\n# energy floor of the driver (stretch row energy, at most 4 pJ/bit)")
     for corner, floor in energy.floors(arguments.kit, point):
         print(f"{corner:8} {floor['headroom_pj']:.2f} pJ/bit headroom + {floor['reference_pj']:.2f} pJ/bit references "
@@ -78,6 +91,7 @@ def command_netlist(arguments):
              f"benches/{arguments.kit}/slice.spice": netlist.render_slice_bench(arguments.kit, design_path),
              "netlists/ldd_hfd.spice": netlist.render_hfd(arguments.kit, design_path),
              "netlists/ldd_lfd.spice": netlist.render_lfd(design_path),
+             "netlists/ldd_sky130.spice": netlist.render_top(arguments.kit, design_path),
              f"benches/{arguments.kit}/front.spice": netlist.render_front_bench(arguments.kit, design_path),
              f"benches/{arguments.kit}/tran_low.spice": netlist.render_front_bench(
                  arguments.kit, design_path, codes=netlist.LOWEST_CODES, mod=1, title="Lowest-code bench"),

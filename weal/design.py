@@ -108,4 +108,9 @@ def load(path):
         lfd["devices"] = parse_devices(lfd.get("device"), f"{path} [lfd]")
         for key in ("slices", "bias_code", "bias_ref_units"):
             _number(lfd, key, f"{path} [lfd]", integer=True)
+    inbuf = table.get("inbuf")
+    if inbuf is not None:
+        if not isinstance(inbuf, dict):
+            raise WealError(f"{path}: [inbuf] is not a table")
+        inbuf["devices"] = parse_devices(inbuf.get("device"), f"{path} [inbuf]")
     return table

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weal import ROOT, characterize, hfd, kit as kits, lfd, vcsel
+from weal import ROOT, characterize, hfd, inbuf, kit as kits, lfd, vcsel
 from weal.errors import WealError
 
 TARGETS = Path(__file__).resolve().parent / "targets.toml"
@@ -411,4 +411,5 @@ def size(kit_name, table_path=None):
                  kick_tau_on=tau * kicks[on]["vov"] / kicks[on]["dv_g"], kick_tau_off=need_p[off][1], v_a_max=v_a_max)
     point["hfd"] = hfd.size(kit, tables, targets, corners, point, record)
     point["lfd"] = lfd.size(kit, tables, targets, corners, point, record)
+    point["inbuf"] = inbuf.size(kit, tables, targets, corners, point, record)
     return point, record

@@ -55,7 +55,7 @@ def corner_model(tables, corner, side_um, dv_g, inputs, vcsel_model):
     c_node = inputs["c_node_ff"]
     c_on = inputs["p1_units"] * c_u
     c_off = inputs["off_units"] * c_u * c_node / (c_u + c_node)
-    c_rest = inputs["slices"] * inputs["c_d_ff"] + inputs["pad_ff"] + c_off + inputs["out_wire_ff"]
+    c_rest = inputs["c_lfd_ff"] + inputs["pad_ff"] + c_off + inputs["out_wire_ff"]
     c_out = c_rest + c_on
     i_mod, bias = inputs["i_mod_ma"] * 1e-3, inputs["bias_ma"] * 1e-3
     d_v = (vcsel.anode_voltage(vcsel_model, bias + i_mod, corner.temp)
@@ -74,7 +74,7 @@ def corner_model(tables, corner, side_um, dv_g, inputs, vcsel_model):
                 cutoff_ghz=1 / (2 * math.pi * r_small * c_out * 1e-15) / 1e9)
 
 
-MODEL_INPUTS = ("plate_wire_ff", "c_node_ff", "p1_units", "off_units", "slices", "c_d_ff", "pad_ff", "out_wire_ff",
+MODEL_INPUTS = ("plate_wire_ff", "c_node_ff", "p1_units", "off_units", "slices", "c_lfd_ff", "pad_ff", "out_wire_ff",
                 "i_mod_ma", "bias_ma", "thin_l", "r_n_worst", "r_p_worst", "delay_worst_ps", "c_g_out_ff")
 
 
@@ -91,6 +91,7 @@ def size(kit, tables, targets, corners, slice_point, record):
     i_mod = slice_point["i_mod"] * 1e-3
     typical = next(corner for corner in corners if corner.process == "tt")
     gate = slice_point["gate"]
+    c_lfd = hfd["lfd_c_out_ff"]
 
     codes = {group: int(hfd["codes"][group]) for group in GROUPS}
     if codes["p1"] != UNITS:
@@ -146,7 +147,7 @@ def size(kit, tables, targets, corners, slice_point, record):
                   + _junction(tables, typical.name, "thin_n", keeper_w, 1, sd)
                   + budget["mim_bottom_share"] * c_u + hfd["node_wire_ff"])
         c_off = off_units * c_u * c_node / (c_u + c_node)
-        c_rest = slices * slice_point["c_drain"] + hfd["pad_ff"] + c_off + hfd["out_wire_ff"]
+        c_rest = c_lfd + hfd["pad_ff"] + c_off + hfd["out_wire_ff"]
         c_on = (c_rest * d_v + q_kick * 1e3) / (supply["vddl"]["nom"] - d_v)
         tau_out = d_v / i_mod * (c_rest + c_on) * 1e-15
         late = math.exp(-delay / tau_out)
@@ -158,8 +159,8 @@ def size(kit, tables, targets, corners, slice_point, record):
                mim_bottom_share=budget["mim_bottom_share"], node_wire_fF=hfd["node_wire_ff"])
     record.add("hfd_c_off", c_off, "fF", "C_c,off = N_off C_u C_node / (C_u + C_node), the disabled units at the default codes",
                N_off=off_units)
-    record.add("hfd_c_rest", c_rest, "fF", "C_rest = slices C_d + C_pad + C_c,off + C_wire,out",
-               slices=slices, C_d_fF=round(slice_point["c_drain"], 1), C_pad_fF=hfd["pad_ff"],
+    record.add("hfd_c_rest", c_rest, "fF", "C_rest = C_LFD + C_pad + C_c,off + C_wire,out, C_LFD the capacitance that "
+               "the extracted ldd_lfd puts on out", C_LFD_fF=c_lfd, C_pad_fF=hfd["pad_ff"],
                C_wire_out_fF=hfd["out_wire_ff"])
     c_on = record.add("hfd_c_on", c_on, "fF", "C_c,on = (C_rest dV_out + Q_kick) / (VDDL - dV_out), nominal VDDL",
                       VDDL=supply["vddl"]["nom"])
@@ -173,7 +174,7 @@ def size(kit, tables, targets, corners, slice_point, record):
 
     # the step error that each corner predicts at a MIM side
     inputs = dict(plate_wire_ff=hfd["plate_wire_ff"], c_node_ff=c_node, p1_units=codes["p1"], off_units=off_units,
-                  slices=slices, c_d_ff=slice_point["c_drain"], pad_ff=hfd["pad_ff"], out_wire_ff=hfd["out_wire_ff"],
+                  slices=slices, c_lfd_ff=c_lfd, pad_ff=hfd["pad_ff"], out_wire_ff=hfd["out_wire_ff"],
                   i_mod_ma=i_mod * 1e3, bias_ma=bias * 1e3, thin_l=thin_l, r_n_worst=r_n, r_p_worst=r_p,
                   delay_worst_ps=delay_worst * 1e12, c_g_out_ff=c_g_out)
 

@@ -164,6 +164,30 @@ def lfd_devices(kit, point):
     return entries
 
 
+# the widest stages are drawn as several devices of at most this many fingers each
+INBUF_FINGERS = 20
+INBUF_NETS = {"i1": ("din", "n1"), "i2": ("n1", "n2"), "i3": ("n2", "n3"), "i4": ("n3", "d"),
+              "j2": ("n1", "m2"), "j3": ("m2", "db"), "k1": ("d", "db"), "k2": ("db", "d")}
+
+
+def inbuf_devices(kit, point):
+    """Devices of ldd_inbuf; a stage wider than INBUF_FINGERS fingers is repeated as equal devices."""
+    names, geometry = kit["devices"], kit["geometry"]
+    entries = []
+    for stage, sizes in point["inbuf"]["stages"].items():
+        source, drain = INBUF_NETS[stage]
+        for side, model, rail in (("n", names["thin_n"], "vss"), ("p", names["thin_p"], "vddl")):
+            width = sizes[f"w{side}"]
+            fingers = max(1, math.ceil(width / geometry["finger_w_max"] - 1e-9))
+            parts = math.ceil(fingers / INBUF_FINGERS)
+            per_part = math.ceil(fingers / parts)
+            finger = max(geometry["finger_w_min"], round(width / (parts * per_part), 2))
+            entries.append(dict(name=f"{stage}{side}", role=f"stage {stage}, {'pull-down' if side == 'n' else 'pull-up'}",
+                                model=model, l=geometry["thin_l"], count=parts, sized_by=f"inbuf_{stage}",
+                                nets=dict(d=drain, g=source, s=rail, b=rail), w=round(per_part * finger, 2), nf=per_part))
+    return entries
+
+
 def hfd_logic(kit, point):
     """Sizes of the decode inverters, the delay line, its multiplexer and the S group's data buffer."""
     stage = kit["geometry"]["delay_stage"]
@@ -250,4 +274,14 @@ def render(kit_name):
               f"i_nb_ua = {_toml_value(round(lfd['i_nb_ua'], 3))}"]
     for entry in lfd_devices(kit, point):
         lines += ["", "[[lfd.device]]"] + [f"{key} = {_toml_value(value)}" for key, value in entry.items()]
+
+    buffer = point["inbuf"]
+    lines += ["", "[inbuf]",
+              f"c_d_ff = {_toml_value(round(buffer['c_d'], 1))}",
+              f"c_db_ff = {_toml_value(round(buffer['c_db'], 1))}"]
+    for name, entry in buffer["prediction"].items():
+        lines += ["", f"[inbuf.prediction.{name}]"]
+        lines += [f"{key} = {_toml_value(round(value, 4))}" for key, value in entry.items()]
+    for entry in inbuf_devices(kit, point):
+        lines += ["", "[[inbuf.device]]"] + [f"{key} = {_toml_value(value)}" for key, value in entry.items()]
     return "\n".join(lines) + "\n", record

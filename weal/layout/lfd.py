@@ -856,6 +856,8 @@ class Lfd:
     def draw_labels(self):
         drawing = self.drawing
         for index, net in enumerate(self.plan.ports, 1):
+            if net in PROBED_NETS:
+                continue
             if net == self.output:
                 band = self.out_band
                 layer, rect = "m4", Rect(band.x0, band.y1 - 2000, band.x0 + 2000, band.y1)
@@ -868,13 +870,15 @@ class Lfd:
             else:
                 raise WealError(f"port {net} has no metal at the cell's edge")
             drawing.labels.append((net, layer, rect, index))
+        # the probed gate is a port inside the cell, so the top cell can label it for the benches
         for net in PROBED_NETS:
             if net not in self.channel_rows:
                 raise WealError(f"probed net {net} has no track to label")
             x0, x1 = self.channel_spans[net]
             y0, y1 = self.channel_rows[net]
             x0 = x0 // GRID * GRID
-            drawing.labels.append((net, "m2", Rect(x0, y0, x0 + 600, y1), None))
+            index = self.plan.ports.index(net) + 1 if net in self.plan.ports else None
+            drawing.labels.append((net, "m2", Rect(x0, y0, x0 + 600, y1), index))
 
     # outputs
 
