@@ -19,8 +19,9 @@ NETLISTS := $(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/netlists/ldd_hfd.
 	$(REBUILT)/netlists/ldd_sky130.spice \
 	$(addprefix $(REBUILT)/benches/sky130/,slice.spice front.spice tran_low.spice front_ac.spice codes.spice dc.spice)
 GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml $(NETLISTS)
-LAYOUT := build/mag/ldd_lfd_slice.mag build/mag/ldd_hfd.mag build/mag/ldd_lfd.mag
-MERGED := build/merged/ldd_lfd_slice.spice build/merged/ldd_hfd.spice build/merged/ldd_lfd.spice
+LAYOUT := build/mag/ldd_lfd_slice.mag build/mag/ldd_hfd.mag build/mag/ldd_lfd.mag build/mag/ldd_sky130.mag
+MERGED := build/merged/ldd_lfd_slice.spice build/merged/ldd_hfd.spice build/merged/ldd_lfd.spice \
+	build/merged/ldd_sky130.spice
 
 .PHONY: all venv test pytest checks signoff clean
 
@@ -43,10 +44,13 @@ $(REBUILT)/designs/sky130.toml: weal/equations.py weal/hfd.py weal/inbuf.py weal
 $(NETLISTS) &: designs/sky130.toml weal/netlist.py weal/bench.py weal/dc.py $(wildcard weal/templates/*.j2) | $(READY)
 	$(PYTHON) -m weal netlist --kit sky130 --out $(REBUILT)
 
-# the HFD writer draws what weal netlist renders, so it follows the templates too; the LFD array's rows come from
-# weal/targets.toml
-build/mag/%.mag: designs/sky130.toml weal/targets.toml $(wildcard weal/layout/*.py) weal/netlist.py $(wildcard weal/templates/*.j2) | $(READY)
+# the HFD writer draws what weal netlist renders, so it follows the templates too; the LFD array's rows and the
+# wiring's current come from weal/targets.toml, the current densities from the kit's file
+build/mag/%.mag: designs/sky130.toml weal/targets.toml weal/kits/sky130.toml $(wildcard weal/layout/*.py) weal/netlist.py $(wildcard weal/templates/*.j2) | $(READY)
 	$(PYTHON) -m weal layout --kit sky130 --cell $*
+
+# the top cell places the built blocks and reads their sizes and ports
+build/mag/ldd_sky130.mag: build/mag/ldd_lfd.mag build/mag/ldd_hfd.mag
 
 # signoff's own Magic extraction, with the parallel fingers merged so the slice bench takes about
 # 30 s a corner instead of 8.5 minutes; signoff matches it against the schematic and Magic's

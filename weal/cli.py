@@ -113,9 +113,9 @@ def command_layout(arguments):
 
 
 def layout_writers():
-    from weal.layout import hfd, lfd, magic
+    from weal.layout import hfd, lfd, magic, top
 
-    return {magic.CELL: magic.build, hfd.CELL: hfd.build, lfd.CELL: lfd.build}
+    return {magic.CELL: magic.build, hfd.CELL: hfd.build, lfd.CELL: lfd.build, top.CELL: top.build}
 
 
 def command_predict(arguments):
@@ -158,7 +158,7 @@ def parser():
     sub = add("netlist", command_netlist, "Jinja2 templates to the netlists and benches")
     sub.add_argument("--design")
     sub.add_argument("--out", help="root folder to write under (default: the repository)")
-    sub = add("layout", command_layout, "Magic layouts of the slice and the HFD")
+    sub = add("layout", command_layout, "Magic layouts of the slice, the HFD, the LFD and the whole driver")
     sub.add_argument("--design")
     sub.add_argument("--build", default=str(ROOT / "build"))
     sub.add_argument("--cell", choices=list(layout_writers()), help="one cell only (default: every cell)")

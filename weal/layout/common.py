@@ -442,8 +442,11 @@ def make_cells(keys):
             for index, (model, parameters) in enumerate(keys)]
 
 
-def layout_script(cells, keys, drawings, source, port_kind, default_kind=("inout", "signal")):
-    """The Magic script that makes the generated cells and then each (name, drawing), the last one on top."""
+def layout_script(cells, keys, drawings, source, port_kind, default_kind=("inout", "signal"), paths=()):
+    """The Magic script that makes the generated cells and then each (name, drawing), the last one on top.
+
+    paths are folders of built cells that a drawing places by name.
+    """
     body = make_cells(keys)
 
     # the generator names a cell by a hash of its parameters, so a changed name means changed geometry
@@ -452,6 +455,7 @@ def layout_script(cells, keys, drawings, source, port_kind, default_kind=("inout
         name = cells[key].name
         index_of[name] = index
         body.append(f'if {{$cell({index}) ne "{name}"}} {{error "the generator gave $cell({index}), not {name}"}}')
+    body += [f"addpath {Path(folder).resolve()}" for folder in paths]
 
     for name, drawing in drawings:
         body += ["", f"cellname create {name}", f"load {name}", "box values 0 0 0 0"]

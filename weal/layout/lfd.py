@@ -9,8 +9,9 @@ across the tiles. Between the tiles and the array a channel of met2 tracks takes
 from dataclasses import dataclass
 from itertools import permutations, product
 
-from weal import equations, netlist
+from weal import equations, kit as kits, netlist
 from weal.errors import WealError
+from weal.layout import wiring
 from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, MIM, MIM_SIDE, RING, RISER, THICK_N, THICK_P, THIN_N,
                                 THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, build_cell, cell_key, layout_script,
                                 load_design, snap, um, wire_mirror_unit)
@@ -75,6 +76,7 @@ class Plan:
     unit: object  # one mirror device, for its cell
     tiles: list  # (name, [(instance, device)], mim (instance, device) or None, exits)
     ports: list
+    vddh_band: int = 0  # least height of the vddh band, nm
 
 
 def check_mos(device, where):
@@ -197,7 +199,13 @@ def read_design(design_path):
     missing = [port for port in ports if port not in nets]
     if missing:
         raise WealError(f"{where}: ports {', '.join(missing)} reach no device")
-    return Plan(ratio, rows, order, units, gates, unit, tiles, ports)
+
+    # vddh comes in at the band's left end, so the band carries the driver's whole DC current
+    layout = equations.load_targets().get("layout")
+    if not isinstance(layout, dict) or not all(isinstance(layout.get(key), (int, float)) for key in ("out_dc_ma", "hot_margin")):
+        raise WealError("weal/targets.toml: [layout] needs out_dc_ma and hot_margin")
+    band = wiring.wire_width(wiring.rules(kits.load(point["kit"])), "m4", layout["out_dc_ma"] * layout["hot_margin"])
+    return Plan(ratio, rows, order, units, gates, unit, tiles, ports, band)
 
 
 # Tiles
@@ -730,7 +738,8 @@ class Lfd:
         self.channel_rows = {net: (first + index * TRACK2_PITCH, first + index * TRACK2_PITCH + TRACK2)
                              for net, index in self.channel_tracks.items()}
         self.channel_top = first + count * TRACK2_PITCH + 400
-        self.array.place(TILES_X0, self.channel_top + 1000)
+        self.array_bottom = max(self.channel_top + 1000, self.channel_bottom + self.plan.vddh_band - RING - 300)
+        self.array.place(TILES_X0, self.array_bottom)
 
     def exits_and_drops(self, dry=False):
         """x of every tile exit and of every block's gate drop, by net."""
@@ -763,7 +772,7 @@ class Lfd:
     def draw_gate_channel(self):
         drawing = self.drawing
         exits, drops = self.exits_and_drops()
-        self.array.place(TILES_X0, self.channel_top + 1000)
+        self.array.place(TILES_X0, self.array_bottom)
         for net, (y0, y1) in self.channel_rows.items():
             x0, x1 = self.channel_spans[net]
             drawing.box("m2", x0 // GRID * GRID, y0, -(-x1 // GRID) * GRID, y1)
