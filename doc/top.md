@@ -72,3 +72,110 @@ The HFD is sized again for the top cell. Its flat-step equation now takes the ca
 extracted ldd_lfd puts on out, 2.73 pF at tt with data high (the dc bench at WEAL's predicted
 cutoff, signoff run on 0b1fdd8), in place of seven slice cells' 2.04 pF. C_u grows from 236 to 276
 fF (a side of 11.6 um), and the predicted step error spans -18.5 % (ss_hot) to +18.6 % (ff_cold).
+
+## Layout
+
+The writer (weal/layout/top.py, `weal layout --kit sky130 --cell ldd_sky130`) places the built
+ldd_lfd and ldd_hfd as subcells, reading their boxes and port labels from build/mag, so a resized
+block moves everything else with it. ldd_lfd stands at the left and ldd_hfd beside it, 5 um
+apart, with their bottoms level. Both have out on their top edge, so a met5 band runs along the
+whole top and is the pad side of the cell. It lies on ldd_hfd's own met5 band and reaches
+ldd_lfd's met4 out band through a via4 array. The input buffer `ldd_inbuf` is drawn as its own
+cell, a bank of thin inverters with PMOS over NMOS in the manner of the HFD's logic, and sits under
+ldd_lfd. The drivers of db are at its left end and those of d at its right end, next to ldd_hfd's
+d port, which takes most of d's load.
+
+ldd_lfd's ports are met4 track ends at its left edge. A channel of met3 risers on its left picks
+them up with short met4 stubs and takes them down. The risers of mod, bias and iref run on to the
+bottom edge, and those of d, db, vddl and vss stop at four met4 strips that run under both blocks,
+over the buffer (from the top: d, db, vddl, vss). ldd_hfd's port risers run straight down in the
+same way, so its code inputs end at the bottom edge and d, db, vddl and vss at the strips. The
+buffer's lanes of those four nets cut up to the strips on via3.
+
+| Port | Layer | Where |
+|---|---|---|
+| din, mod_*, bias_*, iref, p1_*, p2_*, s_*, sdly_* | met3 | bottom edge |
+| vddl, vss | met4 | left edge, the ends of the strips |
+| vddh | met4 | left edge, level with ldd_lfd's vddh band |
+| out | met5 | top edge, over ldd_lfd's out band |
+
+g1 is a port of ldd_lfd (its met2 gate-channel track) and is labelled in the top cell without a
+port, on a piece of top-cell met2 exactly over that track, so that the benches and a planted
+fault can probe v(xdrv.g1).
+
+### Wire sizing
+
+out and vddh carry the driver's largest DC current, 17 mA (bias code 7 with full modulation). The
+widths and via counts come from the kit's average DC current densities (SKY130 technology LEF for
+sky130_fd_sc_hd, nominal corner, DCCURRENTDENSITY AVERAGE of each layer), which hold at Tj = 90 C.
+They are in weal/kits/sky130.toml, and the writer stops with an error where a drawn width or via
+count falls short.
+
+| Layer | Iavg max at 90 C |
+|---|---|
+| met1, met2 | 2.8 mA/um |
+| met3, met4 | 6.8 mA/um |
+| met5 | 10.17 mA/um |
+| mcon | 0.36 mA a cut |
+| via | 0.29 mA a cut |
+| via2, via3 | 0.48 mA a cut |
+| via4 | 2.49 mA a cut |
+
+The hot corners run at 125 C, above the table's 90 C, and the LEF gives no figure there. We draw
+every wire of out, vddh and the buffer's supplies for twice its current (hot_margin in
+weal/targets.toml), so out and vddh are sized for 34 mA. The margin is our own choice, not a kit
+rule. Cuts are counted as Magic's squares-grid cuts a drawn via (sky130A Magic technology file,
+cifoutput), one fewer on each side where the grid may fall badly.
+
+| Wire | Drawn | Needed |
+|---|---|---|
+| vddh, ldd_lfd's band and the stub to the edge (met4) | 5.00 um | 5.00 um |
+| out, ldd_lfd's band up to met5 (via4) | 322 cuts | 14 |
+| out port (met5) | 259 um | 3.35 um |
+| vddl and vss strips (met4), each | 4.57 um | 4.57 um |
+| vddl strip down to the buffer's lanes (via3) | 160 cuts | 65 |
+| vss strip down to the buffer's lanes (via3) | 80 cuts | 65 |
+
+The vddh band inside ldd_lfd was 3.71 um high, which carries 25 mA, so the LFD writer now lifts its
+mirror array until the band meets the same rule (5 um). The buffer's supply current is the
+charge of each of its stage nodes once every two UI at VDDL's maximum (1.98 V, 1.25 GHz): 6.27 pF
+of nodes (d 3.51 pF and db 0.31 pF from the design, the inner nodes from the next stages' gate
+capacitance in the unit-device table) give 15.5 mA.
+
+Each device of the buffer reaches its supply through one 0.4 um met3 lane of the logic bank, and
+the lanes of the largest stages carry more than the rules allow: a lane of i4's pull-downs carries
+2.9 mA (5.8 mA with the margin) against 2.72 mA for its met3 and 2.4 to 4.8 mA for its via3s. The
+placement file lists every lane with its current and capacity. This is open until the bank can
+give a large device more than one supply lane.
+
+### Data trunks
+
+The d and db strips are sized for their wiring delay: the Elmore delay from the centre of the
+buffer's lanes of the net to each block's port must stay within 0.01 UI (4 ps), a fifth of
+0.05 UI. The sheet resistances and capacitances are those of the same LEF (RESISTANCE RPERSQ,
+CAPACITANCE CPERSQDIST and EDGECAPACITANCE): met3 and met4 0.047 ohm/sq, via3 3.41 ohm a cut.
+Towards ldd_lfd the path is the strip, a 4 um riser, the via3 row under ldd_lfd's 0.4 um track end
+and the stub, into ldd_lfd's gates on d (2.05 pF, the kick NANDs and steering devices).
+Towards ldd_hfd it is the strip and the 0.4 um riser under ldd_hfd's port, into the rest of the
+design's C_d (1.46 pF, which also holds the whole wiring estimate).
+
+| Net | Strip | To ldd_lfd | To ldd_hfd |
+|---|---|---|---|
+| d | 10.25 um | 3.98 ps | 1.78 ps |
+| db | 2.0 um | 1.09 ps | 1.80 ps |
+
+Per 10 um of met4, d's strip from the buffer to the channel is about 1 ohm, and 1 ohm into ldd_lfd's
+2.05 pF is 2 ps. These figures stop at each block's port. Inside the blocks d runs on narrow
+tracks: in ldd_lfd on a 0.4 um met4 track along its tiles (about 30 ohm end to end), in ldd_hfd
+on a 0.4 um met2 track along the P1 and P2 units (about 70 ohm). Spread over their gates, a hand
+estimate gives some 30 ps in each, well past 0.05 UI. The front-end and dc benches extract
+capacitance only, so they don't see it.
+
+### Area and checks
+
+`signoff run signoff/ldd_sky130.toml --only drc,lvs` passed DRC and LVS for all four cells
+(ldd_lfd_slice, ldd_hfd, ldd_lfd and ldd_sky130) on the build of 406ceb1, and gave
+ldd_sky130.area_um2 = 91,962 um2 (617.4 by 148.8 um). The stretch row allows 40,000 um2, which the
+two blocks alone (ldd_hfd 36,137 um2, ldd_lfd 29,793 um2) already exceed. The buffer's row under
+the blocks takes about 23,000 um2 of it, most of it empty under ldd_hfd. `make checks` still
+passes on ldd_lfd's guard rings.
