@@ -1,21 +1,15 @@
-"""Magic layout of the SKY130 driver ldd_sky130: ldd_lfd and ldd_hfd side by side under one out band, the
-input buffer ldd_inbuf under ldd_lfd, and the supplies and the data trunks on met4 over the buffer.
-
-The blocks are placed from their built .mag files. ldd_lfd's ports are met4 track ends at its left edge,
-which met3 risers in a channel to its left take down to the trunks or to the bottom edge. ldd_hfd's ports
-are met3 risers at its bottom edge, which run on down in the same way.
-"""
+"""Magic layout of the SKY130 driver: the built ldd_lfd and ldd_hfd under one out band, the input buffer below."""
 
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from weal import ROOT, characterize, equations, kit as kits, netlist
+from weal import characterize, equations, kit as kits, netlist
 from weal.design import Device
 from weal.errors import WealError
 from weal.layout import wiring
-from weal.layout.common import (GRID, RISER, THIN_N, THIN_P, VIA2, VIA3, Drawing, Rect, build_cell, load_design,
-                                read_mag)
+from weal.layout.common import (GRID, RISER, THIN_N, THIN_P, VIA2, VIA3, Drawing, Rect, build_cell, layout_script,
+                                load_design, read_mag)
 from weal.layout.hfd import (GROUND, SUPPLY, TRACK_SPACE, Logic, band_height, check_device, draw_lanes,
                              track_rects)
 from weal.layout.router import assign_tracks
@@ -695,8 +689,6 @@ class Top:
                 **self.figures}
 
     def script(self, keys):
-        from weal.layout.common import layout_script
-
         drawings = [(BUFFER, self.buffer.drawing), (CELL, self.drawing)]
         return layout_script(self.cells, keys, drawings, self.source, PORT_KIND, default_kind=("input", "signal"),
                              paths=[self.mag_folder])
