@@ -173,8 +173,8 @@ capacitance only, so they don't see it.
 
 ### Area and checks
 
-`signoff run signoff/ldd_sky130.toml --only drc,lvs` passed DRC and LVS for all four cells
-(ldd_lfd_slice, ldd_hfd, ldd_lfd and ldd_sky130) on the build of 406ceb1, and gave
+`signoff run signoff/ldd_sky130.toml --only drc,lvs,lef,rebuilt` on bf596cd passed DRC, LVS and
+the LEF check for all four cells (ldd_lfd_slice, ldd_hfd, ldd_lfd and ldd_sky130), and gave
 ldd_sky130.area_um2 = 91,962 um2 (617.4 by 148.8 um). The stretch row allows 40,000 um2, which the
 two blocks alone (ldd_hfd 36,137 um2, ldd_lfd 29,793 um2) already exceed. The buffer's row under
 the blocks takes about 23,000 um2 of it, most of it empty under ldd_hfd. `make checks` still
