@@ -133,8 +133,8 @@ cifoutput), one fewer on each side where the grid may fall badly.
 | out, ldd_lfd's band up to met5 (via4) | 322 cuts | 14 |
 | out port (met5) | 259 um | 3.35 um |
 | vddl and vss strips (met4), each | 4.57 um | 4.57 um |
-| vddl strip down to the buffer's lanes (via3) | 160 cuts | 65 |
-| vss strip down to the buffer's lanes (via3) | 80 cuts | 65 |
+| vddl strip down to the buffer's lanes (via3) | 180 cuts | 65 |
+| vss strip down to the buffer's lanes (via3) | 100 cuts | 65 |
 
 The vddh band inside ldd_lfd was 3.71 um high, which carries 25 mA, so the LFD writer now lifts its
 mirror array until the band meets the same rule (5 um). The buffer's supply current is the
@@ -143,9 +143,9 @@ of nodes (d 3.51 pF and db 0.31 pF from the design, the inner nodes from the nex
 capacitance in the unit-device table) give 15.5 mA.
 
 Each device of the buffer reaches its supply through one 0.4 um met3 lane of the logic bank, and
-the lanes of the largest stages carry more than the rules allow: a lane of i4's pull-downs carries
-2.9 mA (5.8 mA with the margin) against 2.72 mA for its met3 and 2.4 to 4.8 mA for its via3s. The
-placement file lists every lane with its current and capacity. This is open until the bank can
+the lanes of the largest stages carry more than the rules allow: 7 of the 28 supply lanes are
+short, the worst with 4.8 mA (9.6 mA with the margin) against 2.72 mA for its met3. The placement
+file (build/layout/ldd_sky130.place.json) lists every lane with its current and capacity. This is open until the bank can
 give a large device more than one supply lane.
 
 ### Data trunks
