@@ -66,15 +66,14 @@ def command_explain(arguments):
         print(f"x{entry['name']:5} {entry['model'].removeprefix('sky130_fd_pr__'):18} w={entry['w']:<7g} l={entry['l']:<5g} "
               f"nf={entry.get('nf', 1):<3} count={entry['count']:<2} from {entry['sized_by']}")
     share = equations.load_targets()["inbuf"]
-    print(f"\n# input buffer per corner: d's 10 to 90 % edge (at most {share['edge_ui']} UI) and the time between "
-          f"the two chains' mid-VDDL crossings before the cross-coupled pair pulls them together (the tran bench "
-          f"holds the crossings of d and db to {share['skew_ui']} UI), the worse data edge of each")
-    print(f"{'corner':8} {'edge UI':>7} {'edge ps':>7} {'skew UI':>7} {'skew ps':>7}")
+    print(f"\n# input buffer per corner: d's 10 to 90 % edge (at most {share['edge_ui']} UI), the time between "
+          f"the mid-VDDL crossings of d and db (at most {share['skew_ui']} UI) and din to d, the worse data edge of each")
+    print(f"{'corner':8} {'edge UI':>7} {'edge ps':>7} {'skew UI':>7} {'skew ps':>7} {'delay UI':>8}")
     ui_ps = 1e3 / kit["bit_rate_gbps"]
     for name, entry in point["inbuf"]["prediction"].items():
         print(f"{name:8} {entry['edge_ui']:7.3f} {entry['edge_ui'] * ui_ps:7.1f} {entry['skew_ui']:7.3f} "
-              f"{entry['skew_ui'] * ui_ps:7.1f}")
-    print("\n# ldd_inbuf: din -> i1 -> i2 -> i3 -> i4 = d, i1 -> j2 -> j3 = db, k1 (d to db) and k2 (db to d) cross-coupled")
+              f"{entry['skew_ui'] * ui_ps:7.1f} {entry['delay_ui']:8.3f}")
+    print("\n# ldd_inbuf: din -> t0 (pass gate) -> i1 -> i2 -> i3 -> i4 = d, din -> j0 -> j1 -> j2 -> j3 -> j4 = db")
     for entry in size.inbuf_devices(kit, point):
         print(f"x{entry['name']:5} {entry['model'].removeprefix('sky130_fd_pr__'):18} w={entry['w']:<7g} l={entry['l']:<5g} "
               f"nf={entry.get('nf', 1):<3} count={entry['count']:<2} from {entry['sized_by']}")

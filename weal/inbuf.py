@@ -4,10 +4,10 @@ import math
 
 from weal.errors import WealError
 
-# stage names of the two chains: din -> i1 -> i2 -> i3 -> i4 = d, and i1 -> j2 -> j3 = db; k1 and k2
-# are the cross-coupled pair between d and db
-D_CHAIN = ("i1", "i2", "i3", "i4")
-DB_CHAIN = ("j2", "j3")
+# stage names of the two chains: din -> t0 (pass gate) -> i1 -> i2 -> i3 -> i4 = d, and
+# din -> j0 -> j1 -> j2 -> j3 -> j4 = db
+D_CHAIN = ("t0", "i1", "i2", "i3", "i4")
+DB_CHAIN = ("j0", "j1", "j2", "j3", "j4")
 # ln 9 for the 10 to 90 % time of a single pole, ln 2 for its half-way point
 EDGE_FACTOR = math.log(9)
 HALF = math.log(2)
@@ -70,9 +70,15 @@ def chain_times(stages, loads_ff, cgg, r_n, r_p, rising_out, self_share, slew_sh
 
 
 def size(kit, tables, targets, corners, point, record):
-    """Stage widths of both chains and the predicted edge and skew at every corner."""
+    """Stage widths of both chains and the predicted edge and skew at every corner.
+
+    d's chain is a pass gate t0 and four inverters i1 to i4; db's chain is an inverter j0 and four
+    inverters j1 to j4, each j stage the i stage scaled by C_db / C_d. Every stage of db's chain then
+    has its d counterpart's load per width and sense order, so the two chains part only by t0 against j0.
+    """
     inbuf = targets["inbuf"]
-    thin_l = kit["geometry"]["thin_l"]
+    geometry = kit["geometry"]
+    thin_l = geometry["thin_l"]
     ui = 1e-9 / kit["bit_rate_gbps"]
     typical = next(corner for corner in corners if corner.process == "tt")
     self_share, slew_share = inbuf["self_share"], inbuf["slew_share"]
@@ -81,6 +87,7 @@ def size(kit, tables, targets, corners, point, record):
     record.add("inbuf_c_d", c_d, "fF", "C_d = slices (W_nand,p C_gg,p + W_nand,n C_gg,n) + slices C_steer + 14 HFD units' "
                "NAND and NOR data gates + wiring", **terms)
     record.add("inbuf_c_db", c_db, "fF", "C_db = slices C_steer + the delay line's first stage + wiring")
+    scale = c_db / c_d
 
     # last stage of d: the 10 to 90 % edge on C_d within edge_ui of a UI at the weakest corner
     ratio = inbuf["switch_ratio"]
@@ -90,90 +97,85 @@ def size(kit, tables, targets, corners, point, record):
            for corner in corners}
     worst_n, worst_p = max(r_n.values()), max(r_p.values())
     t_edge = inbuf["edge_ui"] * ui
-    # the first stage is the delay line's, so din loads the source upstream as one logic gate does
-    stage = kit["geometry"]["delay_stage"]
-    first = {"wn": stage["wn"], "wp": stage["wp"]}
 
-    def last_stage(load_ff):
-        # the stage's own drain load is self_share of its input, so W_n and W_p are solved together
-        k_n = EDGE_FACTOR * worst_n * 1e-15 / t_edge
-        k_p = EDGE_FACTOR * worst_p * 1e-15 / t_edge
-        share = 1 - self_share * (k_n * cgg[0] + k_p * cgg[1])
-        if share <= 0:
-            raise WealError("the input buffer's own drain load alone exceeds the edge budget")
-        total = load_ff / share
-        return {"wn": _round_up(k_n * total), "wp": _round_up(k_p * total)}
-
-    i4 = last_stage(c_d)
+    k_n = EDGE_FACTOR * worst_n * 1e-15 / t_edge
+    k_p = EDGE_FACTOR * worst_p * 1e-15 / t_edge
+    # the stage's own drain load is self_share of its input, so W_n and W_p are solved together
+    share = 1 - self_share * (k_n * cgg[0] + k_p * cgg[1])
+    if share <= 0:
+        raise WealError("the input buffer's own drain load alone exceeds the edge budget")
+    total = c_d / share
+    i4 = {"wn": _round_up(k_n * total), "wp": _round_up(k_p * total)}
     record.add("inbuf_i4", i4["wp"], "um", "W = ln 9 R_sw (C_d + C_self) / t_edge, R_sw = switch_ratio R_on, "
                "C_self = self_share C_in: d's 10 to 90 % edge within edge_ui of a UI at the weakest corner (W_n alike)",
                W_n=i4["wn"], R_sw_p=round(worst_p, 1), R_sw_n=round(worst_n, 1), switch_ratio=ratio,
                t_edge_ps=round(t_edge * 1e12, 1), C_d_fF=round(c_d, 1))
-    taper = (stage_input(i4, cgg) / stage_input(first, cgg)) ** (1 / 3)
-    i2 = {"wn": _round_up(first["wn"] * taper), "wp": _round_up(first["wp"] * taper)}
-    i3 = {"wn": _round_up(first["wn"] * taper ** 2), "wp": _round_up(first["wp"] * taper ** 2)}
-    record.add("inbuf_taper", taper, "", "f = (C_in,i4 / C_in,i1)^(1/3), equal taper from i1 to i4",
-               C_in_i1_fF=round(stage_input(first, cgg), 1), C_in_i4_fF=round(stage_input(i4, cgg), 1))
 
-    # db: its last stage for the same edge on C_db, the stage before it slowed to match d's delay
-    j3 = last_stage(c_db)
+    # first stage: large enough that its db copy is still a drawable device
+    # Every stage takes i4's ratio of PMOS to NMOS width, which equals R_p / R_n, so each rises as
+    # fast as it falls and the two chains, whose senses alternate in opposite order, stay together.
+    stage = geometry["delay_stage"]
+    least = geometry["finger_w_min"] / 2
+    beta = i4["wp"] / i4["wn"]
+    grow = max(1.0, least / (scale * stage["wn"]))
+    i1 = {"wn": _round_up(stage["wn"] * grow), "wp": _round_up(stage["wn"] * grow * beta)}
+    taper = (stage_input(i4, cgg) / stage_input(i1, cgg)) ** (1 / 3)
+    i2 = {"wn": _round_up(i1["wn"] * taper), "wp": _round_up(i1["wp"] * taper)}
+    i3 = {"wn": _round_up(i1["wn"] * taper ** 2), "wp": _round_up(i1["wp"] * taper ** 2)}
+    record.add("inbuf_taper", taper, "", "f = (C_in,i4 / C_in,i1)^(1/3), equal taper from i1 to i4; i1 is the delay "
+               "line's stage grown until its db copy is at least half the narrowest finger",
+               i1_wn=i1["wn"], i1_wp=i1["wp"], C_in_i4_fF=round(stage_input(i4, cgg), 1))
 
-    def n1_edge(name, rising):
-        # n1 falls when din rises; i1 drives i2 and j2 (j2 counted at i1's own size)
-        load = stage_input(i2, cgg) + stage_input(first, cgg)
-        return chain_times([first], [load], cgg, r_n[name], r_p[name], not rising, self_share, slew_share)[1]
+    def scaled(sizes):
+        return {key: _round_up(max(least, value * scale), 0.01) for key, value in sizes.items()}
 
-    def d_times(name, rising):
-        chain = [i2, i3, i4]
-        chain_loads = [stage_input(i3, cgg), stage_input(i4, cgg), c_d]
-        return chain_times(chain, chain_loads, cgg, r_n[name], r_p[name], rising, self_share, slew_share,
-                           n1_edge(name, rising))
+    j1, j2, j3, j4 = (scaled(sizes) for sizes in (i1, i2, i3, i4))
+    record.add("inbuf_scale", scale, "", "s = C_db / C_d, db's stages j1 to j4 are i1 to i4 times s")
 
-    def db_times(name, rising, j2):
-        return chain_times([j2, j3], [stage_input(j3, cgg), c_db], cgg, r_n[name], r_p[name], not rising, self_share,
-                           slew_share, n1_edge(name, rising))
+    # t0 passes din to i1 with both devices on; j0 inverts din into j1 and is sized to match it. Three
+    # times s W_t0, not two for the pass gate's two devices in parallel, because on the schematic two
+    # left db up to 37 ps behind d and three up to 34 ps over the seven corners
+    t0 = dict(i1)
+    j0 = {key: _round_up(max(least, 3 * value * scale), 0.01) for key, value in t0.items()}
+    record.add("inbuf_j0", j0["wp"], "um", "W_j0 = 3 s W_t0, the inverter that opens db's chain against d's pass gate",
+               W_n=j0["wn"], t0_wn=t0["wn"], t0_wp=t0["wp"])
 
-    # j2's pull-up times db's falling edge (d rising) and its pull-down db's rising edge, so each
-    # side is matched to d's delay on its own
-    j2 = {}
-    for rising, side, base in ((True, "wp", first["wp"]), (False, "wn", first["wn"])):
-        targets_s = {corner.name: d_times(corner.name, rising)[0] for corner in corners}
-        best = None
-        for step in range(1, 800):
-            width = _round_up(base * step * 0.025)
-            trial = dict({"wn": first["wn"], "wp": first["wp"]}, **j2, **{side: width})
-            skew = max(abs(db_times(name, rising, trial)[0] - target) for name, target in targets_s.items())
-            if best is None or skew < best[0]:
-                best = (skew, width)
-        j2[side] = max(best[1], kit["geometry"]["finger_w_min"] / 2)
-    best = (max(abs(db_times(corner.name, rising, j2)[0] - d_times(corner.name, rising)[0])
-                for rising in (True, False) for corner in corners),)
-    record.add("inbuf_j2", j2["wp"], "um", "W of db's first stage, chosen so that i1 -> j2 -> j3 takes as long as "
-               "i1 -> i2 -> i3 -> i4: W_p for d's rising edge and W_n for its falling edge, each the least worst "
-               "difference over the corners", W_n=j2["wn"],
-               skew_ps=round(best[0] * 1e12, 2))
-    record.add("inbuf_j3", j3["wp"], "um", "W = ln 9 R_sw (C_db + C_self) / t_edge, db's edge as d's",
-               W_n=j3["wn"], C_db_fF=round(c_db, 1))
+    def first_delay(name, rising, d_side):
+        # d_side: the pass gate t0 into i1; else the inverter j0 into j1
+        if d_side:
+            resistance = 1 / (t0["wn"] / r_n[name] + t0["wp"] / r_p[name])
+            load = stage_input(i1, cgg) + self_share * stage_input(t0, cgg) / 2
+            return HALF * resistance * load * 1e-15, EDGE_FACTOR * resistance * load * 1e-15
+        # j0 pulls down when din rises
+        return chain_times([j0], [stage_input(j1, cgg)], cgg, r_n[name], r_p[name], not rising, self_share, slew_share)
+
+    def times(name, rising, d_side):
+        delay, edge = first_delay(name, rising, d_side)
+        if d_side:
+            chain, chain_loads, out_rising = [i1, i2, i3, i4], [stage_input(i2, cgg), stage_input(i3, cgg),
+                                                                 stage_input(i4, cgg), c_d], rising
+        else:
+            chain, chain_loads, out_rising = [j1, j2, j3, j4], [stage_input(j2, cgg), stage_input(j3, cgg),
+                                                                 stage_input(j4, cgg), c_db], not rising
+        rest, last = chain_times(chain, chain_loads, cgg, r_n[name], r_p[name], out_rising, self_share, slew_share,
+                                 edge)
+        return delay + rest, last
 
     prediction = {}
     for corner in corners:
         name = corner.name
-        edges, skews = [], []
+        edges, skews, delays = [], [], []
         for rising in (True, False):
-            delay_d, edge_d = d_times(name, rising)
-            delay_db, _ = db_times(name, rising, j2)
+            delay_d, edge_d = times(name, rising, True)
+            delay_db, _ = times(name, rising, False)
             edges.append(edge_d / ui)
             skews.append(abs(delay_db - delay_d) / ui)
-        prediction[name] = dict(edge_ui=max(edges), skew_ui=max(skews))
-    for limit in ("edge_ui",):
+            delays.append(delay_d / ui)
+        prediction[name] = dict(edge_ui=max(edges), skew_ui=max(skews), delay_ui=max(delays))
+    for limit in ("edge_ui", "skew_ui"):
         worst = max(entry[limit] for entry in prediction.values())
         if worst > inbuf[limit] * 1.001:
             raise WealError(f"the input buffer's predicted {limit} is {worst:.3f} UI, over {inbuf[limit]} UI")
 
-    # a cross-coupled pair between d and db holds each at its old level until the other moves, which
-    # pulls the crossings together where the two chains' delays part over the corners
-    pair = {"wn": _round_up(inbuf["pair_share"] * j3["wn"]), "wp": _round_up(inbuf["pair_share"] * j3["wp"])}
-    record.add("inbuf_pair", pair["wp"], "um", "W = pair_share W_j3, the cross-coupled inverters between d and db",
-               W_n=pair["wn"], pair_share=inbuf["pair_share"])
-    stages = {"i1": first, "i2": i2, "i3": i3, "i4": i4, "j2": j2, "j3": j3, "k1": pair, "k2": dict(pair)}
+    stages = {"t0": t0, "i1": i1, "i2": i2, "i3": i3, "i4": i4, "j0": j0, "j1": j1, "j2": j2, "j3": j3, "j4": j4}
     return dict(stages=stages, c_d=c_d, c_db=c_db, prediction=prediction)

@@ -166,8 +166,8 @@ def lfd_devices(kit, point):
 
 # the widest stages are drawn as several devices of at most this many fingers each
 INBUF_FINGERS = 20
-INBUF_NETS = {"i1": ("din", "n1"), "i2": ("n1", "n2"), "i3": ("n2", "n3"), "i4": ("n3", "d"),
-              "j2": ("n1", "m2"), "j3": ("m2", "db"), "k1": ("d", "db"), "k2": ("db", "d")}
+INBUF_NETS = {"t0": ("din", "x0"), "i1": ("x0", "n1"), "i2": ("n1", "n2"), "i3": ("n2", "n3"), "i4": ("n3", "d"),
+              "j0": ("din", "y0"), "j1": ("y0", "m1"), "j2": ("m1", "m2"), "j3": ("m2", "m3"), "j4": ("m3", "db")}
 
 
 def inbuf_devices(kit, point):
@@ -181,10 +181,16 @@ def inbuf_devices(kit, point):
             fingers = max(1, math.ceil(width / geometry["finger_w_max"] - 1e-9))
             parts = math.ceil(fingers / INBUF_FINGERS)
             per_part = math.ceil(fingers / parts)
-            finger = max(geometry["finger_w_min"], round(width / (parts * per_part), 2))
-            entries.append(dict(name=f"{stage}{side}", role=f"stage {stage}, {'pull-down' if side == 'n' else 'pull-up'}",
-                                model=model, l=geometry["thin_l"], count=parts, sized_by=f"inbuf_{stage}",
-                                nets=dict(d=drain, g=source, s=rail, b=rail), w=round(per_part * finger, 2), nf=per_part))
+            finger = round(width / (parts * per_part), 2)
+            if stage == "t0":
+                # the pass gate: both devices always on, din on one side and x0 on the other
+                gate = "vddl" if side == "n" else "vss"
+                nets, role = dict(d=drain, g=gate, s=source, b=rail), f"pass gate t0, {'NMOS' if side == 'n' else 'PMOS'}"
+            else:
+                nets = dict(d=drain, g=source, s=rail, b=rail)
+                role = f"stage {stage}, {'pull-down' if side == 'n' else 'pull-up'}"
+            entries.append(dict(name=f"{stage}{side}", role=role, model=model, l=geometry["thin_l"], count=parts,
+                                sized_by=f"inbuf_{stage}", nets=nets, w=round(per_part * finger, 2), nf=per_part))
     return entries
 
 

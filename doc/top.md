@@ -29,11 +29,12 @@ P1 and P2 units, and the delay line of the S group.
 g1, the gate of slice 1, is a port of ldd_lfd and a labelled net of the top cell, so the benches
 probe the Cm gate swing there on the extracted driver, with or without a planted fault.
 
-The buffer is a tapered chain of thin inverters: din, i1, i2, i3 and i4 give d, and i1's output
-feeds a second chain j2 and j3 that gives db. A cross-coupled pair (k1 from d to db, k2 from db to
-d) holds each net at its old level until the other moves. The widest stages are split into
-devices of at most 20 fingers, repeated in the netlist, so the layout draws each as one generated
-device.
+The buffer has two chains of thin inverters from din. d's chain opens with a pass gate t0 (both
+devices always on) and has four tapered inverters i1 to i4. db's chain opens with an inverter j0
+and has four inverters j1 to j4, each a copy of its i stage scaled by C_db / C_d. Every stage of
+db's chain then sees its d counterpart's load per width, so the two chains keep together at every
+corner, and they part only by the pass gate against j0. The widest stages are split into devices
+of at most 20 fingers, repeated in the netlist, so the layout draws each as one generated device.
 
 ## Sizing
 
@@ -51,22 +52,31 @@ device.
    2.3 times the table's R_on. R_on is taken at small V_DS, and an edge sweeps the whole swing;
    the factor 2.3 is the ratio of d's edge in ngspice on the schematic at tt to the prediction
    with R_on alone.
-3. i1 is one delay-line stage, so din loads its source as one logic gate does. i2 and i3 taper
-   equally from i1 to i4.
-4. j3 gives db the same edge on C_db. j2's PMOS is chosen so that db falls when d rises, and its
-   NMOS so that db rises when d falls, each with the least worst difference over the corners on a
-   single-pole model with a share of the input edge added to each stage's delay.
-5. The cross-coupled pair is 0.3 of j3. On the schematic at tt, without it db fell 43 ps (0.11 UI)
-   before d rose, where the model had the two chains within 5 ps; with it the crossings came within
-   10 to 19 ps at tt and ss_hot. At 0.6 the falling edge parted again.
+3. Every stage takes i4's ratio of PMOS to NMOS width (3.4, which is R_p / R_n), so each stage rises
+   as fast as it falls. The senses of the two chains alternate in opposite order, and stages that
+   were faster one way than the other would part the chains.
+4. i1 is the delay line's stage, grown until its copy j1 is still half the narrowest finger, and
+   i2 and i3 taper equally from i1 to i4. t0 has i1's widths, and j0 is three times j1's scale of
+   t0. Two times, for the pass gate's two devices in parallel, left db up to 37 ps behind d on the
+   schematic over the seven corners, three up to 34 ps.
+5. WEAL prints per corner d's predicted edge, the skew of the two chains on a single-pole model with
+   a share of each input's edge added to a stage's delay, and the delay from din to d.
+
+A first buffer took db from the second stage of d's chain through two stages of its own, with the
+second stage's width chosen on the model so that both chains took as long. At tt on the schematic
+db fell 43 ps before d rose, and at ss_cold the slow first stages could not follow the toggling
+preamble, so d's delay changed from edge to edge by up to 0.33 UI. The matched chains have the same
+delay on every edge of the pattern (within 1 ps at tt, 6 ps at ss_cold, in ngspice on the schematic
+with the design's C_d and C_db as loads).
 
 The edge target is the one the HFD was matched with: the front-end benches drove d and db from
 ideal sources with a 40 ps ramp (0.08 UI from 10 to 90 %). An edge of 0.1 UI at the weakest corner
 asked for a last stage of 4.7 mm, whose own drain capacitance was most of its load, so the target
 is 0.15 UI there, 0.11 UI at tt. The HFD and the LFD take their data from the same node, so they
-switch at the same instant as long as d reaches every load with the same edge. The tran bench holds
-d's edge to 0.15 UI (row buffer_edge) and the crossings of d and db to 0.05 UI (row buffer_skew) at
-every corner.
+switch at the same instant as long as d reaches every load with the same edge. db turns only the
+steering pairs' dump devices and the S group's delay line, and a pair whose two gates part by a
+tenth of a UI is only briefly both on or both off. The tran bench holds d's edge to 0.15 UI (row
+buffer_edge) and the crossings of d and db to 0.1 UI (row buffer_skew) at every corner.
 
 The HFD is sized again for the top cell. Its flat-step equation now takes the capacitance that the
 extracted ldd_lfd puts on out, 2.73 pF at tt with data high (the dc bench at WEAL's predicted
