@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 NETLISTS := $(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/netlists/ldd_hfd.spice $(REBUILT)/netlists/ldd_lfd.spice \
 	$(REBUILT)/netlists/ldd_sky130.spice \
-	$(addprefix $(REBUILT)/benches/sky130/,slice.spice front.spice tran_low.spice front_ac.spice codes.spice dc.spice)
+	$(addprefix $(REBUILT)/benches/sky130/,slice.spice tran.spice tran_low.spice front_ac.spice codes.spice dc.spice)
 GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml $(NETLISTS)
 LAYOUT := build/mag/ldd_lfd_slice.mag build/mag/ldd_hfd.mag build/mag/ldd_lfd.mag build/mag/ldd_sky130.mag
 MERGED := build/merged/ldd_lfd_slice.spice build/merged/ldd_hfd.spice build/merged/ldd_lfd.spice \

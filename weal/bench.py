@@ -46,6 +46,13 @@ FRONT_SECTIONS = (
 )
 
 
+# the driver's transients on this pattern, each with its mod code, and the file their decks write
+TRAN_MOD = {"tran": 7, "tran_low": 1}
+TRAN_FILE = "tran.txt"
+# the VCSEL's light: the junction diode's current, without the charge of C_j
+JUNCTION = "i(v.xload.vlight)"
+
+
 def front_bits():
     return PREAMBLE + [1] * RUN + [0] * RUN + [1] * RUN + prbs7()
 

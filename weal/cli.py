@@ -91,9 +91,9 @@ def command_netlist(arguments):
              "netlists/ldd_hfd.spice": netlist.render_hfd(arguments.kit, design_path),
              "netlists/ldd_lfd.spice": netlist.render_lfd(design_path),
              "netlists/ldd_sky130.spice": netlist.render_top(arguments.kit, design_path),
-             f"benches/{arguments.kit}/front.spice": netlist.render_front_bench(arguments.kit, design_path),
-             f"benches/{arguments.kit}/tran_low.spice": netlist.render_front_bench(
-                 arguments.kit, design_path, codes=netlist.LOWEST_CODES, mod=1, title="Lowest-code bench"),
+             f"benches/{arguments.kit}/tran.spice": netlist.render_tran_bench(arguments.kit, design_path),
+             f"benches/{arguments.kit}/tran_low.spice": netlist.render_tran_bench(arguments.kit, design_path,
+                                                                                 "tran_low"),
              f"benches/{arguments.kit}/front_ac.spice": netlist.render_front_ac_bench(arguments.kit, design_path),
              f"benches/{arguments.kit}/codes.spice": netlist.render_codes_bench(arguments.kit, design_path),
              f"benches/{arguments.kit}/dc.spice": netlist.render_dc_bench(arguments.kit, design_path)}

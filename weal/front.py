@@ -1,20 +1,19 @@
-"""Figures of the driver's front-end benches (front, front_ac and codes), the post scripts of their signoff runs.
+"""Figures of the driver's transients (tran, tran_low and codes) and of front_ac, the post scripts of their signoff runs.
 
 Each deck writes one file in its run folder by wrdata with wr_singlescale and wr_vecnames set, so
 the first line names the vectors. The scale comes first, the other vectors in any order.
 
 | Bench | File | Vectors |
 |---|---|---|
-| front | front_tran.txt | time, i(v.xload.vlight), v(out), i(vvddl), i(vvddh), v(NODE) of every node other than ground that xhfd (ldd_hfd) or x1 (ldd_lfd_slice) connects to in run.sp, and v(xhfd.NET) and v(x1.NET) of every other net of theirs in cells.spice |
+| tran, tran_low | tran.txt | time, i(v.xload.vlight), i(vload), v(load), i(vvddl), i(vvddh), v(vddl), v(vddh), and the vector of every net that a device of xdrv (ldd_sky130) touches: v(NODE) for a port on bench node NODE, v(xdrv.NET) for a net of the top cell and v(xdrv.CALL.NET) for a net inside one of its calls, v(xdrv.d), v(xdrv.db) and v(xdrv.g1) among them |
 | front_ac | front_ac.txt | frequency, real(i(v.xload.vlight)), imag(i(v.xload.vlight)), real(i(vinj)), imag(i(vinj)) |
 | codes | codes_tran.txt | time, i(v.xload.vlight) |
 
-The front deck runs bench.front_bits() and the codes deck bench.code_bits(), bit k starting at
-k UI, and the codes change as bench.code_levels() gives them. The AC deck holds the data high and
-injects its AC current into out through the 0 V source vinj. Complex vectors are written through
-real() and imag() because wrdata gives both columns of a complex vector the same name. A net of a
-subckt called inside ldd_hfd that is not one of its ports is v(xhfd.CALL.NET), and the unit's nets
-are all ports, so the schematic needs none of these. No figure here reads i(vvddl) or i(vvddh).
+The transients run bench.front_bits() and the codes deck bench.code_bits(), bit k starting at
+k UI, and the codes change as bench.code_levels() gives them. vload is the ammeter in series with
+the VCSEL model, whose input is load. The AC deck holds the data high and injects its AC current
+into out through the 0 V source vinj. Complex vectors are written through real() and imag()
+because wrdata gives both columns of a complex vector the same name.
 
 The step that a P2 or S bit adds is the charge that its segment's junction current carries over the
 reference segment's through the ones. Each is compared with its group's mean step per unit (a
@@ -34,11 +33,18 @@ import numpy as np
 from weal import bench, predict, stress
 from weal import kit as kits
 from weal.errors import WealError
-from weal.measure import Memo, column, print_figures, read_table, read_transient
+from weal.measure import Memo, column, gate_steps, print_figures, read_table, read_transient
 
 PHASE_STEPS = 50
-JUNCTION = "i(v.xload.vlight)"
-PROBES = (("xhfd", "ldd_hfd"), ("x1", "ldd_lfd_slice"))
+JUNCTION = bench.JUNCTION
+PROBES = (("xdrv", "ldd_sky130"),)
+DATA = "v(xdrv.d)"
+DATA_BAR = "v(xdrv.db)"
+GATE = "v(xdrv.g1)"
+SUPPLY_L = "v(vddl)"
+SUPPLIES = (("v(vddl)", "i(vvddl)"), ("v(vddh)", "i(vvddh)"))
+LOAD_V = "v(load)"
+LOAD_I = "i(vload)"
 RUNS = ("ones", "zeros", "ones_after_zeros")
 EDGES = {"rise": ("ones", "ones_after_zeros"), "fall": ("zeros", "prbs7")}
 
@@ -53,6 +59,10 @@ TAPS = 4
 # taken as dead, so that noise is never divided into bit ratios.
 LEAST_STEP = 0.01
 GRID_STEPS_PER_UI = 800
+
+# A window may reach the transient's last point, which ngspice sets at the deck's stop time, within
+# the rounding of the printed number.
+SLACK = 1e-15
 
 # figures printed for comparison only, which a corner without a prediction leaves out
 COMPARISON = ("droop_pred_pct",)
@@ -110,9 +120,9 @@ class Run(Memo):
 
     def covers(self, start, stop):
         time = self.table["time"]
-        if start < time[0]:
+        if start < time[0] - SLACK:
             raise WealError(f"transient starts at {ns(time[0])}, after {ns(start)}")
-        if stop > time[-1]:
+        if stop > time[-1] + SLACK:
             raise WealError(f"transient ends at {ns(time[-1])}, before {ns(stop)}")
 
     def sample(self, name, times):
@@ -121,14 +131,15 @@ class Run(Memo):
         return np.interp(times, self.table["time"], self.vector(name))
 
 
-# front: transient of the whole front end on the driver's pattern
+# tran and tran_low: the driver's transient on its pattern
 
-class FrontRun(Run):
-    file_name = "front_tran.txt"
+class TranRun(Run):
+    file_name = bench.TRAN_FILE
 
-    def __init__(self, folder, kit, ui, corner=None):
+    def __init__(self, folder, kit, ui, corner=None, mod=bench.TRAN_MOD["tran"]):
         super().__init__(folder, kit, ui)
         self.corner = corner
+        self.mod = mod
         self.bits = bench.front_bits()
 
     def run_bits(self, name):
@@ -154,8 +165,8 @@ class FrontRun(Run):
     def centres(self, indices):
         return (np.asarray(indices, dtype=float) + self.phase[0]) * self.ui
 
-    def at(self, indices):
-        return self.sample(JUNCTION, self.centres(indices))
+    def at(self, indices, name=JUNCTION):
+        return self.sample(name, self.centres(indices))
 
     def settled(self, name):
         bit = int(self.run_bits(name)[-1])
@@ -176,7 +187,13 @@ class FrontRun(Run):
         return dict(high=high, low=low, imod=high - low, high_name=high_name, high_bit=high_bit, low_bit=low_bit,
                     spread=other - high)
 
-    # figures
+    def prbs7_window(self):
+        first, count = bench.front_section("prbs7")
+        start, stop = first * self.ui, (first + count) * self.ui
+        self.covers(start, stop)
+        return start, stop
+
+    # figures of the junction current
 
     def phase_ui(self):
         phase, opening = self.phase
@@ -231,9 +248,7 @@ class FrontRun(Run):
             first, _ = bench.front_section(name)
             if self.bits[first] != rising or self.bits[first - 1] == self.bits[first]:
                 raise WealError(f"pattern bit {first}, the start of {name}, is no {kind} of the data")
-            following = next((k for k in range(first + 1, len(self.bits)) if self.bits[k] != self.bits[first]),
-                             len(self.bits))
-            start, stop = first * self.ui, following * self.ui
+            start, stop = first * self.ui, self.next_edge(first) * self.ui
             self.covers(start, stop)
             order = (0.2, 0.8) if rising else (0.8, 0.2)
             found = []
@@ -252,6 +267,75 @@ class FrontRun(Run):
         note = (f"{kind}_ui is set by the edge into {name} at {ns(start)}, "
                 f"20 % at {ns(t20)} and 80 % at {ns(t80)}")
         return duration, note
+
+    def next_edge(self, bit):
+        """The next bit after bit where the data changes, or the end of the pattern."""
+        return next((k for k in range(bit + 1, len(self.bits)) if self.bits[k] != self.bits[bit]), len(self.bits))
+
+    # figures of the input buffer
+
+    def data_edges(self):
+        """(bit, rising, start, stop) of every data edge of the pattern, from the edge of din to the next one."""
+        edges = []
+        for bit in range(1, len(self.bits)):
+            if self.bits[bit] != self.bits[bit - 1]:
+                edges.append((bit, self.bits[bit] == 1, bit * self.ui, self.next_edge(bit) * self.ui))
+        self.covers(edges[0][2], edges[-1][3])
+        return edges
+
+    def rail(self, moment):
+        """VDDL at a moment of the run."""
+        level = float(self.sample(SUPPLY_L, [moment])[0])
+        if not level > 0:
+            raise WealError(f"{SUPPLY_L} is {level:.4g} V at {ns(moment)}, not positive")
+        return level
+
+    def buffer_edge_ui(self):
+        time, values = self.table["time"], self.vector(DATA)
+        worst = None
+        for bit, rising, start, stop in self.data_edges():
+            rail = self.rail(start)
+            found = []
+            for share in (0.1, 0.9) if rising else (0.9, 0.1):
+                moment = crossing(time, values, share * rail, found[-1] if found else start, stop, rising)
+                if moment is None:
+                    sense = "rise" if rising else "fall"
+                    raise WealError(f"{DATA} does not {sense} through {share:.0%} of VDDL ({share * rail:.4g} V) "
+                                    f"between the data edge at pattern bit {bit} ({ns(start)}) and the next "
+                                    f"at {ns(stop)}")
+                found.append(moment)
+            duration = (found[1] - found[0]) / self.ui
+            if worst is None or duration > worst[0]:
+                worst = (duration, bit, rising, found)
+        duration, bit, rising, found = worst
+        t10, t90 = (found[0], found[1]) if rising else (found[1], found[0])
+        note = (f"buffer_edge_ui is set by the {'rising' if rising else 'falling'} edge of pattern bit {bit}, "
+                f"10 % at {ns(t10)} and 90 % at {ns(t90)}")
+        return duration, note
+
+    def buffer_skew_ui(self):
+        time = self.table["time"]
+        true, complement = self.vector(DATA), self.vector(DATA_BAR)
+        worst = None
+        for bit, rising, start, stop in self.data_edges():
+            middle = self.rail(start) / 2
+            moments = []
+            for name, values, upward in ((DATA, true, rising), (DATA_BAR, complement, not rising)):
+                moment = crossing(time, values, middle, start, stop, upward)
+                if moment is None:
+                    raise WealError(f"{name} does not cross mid-VDDL ({middle:.4g} V) between the data edge at "
+                                    f"pattern bit {bit} ({ns(start)}) and the next at {ns(stop)}")
+                moments.append(moment)
+            skew = abs(moments[0] - moments[1]) / self.ui
+            if worst is None or skew > worst[0]:
+                worst = (skew, bit, moments)
+        skew, bit, (at_true, at_complement) = worst
+        first, second = (DATA, DATA_BAR) if at_true <= at_complement else (DATA_BAR, DATA)
+        note = (f"buffer_skew_ui is set by the data edge of pattern bit {bit}, where {first} crosses mid-VDDL "
+                f"first, at {ns(min(at_true, at_complement))}, and {second} at {ns(max(at_true, at_complement))}")
+        return skew, note
+
+    # device stress
 
     @property
     def stress(self):
@@ -272,6 +356,49 @@ class FrontRun(Run):
             raise worst
         return worst.pct, f"stress_{oxide}_pct is set by {worst.describe()}"
 
+    # energy
+
+    def energy_pj(self):
+        start, stop = self.prbs7_window()
+        supplies = sum(average(self.table["time"], -self.vector(level) * self.vector(source), start, stop)
+                       for level, source in SUPPLIES)
+        load = average(self.table["time"], self.vector(LOAD_V) * self.vector(LOAD_I), start, stop)
+        if not supplies > load:
+            raise WealError(f"the supplies deliver {supplies * 1e3:.4g} mW over the PRBS7 period, no more than the "
+                            f"{load * 1e3:.4g} mW into the VCSEL model")
+        note = (f"energy_pj: {supplies * 1e3:.4g} mW from VDDL and VDDH less {load * 1e3:.4g} mW into the VCSEL "
+                f"model, over the PRBS7 period from {ns(start)} to {ns(stop)}")
+        return (supplies - load) * self.ui * 1e12, note
+
+    # against WEAL's predictions
+
+    def prediction(self, work):
+        if isinstance(self.corner, WealError):
+            raise self.corner
+        try:
+            return work()
+        except predict.NoPrediction as error:
+            raise WealError(str(error)) from None
+
+    def imod_err_pct(self):
+        predicted = predict.imod_ma(self.kit["name"], self.mod)
+        measured = self.levels["imod"] * 1e3
+        error = measured / predicted - 1
+        side = "above" if error >= 0 else "below"
+        note = (f"imod_err_pct: {measured:.4g} mA is {abs(error) * 100:.3g} % {side} WEAL's {predicted:.4g} mA "
+                f"at mod {self.mod}")
+        return abs(error) * 100, note
+
+    def gate_err_pct(self):
+        predicted = self.prediction(lambda: predict.slice_targets(self.kit["name"], self.corner)["gate_swing_v"])
+        if not predicted > 0:
+            raise WealError(f"WEAL's gate swing at this corner is {predicted:g} V, not positive")
+        off_step, on_step, _ = gate_steps(lambda indices: self.at(indices, GATE), self.run_bits)
+        swing = (off_step + on_step) / 2
+        note = (f"gate_err_pct: {GATE} steps {off_step:.4g} V off and {on_step:.4g} V on, "
+                f"{swing:.4g} V against WEAL's {predicted:.4g} V")
+        return abs(swing / predicted - 1) * 100, note
+
     def droop_pred_pct(self):
         if isinstance(self.corner, WealError):
             raise self.corner
@@ -279,7 +406,15 @@ class FrontRun(Run):
         return value, "droop_pred_pct is WEAL's droop at this corner, printed for comparison"
 
 
-def front_figures(run):
+def average(time, values, start, stop):
+    """Mean of a waveform from start to stop, by the trapezoidal rule with interpolated ends."""
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(times)) / (stop - start))
+
+
+def tran_figures(run):
     return (
         ("phase_ui", run.phase_ui),
         ("imod_ma", run.imod_ma),
@@ -289,6 +424,11 @@ def front_figures(run):
         ("fall_ui", lambda: run.edge_ui("fall")),
         ("stress_thin_pct", lambda: run.stress_pct("thin")),
         ("stress_thick_pct", lambda: run.stress_pct("thick")),
+        ("energy_pj", run.energy_pj),
+        ("imod_err_pct", run.imod_err_pct),
+        ("gate_err_pct", run.gate_err_pct),
+        ("buffer_edge_ui", run.buffer_edge_ui),
+        ("buffer_skew_ui", run.buffer_skew_ui),
         ("droop_pred_pct", run.droop_pred_pct),
     )
 
@@ -524,8 +664,8 @@ def make_run(bench_name, folder, kit, environ):
         corner = signoff_corner(environ, kit["name"])
     except WealError as error:
         corner = error
-    if bench_name == "front":
-        return FrontRun(folder, kit, ui, corner), front_figures
+    if bench_name in bench.TRAN_MOD:
+        return TranRun(folder, kit, ui, corner, bench.TRAN_MOD[bench_name]), tran_figures
     return AcRun(folder, kit, corner), ac_figures
 
 

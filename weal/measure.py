@@ -1,4 +1,5 @@
-"""Post scripts of the benches: the LFD slice's figures here, the front end's in weal.front."""
+"""Post scripts of the benches: the LFD slice's figures here, the driver's transients, front_ac and codes
+in weal.front, dc in weal.dc."""
 
 import argparse
 import math
@@ -120,6 +121,20 @@ class Memo:
         return value
 
 
+def gate_steps(at, run_bits):
+    """Off step, on step and drift of a slice gate over the runs of a pattern, from its levels at the
+    centres of the last of the ones, the first and last of the zeros and the first of the ones after
+    them. at(indices) gives the gate at those bits' centres and run_bits(name) a run's bits."""
+    ones_last = run_bits("ones")[-1]
+    zeros = run_bits("zeros")
+    again_first = run_bits("ones_after_zeros")[0]
+    gate = at([ones_last, zeros[0], zeros[-1], again_first])
+    off_step = gate[1] - gate[0]
+    on_step = gate[2] - gate[3]
+    drift = gate[2] - gate[1]
+    return float(off_step), float(on_step), float(drift)
+
+
 class SliceRun(Memo):
     """One run folder of the slice bench. Each input is read once, and a failure to read it is kept."""
 
@@ -239,14 +254,7 @@ class SliceRun(Memo):
         return error / swing * 100, note
 
     def gate_steps(self):
-        ones_last = self.run_bits("ones")[-1]
-        zeros = self.run_bits("zeros")
-        again_first = self.run_bits("ones_after_zeros")[0]
-        gate = self.at(GATE, [ones_last, zeros[0], zeros[-1], again_first])
-        off_step = gate[1] - gate[0]
-        on_step = gate[2] - gate[3]
-        drift = gate[2] - gate[1]
-        return float(off_step), float(on_step), float(drift)
+        return gate_steps(lambda indices: self.at(GATE, indices), self.run_bits)
 
     def gate_swing_v(self):
         off_step, on_step, _ = self.gate_steps()
@@ -363,7 +371,7 @@ def environment_number(name):
 
 def main(argv=None, targets=None):
     parser = argparse.ArgumentParser(prog="python3 -m weal.measure")
-    parser.add_argument("bench", choices=["slice", "front", "front_ac", "codes", "dc"])
+    parser.add_argument("bench", choices=["slice", "tran", "tran_low", "front_ac", "codes", "dc"])
     parser.add_argument("--kit", required=True)
     args = parser.parse_args(argv)
 

@@ -184,42 +184,58 @@ def code_nets(codes):
     return nets
 
 
-def hfd_inner_nets(kit_name, design_path):
-    """Nets of ldd_hfd other than its ports, as the flat netlist names them."""
-    text = render_hfd(kit_name, design_path)
-    body = text[text.index(".subckt ldd_hfd "):]
+def driver_nodes(codes):
+    """Bench nodes of the driver xdrv, in the order of its ports. codes maps each group to a code,
+    or to None where the bench drives the group's ports from nets of their own names."""
     nets = []
-    for line in body.splitlines()[1:]:
-        words = line.split()
-        if not words or words[0].startswith("*") or words[0].startswith("."):
-            continue
-        terminals = words[1:-1] if words[-1] == "ldd_hfd_unit" else words[1:5]
-        for net in terminals:
-            if net not in HFD_PORTS and net not in nets:
-                nets.append(net)
-    return nets
+    for group, bits in (("mod", 3), ("bias", 3), ("p1", 3), ("p2", 3), ("s", 3), ("sdly", 2)):
+        code = codes[group]
+        nets += [f"{group}_{bit}" if code is None else "vddl" if code >> bit & 1 else "0" for bit in range(bits)]
+    return ["din"] + nets + ["iref", "out", "vddl", "vddh", "0"]
 
 
-def render_front_bench(kit_name, design_path, codes=None, mod=7, title="Front-end bench"):
+def driver_vectors(kit_name, design_path, nodes):
+    """Vector of every net that a device of xdrv touches, its inner nets flattened as ngspice names them."""
+    from weal import kit as kits, stress
+
+    kit = kits.load(kit_name)
+    ratings = stress.ratings_from_kit(kit, str(kit["path"]))
+    cells = stress.read_cells(Path("netlists/ldd_sky130.spice"), ratings, text=render_top(kit_name, design_path))
+    devices = stress.flatten(cells, "ldd_sky130", "ldd_sky130")
+    vectors = stress.net_vectors(cells["ldd_sky130"].ports, nodes, "xdrv")
+    return stress.probe_vectors(devices, vectors, "xdrv")
+
+
+def render_tran_bench(kit_name, design_path, name="tran"):
+    """The driver's transient on the pattern of bench.front_bits(), tran at the default codes or
+    tran_low at the lowest."""
     from weal import bench, kit as kits
 
     kit = kits.load(kit_name)
     point = design.load(design_path)
-    if point.get("hfd") is None:
-        raise WealError(f"{design_path}: the design has no [hfd] table")
-    codes = dict(point["hfd"]["codes"], **(codes or {}))
+    for table in ("hfd", "lfd"):
+        if point.get(table) is None:
+            raise WealError(f"{design_path}: the design has no [{table}] table")
+    codes = dict(point["hfd"]["codes"])
+    title = "Driver transient"
+    if name == "tran_low":
+        codes.update(LOWEST_CODES)
+        title = "Lowest-code transient"
+    elif name != "tran":
+        raise WealError(f"no transient bench {name!r}")
+    codes.update(mod=bench.TRAN_MOD[name], bias=point["lfd"]["bias_code"])
+
     ui_ns = 1 / kit["bit_rate_gbps"]
     bits = bench.front_bits()
-    slice_nets = sorted({net for device in point["devices"] for net in device.nets.values()} - set(SLICE_PORTS))
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    return environment.get_template("front_bench.spice.j2").render(
-        kit=kit_name, bias_ma=bench.BIAS_MA, bits=bits, gbps=kit["bit_rate_gbps"],
-        points=bench.pwl_points(bits, ui_ns, bench.EDGE_UI * ui_ns), i_nb_ua=point["slice"]["i_nb_ua"],
-        slices=bench.SLICES, step_ps=bench.STEP_PS, max_step_ps=bench.MAX_STEP_PS, stop_ns=len(bits) * ui_ns,
-        code_nets=code_nets(codes),
-        codes_text=", ".join(f"{key} {value}" for key, value in codes.items()), mod=mod, title=title,
-        hfd_nets=hfd_inner_nets(kit_name, design_path), slice_nets=slice_nets)
+    nodes = driver_nodes(codes)
+    vectors = [bench.JUNCTION, "i(vload)", "v(load)", "i(vvddl)", "i(vvddh)", "v(vddl)", "v(vddh)"]
+    vectors += [vector for vector in driver_vectors(kit_name, design_path, nodes) if vector not in vectors]
+    return _bench_environment().get_template("tran_bench.spice.j2").render(
+        kit=kit_name, title=title, mod=codes["mod"], bias=codes["bias"],
+        codes_text=", ".join(f"{group} {codes[group]}" for group in HFD_GROUPS + ("sdly",)),
+        iref_ua=point["lfd"]["iref_ua"], bits=bits, gbps=kit["bit_rate_gbps"],
+        points=bench.pwl_points(bits, ui_ns, bench.EDGE_UI * ui_ns), nodes=nodes, step_ps=bench.STEP_PS,
+        max_step_ps=bench.MAX_STEP_PS, stop_ns=len(bits) * ui_ns, file=bench.TRAN_FILE, vectors=vectors)
 
 
 def _bench_environment():
@@ -243,8 +259,9 @@ def render_codes_bench(kit_name, design_path):
 
     kit = kits.load(kit_name)
     point = design.load(design_path)
-    if point.get("hfd") is None:
-        raise WealError(f"{design_path}: the design has no [hfd] table")
+    for table in ("hfd", "lfd"):
+        if point.get(table) is None:
+            raise WealError(f"{design_path}: the design has no [{table}] table")
     ui_ns = 1 / kit["bit_rate_gbps"]
     edge_ns = bench.EDGE_UI * ui_ns
     bits = bench.code_bits()
@@ -253,10 +270,11 @@ def render_codes_bench(kit_name, design_path):
     for name in names:
         group, bit = name.rsplit("_", 1)
         waves.append((name, bench.pwl_points(bench.code_levels(group, int(bit)), ui_ns, edge_ns)))
+    mod, bias = bench.TRAN_MOD["tran"], point["lfd"]["bias_code"]
+    nodes = driver_nodes({"mod": mod, "bias": bias, **{group: None for group in bench.CODE_GROUPS}})
     return _bench_environment().get_template("codes_bench.spice.j2").render(
-        kit=kit_name, bias_ma=bench.BIAS_MA, bits=bits, gbps=kit["bit_rate_gbps"], waves=waves,
-        code_names=names, i_nb_ua=point["slice"]["i_nb_ua"], slices=bench.SLICES, step_ps=bench.STEP_PS,
-        max_step_ps=bench.MAX_STEP_PS,
+        kit=kit_name, mod=mod, bias=bias, iref_ua=point["lfd"]["iref_ua"], bits=bits, gbps=kit["bit_rate_gbps"],
+        waves=waves, code_names=names, nodes=nodes, step_ps=bench.STEP_PS, max_step_ps=bench.MAX_STEP_PS,
         stop_ns=len(bits) * ui_ns)
 
 

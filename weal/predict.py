@@ -42,6 +42,20 @@ def slice_targets(kit_name, corner, path=None, build_root=None):
     return {"ion_ma": ion, "gate_swing_v": entry["dv_g"], "vth_v": entry["vth"]}
 
 
+def imod_ma(kit_name, mod, path=None):
+    """Modulation current at a mod code: the design's I_mod shared by its slices. WEAL sizes the
+    slices for I_mod at every corner, so this holds at any corner."""
+    point = design.load(path or design_path(kit_name))
+    try:
+        full = float(point["slice"]["i_mod_ma"])
+        slices = int(point["lfd"]["slices"])
+    except (KeyError, TypeError, ValueError):
+        raise WealError(f"the design point of {kit_name} lacks [slice] i_mod_ma or [lfd] slices") from None
+    if not 0 < mod <= slices:
+        raise WealError(f"mod code {mod} enables no slice or more than {slices}")
+    return full * mod / slices
+
+
 def design_sizes(point):
     """The committed sizes that the gate equations need."""
     table = point["slice"]

@@ -182,13 +182,14 @@ class Cell:
     problem: str = None
 
 
-def read_cells(path, ratings):
+def read_cells(path, ratings, text=None):
     """Every subckt of a SPICE file: its ports, rated devices and calls of other subckts in the file.
+    Given text, that is read in place of the file, and path only names it in messages.
 
     A line that calls neither a rated model nor a subckt of the file is kept as the cell's problem,
     so that it fails only a cell that is probed.
     """
-    lines = logical_lines(path)
+    lines = logical_lines(path) if text is None else join_lines(text, path)
     names = {tokens[1] for tokens in (line.split() for _, line in lines) if tokens[0] == ".subckt" and len(tokens) > 1}
 
     cells = {}
@@ -262,6 +263,18 @@ def probed_devices(cells_path, deck_path, instance, cell, ratings):
         raise WealError(f"{cells_path}: subckt {cell} has no rated devices")
     nodes = read_instance(deck_path, instance, cell)
     return devices, net_vectors(cells[cell.lower()].ports, nodes, instance)
+
+
+def probe_vectors(devices, vectors, instance):
+    """Vector of every net that the devices of a probed instance touch, in order of first use,
+    ground left out."""
+    names = []
+    for device in devices:
+        for net in device.nodes:
+            name = vector_of(net, vectors, instance)
+            if name is not None and name not in names:
+                names.append(name)
+    return names
 
 
 def read_instance(path, instance, cell):
