@@ -241,12 +241,12 @@ def trapezoid(start, height, rise=20e-12, top=10e-12, fall=200e-12):
                      [0.0, height, height, 0.0], left=0.0, right=0.0)
 
 
-def codes_wave(p2_units=(1, 2, 4), s_units=(1, 2, 4), taps=(0, 1, 2, 3)):
+def codes_wave(p2_units=(1, 2, 4), s_units=(1, 2, 4), taps=(0, 1, 2, 3), delay=DELAY):
     """Junction current of the codes bench: a flat step of the reference for every segment, and
     a trapezoid kick per enabled unit, the S group's later by S_DELAY plus PAIR per tap."""
-    junction = stepped_codes()
+    junction = stepped_codes(delay)
     for first, segment in bench.code_segments():
-        edge = (first + segment.rise) * UI + DELAY
+        edge = (first + segment.rise) * UI + delay
         p2 = sum(units for bit, units in enumerate(p2_units) if segment.p2 >> bit & 1)
         s = sum(units for bit, units in enumerate(s_units) if segment.s >> bit & 1)
         if p2:
@@ -256,11 +256,11 @@ def codes_wave(p2_units=(1, 2, 4), s_units=(1, 2, 4), taps=(0, 1, 2, 3)):
     return junction
 
 
-def stepped_codes():
+def stepped_codes(delay=DELAY):
     levels = np.where(np.array(CODE_BITS) == 1, LOW + IMOD, LOW)
     times, values = [0.0], [levels[0]]
     for index in range(1, len(levels)):
-        start = index * UI + DELAY
+        start = index * UI + delay
         times += [start, start + 20e-12]
         values += [levels[index - 1], levels[index]]
     return np.interp(CODE_TIME, times, values)
@@ -300,8 +300,11 @@ def test_codes_schedule():
         bench.code_levels("sdly", 2)
 
 
-def test_codes_of_a_healthy_driver(tmp_path):
-    results = code_figures(make_codes(tmp_path / "codes"))
+@pytest.mark.parametrize("delay", [DELAY, 1.3 * UI])
+def test_codes_of_a_healthy_driver(tmp_path, delay):
+    # the second driver answers 1.3 UI after the data edge, as the input buffer's delay can make
+    # it, and its kicks still fall in the eight UI of each segment's ones
+    results = code_figures(make_codes(tmp_path / "codes", codes_wave(delay=delay)))
     for name in ("p2", "s"):
         for bit in range(3):
             assert value(results, f"{name}_b{bit}_ratio") == pytest.approx(2 ** bit, rel=1e-9)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weal import bench, front, measure, predict
+from weal import bench, front, measure, netlist, predict, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "tran"
@@ -17,7 +17,7 @@ KIT = measure.load_kit("sky130")
 UI = 0.4e-9
 BITS = np.array(bench.front_bits())
 STEP = 4e-12
-TIME = np.arange(round(len(BITS) * UI / STEP) + 1) * STEP
+TIME = np.arange(round((len(BITS) + bench.TRAN_TAIL_UI) * UI / STEP) + 1) * STEP
 IMOD = 10e-3
 LOW = 4e-3
 VDDL = 1.8
@@ -30,7 +30,7 @@ TRAN = ["phase_ui", "imod_ma", "eye_pct", "droop_pct", "rise_ui", "fall_ui", "st
         "stress_thick_pct", "energy_pj", "imod_err_pct", "gate_err_pct", "buffer_edge_ui", "buffer_skew_ui",
         "droop_pred_pct"]
 # figures of the junction current alone
-JUNCTION = ["phase_ui", "imod_ma", "eye_pct", "droop_pct", "rise_ui", "fall_ui", "imod_err_pct", "gate_err_pct"]
+JUNCTION = ["phase_ui", "imod_ma", "eye_pct", "droop_pct", "rise_ui", "fall_ui", "imod_err_pct"]
 
 TT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
       "SIGNOFF_VDDH": "3.3", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ"}
@@ -151,16 +151,15 @@ def failed(results, name):
 
 @pytest.mark.parametrize("delay", [0.0, 0.5 * UI])
 def test_rc_response(tmp_path, delay):
-    # The opening grows through the bit, so the last phase (0.98) wins with or without the delay,
-    # and the centres sit 0.98 or 0.48 UI into each bit's response. A one after a run of zeros
-    # then reads 1 - exp(-s / tau) of imod and a zero after ones exp(-s / tau), which sets the eye
-    # and the droop. Every edge takes tau ln 4 from 20 to 80 %.
+    # The opening grows through the bit, so the centres sit at the end of each bit's response, a
+    # phase of 1 or 1.5 UI. A one after a run of zeros then reads 1 - exp(-UI / tau) of imod and a
+    # zero after ones exp(-UI / tau), which sets the eye and the droop. Every edge takes tau ln 4
+    # from 20 to 80 %.
     tau = UI / 4
-    into = 0.98 - delay / UI
     junction = LOW + IMOD * response(BITS, tau, delay)
     results = figures(make_run(tmp_path / "run", columns(junction, delay)))
-    residue = math.exp(-into * UI / tau)
-    assert value(results, "phase_ui") == pytest.approx(0.98, abs=1e-12)
+    residue = math.exp(-UI / tau)
+    assert value(results, "phase_ui") == pytest.approx(1 + delay / UI, abs=1e-12)
     assert value(results, "imod_ma") == pytest.approx(IMOD * 1e3, rel=1e-9)
     assert value(results, "eye_pct") == pytest.approx(100 * (1 - 2 * residue), rel=1e-6)
     assert value(results, "droop_pct") == pytest.approx(100 * residue, rel=1e-6)
@@ -176,6 +175,23 @@ def test_delay_shifts_the_phase_of_a_fast_response(tmp_path):
         assert value(results, "eye_pct") == pytest.approx(100.0, rel=1e-9)
         assert value(results, "droop_pct") == pytest.approx(0.0, abs=1e-9)
         assert value(results, "rise_ui") == pytest.approx(0.6 * 20e-12 / UI, rel=1e-6)
+
+
+@pytest.mark.parametrize("lag, phase", [(0.3, 1.32), (0.9, 1.92)])
+def test_phases_follow_the_switching_of_d(tmp_path, lag, phase):
+    # The junction current answers 1.05 UI after din with tau = UI / 4, while d crosses mid-VDDL
+    # lag + 0.025 UI after it. The phases searched run over one UI from there, so the widest eye
+    # lies at the last of them, (lag + 0.025) rounded up to a step of 0.02 UI, plus 0.98 UI.
+    tau = UI / 4
+    table = columns(LOW + IMOD * response(BITS, tau, 1.05 * UI))
+    table["v(xdrv.d)"] = stepped(BITS * VDDL, lag * UI)
+    table["v(xdrv.db)"] = stepped(VDDL - BITS * VDDL, lag * UI)
+    results = figures(make_run(tmp_path / "run", table))
+    assert value(results, "phase_ui") == pytest.approx(phase, abs=1e-9)
+    assert f"from {lag + 0.025:.4g} UI, where d first switches" in results["phase_ui"][1]
+    residue = math.exp(-(phase - 1.05) * UI / tau)
+    assert value(results, "eye_pct") == pytest.approx(100 * (1 - 2 * residue), rel=1e-6)
+    assert value(results, "imod_ma") == pytest.approx(IMOD * 1e3, rel=1e-6)
 
 
 def test_inverted_prbs_closes_the_eye(tmp_path):
@@ -248,16 +264,16 @@ def test_droop_names_run_and_bit(tmp_path, run, index, error):
 
 
 def test_droop_of_a_slow_sag_after_the_zeros(tmp_path):
-    # A sag of 1.2 mA decaying over 3 ns on the ones after the zeros, which start at 32 ns.
-    # What is left of it in the PRBS7 section lifts the later phases, so the centres sit 0.98 UI
-    # into each bit.
-    sag, slow = 1.2e-3, 3e-9
+    # A sag of 1.2 mA decaying over 3 ns on the ones after the zeros, from the end of their 20 ps
+    # edge at 32.02 ns. What is left of it in the PRBS7 section lifts the later phases, so the
+    # centres sit at the end of each bit, just before the next bit's edge.
+    sag, slow, start = 1.2e-3, 3e-9, 80 * UI + 20e-12
     junction = stepped(bit_levels())
-    junction -= np.where(TIME >= 80 * UI, sag * np.exp(-(TIME - 80 * UI) / slow), 0.0)
+    junction -= np.where(TIME >= start, sag * np.exp(-(TIME - start) / slow), 0.0)
     results = figures(make_run(tmp_path / "run", columns(junction)))
-    assert value(results, "phase_ui") == pytest.approx(0.98, abs=1e-12)
-    first = sag * math.exp(-0.98 * UI / slow)
-    last = sag * math.exp(-31.98 * UI / slow)
+    assert value(results, "phase_ui") == pytest.approx(1.0, abs=1e-12)
+    first = sag * math.exp(-(81 * UI - start) / slow)
+    last = sag * math.exp(-(112 * UI - start) / slow)
     assert value(results, "droop_pct") == pytest.approx(100 * (first - last) / (IMOD - last), rel=1e-6)
     assert "ones_after_zeros, bit 1 of 32 (pattern bit 80" in results["droop_pct"][1]
 
@@ -479,6 +495,22 @@ def test_gate_error_against_the_prediction_at_the_corner(tmp_path, conditions, n
     assert f"steps 0.8 V off and 0.85 V on, 0.825 V against WEAL's {predicted:.4g} V" in results["gate_err_pct"][1]
 
 
+def test_gate_is_read_in_the_timing_of_d(tmp_path):
+    # d and the gate switch 0.9 UI after din, the junction current 1.05 UI after it with a slow
+    # settling, so the widest eye lies late, past the next switching of the gate. The gate is read
+    # half a UI after each switching of d, on its own levels.
+    table = columns(junction=LOW + IMOD * response(BITS, UI / 4, 1.05 * UI))
+    table["v(xdrv.d)"] = stepped(BITS * VDDL, 0.9 * UI)
+    table["v(xdrv.db)"] = stepped(VDDL - BITS * VDDL, 0.9 * UI)
+    levels = np.where(BITS == 1, 2.0, 2.8)
+    levels[run_bits("zeros")] = np.linspace(2.8, 2.85, 32)
+    table["v(xdrv.g1)"] = stepped(levels, 0.9 * UI)
+    results = figures(make_run(tmp_path / "run", table))
+    assert value(results, "phase_ui") > 1.9
+    predicted = design()["slice"]["gate_swing_v"]["tt"]
+    assert value(results, "gate_err_pct") == pytest.approx(abs(0.825 / predicted - 1) * 100, rel=1e-6)
+
+
 def test_gate_error_needs_a_corner(tmp_path):
     where = measure.WealError("SIGNOFF_PROCESS is not set")
     results = figures(make_run(tmp_path / "run"), where)
@@ -538,7 +570,7 @@ def test_buffer_edge_that_stops_short_fails(tmp_path):
     data = stepped(levels)
     results = figures(make_run(tmp_path / "run", buffer_table(data, VDDL - stepped(BITS * VDDL))))
     assert failed(results, "buffer_edge_ui")
-    assert "v(xdrv.d) does not rise through 90% of VDDL (1.62 V) between the data edge at pattern bit 16" in \
+    assert "v(xdrv.d) does not rise through 90% of VDDL (1.62 V) at the data edge of pattern bit 16," in \
         results["buffer_edge_ui"][1]
     assert not failed(results, "buffer_skew_ui")
 
@@ -563,9 +595,37 @@ def test_buffer_skew_of_two_shifted_edges(tmp_path, shift):
 
 def test_buffer_skew_of_a_complement_that_never_switches_fails(tmp_path):
     results = figures(make_run(tmp_path / "run", buffer_table(stepped(BITS * VDDL), np.zeros_like(TIME))))
-    assert failed(results, "buffer_skew_ui")
-    assert "v(xdrv.db) does not cross mid-VDDL (0.9 V) between the data edge at pattern bit 1 " in \
-        results["buffer_skew_ui"][1]
+    assert failed(results, "buffer_skew_ui") and not failed(results, "buffer_edge_ui")
+    edges = int(np.count_nonzero(BITS[1:] != BITS[:-1]))
+    assert results["buffer_skew_ui"][1] == f"v(xdrv.db) crosses mid-VDDL 0 times, against {edges} data edges"
+
+
+def test_buffer_glitch_fails(tmp_path):
+    # a runt on d in the middle of the zeros crosses mid-VDDL twice more than the data has edges
+    data = stepped(BITS * VDDL)
+    middle = int(64 * UI / STEP)
+    data[middle:middle + 10] = 0.6 * VDDL
+    results = figures(make_run(tmp_path / "run", buffer_table(data, VDDL - stepped(BITS * VDDL))))
+    edges = int(np.count_nonzero(BITS[1:] != BITS[:-1]))
+    for name in ("buffer_edge_ui", "buffer_skew_ui"):
+        assert results[name][1] == f"v(xdrv.d) crosses mid-VDDL {edges + 2} times, against {edges} data edges"
+
+
+@pytest.mark.parametrize("latency", [1.2, 1.7])
+def test_buffer_and_eye_after_a_latency_over_a_ui(tmp_path, latency):
+    # d and db switch, and the junction current steps, latency UI after din with 20 ps edges; the
+    # eye is found at the first phase past the current's edge
+    delay = latency * UI
+    table = columns(delay=delay)
+    table["v(xdrv.d)"] = stepped(BITS * VDDL, delay)
+    table["v(xdrv.db)"] = stepped(VDDL - BITS * VDDL, delay + 8e-12)
+    results = figures(make_run(tmp_path / "run", table))
+    assert value(results, "phase_ui") == pytest.approx(latency + 0.06, abs=1e-9)
+    assert value(results, "eye_pct") == pytest.approx(100.0, rel=1e-9)
+    assert value(results, "buffer_edge_ui") == pytest.approx(0.8 * 20e-12 / UI, rel=1e-6)
+    assert value(results, "buffer_skew_ui") == pytest.approx(8e-12 / UI, rel=1e-6)
+    expected = latency + (10e-12 / UI) - bench.EDGE_UI / 2
+    assert f"d follows din's mid-VDDL crossing by {expected:.4g} to {expected:.4g} UI" in results["buffer_edge_ui"][1]
 
 
 # WEAL's droop at the corner
@@ -663,13 +723,14 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("vector, broken", [
     ("i(v.xload.vlight)", JUNCTION),
-    ("v(xdrv.d)", ["buffer_edge_ui", "buffer_skew_ui", "stress_thin_pct", "stress_thick_pct"]),
+    ("v(xdrv.d)", JUNCTION + ["buffer_edge_ui", "buffer_skew_ui", "gate_err_pct", "stress_thin_pct",
+                              "stress_thick_pct"]),
     ("v(xdrv.db)", ["buffer_skew_ui", "stress_thin_pct"]),
     ("v(xdrv.g1)", ["gate_err_pct", "stress_thick_pct"]),
     ("i(vload)", ["energy_pj"]),
     ("v(load)", ["energy_pj"]),
     ("i(vvddh)", ["energy_pj"]),
-    ("v(vddl)", ["energy_pj", "buffer_edge_ui", "buffer_skew_ui", "stress_thin_pct"]),
+    ("v(vddl)", JUNCTION + ["energy_pj", "buffer_edge_ui", "buffer_skew_ui", "gate_err_pct", "stress_thin_pct"]),
     ("v(xdrv.xbuf.m2)", ["stress_thin_pct"]),
     ("v(xdrv.xlfd.cs1)", ["stress_thick_pct"]),
 ])
@@ -703,9 +764,9 @@ def test_short_run_fails(tmp_path):
     # the transient stops in the PRBS7 section
     table = {name: wave[TIME <= 80e-9] for name, wave in columns().items()}
     results = figures(make_run(tmp_path / "run", table))
-    assert "transient ends at 80 ns" in results["phase_ui"][1]
-    for name in JUNCTION[:6] + ["energy_pj", "buffer_edge_ui", "buffer_skew_ui"]:
+    for name in JUNCTION + ["energy_pj", "buffer_edge_ui", "buffer_skew_ui", "gate_err_pct"]:
         assert failed(results, name), name
+        assert "transient ends at 80 ns" in results[name][1], name
     assert not failed(results, "stress_thin_pct")
 
 
@@ -836,3 +897,45 @@ def test_command_line_fails_an_empty_run_folder(tmp_path):
     printed = re.findall(r"^(\w+) = ", run.stdout, flags=re.M)
     assert printed == ["droop_pred_pct"]
     assert "can't read" in run.stderr
+
+
+# the decks against the measurement, on the driver's own netlist
+
+def deck_lines(text):
+    return [line for _, line in stress.join_lines(text, "deck")]
+
+
+@pytest.mark.parametrize("name, codes", [
+    ("tran", "din vddl vddl vddl 0 0 vddl vddl vddl vddl 0 0 0 0 0 0 0 0"),
+    ("tran_low", "din vddl 0 0 0 0 vddl vddl 0 0 0 0 0 0 0 0 0 0")])
+def test_deck_writes_every_vector_the_measurement_reads(tmp_path, name, codes):
+    # the default codes p1 7, p2 0, s 0, sdly 0 at mod 7 and bias 4, and the lowest: mod 1, p1 1
+    assert design()["hfd"]["codes"] == {"p1": 7, "p2": 0, "s": 0, "sdly": 0}
+    design_path = ROOT / "designs" / "sky130.toml"
+    text = netlist.render_tran_bench("sky130", design_path, name)
+    assert text == (ROOT / "benches" / "sky130" / f"{name}.spice").read_text()
+    (tmp_path / "run.sp").write_text(text)
+    (tmp_path / "cells.spice").write_text(netlist.render_top("sky130", design_path))
+    lines = deck_lines(text)
+    assert f"xdrv {codes} iref out vddl vddh 0 ldd_sky130" in lines
+    written = next(line for line in lines if line.startswith("wrdata ")).split()
+    assert written[1] == bench.TRAN_FILE
+
+    devices, vectors = stress.probed_devices(tmp_path / "cells.spice", tmp_path / "run.sp", "xdrv", "ldd_sky130",
+                                             KIT["ratings"])
+    needed = set(stress.probe_vectors(devices, vectors, "xdrv"))
+    needed |= {front.JUNCTION, front.DATA, front.DATA_BAR, front.GATE, front.SUPPLY_L, front.LOAD_V, front.LOAD_I}
+    needed |= {vector for pair in front.SUPPLIES for vector in pair}
+    assert needed <= set(written[2:]), sorted(needed - set(written[2:]))
+    # every inner net of the buffer and some of the HFD's and LFD's, flattened as ngspice names them
+    for vector in ("v(xdrv.xbuf.n1)", "v(xdrv.xbuf.m2)", "v(xdrv.xhfd.n_p10)", "v(xdrv.xlfd.kb1)", "v(din)", "v(out)"):
+        assert vector in written, vector
+    assert len(written) == len(set(written))
+
+
+def test_codes_deck_drives_the_driver():
+    text = (ROOT / "benches" / "sky130" / "codes.spice").read_text()
+    assert text == netlist.render_codes_bench("sky130", ROOT / "designs" / "sky130.toml")
+    codes = " ".join(name for name in netlist.TOP_PORTS[7:18])
+    assert f"xdrv din vddl vddl vddl 0 0 vddl {codes} iref out vddl vddh 0 ldd_sky130" in deck_lines(text)
+    assert len(netlist.TOP_PORTS) == 23

@@ -70,8 +70,8 @@ COMPARISON = ("droop_pred_pct",)
 
 # waveforms
 
-def crossing(time, values, level, start, stop, upward):
-    """First time in [start, stop] where values pass through level in the given direction, or None."""
+def crossings(time, values, level, start, stop, upward):
+    """Every time in [start, stop] where values pass through level in the given direction, in order."""
     inside = (time > start) & (time < stop)
     times = np.concatenate(([start], time[inside], [stop]))
     levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
@@ -79,10 +79,14 @@ def crossing(time, values, level, start, stop, upward):
         hits = np.nonzero((levels[:-1] < level) & (levels[1:] >= level))[0]
     else:
         hits = np.nonzero((levels[:-1] > level) & (levels[1:] <= level))[0]
-    if not hits.size:
-        return None
-    k = hits[0]
-    return float(times[k] + (level - levels[k]) / (levels[k + 1] - levels[k]) * (times[k + 1] - times[k]))
+    return [float(times[k] + (level - levels[k]) / (levels[k + 1] - levels[k]) * (times[k + 1] - times[k]))
+            for k in hits]
+
+
+def crossing(time, values, level, start, stop, upward):
+    """First time in [start, stop] where values pass through level in the given direction, or None."""
+    found = crossings(time, values, level, start, stop, upward)
+    return found[0] if found else None
 
 
 def charge(coulombs):
@@ -153,14 +157,24 @@ class TranRun(Run):
         return self._once("phase", self._find_phase)
 
     def _find_phase(self):
+        """The phase of the widest PRBS7 eye, among PHASE_STEPS phases over the UI that starts where
+        d first switches after a data edge. The input buffer delays the driver by up to a UI or so,
+        and a kick on out as d switches would otherwise open a false eye right after the next edge."""
         indices = self.run_bits("prbs7")
         levels = np.array([self.bits[k] for k in indices])
+        lead = self.buffer_lead()
+        first = math.ceil(lead * PHASE_STEPS - 1e-9)
         openings = []
-        for step in range(PHASE_STEPS):
+        for step in range(first, first + PHASE_STEPS):
             samples = self.sample(JUNCTION, (indices + step / PHASE_STEPS) * self.ui)
             openings.append(samples[levels == 1].min() - samples[levels == 0].max())
         best = int(np.argmax(openings))
-        return best / PHASE_STEPS, float(openings[best])
+        return (first + best) / PHASE_STEPS, float(openings[best]), lead
+
+    def buffer_lead(self):
+        """Least time from a data edge to d's mid-VDDL crossing, in UI."""
+        return min(moment - bit * self.ui
+                   for (moment, _), (bit, _) in zip(self.switching(DATA), self.data_edges())) / self.ui
 
     def centres(self, indices):
         return (np.asarray(indices, dtype=float) + self.phase[0]) * self.ui
@@ -196,8 +210,9 @@ class TranRun(Run):
     # figures of the junction current
 
     def phase_ui(self):
-        phase, opening = self.phase
-        note = f"phase_ui opens the PRBS7 eye widest of {PHASE_STEPS} phases, by {current(opening)}"
+        phase, opening, lead = self.phase
+        note = (f"phase_ui opens the PRBS7 eye widest of {PHASE_STEPS} phases from {lead:.4g} UI, where d first "
+                f"switches after a data edge, by {current(opening)}")
         if opening <= 0:
             note += ", so the eye is closed at every phase"
         return phase, note
@@ -275,61 +290,81 @@ class TranRun(Run):
     # figures of the input buffer
 
     def data_edges(self):
-        """(bit, rising, start, stop) of every data edge of the pattern, from the edge of din to the next one."""
-        edges = []
-        for bit in range(1, len(self.bits)):
-            if self.bits[bit] != self.bits[bit - 1]:
-                edges.append((bit, self.bits[bit] == 1, bit * self.ui, self.next_edge(bit) * self.ui))
-        self.covers(edges[0][2], edges[-1][3])
-        return edges
+        """(bit, rising) of every data edge of the pattern."""
+        return [(bit, self.bits[bit] == 1) for bit in range(1, len(self.bits)) if self.bits[bit] != self.bits[bit - 1]]
+
+    def switching(self, name):
+        """(time, rising) of every mid-VDDL crossing of a buffer output, one for each data edge and in
+        its order: rising with the data for d, against it for db. They are matched by order rather than
+        by a window after each data edge, so the buffer's delay may be any number of UI."""
+        return self._once(f"switching {name}", lambda: self._switching(name))
+
+    def _switching(self, name):
+        self.covers(0, len(self.bits) * self.ui)
+        time = self.table["time"]
+        rail = self.vector(SUPPLY_L)
+        if not np.all(rail > 0):
+            raise WealError(f"{SUPPLY_L} is {rail.min():.4g} V at {ns(time[np.argmin(rail)])}, not positive")
+        offset = self.vector(name) - rail / 2
+        above = offset >= 0
+        found = []
+        for k in np.nonzero(above[:-1] != above[1:])[0]:
+            moment = time[k] + offset[k] / (offset[k] - offset[k + 1]) * (time[k + 1] - time[k])
+            found.append((float(moment), bool(above[k + 1])))
+
+        edges = self.data_edges()
+        if len(found) != len(edges):
+            raise WealError(f"{name} crosses mid-VDDL {len(found)} times, against {len(edges)} data edges")
+        follows = name == DATA
+        for (moment, rising), (bit, data_rising) in zip(found, edges):
+            if rising != (data_rising == follows):
+                raise WealError(f"{name} {'rises' if rising else 'falls'} through mid-VDDL at {ns(moment)}, where the "
+                                f"data edge of pattern bit {bit} asks the opposite")
+            if moment < bit * self.ui:
+                raise WealError(f"{name} crosses mid-VDDL at {ns(moment)}, before the data edge of pattern bit {bit} "
+                                f"at {ns(bit * self.ui)}")
+        return found
 
     def rail(self, moment):
         """VDDL at a moment of the run."""
-        level = float(self.sample(SUPPLY_L, [moment])[0])
-        if not level > 0:
-            raise WealError(f"{SUPPLY_L} is {level:.4g} V at {ns(moment)}, not positive")
-        return level
+        return float(self.sample(SUPPLY_L, [moment])[0])
 
     def buffer_edge_ui(self):
         time, values = self.table["time"], self.vector(DATA)
+        switching = self.switching(DATA)
+        edges = self.data_edges()
         worst = None
-        for bit, rising, start, stop in self.data_edges():
-            rail = self.rail(start)
-            found = []
-            for share in (0.1, 0.9) if rising else (0.9, 0.1):
-                moment = crossing(time, values, share * rail, found[-1] if found else start, stop, rising)
-                if moment is None:
-                    sense = "rise" if rising else "fall"
-                    raise WealError(f"{DATA} does not {sense} through {share:.0%} of VDDL ({share * rail:.4g} V) "
-                                    f"between the data edge at pattern bit {bit} ({ns(start)}) and the next "
-                                    f"at {ns(stop)}")
-                found.append(moment)
-            duration = (found[1] - found[0]) / self.ui
+        for index, ((middle, rising), (bit, _)) in enumerate(zip(switching, edges)):
+            before = switching[index - 1][0] if index else time[0]
+            after = switching[index + 1][0] if index + 1 < len(switching) else time[-1]
+            rail = self.rail(middle)
+            sense = "rise" if rising else "fall"
+            first, second = (0.1, 0.9) if rising else (0.9, 0.1)
+            leading = crossings(time, values, first * rail, before, middle, rising)
+            trailing = crossing(time, values, second * rail, middle, after, rising)
+            if not leading or trailing is None:
+                share = first if not leading else second
+                raise WealError(f"{DATA} does not {sense} through {share:.0%} of VDDL ({share * rail:.4g} V) at the "
+                                f"data edge of pattern bit {bit}, around its mid-VDDL crossing at {ns(middle)}")
+            duration = (trailing - leading[-1]) / self.ui
             if worst is None or duration > worst[0]:
-                worst = (duration, bit, rising, found)
-        duration, bit, rising, found = worst
-        t10, t90 = (found[0], found[1]) if rising else (found[1], found[0])
+                worst = (duration, bit, rising, leading[-1], trailing)
+        duration, bit, rising, leading, trailing = worst
+        t10, t90 = (leading, trailing) if rising else (trailing, leading)
+        delays = [middle - (bit + bench.EDGE_UI / 2) * self.ui for (middle, _), (bit, _) in zip(switching, edges)]
         note = (f"buffer_edge_ui is set by the {'rising' if rising else 'falling'} edge of pattern bit {bit}, "
-                f"10 % at {ns(t10)} and 90 % at {ns(t90)}")
+                f"10 % at {ns(t10)} and 90 % at {ns(t90)}; d follows din's mid-VDDL crossing by "
+                f"{min(delays) / self.ui:.4g} to {max(delays) / self.ui:.4g} UI")
         return duration, note
 
     def buffer_skew_ui(self):
-        time = self.table["time"]
-        true, complement = self.vector(DATA), self.vector(DATA_BAR)
         worst = None
-        for bit, rising, start, stop in self.data_edges():
-            middle = self.rail(start) / 2
-            moments = []
-            for name, values, upward in ((DATA, true, rising), (DATA_BAR, complement, not rising)):
-                moment = crossing(time, values, middle, start, stop, upward)
-                if moment is None:
-                    raise WealError(f"{name} does not cross mid-VDDL ({middle:.4g} V) between the data edge at "
-                                    f"pattern bit {bit} ({ns(start)}) and the next at {ns(stop)}")
-                moments.append(moment)
-            skew = abs(moments[0] - moments[1]) / self.ui
+        for (at_true, _), (at_complement, _), (bit, _) in zip(self.switching(DATA), self.switching(DATA_BAR),
+                                                                self.data_edges()):
+            skew = abs(at_true - at_complement) / self.ui
             if worst is None or skew > worst[0]:
-                worst = (skew, bit, moments)
-        skew, bit, (at_true, at_complement) = worst
+                worst = (skew, bit, at_true, at_complement)
+        skew, bit, at_true, at_complement = worst
         first, second = (DATA, DATA_BAR) if at_true <= at_complement else (DATA_BAR, DATA)
         note = (f"buffer_skew_ui is set by the data edge of pattern bit {bit}, where {first} crosses mid-VDDL "
                 f"first, at {ns(min(at_true, at_complement))}, and {second} at {ns(max(at_true, at_complement))}")
@@ -393,11 +428,25 @@ class TranRun(Run):
         predicted = self.prediction(lambda: predict.slice_targets(self.kit["name"], self.corner)["gate_swing_v"])
         if not predicted > 0:
             raise WealError(f"WEAL's gate swing at this corner is {predicted:g} V, not positive")
-        off_step, on_step, _ = gate_steps(lambda indices: self.at(indices, GATE), self.run_bits)
+        off_step, on_step, _ = gate_steps(lambda indices: self.sample(GATE, self.switched_centres(indices)),
+                                          self.run_bits)
         swing = (off_step + on_step) / 2
         note = (f"gate_err_pct: {GATE} steps {off_step:.4g} V off and {on_step:.4g} V on, "
                 f"{swing:.4g} V against WEAL's {predicted:.4g} V")
         return abs(swing / predicted - 1) * 100, note
+
+    def switched_centres(self, indices):
+        """Centres of bits as d switches them: half a UI after d's mid-VDDL crossing at the data edge
+        that starts the bit's run, and a whole number of UI on. The gate follows d at once, while the
+        junction current, and with it the sampling phase, comes later still."""
+        starts = {bit: moment for (moment, _), (bit, _) in zip(self.switching(DATA), self.data_edges())}
+        centres = []
+        for index in indices:
+            start = max((bit for bit in starts if bit <= index), default=None)
+            if start is None:
+                raise WealError(f"d does not switch before pattern bit {index}")
+            centres.append(starts[start] + (index - start + 0.5) * self.ui)
+        return centres
 
     def droop_pred_pct(self):
         if isinstance(self.corner, WealError):

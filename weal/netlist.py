@@ -225,7 +225,6 @@ def render_tran_bench(kit_name, design_path, name="tran"):
         raise WealError(f"no transient bench {name!r}")
     codes.update(mod=bench.TRAN_MOD[name], bias=point["lfd"]["bias_code"])
 
-    ui_ns = 1 / kit["bit_rate_gbps"]
     bits = bench.front_bits()
     nodes = driver_nodes(codes)
     vectors = [bench.JUNCTION, "i(vload)", "v(load)", "i(vvddl)", "i(vvddh)", "v(vddl)", "v(vddh)"]
@@ -234,8 +233,9 @@ def render_tran_bench(kit_name, design_path, name="tran"):
         kit=kit_name, title=title, mod=codes["mod"], bias=codes["bias"],
         codes_text=", ".join(f"{group} {codes[group]}" for group in HFD_GROUPS + ("sdly",)),
         iref_ua=point["lfd"]["iref_ua"], bits=bits, gbps=kit["bit_rate_gbps"],
-        points=bench.pwl_points(bits, ui_ns, bench.EDGE_UI * ui_ns), nodes=nodes, step_ps=bench.STEP_PS,
-        max_step_ps=bench.MAX_STEP_PS, stop_ns=len(bits) * ui_ns, file=bench.TRAN_FILE, vectors=vectors)
+        points=bench.pwl_points(bits, 1, bench.EDGE_UI), stop_ui=len(bits) + bench.TRAN_TAIL_UI, nodes=nodes,
+        step_ps=bench.STEP_PS,
+        max_step_ps=bench.MAX_STEP_PS, file=bench.TRAN_FILE, vectors=vectors)
 
 
 def _bench_environment():

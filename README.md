@@ -28,9 +28,11 @@ equation on the output node (the slices' drain capacitance, the disabled units, 
 charge and the predriver's delay) and is centred between the corners' predicted step errors. Each
 group is a row of seven units in the order 2 1 2 0 2 1 2, so every bit shares its group's centroid,
 and the units of one bit are joined at every net so that weal.merge folds the extracted fingers into
-one device per unit device and bit. The front-end benches (front, front_ac, tran_low and codes) run
-ldd_hfd with seven extracted slices into the VCSEL model and hold the specification's eye, droop,
-rise, fall, imod and stress limits as project rows. The design notes are in "HFD (SKY130)".
+one device per unit device and bit. The driver's transients (tran, tran_low and codes) run the top
+cell ldd_sky130 into the VCSEL model: tran holds the specification's transient rows and the input
+buffer's edge and skew, tran_low the droop and stress at the lowest codes, and codes every P2 and S
+bit and delay tap. front_ac still runs ldd_hfd with seven extracted slices for the cutoff. The
+design notes are in "HFD (SKY130)".
 
 The LFD array for SKY130, `ldd_lfd`, holds the seven slices, the bias path and the distribution
 of the reference current in one cell. The bias path is the slices' 1:8 mirror without switching,

@@ -152,23 +152,62 @@ is committed and rebuilt.
 
 ## Benches
 
-The front bench (benches/sky130/front.spice) drives ldd_hfd and seven extracted slices from the
-same ideal data into the VCSEL model, with the 4 mA bias and the slices' reference currents from
-bench sources. The pattern at 2.5 Gb/s is a 16-bit toggling preamble, 32 ones, 32 zeros, 32 ones
-and one PRBS7 period that starts with a zero. The post script `python3 -m weal.measure front`
-finds the sampling phase on the PRBS7 bits and computes the figures as the plan's Testbenches
-section defines them, on the junction current.
+The HFD was first held by a front bench, which drove ldd_hfd and seven extracted slices from ideal
+data, with the bias and the slices' reference currents from bench sources. With the top cell in
+place, the driver's transients run ldd_sky130 (instance xdrv) through its own input buffer, from
+50 uA on iref, and the front bench is gone. The pattern at 2.5 Gb/s is a 16-bit toggling preamble,
+32 ones, 32 zeros, 32 ones and one PRBS7 period that starts with a zero. Only front_ac still runs
+the front end, until the driver's ac bench exists.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| front | default codes (mod 7, p1 7, p2 0, s 0, sdly 0) | front_imod, front_eye, front_droop, front_rise, front_fall, front_stress_thin, front_stress_thick |
-| front_ac | data held high, 1 A AC injected at out | front_cutoff: the junction current's -3 dB point against WEAL's 1 / (2 pi R_L C_out) |
-| tran_low | mod 1, p1 1, everything else off | low_droop, low_stress_thin, low_stress_thick |
-| codes | codes switched between isolated pulses | code_p2_b0 to code_s_b2 (each bit's added charge against its group's mean per unit), code_tap1 to code_tap3 and code_tap_step |
+| tran | ldd_sky130 at mod 7, bias 4 and the default HFD codes (p1 7, p2 0, s 0, sdly 0) | the locked transient rows, buffer_edge, buffer_skew |
+| tran_low | ldd_sky130 at mod 1, bias 4 and p1 1, everything else off | low_droop, low_stress_thin, low_stress_thick |
+| codes | ldd_sky130 at mod 7 and bias 4, the HFD codes switched between isolated pulses | code_p2_b0 to code_s_b2 (each bit's added charge against its group's mean per unit), code_tap1 to code_tap3 and code_tap_step |
+| front_ac | the front end with data held high, 1 A AC injected at out | front_cutoff: the junction current's -3 dB point against WEAL's 1 / (2 pi R_L C_out) |
+
+The front bench's rows are covered by the locked rows of tran, which hold the same limits on the
+whole driver:
+
+| Removed row | Covered by |
+|---|---|
+| front_imod | imod |
+| front_eye | eye |
+| front_droop | droop |
+| front_rise | rise |
+| front_fall | fall |
+| front_stress_thin | stress_thin, at tt, ss_cold, ss_hot and fs_cold |
+| front_stress_thin_vddl_max | stress_thin, at ff_cold, ff_hot and sf_hot |
+| front_stress_thick | stress_thick |
 
 The transients run with a largest internal step of 10 ps, a quarter of the 40 ps data edge. At tt
 the front figures moved by at most 0.1 point of droop and 2 % of rise time against a 2 ps step
 (`signoff sim` at f91c2e1's tree, 148 s against 440 s with seven corners at once).
+
+### Measurement of the driver's transients
+
+The post script `python3 -m weal.measure tran` (and `tran_low`) reads the file tran.txt that the
+deck writes. It holds the junction current, the supplies' currents and voltages, the ammeter vload
+in series with the VCSEL model and the voltage at its input, and the voltage of every net that a
+device of xdrv touches, inner nets flattened as ngspice names them (v(xdrv.xbuf.n1),
+v(xdrv.xhfd.n_p10), v(xdrv.xlfd.kb1)). The figures are those of the plan's Testbenches section,
+with these choices:
+
+- The input buffer delays d by about a UI at tt on the schematic, so the sampling phase is searched
+  over the one UI that starts where d first crosses mid-VDDL after a data edge, and may exceed 1 UI.
+  Searched over the two UI after the data edge instead, the widest opening lay just after the
+  next edge, where the gate kicks pull out before the HFD moves, and imod read 12.6 mA there
+  against 9.9 mA a UI earlier (tt, schematic). The decks hold the last bit two UI longer so that
+  every bit centre lies inside the run.
+- The gate swing of slice 1 (v(xdrv.g1)) is read half a UI after d switches, because the gate
+  follows d at once and the junction current's phase can fall past its next step.
+- energy_pj is the supplies' mean power (-V i of vvddl and vvddh, iref included, as it is fed from
+  vddh) less the mean of v(load) i(vload), over the PRBS7 period of the stimulus, times the UI.
+- imod_err_pct holds imod against the design's I_mod ([slice] i_mod_ma) times mod / 7 at every
+  corner, because WEAL sizes the slices for I_mod at each corner and predicts no other value.
+- buffer_edge_ui is the slowest 10 to 90 % time of v(xdrv.d) at any data edge, and buffer_skew_ui
+  the largest time between the mid-VDDL crossings of d and db. The crossings are matched to the
+  data edges in order, and a count that differs (a runt, a stuck output) fails both.
 
 ## Results
 
