@@ -209,6 +209,33 @@ with these choices:
   the largest time between the mid-VDDL crossings of d and db. The crossings are matched to the
   data edges in order, and a count that differs (a runt, a stuck output) fails both.
 
+### First runs on the schematic
+
+ldd_sky130 has no layout yet, so these are `signoff sim signoff/ldd_sky130.toml tran --schematic` at
+1aa3a87, with ldd_sky130 added to the library's cells in a copy of the configuration, three corners
+at a time. The run time is ngspice's, from its start to the end of wrdata.
+
+| Corner | imod mA | eye % | droop % | rise UI | fall UI | thin % | thick % | energy pJ | imod err % | gate err % | buffer edge UI | buffer skew UI | phase UI | run s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.91 | 94.6 | 32.4 | 0.034 | 0.037 | 101.8 | 60.1 | 23.6 | 0.9 | 15.1 | 0.146 | 0.128 | 1.22 | 210 |
+| ss_cold | 9.40 | 92.0 | 25.4 | 0.043 | 0.046 | 100.6 | 54.7 | 17.4 | 6.0 | 16.4 | 0.164 | 0.355 | 1.92 | 189 |
+| ss_hot | 9.54 | 93.5 | 22.2 | 0.052 | 0.055 | 91.5 | 54.6 | 19.1 | 4.6 | 9.7 | 0.193 | 0.328 | 1.58 | 214 |
+| ff_cold | 10.27 | 95.1 | 53.2 | 0.024 | 0.028 | 111.4 | 65.5 | 29.5 | 2.7 | 18.1 | 0.113 | 0.047 | 0.90 | 137 |
+| ff_hot | 10.58 | 95.4 | 24.4 | 0.036 | 0.043 | 108.6 | 65.5 | 34.4 | 5.8 | 12.9 | 0.153 | 0.065 | 1.10 | 109 |
+| fs_cold | 10.47 | 92.3 | 29.3 | 0.039 | 0.041 | 100.1 | 65.6 | 21.3 | 4.7 | 15.9 | 0.143 | 0.200 | 1.36 | 121 |
+| sf_hot | 9.54 | 95.4 | 28.4 | 0.035 | 0.038 | 109.4 | 54.6 | 28.6 | 4.6 | 13.3 | 0.155 | 0.114 | 1.16 | 114 |
+| ff_hot_lowsupply | 9.61 | 95.1 | 21.4 | 0.045 | 0.050 | 90.5 | 54.6 | 21.1 | 3.9 | 10.2 | 0.177 | 0.157 | 1.32 | 119 |
+| ss_hot_highcap | 9.54 | 96.5 | 25.9 | 0.049 | 0.052 | 91.5 | 54.6 | 19.3 | 4.6 | 10.5 | 0.193 | 0.328 | 1.62 | 103 |
+
+Alone on a core, tt took 75 s for the whole `signoff sim`, three at a time with other jobs on the
+machine 103 to 214 s a corner. Each run writes 153 vectors at about 10,200 time points, 25 MB.
+The droop is the first bit of a run overshooting, as on the front end's schematic, where out lacks
+the wiring's capacitance. The input buffer delays d by 0.58 (ff_cold) to 1.26 UI (ss_cold), which
+sets the phases over 1 UI, and misses buffer_edge at every corner and buffer_skew at all but
+ff_cold. The thin-oxide stress at tt is V_DS of the delay line's last NMOS (xdl7n, 1.986 V), and
+the supplies deliver 80 mW at tt, 41 mW of it from VDDL (22.7 mA on average). The lowest codes (tran_low) read 33.8 to
+116 % of droop, and the codes bench finds no S step at ss_cold (signoff/pending).
+
 ## Results
 
 All runs are `signoff sim signoff/ldd_sky130.toml BENCH --corner NAME` on the extracted cells at
