@@ -49,9 +49,9 @@ FRONT_SECTIONS = (
 # the driver's transients on this pattern, each with its mod code, and the file their decks write
 TRAN_MOD = {"tran": 7, "tran_low": 1}
 TRAN_FILE = "tran.txt"
-# The transients hold the last bit two UI longer, so that the bit centres can follow the input
-# buffer's delay, about a UI at tt on the schematic, up to two UI.
-TRAN_TAIL_UI = 2
+# The transients hold the last bit three UI longer, so that the bit centres can follow the input
+# buffer's delay (0.6 to 1.3 UI on the schematic) up to three UI.
+TRAN_TAIL_UI = 3
 # the VCSEL's light: the junction diode's current, without the charge of C_j
 JUNCTION = "i(v.xload.vlight)"
 

@@ -197,8 +197,8 @@ with these choices:
   over the one UI that starts where d first crosses mid-VDDL after a data edge, and may exceed 1 UI.
   Searched over the two UI after the data edge instead, the widest opening lay just after the
   next edge, where the gate kicks pull out before the HFD moves, and imod read 12.6 mA there
-  against 9.9 mA a UI earlier (tt, schematic). The decks hold the last bit two UI longer so that
-  every bit centre lies inside the run.
+  against 9.9 mA a UI earlier (tt, schematic). The decks hold the last bit three UI longer so
+  that every bit centre lies inside the run.
 - The gate swing of slice 1 (v(xdrv.g1)) is read half a UI after d switches, because the gate
   follows d at once and the junction current's phase can fall past its next step.
 - energy_pj is the supplies' mean power (-V i of vvddl and vvddh, iref included, as it is fed from
@@ -211,9 +211,10 @@ with these choices:
 
 ### First runs on the schematic
 
-ldd_sky130 has no layout yet, so these are `signoff sim signoff/ldd_sky130.toml tran --schematic` at
-1aa3a87, with ldd_sky130 added to the library's cells in a copy of the configuration, three corners
-at a time. The run time is ngspice's, from its start to the end of wrdata.
+These are `signoff sim signoff/ldd_sky130.toml tran --schematic`, three corners at a time, run
+before the top cell's layout was merged (with ldd_sky130 added to the library's cells in a copy of
+the configuration) and repeated at tt on the tree of ac878ba with the same figures. The run time is
+ngspice's, from its start to the end of wrdata.
 
 | Corner | imod mA | eye % | droop % | rise UI | fall UI | thin % | thick % | energy pJ | imod err % | gate err % | buffer edge UI | buffer skew UI | phase UI | run s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -227,14 +228,23 @@ at a time. The run time is ngspice's, from its start to the end of wrdata.
 | ff_hot_lowsupply | 9.61 | 95.1 | 21.4 | 0.045 | 0.050 | 90.5 | 54.6 | 21.1 | 3.9 | 10.2 | 0.177 | 0.157 | 1.32 | 119 |
 | ss_hot_highcap | 9.54 | 96.5 | 25.9 | 0.049 | 0.052 | 91.5 | 54.6 | 19.3 | 4.6 | 10.5 | 0.193 | 0.328 | 1.62 | 103 |
 
-Alone on a core, tt took 75 s for the whole `signoff sim`, three at a time with other jobs on the
-machine 103 to 214 s a corner. Each run writes 153 vectors at about 10,200 time points, 25 MB.
+With one other run beside it, tt took 74 s for the whole `signoff sim`, and with two others 98 s of
+ngspice; in the nine-corner run, three at a time with other jobs on the machine, 103 to 214 s a
+corner. Each run writes 153 vectors at about 10,200 time points, 25 MB.
 The droop is the first bit of a run overshooting, as on the front end's schematic, where out lacks
 the wiring's capacitance. The input buffer delays d by 0.58 (ff_cold) to 1.26 UI (ss_cold), which
 sets the phases over 1 UI, and misses buffer_edge at every corner and buffer_skew at all but
 ff_cold. The thin-oxide stress at tt is V_DS of the delay line's last NMOS (xdl7n, 1.986 V), and
 the supplies deliver 80 mW at tt, 41 mW of it from VDDL (22.7 mA on average). The lowest codes (tran_low) read 33.8 to
 116 % of droop, and the codes bench finds no S step at ss_cold (signoff/pending).
+
+On the extracted cell the tran and tran_low decks stop with "no such vector xdrv.xlfd_g2": Magic
+names 48 inner nets of slices 2 to 7 of ldd_lfd by their position, and signoff can probe a net of
+the extracted cell only by a label. With those 48 vectors taken out of a copy of the run folder,
+ngspice ran the extracted tt corner in 40 s and wrote 17 MB. It read imod 9.90 mA, eye 83.0 %,
+droop 24.9 %, rise 0.078 UI, fall 0.081 UI, energy 29.6 pJ, imod error 1.0 %, gate error 5.7 %,
+buffer edge 0.192 UI and skew 0.293 UI, and d followed din by 0.91 to 1.17 UI. The stress figures
+need every net and were not computed.
 
 ## Results
 
