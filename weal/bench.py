@@ -50,7 +50,7 @@ FRONT_SECTIONS = (
 TRAN_MOD = {"tran": 7, "tran_low": 1}
 TRAN_FILE = "tran.txt"
 # The transients hold the last bit three UI longer, so that the bit centres can follow the input
-# buffer's delay (0.6 to 1.3 UI on the schematic) up to three UI.
+# buffer's delay (0.5 to 1.3 UI on the schematic so far) up to three UI.
 TRAN_TAIL_UI = 3
 # the VCSEL's light: the junction diode's current, without the charge of C_j
 JUNCTION = "i(v.xload.vlight)"

@@ -193,11 +193,12 @@ device of xdrv touches, inner nets flattened as ngspice names them (v(xdrv.xbuf.
 v(xdrv.xhfd.n_p10), v(xdrv.xlfd.kb1)). The figures are those of the plan's Testbenches section,
 with these choices:
 
-- The input buffer delays d by about a UI at tt on the schematic, so the sampling phase is searched
-  over the one UI that starts where d first crosses mid-VDDL after a data edge, and may exceed 1 UI.
-  Searched over the two UI after the data edge instead, the widest opening lay just after the
-  next edge, where the gate kicks pull out before the HFD moves, and imod read 12.6 mA there
-  against 9.9 mA a UI earlier (tt, schematic). The decks hold the last bit three UI longer so
+- The input buffer delays d by up to about a UI (0.46 to 0.85 UI on the schematic, 0.58 to 1.26 UI
+  with the first buffer), so the sampling phase is searched over the one UI that starts where d
+  first crosses mid-VDDL after a data edge, and may exceed 1 UI. Searched over the two UI after the
+  data edge instead, with the first buffer, the widest opening lay just after the next edge, where
+  the gate kicks pull out before the HFD moves, and imod read 12.6 mA there against 9.9 mA a UI
+  earlier (tt, schematic). The decks hold the last bit three UI longer so
   that every bit centre lies inside the run.
 - The gate swing of slice 1 (v(xdrv.g1)) is read half a UI after d switches, because the gate
   follows d at once and the junction current's phase can fall past its next step.
@@ -209,42 +210,38 @@ with these choices:
   the largest time between the mid-VDDL crossings of d and db. The crossings are matched to the
   data edges in order, and a count that differs (a runt, a stuck output) fails both.
 
-### First runs on the schematic
+### First runs of the driver
 
-These are `signoff sim signoff/ldd_sky130.toml tran --schematic`, three corners at a time, run
-before the top cell's layout was merged (with ldd_sky130 added to the library's cells in a copy of
-the configuration) and repeated at tt on the tree of ac878ba with the same figures. The run time is
-ngspice's, from its start to the end of wrdata.
+These are `signoff sim signoff/ldd_sky130.toml tran --schematic` on the tree of 90fa9d7, with the
+matched-chain input buffer, three corners at a time. The run time is ngspice's, from its start to
+the end of wrdata.
 
 | Corner | imod mA | eye % | droop % | rise UI | fall UI | thin % | thick % | energy pJ | imod err % | gate err % | buffer edge UI | buffer skew UI | phase UI | run s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.91 | 94.6 | 32.4 | 0.034 | 0.037 | 101.8 | 60.1 | 23.6 | 0.9 | 15.1 | 0.146 | 0.128 | 1.22 | 210 |
-| ss_cold | 9.40 | 92.0 | 25.4 | 0.043 | 0.046 | 100.6 | 54.7 | 17.4 | 6.0 | 16.4 | 0.164 | 0.355 | 1.92 | 189 |
-| ss_hot | 9.54 | 93.5 | 22.2 | 0.052 | 0.055 | 91.5 | 54.6 | 19.1 | 4.6 | 9.7 | 0.193 | 0.328 | 1.58 | 214 |
-| ff_cold | 10.27 | 95.1 | 53.2 | 0.024 | 0.028 | 111.4 | 65.5 | 29.5 | 2.7 | 18.1 | 0.113 | 0.047 | 0.90 | 137 |
-| ff_hot | 10.58 | 95.4 | 24.4 | 0.036 | 0.043 | 108.6 | 65.5 | 34.4 | 5.8 | 12.9 | 0.153 | 0.065 | 1.10 | 109 |
-| fs_cold | 10.47 | 92.3 | 29.3 | 0.039 | 0.041 | 100.1 | 65.6 | 21.3 | 4.7 | 15.9 | 0.143 | 0.200 | 1.36 | 121 |
-| sf_hot | 9.54 | 95.4 | 28.4 | 0.035 | 0.038 | 109.4 | 54.6 | 28.6 | 4.6 | 13.3 | 0.155 | 0.114 | 1.16 | 114 |
-| ff_hot_lowsupply | 9.61 | 95.1 | 21.4 | 0.045 | 0.050 | 90.5 | 54.6 | 21.1 | 3.9 | 10.2 | 0.177 | 0.157 | 1.32 | 119 |
-| ss_hot_highcap | 9.54 | 96.5 | 25.9 | 0.049 | 0.052 | 91.5 | 54.6 | 19.3 | 4.6 | 10.5 | 0.193 | 0.328 | 1.62 | 103 |
+| tt | 9.91 | 92.6 | 12.3 | 0.034 | 0.036 | 101.8 | 60.5 | 23.3 | 0.9 | 14.8 | 0.127 | 0.033 | 1.38 | 52 |
+| ss_cold | 9.39 | 89.8 | 23.0 | 0.043 | 0.046 | 98.6 | 56.2 | 17.6 | 6.1 | 15.9 | 0.142 | 0.014 | 1.40 | 53 |
+| ss_hot | 9.54 | 92.1 | 7.7 | 0.052 | 0.055 | 92.6 | 55.1 | 19.0 | 4.6 | 9.3 | 0.165 | 0.041 | 1.62 | 47 |
+| ff_cold | 10.27 | 92.2 | 15.1 | 0.024 | 0.028 | 110.2 | 65.8 | 29.1 | 2.7 | 17.9 | 0.103 | 0.007 | 1.26 | 59 |
+| ff_hot | 10.58 | 94.0 | 20.1 | 0.036 | 0.042 | 108.6 | 65.7 | 33.1 | 5.8 | 12.8 | 0.134 | 0.047 | 0.88 | 49 |
+| fs_cold | 10.47 | 90.4 | 18.6 | 0.039 | 0.041 | 99.1 | 66.4 | 21.1 | 4.7 | 15.5 | 0.125 | 0.030 | 1.26 | 53 |
+| sf_hot | 9.54 | 93.2 | 20.0 | 0.035 | 0.038 | 109.5 | 55.0 | 27.9 | 4.6 | 13.1 | 0.136 | 0.034 | 0.92 | 57 |
+| ff_hot_lowsupply | 9.61 | 93.3 | 7.9 | 0.046 | 0.050 | 90.4 | 54.8 | 20.6 | 3.9 | 10.0 | 0.157 | 0.048 | 1.56 | 53 |
+| ss_hot_highcap | 9.54 | 93.8 | 21.4 | 0.049 | 0.052 | 92.6 | 55.1 | 19.2 | 4.6 | 10.3 | 0.164 | 0.041 | 1.26 | 49 |
 
-With one other run beside it, tt took 74 s for the whole `signoff sim`, and with two others 98 s of
-ngspice; in the nine-corner run, three at a time with other jobs on the machine, 103 to 214 s a
-corner. Each run writes 153 vectors at about 10,200 time points, 25 MB.
-The droop is the first bit of a run overshooting, as on the front end's schematic, where out lacks
-the wiring's capacitance. The input buffer delays d by 0.58 (ff_cold) to 1.26 UI (ss_cold), which
-sets the phases over 1 UI, and misses buffer_edge at every corner and buffer_skew at all but
-ff_cold. The thin-oxide stress at tt is V_DS of the delay line's last NMOS (xdl7n, 1.986 V), and
-the supplies deliver 80 mW at tt, 41 mW of it from VDDL (22.7 mA on average). The lowest codes (tran_low) read 33.8 to
-116 % of droop, and the codes bench finds no S step at ss_cold (signoff/pending).
+Each run writes 153 vectors at about 10,500 time points, 25.6 to 26.3 MB. The input buffer delays d
+by 0.46 (ff_cold) to 0.85 UI (ss_hot), which sets the phases over 1 UI. The droop is the first bit
+of a run off its last, the thin-oxide stress at tt is V_DS of the delay line's last NMOS (xdl7n,
+1.986 V), and at tt the supplies deliver 58 mW more than the VCSEL model takes. The lowest codes (tran_low) read 11.2 to 67.6 % of
+droop. The codes bench reads every bit within its window on the schematic, but tap 1 (34 ps) and
+tap 3 (99 ps) are short at ff_cold.
 
 On the extracted cell the tran and tran_low decks stop with "no such vector xdrv.xlfd_g2": Magic
 names 48 inner nets of slices 2 to 7 of ldd_lfd by their position, and signoff can probe a net of
 the extracted cell only by a label. With those 48 vectors taken out of a copy of the run folder,
-ngspice ran the extracted tt corner in 40 s and wrote 17 MB. It read imod 9.90 mA, eye 83.0 %,
-droop 24.9 %, rise 0.078 UI, fall 0.081 UI, energy 29.6 pJ, imod error 1.0 %, gate error 5.7 %,
-buffer edge 0.192 UI and skew 0.293 UI, and d followed din by 0.91 to 1.17 UI. The stress figures
-need every net and were not computed.
+ngspice ran the extracted tt corner in 36 s and wrote 18 MB. It read imod 9.89 mA, eye 79.7 %,
+droop 10.2 %, rise 0.078 UI, fall 0.082 UI, energy 29.4 pJ, imod error 1.1 %, gate error 4.8 %,
+buffer edge 0.164 UI and skew 0.429 UI (db 172 ps after d). The stress figures need every net and
+were not computed. The codes bench runs extracted (signoff/pending has its misses).
 
 ## Results
 
