@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 NETLISTS := $(REBUILT)/netlists/ldd_lfd_slice.spice $(REBUILT)/netlists/ldd_hfd.spice $(REBUILT)/netlists/ldd_lfd.spice \
 	$(REBUILT)/netlists/ldd_sky130.spice \
-	$(addprefix $(REBUILT)/benches/sky130/,slice.spice front.spice tran_low.spice front_ac.spice codes.spice dc.spice)
+	$(addprefix $(REBUILT)/benches/sky130/,slice.spice front.spice tran_low.spice codes.spice dc.spice ac.spice)
 GENERATED := $(REBUILT)/weal/data/sky130_units.csv $(REBUILT)/designs/sky130.toml $(NETLISTS)
 LAYOUT := build/mag/ldd_lfd_slice.mag build/mag/ldd_hfd.mag build/mag/ldd_lfd.mag build/mag/ldd_sky130.mag
 MERGED := build/merged/ldd_lfd_slice.spice build/merged/ldd_hfd.spice build/merged/ldd_lfd.spice \
@@ -41,7 +41,7 @@ $(REBUILT)/weal/data/sky130_units.csv: weal/characterize.py weal/spice.py weal/k
 $(REBUILT)/designs/sky130.toml: weal/equations.py weal/hfd.py weal/inbuf.py weal/lfd.py weal/size.py weal/targets.toml weal/data/sky130_units.csv benches/vcsel.spice | $(READY)
 	$(PYTHON) -m weal size --kit sky130 --out $@
 
-$(NETLISTS) &: designs/sky130.toml weal/netlist.py weal/bench.py weal/dc.py $(wildcard weal/templates/*.j2) | $(READY)
+$(NETLISTS) &: designs/sky130.toml weal/netlist.py weal/bench.py weal/dc.py weal/ac.py $(wildcard weal/templates/*.j2) | $(READY)
 	$(PYTHON) -m weal netlist --kit sky130 --out $(REBUILT)
 
 # the HFD writer draws what weal netlist renders, so it follows the templates too; the LFD array's rows and the

@@ -1,4 +1,3 @@
-import math
 import re
 import shutil
 import subprocess
@@ -16,7 +15,7 @@ sys.path.insert(0, str(CASES))
 import make_cases  # noqa: E402  (the case generator beside its cases)
 DESIGN = ROOT / "designs" / "sky130.toml"
 FIGURES = ["ibias_ma", "imod_ma", "bias_step_min_ma", "bias_step_max_ma", "mod_step_min_ratio",
-           "mod_step_max_ratio", "cout_on_pf", "cout_off_pf"]
+           "mod_step_max_ratio"]
 VDDL = 1.8
 
 # steps of the sound case, in mA for bias 0 to 7 (mod 7, data low) and in slices for mod 0 to 7
@@ -40,7 +39,7 @@ def write_sweep(folder, sweep, currents):
     for index in range(1, len(lines)):
         fields = lines[index].split()
         data = int(float(fields[2]) > VDDL / 2)
-        pins = [int(float(field) > VDDL / 2) for field in fields[4:10]]
+        pins = [int(float(field) > VDDL / 2) for field in fields[5:11]]
         mod = pins[0] + 2 * pins[1] + 4 * pins[2]
         bias = pins[3] + 2 * pins[4] + 4 * pins[5]
         code = bias if sweep == "bias" else mod
@@ -106,9 +105,6 @@ def test_sound_case(tmp_path):
     assert results["mod_step_min_ratio"][1] == "mod_step_min_ratio is set by mod 4 to 5"
     assert value(results, "mod_step_max_ratio") == pytest.approx(1.2, rel=1e-6)
     assert results["mod_step_max_ratio"][1] == "mod_step_max_ratio is set by mod 5 to 6"
-    # written as i = -(G + j 2 pi f C) v at 1.25 GHz
-    assert value(results, "cout_on_pf") == pytest.approx(1.2, rel=1e-6)
-    assert value(results, "cout_off_pf") == pytest.approx(1.1, rel=1e-6)
 
 
 # least and greatest steps
@@ -210,8 +206,10 @@ def test_missing_point_fails(tmp_path):
 
 
 @pytest.mark.parametrize("column, text, reason", [
-    (5, "9.00000000e-01", "v(mod_1) is 0.9 V, at neither rail of VDDL 1.8 V"),
-    (3, "1.80000000e+00", "d and db are both high"),
+    (6, "9.00000000e-01", "v(mod_1) is 0.9 V, at neither rail of VDDL 1.8 V"),
+    (4, "1.80000000e+00", "d and db are both high"),
+    (2, "0.00000000e+00", "d is high with din low"),
+    (3, "9.00000000e-01", "v(xdrv.d) is 0.9 V, at neither rail"),
     (1, "0.00000000e+00", "VDDL is 0 V"),
 ])
 def test_unreadable_levels_fail(tmp_path, column, text, reason):
@@ -232,7 +230,7 @@ def test_mod_sweep_must_hold_one_bias_setting(tmp_path):
 
     def change(line):
         fields = line.split()
-        fields[7] = "1.80000000e+00"
+        fields[8] = "1.80000000e+00"
         return " " + " ".join(fields)
 
     replace_line(folder / "dc_mod.txt", 3, change)
@@ -244,47 +242,11 @@ def test_bias_sweep_must_hold_mod_7(tmp_path):
 
     def change(line):
         fields = line.split()
-        fields[4] = "0.00000000e+00"
+        fields[5] = "0.00000000e+00"
         return " " + " ".join(fields)
 
     replace_line(folder / "dc_bias.txt", 16, change)
     assert "dc_bias.txt holds mod [6, 7], not only 7" in figures(folder)["bias_step_min_ma"][1]
-
-
-# capacitance
-
-def write_ac(path, frequency, current, voltage):
-    path.write_text(" frequency real(i(vdut)) imag(i(vdut)) real(v(out)) imag(v(out))\n"
-                    f" {frequency:.8e} {current.real:.8e} {current.imag:.8e} {voltage.real:.8e} {voltage.imag:.8e}\n")
-
-
-def test_capacitance_of_a_reversed_probe_fails(tmp_path):
-    # the same admittance read through a probe the other way round gives -1.2 pF
-    folder = sound_run(tmp_path)
-    voltage = 30 - 10j
-    current = (5e-3 + 2j * math.pi * 1.25e9 * 1.2e-12) * voltage
-    write_ac(folder / "dc_cout_on.txt", 1.25e9, current, voltage)
-    results = figures(folder)
-    assert "dc_cout_on.txt: the admittance at out reads -1.2 pF, not a capacitance" in results["cout_on_pf"][1]
-    assert not failed(results, "cout_off_pf")
-
-
-@pytest.mark.parametrize("frequency, voltage, reason", [
-    (0.0, 30 - 10j, "frequency is 0 Hz"),
-    (1.25e9, 0j, "no AC voltage at out"),
-])
-def test_capacitance_needs_a_frequency_and_a_voltage(tmp_path, frequency, voltage, reason):
-    folder = sound_run(tmp_path)
-    write_ac(folder / "dc_cout_off.txt", frequency, -1e-3 + 0j, voltage)
-    assert reason in figures(folder)["cout_off_pf"][1]
-
-
-def test_capacitance_needs_one_frequency(tmp_path):
-    folder = sound_run(tmp_path)
-    path = folder / "dc_cout_on.txt"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join([lines[0], lines[1], lines[1].replace("1.25000000e+09", "2.50000000e+09")]) + "\n")
-    assert "expected one frequency, found 2" in figures(folder)["cout_on_pf"][1]
 
 
 # unusable files
@@ -295,18 +257,17 @@ def test_garbled_file_fails(tmp_path):
     results = figures(folder)
     for name in ("ibias_ma", "imod_ma", "mod_step_min_ratio", "mod_step_max_ratio"):
         assert "dc_mod.txt:9: unreadable number" in results[name][1], name
-    for name in ("bias_step_min_ma", "bias_step_max_ma", "cout_on_pf", "cout_off_pf"):
+    for name in ("bias_step_min_ma", "bias_step_max_ma"):
         assert not failed(results, name)
 
 
-@pytest.mark.parametrize("name", ["dc_bias.txt", "dc_mod.txt", "dc_cout_on.txt", "dc_cout_off.txt"])
+@pytest.mark.parametrize("name", ["dc_bias.txt", "dc_mod.txt"])
 def test_missing_file_fails(tmp_path, name):
     folder = sound_run(tmp_path)
     (folder / name).unlink()
     results = figures(folder)
     lost = {"dc_bias.txt": ["bias_step_min_ma", "bias_step_max_ma"],
-            "dc_mod.txt": ["ibias_ma", "imod_ma", "mod_step_min_ratio", "mod_step_max_ratio"],
-            "dc_cout_on.txt": ["cout_on_pf"], "dc_cout_off.txt": ["cout_off_pf"]}[name]
+            "dc_mod.txt": ["ibias_ma", "imod_ma", "mod_step_min_ratio", "mod_step_max_ratio"]}[name]
     for figure in FIGURES:
         assert failed(results, figure) == (figure in lost), figure
     assert "can't read" in results[lost[0]][1]
@@ -314,7 +275,7 @@ def test_missing_file_fails(tmp_path, name):
 
 @pytest.mark.parametrize("name, old, new", [
     ("dc_bias.txt", "5.20000000e-03", "nan"),
-    ("dc_cout_on.txt", "3.00000000e+01", "inf"),
+    ("dc_mod.txt", "1.45000000e-02", "inf"),
 ])
 def test_non_finite_value_fails(tmp_path, name, old, new):
     folder = sound_run(tmp_path)
@@ -323,7 +284,7 @@ def test_non_finite_value_fails(tmp_path, name, old, new):
     path.write_text(path.read_text().replace(old, new, 1))
     results = figures(folder)
     failing = [figure for figure in FIGURES if failed(results, figure)]
-    assert failing == (["bias_step_min_ma", "bias_step_max_ma"] if name == "dc_bias.txt" else ["cout_on_pf"])
+    assert failing == (["bias_step_min_ma", "bias_step_max_ma"] if name == "dc_bias.txt" else FIGURES[:2] + FIGURES[4:])
     assert "value that is not finite" in results[failing[0]][1]
 
 
@@ -353,11 +314,11 @@ def test_post_prints_every_figure(tmp_path):
 
 def test_post_fails_after_printing_the_rest(tmp_path):
     folder = sound_run(tmp_path)
-    (folder / "dc_cout_off.txt").unlink()
+    (folder / "dc_bias.txt").unlink()
     run = post(folder)
     assert run.returncode == 1
-    assert list(printed(run)) == FIGURES[:-1]
-    assert "not computed: cout_off_pf (can't read" in run.stderr
+    assert list(printed(run)) == FIGURES[:2] + FIGURES[4:]
+    assert "not computed: bias_step_min_ma (can't read" in run.stderr
 
 
 def test_post_refuses_an_unknown_kit(tmp_path):
@@ -367,7 +328,7 @@ def test_post_refuses_an_unknown_kit(tmp_path):
     assert "unknown kit 'nokit'" in run.stderr
 
 
-# the bench with stand-ins for ldd_lfd whose figures are known, run with ngspice
+# the bench with a stand-in for ldd_sky130 whose figures are known, run with ngspice
 
 def run_bench(folder, stand_in):
     """Runs the committed dc bench on a stand-in subckt, as signoff would with the models left out."""
@@ -379,14 +340,6 @@ def run_bench(folder, stand_in):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     return figures(folder)
-
-
-def test_capacitance_of_a_known_capacitor(tmp_path):
-    # 2 pF and 1 kOhm from out to ground: 1 mS against 15.7 mS of susceptance at 1.25 GHz
-    results = run_bench(tmp_path / "run", (CASES / "capacitor.spice").read_text())
-    assert value(results, "cout_on_pf") == pytest.approx(2.0, rel=0.02)
-    assert value(results, "cout_off_pf") == pytest.approx(2.0, rel=0.02)
-    assert failed(results, "imod_ma")
 
 
 @pytest.mark.parametrize("weights, least, greatest", [
@@ -411,7 +364,6 @@ def test_bench_on_ideal_sources(tmp_path, weights, least, greatest):
     assert value(results, "bias_step_max_ma") == pytest.approx(bias[1], rel=1e-5)
     assert value(results, "mod_step_min_ratio") == pytest.approx(mod[0], rel=1e-6)
     assert value(results, "mod_step_max_ratio") == pytest.approx(mod[1], rel=1e-6)
-    assert value(results, "cout_on_pf") == pytest.approx(1.5, rel=1e-3)
 
 
 # the deck
@@ -425,8 +377,10 @@ def test_bench_sets_every_code_with_data_low_then_high():
     control = text[text.index(".control"):]
     assert control.count("\nop\n") == 32
     assert control.count("wrdata dc_bias.txt") == 16 and control.count("wrdata dc_mod.txt") == 16
-    assert "ac lin 1 630meg 630meg" in control  # the predicted cutoff at tt, 0.626 GHz
-    assert re.search(r"^xdut d db mod_0 mod_1 mod_2 bias_0 bias_1 bias_2 iref out_dut vddl vddh 0 ldd_lfd$", text, re.M)
+    # the data on din, the codes on their pins, the HFD at p1 7 and everything else of it off
+    assert re.search(r"^xdrv din mod_0 mod_1 mod_2 bias_0 bias_1 bias_2 vddl vddl vddl 0 0 0 0 0 0 0 0 "
+                     r"iref out vddl vddh 0 ldd_sky130$", text, re.M)
+    assert re.search(r"^bdin din 0 v = v\(vddl\) \* v\(data\)$", text, re.M)
     assert re.search(r"^iiref vddh iref 50u$", text, re.M)
 
 
@@ -441,14 +395,3 @@ def test_design_without_lfd_fails(monkeypatch):
 def test_unknown_kit_fails():
     with pytest.raises(WealError, match="unknown kit 'nokit'"):
         netlist.render_dc_bench("nokit", DESIGN)
-
-
-def test_capacitance_is_read_at_the_predicted_cutoff():
-    from weal import design, kit as kits
-
-    point = design.load(ROOT / "designs" / "sky130.toml")
-    assert dc.frequency_hz(kits.load("sky130"), point) == pytest.approx(point["hfd"]["prediction"]["tt"]["cutoff_ghz"] * 1e9,
-                                                                       abs=5e6)
-    del point["hfd"]["prediction"]["tt"]
-    with pytest.raises(WealError, match="no predicted cutoff"):
-        dc.frequency_hz(kits.load("sky130"), point)

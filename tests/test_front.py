@@ -25,7 +25,6 @@ VDDH = 3.3
 
 FRONT = ["phase_ui", "imod_ma", "eye_pct", "droop_pct", "rise_ui", "fall_ui", "stress_thin_pct",
          "stress_thick_pct", "droop_pred_pct"]
-AC = ["cutoff_ghz", "cutoff_err_pct"]
 CODES = ["p2_b0_ratio", "p2_b1_ratio", "p2_b2_ratio", "s_b0_ratio", "s_b1_ratio", "s_b2_ratio",
          "tap1_ps", "tap2_ps", "tap3_ps", "tap_step_ps"]
 
@@ -536,15 +535,10 @@ def spoil(folder, file_name, defect):
 def test_main_fails_each_defect(tmp_path, monkeypatch, capsys, defect):
     cases = (
         ("front", make_run(tmp_path / "front"), "front_tran.txt", FRONT[:6]),
-        ("front_ac", write_ac(tmp_path / "ac", low_pass(0.6e9)), "front_ac.txt", AC),
         ("codes", make_codes(tmp_path / "codes"), "codes_tran.txt", CODES if defect != "short run" else CODES[6:]),
     )
     for bench_name, folder, file_name, names in cases:
-        if bench_name == "front_ac" and defect == "short run":
-            # an AC sweep that stops before the cutoff
-            write_ac(folder, low_pass(0.6e9, np.logspace(6, 8.5, 51)), frequency=np.logspace(6, 8.5, 51))
-        else:
-            spoil(folder, file_name, defect)
+        spoil(folder, file_name, defect)
         code, printed, _, err = run_main(monkeypatch, capsys, bench_name, folder)
         assert code == 1, (bench_name, err)
         assert not set(printed) & set(names), (bench_name, printed)
@@ -608,7 +602,7 @@ def test_main_takes_the_rows_bit_rate(tmp_path, monkeypatch, capsys, gbps, code)
     assert ("not a positive number" in capsys.readouterr().err) == (code == 2)
 
 
-@pytest.mark.parametrize("bench_name", ["front", "front_ac", "codes"])
+@pytest.mark.parametrize("bench_name", ["front", "codes"])
 def test_command_line_refuses(tmp_path, bench_name):
     for environment, reason in (({}, "SIGNOFF_DIR is not set"),
                                 ({"SIGNOFF_DIR": str(tmp_path)}, "unknown kit 'nokit'")):
@@ -622,7 +616,7 @@ def test_command_line_refuses(tmp_path, bench_name):
 
 
 def test_command_line_fails_an_empty_run_folder(tmp_path):
-    for bench_name, names in (("front", FRONT[:-1]), ("front_ac", AC), ("codes", CODES)):
+    for bench_name, names in (("front", FRONT[:-1]), ("codes", CODES)):
         run = subprocess.run([sys.executable, "-m", "weal.measure", bench_name, "--kit", "sky130"],
                              cwd=ROOT, capture_output=True, text=True, timeout=60,
                              env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), **TT})
@@ -630,104 +624,6 @@ def test_command_line_fails_an_empty_run_folder(tmp_path):
         printed = re.findall(r"^(\w+) = ", run.stdout, flags=re.M)
         assert not set(printed) & set(names), bench_name
         assert "can't read" in run.stderr
-
-
-# front_ac
-
-AC_FREQUENCY = np.logspace(6, 11, 101)
-
-
-def write_ac(folder, gain, frequency=AC_FREQUENCY, drop=None, scale=2.0):
-    """gain is i_junction / i_injected; the injection is scale amperes, phase 30 degrees."""
-    folder.mkdir(exist_ok=True)
-    injected = scale * np.exp(1j * math.pi / 6) * np.ones_like(frequency)
-    junction = gain * injected
-    table = {"frequency": frequency,
-             "real(i(v.xload.vlight))": junction.real, "imag(i(v.xload.vlight))": junction.imag,
-             "real(i(vinj))": injected.real, "imag(i(vinj))": injected.imag}
-    if drop:
-        del table[drop]
-    write_table(folder / "front_ac.txt", table)
-    return folder
-
-
-def low_pass(cutoff, frequency=AC_FREQUENCY):
-    return 1 / (1 + 1j * frequency / cutoff)
-
-
-def ac_figures(folder, where=None):
-    run = front.AcRun(folder, KIT, corner() if where is None else where)
-    return {name: (value, note) for name, value, note, _ in front.evaluate(front.ac_figures(run))}
-
-
-@pytest.mark.parametrize("resistance, capacitance", [(50.0, 5e-12), (25.0, 5e-12)])
-def test_cutoff_of_a_first_order_low_pass(tmp_path, resistance, capacitance):
-    cutoff = 1 / (2 * math.pi * resistance * capacitance)
-    results = ac_figures(write_ac(tmp_path / "ac", 0.9 * low_pass(cutoff)))
-    assert value(results, "cutoff_ghz") == pytest.approx(cutoff / 1e9, rel=2e-3)
-    predicted = design_prediction("tt", "cutoff_ghz")
-    measured = value(results, "cutoff_ghz")
-    assert value(results, "cutoff_err_pct") == pytest.approx(abs(measured / predicted - 1) * 100, rel=1e-6)
-    # within 0.2 % of the exact pole, the error is within 0.25 points of the exact pole's error
-    assert value(results, "cutoff_err_pct") == pytest.approx(abs(cutoff / 1e9 / predicted - 1) * 100, abs=0.25)
-
-
-def test_cutoff_is_the_first_crossing(tmp_path):
-    # a notch between 0.2 and 0.3 GHz dips under -3 dB before the pole at 2 GHz
-    gain = low_pass(2e9) * np.where((AC_FREQUENCY > 2e8) & (AC_FREQUENCY < 3e8), 0.5, 1.0)
-    results = ac_figures(write_ac(tmp_path / "ac", gain))
-    assert 0.1995 < value(results, "cutoff_ghz") < 0.2239
-    # peaking above the low-frequency value comes before the crossing and does not count
-    peaked = 1 / (1 - (AC_FREQUENCY / 1e9) ** 2 + 1j * AC_FREQUENCY / 1e9 * 0.5)
-    results = ac_figures(write_ac(tmp_path / "peak", peaked))
-    # |H|^2 = 1 / ((1 - x^2)^2 + x^2 / 4) = 1 / 2 at x^2 = (1.75 + sqrt(1.75^2 + 4)) / 2
-    exact = math.sqrt((1.75 + math.sqrt(1.75 ** 2 + 4)) / 2)
-    assert value(results, "cutoff_ghz") == pytest.approx(exact, rel=2e-3)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_cutoff_error_just_past_its_limit(tmp_path, sign):
-    predicted = design_prediction("tt", "cutoff_ghz")
-    cutoff = predicted * (1 + sign * 0.2525) * 1e9
-    results = ac_figures(write_ac(tmp_path / "ac", low_pass(cutoff, np.logspace(6, 11, 2001)),
-                                  frequency=np.logspace(6, 11, 2001)))
-    assert value(results, "cutoff_err_pct") == pytest.approx(25.25, rel=1e-3)
-    assert value(results, "cutoff_err_pct") > 25
-    assert ("above" if sign > 0 else "below") in results["cutoff_err_pct"][1]
-
-
-def test_cutoff_needs_a_usable_sweep(tmp_path):
-    results = ac_figures(write_ac(tmp_path / "flat", low_pass(1e12)))
-    assert "stays within 3 dB" in results["cutoff_ghz"][1]
-    late = np.logspace(8.5, 11, 51)
-    results = ac_figures(write_ac(tmp_path / "late", low_pass(1e9, late), frequency=late))
-    assert "less than a decade below" in results["cutoff_ghz"][1]
-    results = ac_figures(write_ac(tmp_path / "drop", low_pass(1e9), drop="imag(i(vinj))"))
-    assert results["cutoff_ghz"][1] == "front_ac.txt has no column imag(i(vinj))"
-    assert failed(results, "cutoff_err_pct")
-    folder = write_ac(tmp_path / "garbled", low_pass(1e9))
-    lines = (folder / "front_ac.txt").read_text().splitlines()
-    lines[40] = lines[40].replace("e", "x", 1)
-    (folder / "front_ac.txt").write_text("\n".join(lines) + "\n")
-    assert "front_ac.txt:41" in ac_figures(folder)["cutoff_ghz"][1]
-    (folder / "front_ac.txt").unlink()
-    assert "can't read" in ac_figures(folder)["cutoff_ghz"][1]
-
-
-def test_cutoff_error_needs_a_prediction(tmp_path, monkeypatch, capsys):
-    # a run whose corner is not described has a cutoff but no prediction to hold it against
-    folder = write_ac(tmp_path / "ac", low_pass(0.6e9))
-    code, printed, _, err = run_main(monkeypatch, capsys, "front_ac", folder, SIGNOFF_PROCESS=None)
-    assert code == 1
-    assert list(printed) == ["cutoff_ghz"]
-    assert "cutoff_err_pct (SIGNOFF_PROCESS is not set)" in err
-    code, printed, _, err = run_main(monkeypatch, capsys, "front_ac", folder, SIGNOFF_PROCESS="nokit")
-    assert code == 1
-    assert list(printed) == ["cutoff_ghz"]
-    assert "cutoff_err_pct (" in err and "nokit" in err
-    code, printed, _, err = run_main(monkeypatch, capsys, "front_ac", folder)
-    assert code == 0, err
-    assert list(printed) == AC
 
 
 # codes

@@ -94,9 +94,9 @@ def command_netlist(arguments):
              f"benches/{arguments.kit}/front.spice": netlist.render_front_bench(arguments.kit, design_path),
              f"benches/{arguments.kit}/tran_low.spice": netlist.render_front_bench(
                  arguments.kit, design_path, codes=netlist.LOWEST_CODES, mod=1, title="Lowest-code bench"),
-             f"benches/{arguments.kit}/front_ac.spice": netlist.render_front_ac_bench(arguments.kit, design_path),
              f"benches/{arguments.kit}/codes.spice": netlist.render_codes_bench(arguments.kit, design_path),
-             f"benches/{arguments.kit}/dc.spice": netlist.render_dc_bench(arguments.kit, design_path)}
+             f"benches/{arguments.kit}/dc.spice": netlist.render_dc_bench(arguments.kit, design_path),
+             f"benches/{arguments.kit}/ac.spice": netlist.render_ac_bench(arguments.kit, design_path)}
     root = Path(arguments.out) if arguments.out else ROOT
     for relative, text in texts.items():
         _write(root / relative, text)

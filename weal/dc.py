@@ -1,6 +1,5 @@
-"""Figures of the LFD's dc bench: bias and modulation currents, code steps and the capacitance at out."""
+"""Figures of the driver's dc bench: bias and modulation currents and the steps between codes."""
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -13,33 +12,15 @@ FULL_CODE = 2 ** BITS - 1
 CODE_PINS = tuple(f"{group}_{bit}" for group in ("mod", "bias") for bit in range(BITS))
 
 FILES = {"bias": "dc_bias.txt", "mod": "dc_mod.txt"}
-COUT_FILES = {1: "dc_cout_on.txt", 0: "dc_cout_off.txt"}
 
 SUPPLY = "v(vddl)"
 LOAD = "i(vload)"
-DUT = "i(vdut)"
-OUT = "v(out)"
-OP_VECTORS = (SUPPLY, "v(d)", "v(db)", *(f"v({pin})" for pin in CODE_PINS), LOAD)
-AC_VECTORS = tuple(f"{part}({name})" for name in (DUT, OUT) for part in ("real", "imag"))
+# the data input and the input buffer's two outputs inside the driver
+DATA = ("din", "xdrv.d", "xdrv.db")
+OP_VECTORS = (SUPPLY, *(f"v({net})" for net in DATA), *(f"v({pin})" for pin in CODE_PINS), LOAD)
 
 # a logic pin must sit within this share of VDDL from a rail
 RAIL_SHARE = 0.1
-
-
-def frequency_hz(kit, point):
-    """WEAL's predicted output cutoff at the typical corner, rounded to 10 MHz.
-
-    Below the pole the on mirrors' gates follow out and multiply their gate-drain capacitance
-    (7 pF at 1 MHz on the schematic), so the capacitance that sets tau is read near the pole.
-    """
-    from weal import kit as kits
-
-    typical = next(corner.name for corner in kits.corners(kit) if corner.process == "tt")
-    try:
-        cutoff = point["hfd"]["prediction"][typical]["cutoff_ghz"]
-    except (KeyError, TypeError):
-        raise WealError(f"the design has no predicted cutoff at {typical}") from None
-    return round(cutoff * 100) * 1e7
 
 
 # operating points
@@ -58,20 +39,23 @@ def decode(table, path):
     # is written twice or left out fails instead of shifting every code after it.
     supplies = column(table, SUPPLY, path)
     currents = column(table, LOAD, path)
-    pins = {pin: column(table, f"v({pin})", path) for pin in ("d", "db", *CODE_PINS)}
+    pins = {pin: column(table, f"v({pin})", path) for pin in (*DATA, *CODE_PINS)}
     points = {}
     for row, supply in enumerate(supplies):
         where = f"{path.name} row {row + 1}"
         if not supply > 0:
             raise WealError(f"{where}: VDDL is {supply:.4g} V")
         levels = {pin: logic_level(values[row], supply, f"v({pin})", where) for pin, values in pins.items()}
-        if levels["d"] == levels["db"]:
-            raise WealError(f"{where}: d and db are both {'high' if levels['d'] else 'low'}")
+        data, d, db = (levels[net] for net in DATA)
+        if d == db:
+            raise WealError(f"{where}: d and db are both {describe(d)}")
+        if d != data:
+            raise WealError(f"{where}: d is {describe(d)} with din {describe(data)}")
         mod = sum(levels[f"mod_{bit}"] << bit for bit in range(BITS))
         bias = sum(levels[f"bias_{bit}"] << bit for bit in range(BITS))
-        key = (mod, bias, levels["d"])
+        key = (mod, bias, data)
         if key in points:
-            raise WealError(f"{where}: mod {mod}, bias {bias}, data {describe(levels['d'])} is written twice")
+            raise WealError(f"{where}: mod {mod}, bias {bias}, data {describe(data)} is written twice")
         points[key] = float(currents[row])
     return points
 
@@ -164,24 +148,6 @@ class DcRun(Memo):
         _, _, greatest, code = self.mod_steps()
         return greatest, f"mod_step_max_ratio is set by mod {code - 1} to {code}"
 
-    def cout_pf(self, data):
-        path = self.folder / COUT_FILES[data]
-        table = read_table(path, scale="frequency")
-        frequency = column(table, "frequency", path)
-        if len(frequency) != 1:
-            raise WealError(f"{path.name}: expected one frequency, found {len(frequency)}")
-        current, voltage = (complex(float(column(table, f"real({name})", path)[0]),
-                                    float(column(table, f"imag({name})", path)[0])) for name in (DUT, OUT))
-        if not frequency[0] > 0:
-            raise WealError(f"{path.name}: frequency is {frequency[0]:.4g} Hz")
-        if voltage == 0:
-            raise WealError(f"{path.name}: no AC voltage at out")
-        # vdut's current flows out of the DUT, so the DUT's own admittance is -i / v
-        capacitance = (-current / voltage).imag / (2 * math.pi * frequency[0])
-        if not capacitance > 0:
-            raise WealError(f"{path.name}: the admittance at out reads {capacitance * 1e12:.4g} pF, not a capacitance")
-        return capacitance * 1e12
-
 
 def dc_figures(run):
     return (
@@ -191,8 +157,6 @@ def dc_figures(run):
         ("bias_step_max_ma", run.bias_step_max_ma),
         ("mod_step_min_ratio", run.mod_step_min_ratio),
         ("mod_step_max_ratio", run.mod_step_max_ratio),
-        ("cout_on_pf", lambda: run.cout_pf(1)),
-        ("cout_off_pf", lambda: run.cout_pf(0)),
     )
 
 

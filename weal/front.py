@@ -1,4 +1,4 @@
-"""Figures of the driver's front-end benches (front, front_ac and codes), the post scripts of their signoff runs.
+"""Figures of the driver's front-end benches (front and codes), the post scripts of their signoff runs.
 
 Each deck writes one file in its run folder by wrdata with wr_singlescale and wr_vecnames set, so
 the first line names the vectors. The scale comes first, the other vectors in any order.
@@ -6,15 +6,12 @@ the first line names the vectors. The scale comes first, the other vectors in an
 | Bench | File | Vectors |
 |---|---|---|
 | front | front_tran.txt | time, i(v.xload.vlight), v(out), i(vvddl), i(vvddh), v(NODE) of every node other than ground that xhfd (ldd_hfd) or x1 (ldd_lfd_slice) connects to in run.sp, and v(xhfd.NET) and v(x1.NET) of every other net of theirs in cells.spice |
-| front_ac | front_ac.txt | frequency, real(i(v.xload.vlight)), imag(i(v.xload.vlight)), real(i(vinj)), imag(i(vinj)) |
 | codes | codes_tran.txt | time, i(v.xload.vlight) |
 
 The front deck runs bench.front_bits() and the codes deck bench.code_bits(), bit k starting at
-k UI, and the codes change as bench.code_levels() gives them. The AC deck holds the data high and
-injects its AC current into out through the 0 V source vinj. Complex vectors are written through
-real() and imag() because wrdata gives both columns of a complex vector the same name. A net of a
-subckt called inside ldd_hfd that is not one of its ports is v(xhfd.CALL.NET), and the unit's nets
-are all ports, so the schematic needs none of these. No figure here reads i(vvddl) or i(vvddh).
+k UI, and the codes change as bench.code_levels() gives them. A net of a subckt called inside
+ldd_hfd that is not one of its ports is v(xhfd.CALL.NET), and the unit's nets are all ports, so
+the schematic needs none of these. No figure here reads i(vvddl) or i(vvddh).
 
 The step that a P2 or S bit adds is the charge that its segment's junction current carries over the
 reference segment's through the ones. Each is compared with its group's mean step per unit (a
@@ -34,7 +31,7 @@ import numpy as np
 from weal import bench, predict, stress
 from weal import kit as kits
 from weal.errors import WealError
-from weal.measure import Memo, column, print_figures, read_table, read_transient
+from weal.measure import Memo, column, print_figures, read_transient
 
 PHASE_STEPS = 50
 JUNCTION = "i(v.xload.vlight)"
@@ -42,8 +39,6 @@ PROBES = (("xhfd", "ldd_hfd"), ("x1", "ldd_lfd_slice"))
 RUNS = ("ones", "zeros", "ones_after_zeros")
 EDGES = {"rise": ("ones", "ones_after_zeros"), "fall": ("zeros", "prbs7")}
 
-INJECTED = "i(vinj)"
-AC_PARTS = ("real({})", "imag({})")
 
 GROUPS = ("p2", "s")
 GROUP_BITS = 3
@@ -293,86 +288,6 @@ def front_figures(run):
     )
 
 
-# front_ac: output cutoff
-
-class AcRun(Run):
-    file_name = "front_ac.txt"
-
-    def __init__(self, folder, kit, corner=None):
-        super().__init__(folder, kit, None)
-        self.corner = corner
-
-    @property
-    def table(self):
-        return self._once("table", self._read)
-
-    def _read(self):
-        table = read_table(self.path, scale="frequency")
-        frequency = table["frequency"]
-        if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-            raise WealError(f"{self.path}: frequencies must be positive and rise from row to row")
-        return table
-
-    def phasor(self, name):
-        real, imaginary = (self.vector(part.format(name)) for part in AC_PARTS)
-        return real + 1j * imaginary
-
-    @property
-    def cutoff(self):
-        return self._once("cutoff", self._cutoff)
-
-    def _cutoff(self):
-        frequency = self.table["frequency"]
-        injected = np.abs(self.phasor(INJECTED))
-        if np.any(injected == 0):
-            raise WealError(f"{self.path.name}: the injected current {INJECTED} is zero at "
-                            f"{frequency[np.argmax(injected == 0)] / 1e9:.4g} GHz")
-        gain = np.abs(self.phasor(JUNCTION)) / injected
-        if gain[0] <= 0:
-            raise WealError(f"no junction current at {frequency[0] / 1e9:.4g} GHz, the lowest frequency")
-
-        level = gain[0] / math.sqrt(2)
-        below = np.nonzero(gain < level)[0]
-        if not below.size:
-            raise WealError(f"|i_junction / i_injected| stays within 3 dB of its {frequency[0] / 1e9:.4g} GHz value "
-                            f"up to {frequency[-1] / 1e9:.4g} GHz")
-        k = int(below[0])
-        decibels = 20 * np.log10(gain[k - 1:k + 1] / gain[0])
-        logs = np.log10(frequency[k - 1:k + 1])
-        target = 20 * math.log10(1 / math.sqrt(2))
-        cutoff = 10 ** (logs[0] + (target - decibels[0]) / (decibels[1] - decibels[0]) * (logs[1] - logs[0]))
-        if frequency[0] > cutoff / 10:
-            raise WealError(f"the sweep starts at {frequency[0] / 1e9:.4g} GHz, less than a decade below the "
-                            f"cutoff at {cutoff / 1e9:.4g} GHz, so its first point is no low-frequency value")
-        note = (f"cutoff_ghz: |i_junction / i_injected| falls 3 dB below {gain[0]:.4g}, its value at "
-                f"{frequency[0] / 1e9:.4g} GHz, between {frequency[k - 1] / 1e9:.4g} and {frequency[k] / 1e9:.4g} GHz")
-        return float(cutoff), note
-
-    def cutoff_ghz(self):
-        cutoff, note = self.cutoff
-        return cutoff / 1e9, note
-
-    def cutoff_err_pct(self):
-        cutoff, _ = self.cutoff
-        if isinstance(self.corner, WealError):
-            raise self.corner
-        try:
-            predicted = predict.hfd_prediction(self.kit["name"], self.corner, "cutoff_ghz")
-        except predict.NoPrediction as error:
-            raise WealError(str(error)) from None
-        if not predicted > 0:
-            raise WealError(f"WEAL's cutoff at this corner is {predicted:g} GHz, not positive")
-        error = cutoff / 1e9 / predicted - 1
-        side = "above" if error >= 0 else "below"
-        note = (f"cutoff_err_pct: {cutoff / 1e9:.4g} GHz is {abs(error) * 100:.3g} % {side} "
-                f"WEAL's {predicted:.4g} GHz")
-        return abs(error) * 100, note
-
-
-def ac_figures(run):
-    return (("cutoff_ghz", run.cutoff_ghz), ("cutoff_err_pct", run.cutoff_err_pct))
-
-
 # codes: every P2 bit, S bit and delay tap on its own edge
 
 class CodesRun(Run):
@@ -524,9 +439,7 @@ def make_run(bench_name, folder, kit, environ):
         corner = signoff_corner(environ, kit["name"])
     except WealError as error:
         corner = error
-    if bench_name == "front":
-        return FrontRun(folder, kit, ui, corner), front_figures
-    return AcRun(folder, kit, corner), ac_figures
+    return FrontRun(folder, kit, ui, corner), front_figures
 
 
 def evaluate(figures):

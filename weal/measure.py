@@ -1,4 +1,4 @@
-"""Post scripts of the benches: the LFD slice's figures here, the front end's in weal.front."""
+"""Post scripts of the benches: the LFD slice's figures here, the others in weal.front, weal.dc and weal.ac."""
 
 import argparse
 import math
@@ -363,7 +363,7 @@ def environment_number(name):
 
 def main(argv=None, targets=None):
     parser = argparse.ArgumentParser(prog="python3 -m weal.measure")
-    parser.add_argument("bench", choices=["slice", "front", "front_ac", "codes", "dc"])
+    parser.add_argument("bench", choices=["slice", "front", "codes", "dc", "ac"])
     parser.add_argument("--kit", required=True)
     args = parser.parse_args(argv)
 
@@ -380,6 +380,10 @@ def main(argv=None, targets=None):
         from weal import dc
 
         return dc.main(folder)
+    if args.bench == "ac":
+        from weal import ac
+
+        return ac.main(kit, folder)
     if args.bench != "slice":
         from weal import front
 

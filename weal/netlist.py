@@ -227,17 +227,6 @@ def _bench_environment():
                               keep_trailing_newline=True)
 
 
-def render_front_ac_bench(kit_name, design_path):
-    from weal import bench
-
-    point = design.load(design_path)
-    if point.get("hfd") is None:
-        raise WealError(f"{design_path}: the design has no [hfd] table")
-    return _bench_environment().get_template("front_ac_bench.spice.j2").render(
-        kit=kit_name, bias_ma=bench.BIAS_MA, i_nb_ua=point["slice"]["i_nb_ua"], slices=bench.SLICES,
-        code_nets=code_nets(point["hfd"]["codes"]))
-
-
 def render_codes_bench(kit_name, design_path):
     from weal import bench, kit as kits
 
@@ -260,14 +249,23 @@ def render_codes_bench(kit_name, design_path):
         stop_ns=len(bits) * ui_ns)
 
 
+def top_instance(codes, **nets):
+    """Nets of an instance of ldd_sky130 in port order: the HFD codes tied to a rail, the rest by name or
+    as the port itself, with vss on ground."""
+    tied = dict(zip([name for name in HFD_PORTS if name.startswith(("p1_", "p2_", "s_", "sdly_"))], code_nets(codes)))
+    return [nets.get(port, tied.get(port, "0" if port == "vss" else port)) for port in TOP_PORTS]
+
+
 def render_dc_bench(kit_name, design_path):
     from weal import dc, kit as kits
 
-    kit = kits.load(kit_name)
+    kits.load(kit_name)
     point = design.load(design_path)
     lfd = point.get("lfd")
     if lfd is None:
         raise WealError(f"{design_path}: the design has no [lfd] table")
+    if point.get("hfd") is None:
+        raise WealError(f"{design_path}: the design has no [hfd] table")
     bias = lfd["bias_code"]
     if not 0 <= bias <= dc.FULL_CODE:
         raise WealError(f"{design_path}: bias_code {bias} is not a 3-bit code")
@@ -291,10 +289,36 @@ def render_dc_bench(kit_name, design_path):
                 mod, bias_code = (dc.FULL_CODE, code) if name == "bias" else (code, bias)
                 points.append({"changes": setting(mod, bias_code, data)})
         sweeps.append({"title": title, "file": dc.FILES[name], "points": points})
-    ac_points = [{"file": dc.COUT_FILES[data], "data": "high" if data else "low",
-                  "changes": setting(dc.FULL_CODE, bias, data)} for data in (1, 0)]
 
+    codes = point["hfd"]["codes"]
     return _bench_environment().get_template("dc_bench.spice.j2").render(
         kit=kit_name, iref_ua=lfd["iref_ua"], code_pins=dc.CODE_PINS, sweeps=sweeps, op_vectors=dc.OP_VECTORS,
-        ac_points=ac_points, ac_vectors=dc.AC_VECTORS, bias_code=bias, mod_full=dc.FULL_CODE,
-        frequency_mhz=dc.frequency_hz(kit, point) / 1e6)
+        instance=top_instance(codes), codes_text=codes_text(codes))
+
+
+def codes_text(codes):
+    return ", ".join(f"{key} {value}" for key, value in codes.items())
+
+
+def render_ac_bench(kit_name, design_path):
+    from weal import ac, dc, kit as kits
+
+    kits.load(kit_name)
+    point = design.load(design_path)
+    lfd = point.get("lfd")
+    if lfd is None:
+        raise WealError(f"{design_path}: the design has no [lfd] table")
+    if point.get("hfd") is None:
+        raise WealError(f"{design_path}: the design has no [hfd] table")
+    bias = lfd["bias_code"]
+    if not 0 <= bias <= dc.FULL_CODE:
+        raise WealError(f"{design_path}: bias_code {bias} is not a 3-bit code")
+
+    codes = point["hfd"]["codes"]
+    nets = {"din": "vddl"}
+    for bit in range(dc.BITS):
+        nets[f"mod_{bit}"] = "vddl" if dc.FULL_CODE >> bit & 1 else "0"
+        nets[f"bias_{bit}"] = "vddl" if bias >> bit & 1 else "0"
+    return _bench_environment().get_template("ac_bench.spice.j2").render(
+        kit=kit_name, iref_ua=lfd["iref_ua"], instance=top_instance(codes, **nets), codes_text=codes_text(codes),
+        mod=dc.FULL_CODE, bias=bias, vectors=ac.VECTORS)

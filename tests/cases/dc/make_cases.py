@@ -1,9 +1,8 @@
 """Writes the dc post script's test inputs: a sound run folder and a garbled mod sweep.
 
-The steps and capacitances are those that tests/test_dc.py expects of the sound case.
+The steps are those that tests/test_dc.py expects of the sound case.
 """
 
-import math
 import sys
 from pathlib import Path
 
@@ -14,17 +13,14 @@ BIAS_STEPS = [1.0, 1.1, 0.9, 1.0, 1.2, 0.8, 1.0]  # mA, bias 0 to 7 at mod 7, da
 MOD_STEPS = [1.0, 1.1, 0.9, 1.0, 0.8, 1.2, 1.0]  # slices, mod 0 to 7 at bias 4, data high
 SLICE_MA = 1.5
 OFF_MA = 1e-6  # bias 0 leaks a nanoampere
-FREQUENCY = 1.25e9
-# capacitance, conductance and the voltage at out, data high and low
-AC = {"on": (1.2e-12, 5e-3, complex(30, -10)), "off": (1.1e-12, 2e-3, complex(40, -20))}
 GARBLED_ROW = 8
 
-VECTORS = ["v(vddl)", "v(d)", "v(db)", "v(mod_0)", "v(mod_1)", "v(mod_2)", "v(bias_0)", "v(bias_1)", "v(bias_2)",
-           "i(vload)"]
+VECTORS = ["v(vddl)", "v(din)", "v(xdrv.d)", "v(xdrv.db)", "v(mod_0)", "v(mod_1)", "v(mod_2)", "v(bias_0)",
+           "v(bias_1)", "v(bias_2)", "i(vload)"]
 
 
 def row(mod, bias, data, amps):
-    pins = [VDDL, VDDL * data, VDDL * (1 - data)]
+    pins = [VDDL, VDDL * data, VDDL * data, VDDL * (1 - data)]
     pins += [VDDL * (mod >> bit & 1) for bit in range(3)] + [VDDL * (bias >> bit & 1) for bit in range(3)]
     return [VDDL] + pins + [amps]
 
@@ -54,13 +50,6 @@ def mod_rows():
     return rows
 
 
-def ac_text(capacitance, conductance, voltage):
-    current = -(conductance + 2j * math.pi * FREQUENCY * capacitance) * voltage
-    names = ["frequency", "real(i(vdut))", "imag(i(vdut))", "real(v(out))", "imag(v(out))"]
-    values = [FREQUENCY, current.real, current.imag, voltage.real, voltage.imag]
-    return " " + " ".join(f"{name:<15}" for name in names) + "\n " + " ".join(f"{value:.8e}" for value in values) + "\n"
-
-
 def write(folder):
     """The sound run in folder/sound and the garbled mod sweep beside it."""
     folder = Path(folder)
@@ -69,8 +58,6 @@ def write(folder):
     (sound / "dc_bias.txt").write_text(sweep_text(bias_rows()))
     mod = sweep_text(mod_rows())
     (sound / "dc_mod.txt").write_text(mod)
-    for state, values in AC.items():
-        (sound / f"dc_cout_{state}.txt").write_text(ac_text(*values))
     lines = mod.splitlines()
     fields = lines[GARBLED_ROW].split()
     fields[-1] = fields[-1].replace("0", "O", 1)

@@ -28,7 +28,7 @@ equation on the output node (the slices' drain capacitance, the disabled units, 
 charge and the predriver's delay) and is centred between the corners' predicted step errors. Each
 group is a row of seven units in the order 2 1 2 0 2 1 2, so every bit shares its group's centroid,
 and the units of one bit are joined at every net so that weal.merge folds the extracted fingers into
-one device per unit device and bit. The front-end benches (front, front_ac, tran_low and codes) run
+one device per unit device and bit. The front-end benches (front, tran_low and codes) run
 ldd_hfd with seven extracted slices into the VCSEL model and hold the specification's eye, droop,
 rise, fall, imod and stress limits as project rows. The design notes are in "HFD (SKY130)".
 
@@ -37,9 +37,9 @@ of the reference current in one cell. The bias path is the slices' 1:8 mirror wi
 fed by a 3-bit NMOS current DAC of 125 uA units, so code 4 gives 4 mA. The 50 uA on iref is
 mirrored into the DAC units and, through a PMOS mirror on VDDH, into each slice's reference leg.
 The mirror units of the bias path and of the seven slices sit in one common-centroid array in one
-N-well inside the guard rings. The dc bench holds ibias, its mismatch and the modulation mismatch
-on the extracted cell, and rows on every bias and mod step. The design notes are in "LFD array
-(SKY130)", and the rules of our guard ring check in "Guard ring check".
+N-well inside the guard rings. The dc bench runs the whole driver ldd_sky130 and holds ibias, its
+mismatch and the modulation mismatch, and rows on every bias and mod step. The design notes are in
+"LFD array (SKY130)", and the rules of our guard ring check in "Guard ring check".
 
 Planted faults are [[fault]] entries of signoff/ldd_sky130.toml, each a patch in tests/faults that
 signoff applies to a copy of the project before it builds the patched cell again: lsb_quarter

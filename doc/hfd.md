@@ -162,9 +162,13 @@ section defines them, on the junction current.
 | Bench | What it runs | Rows |
 |---|---|---|
 | front | default codes (mod 7, p1 7, p2 0, s 0, sdly 0) | front_imod, front_eye, front_droop, front_rise, front_fall, front_stress_thin, front_stress_thick |
-| front_ac | data held high, 1 A AC injected at out | front_cutoff: the junction current's -3 dB point against WEAL's 1 / (2 pi R_L C_out) |
 | tran_low | mod 1, p1 1, everything else off | low_droop, low_stress_thin, low_stress_thick |
 | codes | codes switched between isolated pulses | code_p2_b0 to code_s_b2 (each bit's added charge against its group's mean per unit), code_tap1 to code_tap3 and code_tap_step |
+
+The front end's own AC bench (front_ac, row front_cutoff) is gone: the cutoff of the junction
+current is held by the locked row predict_cutoff on the driver's ac bench, which runs the top cell
+ldd_sky130 with the same AC current injected at out. The f_c columns under Results come from
+front_ac.
 
 The transients run with a largest internal step of 10 ps, a quarter of the 40 ps data edge. At tt
 the front figures moved by at most 0.1 point of droop and 2 % of rise time against a 2 ps step

@@ -3,8 +3,8 @@
 `ldd_lfd` is the whole low-frequency driver: the seven modulation slices, the bias path and the
 distribution of the reference current. It carries all of the driver's DC current, because the
 HFD reaches out only through its coupling capacitors. The bias, its mismatch and the modulation
-mismatch are therefore measured on this cell, and those figures are the driver's until the top
-cell ldd_sky130 exists.
+mismatch are therefore set by this cell, and the dc bench measures them on the top cell
+ldd_sky130, which adds the input buffer and the HFD.
 
 ## Circuit
 
@@ -62,10 +62,10 @@ device table of ldd_lfd. The chain is:
 ## Benches
 
 The dc bench (benches/sky130/dc.spice, from weal/templates/dc_bench.spice.j2) drives the VCSEL
-model from ldd_lfd with 50 uA into iref from VDDH. It holds the data low and then high at every
-bias code with mod 7 and at every mod code with bias 4, one operating point each, and then reads
-the capacitance that ldd_lfd puts on out from an AC analysis at bias 4 and mod 7, with the data
-high and low. `python3 -m weal.measure dc --kit sky130` (weal/dc.py) prints:
+model from the whole driver ldd_sky130 with 50 uA into iref from VDDH. An ideal source on VDDL
+levels holds din low and then high at every bias code with mod 7 and at every mod code with bias
+4, one operating point each, and the HFD codes stay at WEAL's defaults (p1 7, p2 0, s 0, sdly 0).
+`python3 -m weal.measure dc --kit sky130` (weal/dc.py) prints:
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -73,22 +73,22 @@ high and low. `python3 -m weal.measure dc --kit sky130` (weal/dc.py) prints:
 | imod_ma | data high less data low, bias 4, mod 7 | dc_imod (at least 8 mA), and imod_mc over 40 samples at tt |
 | bias_step_min_ma, bias_step_max_ma | least and greatest step between neighbouring bias codes, data low | bias_step_min (at least 0.75 mA), bias_step_max (at most 1.25 mA) |
 | mod_step_min_ratio, mod_step_max_ratio | least and greatest step between neighbouring mod codes, data high, over imod / 7 | mod_step_min (at least 0.75), mod_step_max (at most 1.25) |
-| cout_on_pf, cout_off_pf | capacitance on out at WEAL's predicted cutoff, data high and low | lfd_cout_on, lfd_cout_off (stretch, at most 2.04 pF) |
 
 Neighbouring codes differ by one step when the bits weigh 1, 2 and 4, so a dead bit gives a step
 of 0 or 2 and two swapped bits a step of -1 somewhere, and either breaks a step row (review case
-C2, the LFD's part). The codes of each point are read back from the pin voltages, so a point
-that is missing or written twice fails the post script instead of shifting the codes.
+C2, the LFD's part). The codes of each point are read back from the pin voltages, and the data
+from din and the input buffer's outputs d and db inside the driver, so a point that is missing or
+written twice, or a buffer that does not pass the data, fails the post script instead of shifting
+the codes.
 
-The capacitance depends strongly on frequency. Below the output's pole the on mirrors' gates
-follow out and multiply their gate-drain capacitance, so on the schematic at tt with data high it
-reads 7.1 pF at 1 MHz, 3.9 pF at 100 MHz and 1.06 pF at 1.25 GHz. The bench reads it at WEAL's
-predicted cutoff at tt (630 MHz), where it sets tau = R_L C_out.
+The bench used to read the capacitance that ldd_lfd alone puts on out (C_out, the rows
+lfd_cout_on and lfd_cout_off), for the HFD's sizing. On the whole driver that figure would hold the
+HFD too, so it is dropped. The HFD is now sized against the measured C_out of ldd_lfd (Results
+below), and the cutoff row of the driver's ac bench (predict_cutoff) holds the whole output node.
 
-The HFD carries no DC current, so ibias and imod on this bench are the driver's own until the
-top cell exists; the bench then moves to ldd_sky130. The slice bench stays on the slice cell
-ldd_lfd_slice, which keeps its own layout as the characterised unit of one slice, because ldd_lfd
-draws the same devices flat with the mirror units in the common array.
+The slice bench stays on the slice cell ldd_lfd_slice, which keeps its own layout as the
+characterised unit of one slice, because ldd_lfd draws the same devices flat with the mirror units
+in the common array.
 
 ## Layout
 
@@ -151,8 +151,8 @@ ratio to imod / 7.
 | fs_cold | 4.283 | 10.507 | 1.012 to 1.099 | 0.966 to 1.031 | 2.68 / 2.53 |
 | sf_hot | 4.029 | 9.577 | 0.921 to 1.046 | 0.933 to 1.056 | 2.82 / 2.68 |
 
-Every locked row and every own row of the dc bench is met, except our two stretch rows on C_out
-(below). ibias stays between 4.02 mA (ss_cold) and 4.28 mA (fs_cold) against 3.4 to 4.6 mA, and sits
+Every locked row and every own row of the dc bench is met, except the two stretch rows on C_out
+that the bench held then (below). ibias stays between 4.02 mA (ss_cold) and 4.28 mA (fs_cold) against 3.4 to 4.6 mA, and sits
 2.6 % over the design's 4 mA at tt, inside the 6.3 % of mirror error that WEAL allows at the worst
 corner. The bias steps lie between 0.921 mA (sf_hot) and 1.099 mA (fs_cold), and the mod steps
 between 0.933 and 1.056 of imod / 7 (both at sf_hot), against 0.75 to 1.25.
@@ -176,11 +176,10 @@ modulation slice (SKY130), Results), so by that figure seven slices account for 
 By the same estimate, not a separate extraction, most of the rest is the bias path, whose 24 output
 units are three slices' worth of drain junctions (about 0.5 pF at the slice's 0.17 pF of devices for
 eight units), and the wide out wiring for 17 mA. The HFD's C_u was sized for the seven slices' 2.04
-pF, which is also the limit of our stretch rows lfd_cout_on and lfd_cout_off, so both rows miss at
-every corner. The HFD concluded that the slices stay at full width (HFD (SKY130), Matching over
-corners, lever 2 not adopted), so the array keeps them, and the HFD is sized again against ldd_lfd's
-C_out when both go into the top cell (`plan:hfd_top`). With tau = R_L C_out, the droop of the whole
-driver is measured there.
+pF, which was also the limit of the stretch rows lfd_cout_on and lfd_cout_off, so both rows missed
+at every corner. The HFD concluded that the slices stay at full width (HFD (SKY130), Matching over
+corners, lever 2 not adopted), so the array keeps them, and the HFD is sized against this measured
+C_out in the top cell. With tau = R_L C_out, the droop of the whole driver is measured there.
 
 The cell's bounding box is 29,449 um2 (signoff's figure), 13 % under the 33,796 um2 of seven slice
 layouts, which our lfd_area row holds. The locked area row (stretch, 40,000 um2) is for the whole
