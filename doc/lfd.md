@@ -151,11 +151,11 @@ ratio to imod / 7.
 | fs_cold | 4.283 | 10.507 | 1.012 to 1.099 | 0.966 to 1.031 | 2.68 / 2.53 |
 | sf_hot | 4.029 | 9.577 | 0.921 to 1.046 | 0.933 to 1.056 | 2.82 / 2.68 |
 
-Every locked row and every own row of the dc bench is met, except the two stretch rows on C_out
-that the bench held then (below). ibias stays between 4.02 mA (ss_cold) and 4.28 mA (fs_cold) against 3.4 to 4.6 mA, and sits
-2.6 % over the design's 4 mA at tt, inside the 6.3 % of mirror error that WEAL allows at the worst
-corner. The bias steps lie between 0.921 mA (sf_hot) and 1.099 mA (fs_cold), and the mod steps
-between 0.933 and 1.056 of imod / 7 (both at sf_hot), against 0.75 to 1.25.
+Every locked row and every own row of the dc bench is met, except the two stretch rows on C_out that
+the bench held then (below). ibias stays between 4.02 mA (ss_cold) and 4.28 mA (fs_cold) against 3.4
+to 4.6 mA, and sits 2.6 % over the design's 4 mA at tt, inside the 6.3 % of mirror error that WEAL
+allows at the worst corner. The bias steps lie between 0.921 mA (sf_hot) and 1.099 mA (fs_cold), and
+the mod steps between 0.933 and 1.056 of imod / 7 (both at sf_hot), against 0.75 to 1.25.
 
 Over 40 mismatch samples at tt, ibias has a mean of 4.097 mA and a sigma of 0.061 mA (3.934 to 4.231
 mA), and imod a mean of 9.906 mA and a sigma of 0.187 mA (9.541 to 10.286 mA). Three sigma lies well
