@@ -348,10 +348,10 @@ def run_bench(folder, stand_in):
     ("mod_w0=2 mod_w1=1 mod_w2=4", -1.0, 2.0),
 ])
 def test_bench_on_ideal_sources(tmp_path, weights, least, greatest):
-    # 1 mA a bias unit and 1.4 mA a slice, the bits weighted 1, 2, 4 or two of them traded. The
-    # bench's 1 nS shunts take about 3 nA from the VCSEL's nodes at 1 mA, all of it in the bias
-    # step from code 0 (0.999997 mA), so the bias steps are held to 1e-5 and the rest to 1e-6. A
-    # dead or doubled bit moves a step by a whole 1.
+    # 1 mA a bias unit and 1.4 mA a slice, the bits weighted 1, 2, 4 or two of them traded, with the
+    # data on din and d and db taken from it inside the stand-in. The bias steps keep the 1e-5 of
+    # the bench with 1 nS shunts (which took about 3 nA from the VCSEL's nodes) and the rest 1e-6.
+    # A dead or doubled bit moves a step by a whole 1.
     stand_in = (CASES / "ideal_sources.spice").read_text()
     if weights:
         stand_in += f".param {weights}\n"

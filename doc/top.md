@@ -189,3 +189,69 @@ ldd_sky130.area_um2 = 91,962 um2 (617.4 by 148.8 um). The stretch row allows 40,
 two blocks alone (ldd_hfd 36,137 um2, ldd_lfd 29,793 um2) already exceed. The buffer's row under
 the blocks takes about 23,000 um2 of it, most of it empty under ldd_hfd. `make checks` still
 passes on ldd_lfd's guard rings.
+
+## Benches
+
+Both benches drive the VCSEL model from the whole driver, with 50 uA into iref from VDDH and the
+HFD codes at WEAL's defaults (p1 7, p2 0, s 0, sdly 0).
+
+| Bench | What it runs | Figures | Rows |
+|---|---|---|---|
+| dc | din held low, then high, by an ideal source on VDDL levels, at every bias code with mod 7 and every mod code with bias 4 | ibias_ma, imod_ma and the steps between codes (LFD array (SKY130), Benches) | ibias, ibias_mc, imod_mc, dc_imod, bias_step_min, bias_step_max, mod_step_min, mod_step_max |
+| ac | din high, mod 7, bias 4, 1 A AC injected at out through the 0 V source vinj, 1 MHz to 100 GHz at 40 points a decade | cutoff_ghz, the junction current's -3 dB point, and cutoff_err_pct against WEAL's predicted cutoff at the run's corner | predict_cutoff (at most 25 %) |
+
+The ac post script (`python3 -m weal.measure ac --kit sky130`, weal/ac.py) reads the cutoff where
+the magnitude of the junction current over the injected current first falls 3 dB under its value
+at 1 MHz, interpolated on log frequency. The prediction comes from weal.predict at any corner,
+locked or not.
+
+The dc bench carried 1 nS shunts from every node to ground (`option rshunt=1e9`) while it ran
+ldd_lfd alone, because at ff_cold no operating point with the data high converged. On the top cell
+they are left out: without them every operating point converged at the seven locked corners on the
+extracted driver, and at ff_cold with all 40 mismatch samples on the schematic and extracted, as
+well as at tt with its 40 samples extracted. At ff_cold no figure moved by more than 0.03 % against
+the run with the shunts.
+
+### Results
+
+`signoff sim signoff/ldd_sky130.toml BENCH --corner NAME` on main at e22edeb with these benches,
+extracted unless the column says schematic. Currents in mA, mod steps as a ratio to imod / 7.
+
+| Corner | ibias | imod | bias step, least to greatest | mod step, least to greatest |
+|---|---|---|---|---|
+| tt | 4.102 | 9.939 | 0.962 to 1.057 | 0.957 to 1.038 |
+| ss_cold | 4.022 | 9.432 | 0.939 to 1.032 | 0.947 to 1.046 |
+| ss_hot | 4.088 | 9.562 | 0.930 to 1.059 | 0.934 to 1.056 |
+| ff_cold | 4.240 | 10.323 | 1.007 to 1.093 | 0.966 to 1.031 |
+| ff_hot | 4.180 | 10.633 | 0.979 to 1.082 | 0.962 to 1.035 |
+| fs_cold | 4.282 | 10.508 | 1.012 to 1.099 | 0.966 to 1.031 |
+| sf_hot | 4.028 | 9.577 | 0.921 to 1.046 | 0.933 to 1.057 |
+
+Every dc row is met. Over 40 mismatch samples ibias reads 3.966 to 4.253 mA at tt and 4.061 to
+4.445 mA at ff_cold, and imod 9.501 to 10.306 mA and 9.739 to 10.816 mA. On the schematic, tt and
+ff_cold read within 0.2 % of the extracted ibias and imod. The figures match those of ldd_lfd
+alone (LFD array (SKY130), Results) to within 0.2 %, as they should, since the HFD carries no DC
+current.
+
+| Corner | f_c GHz | WEAL GHz | error % | f_c schematic GHz | error schematic % |
+|---|---|---|---|---|---|
+| tt | 0.331 | 0.496 | 33.2 under | 0.646 | 30.1 over |
+| ss_cold | 0.332 | 0.528 | 37.1 under | | |
+| ss_hot | 0.376 | 0.509 | 26.0 under | | |
+| ff_cold | 0.276 | 0.481 | 42.5 under | 0.546 | 13.5 over |
+| ff_hot | 0.312 | 0.463 | 32.6 under | | |
+| fs_cold | 0.289 | 0.504 | 42.6 under | | |
+| sf_hot | 0.355 | 0.485 | 26.8 under | | |
+
+predict_cutoff misses at every corner. The whole output node is far from a single pole: at tt the
+extracted junction current is already 1.4 dB down at 100 MHz and 2.8 dB at 300 MHz, where one
+pole at WEAL's 0.496 GHz would give 0.2 and 1.3 dB. Below the pole the on mirrors' gates follow
+out and multiply their gate-drain capacitance (ldd_lfd alone read 7.1 pF at 1 MHz and 3.9 pF at
+100 MHz on the schematic), and the extraction adds 1.56 pF of capacitors on out (their sum in the
+merged netlist). The schematic falls 0.9 dB by 100 MHz.
+
+A signoff sim of the ac bench takes about 5 s a corner on the schematic and 40 s extracted, and
+the seven extracted corners took 42 s on three cores. One dc run takes 22 s at tt and 65 s at
+ff_cold on one core (schematic). With the 40 mismatch samples, `signoff sim` on three cores took
+397 s at tt on the schematic (with the shunts), 203 s at tt extracted, and at ff_cold 1,338 s on the schematic and
+647 s extracted; the seven corners without samples took 69 s extracted.
