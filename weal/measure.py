@@ -1,5 +1,4 @@
-"""Post scripts of the benches: the LFD slice's figures here, the driver's transients, front_ac and codes
-in weal.front, dc in weal.dc."""
+"""Post scripts of the benches: the LFD slice's figures here, the others in weal.front, weal.dc and weal.ac."""
 
 import argparse
 import math
@@ -371,7 +370,7 @@ def environment_number(name):
 
 def main(argv=None, targets=None):
     parser = argparse.ArgumentParser(prog="python3 -m weal.measure")
-    parser.add_argument("bench", choices=["slice", "tran", "tran_low", "front_ac", "codes", "dc"])
+    parser.add_argument("bench", choices=["slice", "tran", "tran_low", "codes", "dc", "ac"])
     parser.add_argument("--kit", required=True)
     args = parser.parse_args(argv)
 
@@ -388,6 +387,10 @@ def main(argv=None, targets=None):
         from weal import dc
 
         return dc.main(folder)
+    if args.bench == "ac":
+        from weal import ac
+
+        return ac.main(kit, folder)
     if args.bench != "slice":
         from weal import front
 

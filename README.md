@@ -31,17 +31,16 @@ and the units of one bit are joined at every net so that weal.merge folds the ex
 one device per unit device and bit. The driver's transients (tran, tran_low and codes) run the top
 cell ldd_sky130 into the VCSEL model: tran holds the specification's transient rows and the input
 buffer's edge and skew, tran_low the droop and stress at the lowest codes, and codes every P2 and S
-bit and delay tap. front_ac still runs ldd_hfd with seven extracted slices for the cutoff. The
-design notes are in "HFD (SKY130)".
+bit and delay tap. The design notes are in "HFD (SKY130)".
 
 The LFD array for SKY130, `ldd_lfd`, holds the seven slices, the bias path and the distribution
 of the reference current in one cell. The bias path is the slices' 1:8 mirror without switching,
 fed by a 3-bit NMOS current DAC of 125 uA units, so code 4 gives 4 mA. The 50 uA on iref is
 mirrored into the DAC units and, through a PMOS mirror on VDDH, into each slice's reference leg.
 The mirror units of the bias path and of the seven slices sit in one common-centroid array in one
-N-well inside the guard rings. The dc bench holds ibias, its mismatch and the modulation mismatch
-on the extracted cell, and rows on every bias and mod step. The design notes are in "LFD array
-(SKY130)", and the rules of our guard ring check in "Guard ring check".
+N-well inside the guard rings. The dc bench runs the whole driver ldd_sky130 and holds ibias, its
+mismatch and the modulation mismatch, and rows on every bias and mod step. The design notes are in
+"LFD array (SKY130)", and the rules of our guard ring check in "Guard ring check".
 
 Planted faults are [[fault]] entries of signoff/ldd_sky130.toml, each a patch in tests/faults that
 signoff applies to a copy of the project before it builds the patched cell again: lsb_quarter

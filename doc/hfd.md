@@ -164,7 +164,6 @@ the front end, until the driver's ac bench exists.
 | tran | ldd_sky130 at mod 7, bias 4 and the default HFD codes (p1 7, p2 0, s 0, sdly 0) | the locked transient rows, buffer_edge, buffer_skew |
 | tran_low | ldd_sky130 at mod 1, bias 4 and p1 1, everything else off | low_droop, low_stress_thin, low_stress_thick |
 | codes | ldd_sky130 at mod 7 and bias 4, the HFD codes switched between isolated pulses | code_p2_b0 to code_s_b2 (each bit's added charge against its group's mean per unit), code_tap1 to code_tap3 and code_tap_step |
-| front_ac | the front end with data held high, 1 A AC injected at out | front_cutoff: the junction current's -3 dB point against WEAL's 1 / (2 pi R_L C_out) |
 
 The front bench's rows are covered by the locked rows of tran, which hold the same limits on the
 whole driver:
@@ -179,6 +178,11 @@ whole driver:
 | front_stress_thin | stress_thin, at tt, ss_cold, ss_hot and fs_cold |
 | front_stress_thin_vddl_max | stress_thin, at ff_cold, ff_hot and sf_hot |
 | front_stress_thick | stress_thick |
+
+The front end's own AC bench (front_ac, row front_cutoff) is gone: the cutoff of the junction
+current is held by the locked row predict_cutoff on the driver's ac bench, which runs the top cell
+ldd_sky130 with the same AC current injected at out. The f_c columns under Results come from
+front_ac.
 
 The transients run with a largest internal step of 10 ps, a quarter of the 40 ps data edge. At tt
 the front figures moved by at most 0.1 point of droop and 2 % of rise time against a 2 ps step
