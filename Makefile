@@ -45,8 +45,9 @@ $(NETLISTS) &: designs/sky130.toml weal/netlist.py weal/bench.py weal/dc.py $(wi
 	$(PYTHON) -m weal netlist --kit sky130 --out $(REBUILT)
 
 # the HFD writer draws what weal netlist renders, so it follows the templates too; the LFD array's rows and the
-# wiring's current come from weal/targets.toml, the current densities from the kit's file
-build/mag/%.mag: designs/sky130.toml weal/targets.toml weal/kits/sky130.toml $(wildcard weal/layout/*.py) weal/netlist.py $(wildcard weal/templates/*.j2) | $(READY)
+# wiring's current come from weal/targets.toml, the current densities from the kit's file, and the gate loads
+# that size the data wiring from the unit-device table
+build/mag/%.mag: designs/sky130.toml weal/targets.toml weal/kits/sky130.toml weal/data/sky130_units.csv $(wildcard weal/layout/*.py) weal/netlist.py $(wildcard weal/templates/*.j2) | $(READY)
 	$(PYTHON) -m weal layout --kit sky130 --cell $*
 
 # the top cell places the built blocks and reads their sizes and ports

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from weal import ROOT
+from weal import ROOT, equations
 from weal.checks import centroid
 from weal.errors import WealError
 from weal.layout import common, hfd
@@ -182,6 +182,102 @@ def test_sizes_tens_of_percent_off_still_draw(scale):
     assert centroid.check(layout.placement()) == []
     assert len(layout.places) == 21
     assert layout.unit.width >= layout.unit.width_min
+
+
+# The data run
+
+def test_data_reaches_its_gates_within_the_budget(design_point):
+    plan, layout, _ = design_point
+    figures = {entry["net"]: entry for entry in layout.placement()["data_rc"]}
+    assert set(figures) == {"d", "db"}
+    for entry in figures.values():
+        assert entry["worst_ui"] <= entry["limit_ui"] == 0.01
+    assert figures["d"]["run_um"] > 2 and figures["d"]["farthest"] == "xp22u4/xmpa"
+    # the NAND and NOR data gates of the fourteen P1 and P2 units
+    unit = sum(plan.gate_ff[name] for name in ("mpa", "mna", "mpc", "mnc"))
+    assert figures["d"]["load_ff"] == pytest.approx(14 * unit, abs=0.05)
+    assert figures["db"]["farthest"] in ("xdl1n", "xdl1p")
+
+
+def test_data_run_just_short_fails(design_point):
+    _, layout, _ = design_point
+    width = layout.data_width
+    layout.data_width = width - hfd.DATA_STEP
+    try:
+        with pytest.raises(WealError, match="d in ldd_hfd: Elmore delay .* over 0.01 UI"):
+            layout.check_data()
+    finally:
+        layout.data_width = width
+        layout.check_data()
+
+
+def test_data_delay_by_hand(design_point):
+    """The riser into every gate, then the bus as lumps into the gates beyond each of its segments, then the last
+    unit's via3 column, its met3 to the NAND's PMOS and that gate's via2 and via1, without wire capacitance."""
+    plan, layout, _ = design_point
+    width = layout.data_width
+    bus = layout.data_bus
+    unit = sum(plan.gate_ff[name] for name in ("mpa", "mna", "mpc", "mnc"))
+    lanes = sorted(x for x, *_ in layout.data_lanes("d"))
+    loads = {x: 0.0 for x in lanes}
+    for x, lane_x, _, _ in layout.data_lanes("d"):
+        loads[x] = sum(plan.gate_ff[member.device.name] for slot in layout.unit.slots for member in slot.members
+                       if member.device.nets["g"] == "d" and member.x + member.lanes["g"] == lane_x)
+    assert sum(loads.values()) == pytest.approx(14 * unit)
+    riser = 0.047 * ((bus.y0 + bus.y1) // 2 - 2500) / width * 14 * unit
+    foot = 3.41 / ((3000 - 120 - 200) // 400) * 14 * unit
+    along, previous = 0.0, layout.corridors["d"]
+    for index, x in enumerate(lanes):
+        along += 0.047 * (x - previous) / width * sum(loads[other] for other in lanes[index:])
+        previous = x
+    mpa = next(member for slot in layout.unit.slots for member in slot.members if member.device.name == "mpa")
+    rise = layout.unit_y + mpa.y + mpa.top_bar.y0 + 210 - (bus.y0 + bus.y1) // 2
+    cuts = ((width - 200) - 120 - 200) // 400
+    local = 3.41 / cuts * loads[lanes[-1]] + (0.047 * rise / 400 + 3.41 + 4.5) * plan.gate_ff["mpa"]
+    hand = (riser + foot + along + local) * 1e-3
+    figure = next(entry["elmore_ps"] for entry in layout.data_rc if entry["net"] == "d")
+    # the wiring's own 140 fF (lanes, bus, riser, and the met2 track and corridor beside them), a fifth of
+    # the gates', adds a quarter
+    assert hand < figure < hand * 1.3
+
+
+def test_db_delay_by_hand(design_point):
+    """db is one lane from the bottom edge to the delay line's first stage: bracketed by its met3 to the upper gate
+    without the lane's capacitance and with all of it at that gate."""
+    plan, layout, _ = design_point
+    pads = sorted((member.y + member.top_bar.y0 + 210, plan.gate_ff[member.device.name])
+                  for slot in layout.logic.slots for member in slot.members if member.device.nets["g"] == "db")
+    assert len(pads) == 2 and layout.port_x["db"] == next(member.x + member.lanes["g"] for slot in layout.logic.slots
+                                                         for member in slot.members if member.device.nets["g"] == "db")
+    (low, lower), (high, upper) = pads
+    lane = layout.logic.lanes[layout.port_x["db"]]
+    wire = 0.0124 * 0.4 * (lane.high - lane.low) / 1000 + 0.041 * 2 * (lane.high - lane.low) / 1000
+    r_low, r_high = 0.047 * low / 400, 0.047 * (high - low) / 400
+    hand = r_low * (lower + upper) + r_high * upper + (3.41 + 4.5) * upper
+    figure = next(entry["elmore_ps"] for entry in layout.data_rc if entry["net"] == "db")
+    assert hand * 1e-3 < figure < (hand + (r_low + r_high) * wire) * 1e-3
+
+
+def test_data_run_is_drawn_on_met4_with_a_via3_column_on_every_lane(design_point):
+    _, layout, _ = design_point
+    shapes = layout.drawing.shapes
+    bus = layout.data_bus
+    assert ("m4", bus) in shapes and bus.height == layout.data_width
+    band0, band1 = layout.array_band
+    assert band0 < bus.y0 and bus.y1 < band1
+    vias = {rect for layer, rect in shapes if layer == "via3"}
+    for x, *_ in layout.data_lanes("d"):
+        assert common.via3_across(x, bus.y0, bus.y1) in vias
+    x = layout.corridors["d"]
+    assert common.Rect(x - 160, hfd.FOOT[1], x + 160, hfd.FOOT[2]) in vias
+
+
+def test_targets_without_a_delay_budget_fail(monkeypatch):
+    targets = equations.load_targets()
+    monkeypatch.setattr(equations, "load_targets", lambda: {**targets, "layout": {
+        key: value for key, value in targets["layout"].items() if key != "trunk_rc_ui"}})
+    with pytest.raises(WealError, match="needs trunk_rc_ui"):
+        hfd.read_design(DESIGN)
 
 
 # Refusals

@@ -1,6 +1,10 @@
 """Tests of the ldd_lfd layout writer that need no Magic run: its mirror array and its reading of the design."""
 
+import os
 import re
+import shutil
+import tempfile
+from pathlib import Path
 
 import pytest
 
@@ -8,7 +12,7 @@ from weal import ROOT, design, equations, kit as kits, size
 from weal.checks.centroid import check
 from weal.errors import WealError
 from weal.layout import lfd
-from weal.layout.common import MosCell, Rect, cell_key
+from weal.layout.common import MosCell, Rect, cell_key, generated_cells
 from weal.layout.placer import array_dummies, block_order, block_pattern, mirror_array
 
 DESIGN = ROOT / "designs" / "sky130.toml"
@@ -164,3 +168,87 @@ def test_design_without_lfd_table_fails(tmp_path):
 def test_ratio_four_design_is_read(tmp_path):
     plan = lfd.read_design(ratio_four(tmp_path))
     assert plan.ratio == 4 and len(plan.units["dummy"]) == array_dummies(ROWS, 4, 10)
+
+
+# Data tracks, on the design point drawn with the generator's cells (one probe run of Magic)
+
+BUILD = Path(os.environ.get("WEAL_TEST_BUILD", ROOT / "build" / "tests")).resolve() / "layout_lfd"
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    plan = lfd.read_design(DESIGN)
+    devices = [device for _, members, _, _ in plan.tiles for _, device in members]
+    devices += [mim[1] for _, _, mim, _ in plan.tiles if mim] + [plan.unit]
+    keys = list(dict.fromkeys(cell_key(device) for device in devices))
+    fingers = {cell_key(device): device.nf for device in devices}
+    BUILD.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=".probe-", dir=BUILD))
+    try:
+        cells = generated_cells(keys, fingers, work / "probe", lfd.CELL)
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+    layout = lfd.Lfd(plan, cells, "design.toml")
+    layout.arrange()
+    layout.draw()
+    return layout
+
+
+def test_data_tracks_reach_their_gates_within_the_budget(drawn):
+    figures = {entry["net"]: entry for entry in drawn.placement()["data_rc"]}
+    assert set(figures) == {"d", "db"}
+    for entry in figures.values():
+        assert entry["worst_ui"] <= entry["limit_ui"] == 0.01
+    # d was 0.4 um and about 30 ohm end to end; db's load is small enough for that
+    assert figures["d"]["track_um"] > 4 and figures["db"]["track_um"] == 0.4
+    assert figures["d"]["farthest"] == "xs7mpa" and figures["db"]["farthest"] == "xs7ms2"
+    assert figures["d"]["load_ff"] == pytest.approx(7 * sum(drawn.plan.gate_ff[name] for name in ("s1mpa", "s1mna", "s1ms1")),
+                                                    abs=0.05)
+
+
+def test_data_track_just_short_fails(drawn):
+    drawn.check_data()
+    width = drawn.track_width["d"]
+    drawn.track_width["d"] = width - lfd.DATA_STEP
+    try:
+        with pytest.raises(WealError, match="d in ldd_lfd: Elmore delay .* over 0.01 UI"):
+            drawn.check_data()
+    finally:
+        drawn.track_width["d"] = width
+        drawn.check_data()
+
+
+def test_data_delay_by_hand(drawn):
+    """The track as lumps: each segment's resistance into every load beyond it, then the last lane's via3
+    column, its met3 up to the kick NAND's PMOS and that gate's via2 and via1, without wire capacitance."""
+    plan = drawn.plan
+    width = drawn.track_width["d"]
+    y0, y1 = drawn.track_rows["d"]
+    lanes = sorted(x for x, lane in drawn.lanes.items() if lane.net == "d")
+    per_slice = sum(plan.gate_ff[name] for name in ("s1mpa", "s1mna", "s1ms1"))
+    track, previous = 0.0, 0
+    for index, x in enumerate(lanes):
+        track += 0.047 * (x - previous) / width * per_slice * (len(lanes) - index)
+        previous = x
+    cuts = ((width - 200) - 120 - 200) // 400
+    mpa = next(member for tile in drawn.tiles for slot in tile.slots for member in slot.members
+               if member.instance == "xs7mpa")
+    rise = mpa.y + mpa.top_bar.y0 + 210 - (y0 + y1) // 2
+    local = 3.41 / cuts * per_slice + (0.047 * rise / 400 + 3.41 + 4.5) * plan.gate_ff["s7mpa"]
+    figure = next(entry["elmore_ps"] for entry in drawn.data_rc if entry["net"] == "d")
+    # the wiring's own 43 fF adds a little over 1 %
+    assert (track + local) * 1e-3 < figure < (track + local) * 1e-3 * 1.03
+
+
+def test_data_port_is_as_high_as_its_track(drawn):
+    labels = {net: rect for net, layer, rect, _ in drawn.drawing.labels}
+    y0, y1 = drawn.track_rows["d"]
+    assert (labels["d"].y0, labels["d"].y1) == (y0, y1) and y1 - y0 == drawn.track_width["d"]
+
+
+def test_targets_without_a_delay_budget_fail(monkeypatch):
+    targets = equations.load_targets()
+    monkeypatch.setattr(equations, "load_targets", lambda: {**targets, "layout": {
+        key: value for key, value in targets["layout"].items() if key != "trunk_rc_ui"}})
+    with pytest.raises(WealError, match="needs out_dc_ma, hot_margin and trunk_rc_ui"):
+        lfd.read_design(DESIGN)

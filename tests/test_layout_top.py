@@ -3,6 +3,7 @@
 import os
 import shutil
 import tempfile
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -219,6 +220,73 @@ def test_vddh_band_just_short_fails(buffer_cells, tmp_path):
     hfd_block(tmp_path)
     with pytest.raises(WealError, match="vddh feed into ldd_lfd"):
         arranged(buffer_cells, tmp_path)
+
+
+def test_every_supply_lane_and_source_meets_the_rules(layout):
+    placed = layout.placement()
+    assert placed["buffer_lanes"] and all(entry["current_ma"] <= entry["capacity_ma"] for entry in placed["buffer_lanes"])
+    lanes = {(entry["net"], entry["x_um"]) for entry in placed["buffer_lanes"]}
+    assert len(lanes) == len(placed["buffer_lanes"])
+    for entry in placed["buffer_sources"]:
+        assert entry["current_ma"] <= 2.8 * entry["bar_um"] and entry["current_ma"] <= 0.29 * entry["via1_cuts"]
+        assert entry["current_ma"] / entry["lanes"] <= min(0.4 * 6.8, 0.48 * entry["via2_cuts_a_lane"]), entry
+
+
+def test_source_current_by_hand(layout):
+    sources = {entry["instance"]: entry for entry in layout.placement()["buffer_sources"]}
+    per_ff = 1e-15 * 1.98 * 1.25e9 * 1e3
+    # i3's one NMOS discharges n3 alone, twice over for the margin: 4.8 mA on 0.4 um met3 lanes of 2.72 mA
+    n3 = layout.plan.nodes_ff["n3"]
+    assert sources["xi3_1n"]["current_ma"] == pytest.approx(2 * n3 * per_ff, rel=1e-3)
+    assert sources["xi3_1n"]["lanes"] == 4
+    # each of the three i4 NMOS shares d's discharge with k2n by width
+    widths = {device.name: device.w for members in layout.plan.buffer for device in members}
+    share = widths["i4_1n"] / (3 * widths["i4_1n"] + widths["k2n"])
+    assert sources["xi4_1n"]["current_ma"] == pytest.approx(2 * layout.plan.c_d_ff * per_ff * share, rel=1e-3)
+    assert sources["xi4_1n"]["lanes"] == 3
+
+
+def test_large_device_takes_lanes_of_its_own_apart(layout):
+    logic = layout.buffer.logic
+    member = next(member for slot in logic.slots for member in slot.members if member.instance == "xi3_1n")
+    xs = [member.x + x for terminal, x in member.risers_of() if terminal == "s"]
+    assert len(set(xs)) == member.source_lanes == 4
+    assert all(logic.lanes[x].net == "vss" for x in xs)
+    assert sum(layout.buffer.lane_currents("vss")[x] for x in xs) == pytest.approx(layout.buffer.source_ma["xi3_1n"])
+
+
+def lane_limit(rules, layout, scale):
+    worst = max(current for net in ("vddl", "vss") for current in layout.buffer.lane_currents(net).values())
+    return replace(rules, wire_ma_um={**rules.wire_ma_um, "met3": worst * layout.plan.margin / 0.4 * scale})
+
+
+def pad_limit(rules, layout, scale):
+    buffer = layout.buffer
+    worst = max(buffer.source_ma[member.instance] / member.source_lanes / buffer.pad_cuts(member)
+                for member in buffer.members)
+    return replace(rules, via_ma={**rules.via_ma, "via2": worst * layout.plan.margin * scale})
+
+
+def bar_limit(rules, layout, scale):
+    buffer = layout.buffer
+    worst = max(buffer.source_ma[member.instance] / buffer.source_bar(member)[0] * 1000 for member in buffer.members)
+    return replace(rules, wire_ma_um={**rules.wire_ma_um, "met2": worst * layout.plan.margin * scale})
+
+
+@pytest.mark.parametrize("limit, match", [(lane_limit, r"lane of ldd_inbuf at x = .* \(met3\)"),
+                                          (pad_limit, "a supply lane onto its bar"),
+                                          (bar_limit, r"source bar \(met2\)")], ids=["lane", "pad", "bar"])
+def test_supply_lane_just_short_fails(buffer_cells, limit, match):
+    folder = fresh("short_lane")
+    lfd_block(folder)
+    hfd_block(folder)
+    layout = arranged(buffer_cells, folder)
+    layout.rules = limit(RULES, layout, 1 - 1e-4)
+    with pytest.raises(WealError, match=match):
+        layout.check_currents()
+    # the same limit a hair the other way passes
+    layout.rules = limit(RULES, layout, 1 + 1e-4)
+    layout.check_currents()
 
 
 def test_buffer_current_by_hand(layout):

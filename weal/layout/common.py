@@ -37,6 +37,7 @@ STRAP = 360
 STRAP_GAP = 500
 BAR_GAP = 70  # half the met2 space between a drain and a source bar
 BAR_MAX = 1500
+WIDE_M2_SPACE = 280  # met2 over 3 um wide to unrelated met2 (met2.3b)
 RISER = 400
 NARROW_REACH = 300  # via1 of a narrow finger, out beside its column
 NARROW_BAR = 200  # half height of a narrow finger's met2 bars
@@ -99,6 +100,14 @@ def merge(rects):
             groups.remove(group)
         groups.append(merged)
     return sorted((bound(group) for group in groups), key=lambda box: (box.x0, box.y0))
+
+
+def via3_across(x, y0, y1):
+    """The via3 where a lane at x crosses a met4 wire from y0 to y1: one cut on a narrow wire, a column on a wide one."""
+    if y1 - y0 >= VIA3 + 200:
+        return Rect(x - VIA3 // 2, y0 + 100, x + VIA3 // 2, y1 - 100)
+    middle = (y0 + y1) // 2 // GRID * GRID
+    return Rect(x - VIA3 // 2, middle - VIA3 // 2, x + VIA3 // 2, middle + VIA3 // 2)
 
 
 # Generated cells
@@ -235,13 +244,15 @@ class Mos:
     both across the middle.
     """
 
-    def __init__(self, instance, device, cell, via2_floor, narrow=False):
+    def __init__(self, instance, device, cell, via2_floor, narrow=False, tall_source=False):
         self.instance, self.device, self.cell = instance, device, cell
         self.narrow = narrow
         self.role = None
         self.in_well = False
         self.x = self.y = 0
         self.lanes = {}
+        self.source_lanes = 1
+        self.sources = []  # lanes of the source beyond the first, relative to the origin
         columns = cell.columns
         top = min(pad.y0 for pad in cell.top_pads)
         if narrow:
@@ -268,6 +279,15 @@ class Mos:
         if self.via1_top - (BAR_GAP + 50) < VIA1:
             raise WealError(f"{instance}: its fingers leave no room for a via1")
         self.bar_x = (columns[0] - PAD1, columns[-1] + PAD1)
+        # A tall source bar runs the whole finger, for more via1 and via2 cuts on a large device's supply.
+        # Over 3 um high it is wide metal, so it keeps 0.28 um from the drain bar (met2.3b).
+        self.source_high, self.source_gap = self.bar_high, BAR_GAP
+        if tall_source:
+            self.source_high = max(self.bar_high, cell.column_top // GRID * GRID)
+            self.source_gap = WIDE_M2_SPACE - BAR_GAP
+        self.source_via1 = min(self.source_high, cell.column_top) - 50
+        if self.source_via1 - (self.source_gap + 50) < VIA1:
+            raise WealError(f"{instance}: its fingers leave no room for a via1")
 
     def add_lanes(self, terminals):
         """One riser lane per terminal, from the first column rightwards."""
@@ -289,6 +309,20 @@ class Mos:
             bar = self.top_bar
             self.top_bar = Rect(min(bar.x0, left), bar.y0, max(bar.x1, right), bar.y1)
 
+    def add_source(self, x):
+        """One more riser of the source at x, relative to the origin."""
+        self.sources.append(x)
+        if self.narrow:
+            self.source_x = (min(self.source_x[0], x - RISER // 2), max(self.source_x[1], x + RISER // 2))
+        else:
+            self.bar_x = (min(self.bar_x[0], x - RISER // 2), max(self.bar_x[1], x + RISER // 2))
+            bar = self.top_bar
+            self.top_bar = Rect(min(bar.x0, x - RISER // 2), bar.y0, max(bar.x1, x + RISER // 2), bar.y1)
+
+    def risers_of(self):
+        """(terminal, x) of every riser, the source's extra ones last."""
+        return list(self.lanes.items()) + [("s", x) for x in self.sources]
+
     def lane_range(self, terminal):
         """Where a terminal's riser may stand, relative to the origin: a narrow drain left of the middle,
         a narrow source right of it, so their bars keep apart however far they stretch."""
@@ -305,7 +339,7 @@ class Mos:
                      Rect(self.pad_x[0] - PAD1, -NARROW_BAR, self.pad_x[1] + PAD1, NARROW_BAR)]
         else:
             parts = [self.cell.bbox, self.strap, self.top_bar, self.bottom_bar,
-                     Rect(self.bar_x[0], -self.bar_high, self.bar_x[1], self.bar_high)]
+                     Rect(self.bar_x[0], -self.source_high, self.bar_x[1], self.bar_high)]
         if "g" in self.lanes:
             parts.append(self.gate_pad(self.lanes["g"]))
         return bound(parts)
@@ -327,11 +361,11 @@ class Mos:
 
         # source and drain bars
         drawing.box("m2", x + self.bar_x[0], y + BAR_GAP, x + self.bar_x[1], y + self.bar_high)
-        drawing.box("m2", x + self.bar_x[0], y - self.bar_high, x + self.bar_x[1], y - BAR_GAP)
+        drawing.box("m2", x + self.bar_x[0], y - self.source_high, x + self.bar_x[1], y - self.source_gap)
         for column in self.cell.columns[0::2]:
             drawing.via1(x + column, y + BAR_GAP + 50, y + self.via1_top)
         for column in self.cell.columns[1::2]:
-            drawing.via1(x + column, y - self.via1_top, y - BAR_GAP - 50)
+            drawing.via1(x + column, y - self.source_via1, y - self.source_gap - 50)
 
     def draw_narrow(self, drawing):
         x, y = self.x, self.y
@@ -347,26 +381,32 @@ class Mos:
         drawing.box("m2", x + self.drain_x[0], y - NARROW_BAR, x + self.drain_x[1], y + NARROW_BAR)
         drawing.box("m2", x + self.source_x[0], y - NARROW_BAR, x + self.source_x[1], y + NARROW_BAR)
 
+    def pad_vias(self, terminal, lane):
+        """The vias under a riser at lane (relative x), from the riser down, as (via, Rect) relative to the origin."""
+        half = VIA2 // 2
+        if terminal == "g":
+            bar = self.top_bar
+            return [("via2", Rect(lane - half, bar.y0 + 70, lane + half, bar.y0 + 350)),
+                    ("via1", Rect(lane - VIA1 // 2, bar.y0 + 80, lane + VIA1 // 2, bar.y0 + 340))]
+        if self.narrow:
+            return [("via2", Rect(lane - half, -half, lane + half, half))]
+        if terminal == "d":
+            return [("via2", Rect(lane - half, BAR_GAP + 50, lane + half, self.bar_high - 50))]
+        return [("via2", Rect(lane - half, -self.source_high + 50, lane + half, -self.source_gap - 50))]
+
     def pads(self, drawing):
         """Vias under each lane's riser, as (terminal, net, met3 pad) in the parent's coordinates."""
         found = []
-        half = VIA2 // 2
-        for terminal, lane in self.lanes.items():
+        for terminal, lane in self.risers_of():
             x, y = self.x + lane, self.y
             if terminal == "g":
                 bar = self.top_bar.moved(self.x, y)
                 pad = self.gate_pad(lane).moved(self.x, y)
                 drawing.via1(x, bar.y0 + 80, bar.y0 + 340)
                 drawing.box("m2", pad.x0, pad.y0, pad.x1, pad.y1)
-                y0, y1 = bar.y0 + 70, bar.y0 + 350
-            elif self.narrow:
-                y0, y1 = y - half, y + half
-            elif terminal == "d":
-                y0, y1 = y + BAR_GAP + 50, y + self.bar_high - 50
-            else:
-                y0, y1 = y - self.bar_high + 50, y - BAR_GAP - 50
-            drawing.via2(x - half, y0, x + half, y1)
-            found.append((terminal, self.device.nets[terminal], Rect(x - half - 50, y0 - 25, x + half + 50, y1 + 25)))
+            via = self.pad_vias(terminal, lane)[0][1].moved(self.x, y)
+            drawing.via2(via.x0, via.y0, via.x1, via.y1)
+            found.append((terminal, self.device.nets[terminal], Rect(via.x0 - 50, via.y0 - 25, via.x1 + 50, via.y1 + 25)))
         return found
 
     def risers(self, drawing):

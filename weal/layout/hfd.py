@@ -4,11 +4,12 @@ import re
 from dataclasses import dataclass, field
 from itertools import permutations, product
 
-from weal import design, netlist
+from weal import design, equations, kit as kits, netlist
 from weal.errors import WealError
-from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, MIM, MIM_SIDE, RING, RISER, THIN_N, THIN_P, VIA2,
+from weal.layout import wiring
+from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, MIM, MIM_SIDE, RING, RISER, THIN_N, THIN_P, VIA2, VIA3,
                                 Drawing, Mos, Rect, build_cell, cell_key, finger, layout_script, load_design, snap,
-                                um)
+                                um, via3_across)
 from weal.layout.placer import binary_row
 from weal.layout.router import assign_lanes, assign_tracks
 
@@ -48,6 +49,9 @@ WIDTH_STEPS = 16
 ORDER_TRIES = 720  # row orders tried at one width
 ORDER_SEARCH = 4000  # lane search steps for one order
 UNIT_OVERHEAD = 20000  # strips, gaps and band, for comparing widths
+DATA = "d"
+DATA_STEP = 250
+FOOT = (500, 1000, 4000)  # the data riser's met4 from y0, its via3 down to the port's lane from y1 to y2
 
 
 # Design point
@@ -92,6 +96,11 @@ class Plan:
     units: list = field(default_factory=list)  # (instance, group, bit, {pin: top net})
     groups: list = field(default_factory=list)
     bits: int = 0
+    rules: object = None
+    rc_ps: float = 0.0  # Elmore delay allowed from a data port to its farthest gate
+    rc_ui: float = 0.0
+    ui_ps: float = 0.0
+    gate_ff: dict = field(default_factory=dict)  # gate capacitance of one instance of each device, by name
 
 
 def draw_members(slots, drawing, lanes):
@@ -165,15 +174,27 @@ def read_design(design_path):
     tops = {mapping[mim.nets["c0"]] for _, _, _, mapping in plan.units}
     if len(tops) != 1 or tops.pop() not in ports:
         raise WealError(f"{where}: every unit's MIM top plate must reach one port")
+
+    # d and db reach their gates within the same share of a UI as the top cell's trunks
+    layout = equations.load_targets().get("layout")
+    budget = layout.get("trunk_rc_ui") if isinstance(layout, dict) else None
+    if isinstance(budget, bool) or not isinstance(budget, (int, float)) or not budget > 0:
+        raise WealError("weal/targets.toml: [layout] needs trunk_rc_ui")
+    kit = kits.load(point["kit"])
+    plan.rules = wiring.rules(kit)
+    tables = wiring.unit_tables(point["kit"])
+    plan.gate_ff = {device.name: wiring.gate_ff(device, tables, kit) for device in unit + plan.logic if device.model != MIM}
+    plan.ui_ps = 1e3 / kit["bit_rate_gbps"]
+    plan.rc_ui, plan.rc_ps = budget, budget * plan.ui_ps
     return plan
 
 
 # Rows and lanes
 
-def transistor(device, cells):
+def transistor(device, cells, tall_source=False):
     width, _ = finger(device)
     return Mos(device.instances()[0], device, cells[cell_key(device)], via2_floor=BAR_GAP + 50,
-               narrow=width < snap(FINGER_MIN))
+               narrow=width < snap(FINGER_MIN), tall_source=tall_source)
 
 
 def footprint(mos, nets):
@@ -210,7 +231,8 @@ class Slot:
 
 def make_slot(members, extra=0):
     nets = {member.device.nets[terminal] for member in members for terminal in ("d", "g", "s")}
-    spans = [footprint(member, len(nets)) for member in members]
+    lanes = len(nets) + sum(member.source_lanes - 1 for member in members)
+    spans = [footprint(member, lanes) for member in members]
     return Slot(members, min(x0 for x0, _ in spans) - extra, max(x1 for _, x1 in spans) + extra)
 
 
@@ -248,6 +270,8 @@ def shelves(slots, left, right):
 
 
 def terminals(slots):
+    """(key, net, low, high) of every riser a terminal needs. A source with several lanes has its
+    range cut into as many windows, so that each lane stands apart from the others."""
     found = []
     for slot in slots:
         for member in slot.members:
@@ -258,7 +282,12 @@ def terminals(slots):
                     low = max(low, slot.x + reach[0])
                 if reach and reach[1] is not None:
                     high = min(high, slot.x + reach[1])
-                found.append(((member.instance, terminal), member.device.nets[terminal], low, high))
+                count = member.source_lanes if terminal == "s" else 1
+                step = (high - low) // count
+                for index in range(count):
+                    key = (member.instance, terminal) if index == 0 else (member.instance, terminal, index)
+                    window = (low + index * step, high if index == count - 1 else low + (index + 1) * step - 1)
+                    found.append((key, member.device.nets[terminal], *window))
     return found
 
 
@@ -273,6 +302,9 @@ def set_lanes(slots, chosen):
             member.x = slot.x
             for terminal in ("d", "g", "s"):
                 member.set_lane(terminal, chosen[(member.instance, terminal)] - member.x)
+            member.sources = []
+            for index in range(1, member.source_lanes):
+                member.add_source(chosen[(member.instance, "s", index)] - member.x)
 
 
 @dataclass
@@ -481,7 +513,7 @@ class Unit:
 class Logic:
     """The decode, delay line, multiplexer and buffer: PMOS over a channel, NMOS under it."""
 
-    def __init__(self, devices, cells):
+    def __init__(self, devices, cells, tall_sources=False):
         self.drawing = Drawing()
         stems = {}
         for device in devices:
@@ -492,7 +524,7 @@ class Logic:
             models = sorted(member.model for member in members)
             if models not in ([THIN_N], [THIN_P], [THIN_N, THIN_P]):
                 raise WealError(f"logic {stem}: can't pair {', '.join(member.name for member in members)}")
-            self.columns.append([transistor(member, cells) for member in members])
+            self.columns.append([transistor(member, cells, tall_sources) for member in members])
 
     def place(self, left, ends, extra=0):
         """Columns from left on, each just past the corridor of a net it shares, the rest together in the widest gap."""
@@ -781,10 +813,139 @@ class Hfd:
         self.out_band = Rect(first + plate.x0, self.unit_y + plate.y0, last + plate.x1, self.height)
         band = self.out_band
         drawing.box("m5", band.x0, band.y0, band.x1, band.y1)
+        self.array_rects, self.logic_rects, self.array_band = array_rects, logic_rects, array_band
+        self.size_data()
+        self.draw_data()
+        self.check_data()
         self.draw_labels()
 
     def out_net(self):
         return self.places[0][3][self.unit.mim.nets["c0"]]
+
+    # the data run: d's corridor doubled on a met4 riser, and its array track on a met4 bus over the band
+
+    def data_lanes(self, net):
+        """(x, unit lane x, place x, pin) of every unit lane of net, in the cell's coordinates."""
+        found = []
+        for _, _, _, mapping, x in self.places:
+            for pin, lane_x, _ in self.unit.stubs():
+                if mapping[pin] == net:
+                    found.append((x + lane_x, lane_x, x, pin))
+        if not found:
+            raise WealError(f"{net} reaches no unit")
+        return found
+
+    def bus(self, width):
+        """The met4 bus of the data run over the array band, width nm high."""
+        band0, band1 = self.array_band
+        middle = (band0 + band1) // 2 // GRID * GRID
+        y0 = middle - width // 2 // GRID * GRID
+        x0 = self.corridors[DATA] - width // 2 // GRID * GRID
+        x1 = max(x for x, *_ in self.data_lanes(DATA)) + RISER // 2
+        return Rect(x0, y0, x1, y0 + width)
+
+    def size_data(self):
+        band0, band1 = self.array_band
+        widest = min(band1 - band0 - 600, 2 * self.corridors[DATA])
+        self.data_width = TRACK
+        while self.data_tree(self.data_width)[1] > self.plan.rc_ps:
+            if self.data_width + DATA_STEP > widest:
+                raise WealError(f"no {DATA} run up to {widest / 1000:g} um reaches its gates within {self.plan.rc_ui} UI")
+            self.data_width += DATA_STEP
+
+    def data_tree(self, width):
+        """The RC tree of d from its port up the met4 riser, along the bus, down each unit lane's via3s to
+        its gates; returns the tree and its worst Elmore delay, ps. The corridor's met3 lane and the met2
+        array track lie in parallel with the met4 and only lower the figure, so they add their capacitance alone."""
+        plan, unit = self.plan, self.unit
+        rules = plan.rules
+        x = self.corridors[DATA]
+        bus = self.bus(width)
+        middle = (bus.y0 + bus.y1) // 2
+        foot = Rect(x - VIA3 // 2, FOOT[1], x + VIA3 // 2, FOOT[2])
+        tree = wiring.Tree(rules)
+        node = tree.wire("corridor", tree.root, "m3", (foot.y0 + foot.y1) // 2, RISER)
+        node = tree.via("riser via3", node, "via3", wiring.cuts(rules, "via3", foot.width, foot.height))
+        node = tree.wire("riser", node, "m4", middle - (foot.y0 + foot.y1) // 2, width, beside=[("m3", RISER)])
+        lanes = self.data_lanes(DATA)
+        nodes = wiring.add_trunk(tree, node, f"{DATA} bus", x, "m4", width, [lane for lane, *_ in lanes],
+                                 beside=[("m2", TRACK)])
+        members = [member for slot in unit.slots for member in slot.members]
+        load = lambda member: plan.gate_ff[member.device.name]
+        box = self.bus_via(0, bus)
+        cuts = wiring.cuts(rules, "via3", box.width, box.height)
+        owners = {x: instance for instance, _, _, _, x in self.places}
+        for lane, lane_x, place, pin in lanes:
+            taps = wiring.mos_taps(rules, members, pin, load, place, self.unit_y, f"{owners[place]}/").get(lane, [])
+            drawn = unit.lanes[lane_x]
+            via = tree.via(f"via3 at {lane}", nodes[lane], "via3", cuts)
+            low, high = min(drawn.low + self.unit_y, bus.y0), max(drawn.high + self.unit_y, bus.y1)
+            wiring.add_lane(tree, via, f"lane at {lane}", lane, middle, low, high, taps)
+        return tree, tree.worst()[1]
+
+    @staticmethod
+    def bus_via(x, bus):
+        return via3_across(x, bus.y0, bus.y1)
+
+    def draw_data(self):
+        drawing = self.drawing
+        width = self.data_width
+        bus = self.bus(width)
+        x = self.corridors[DATA]
+        drawing.box("m4", bus.x0, bus.y0, bus.x1, bus.y1)
+        drawing.box("m4", x - width // 2 // GRID * GRID, FOOT[0], bus.x0 + width, bus.y1)
+        drawing.via3(x - VIA3 // 2, FOOT[1], x + VIA3 // 2, FOOT[2])
+        y0, y1 = self.array_rects[DATA]
+        for lane, *_ in self.data_lanes(DATA):
+            drawing.box("m3", lane - RISER // 2, min(bus.y0, y0 + 25), lane + RISER // 2, max(bus.y1, y1 - 25))
+            box = self.bus_via(lane, bus)
+            drawing.via3(box.x0, box.y0, box.x1, box.y1)
+        self.data_bus = bus
+
+    def logic_tree(self, net):
+        """The RC tree of a port of the logic from the cell's edge up its lane, along its logic track if it has
+        one, and down each lane of the net to its gates; returns the tree and its worst Elmore delay, ps."""
+        plan = self.plan
+        rules = plan.rules
+        lanes = {lane.x: lane for lane in self.logic.lanes.values() if lane.net == net and lane.low is not None}
+        port = self.port_x[net]
+        members = [member for slot in self.logic.slots for member in slot.members]
+        taps = wiring.mos_taps(rules, members, net, lambda member: plan.gate_ff[member.device.name])
+        tree = wiring.Tree(rules)
+        track = self.logic_rects.get(net)
+        if track is None and len(lanes) > 1:
+            raise WealError(f"internal: {net} has {len(lanes)} lanes and no track")
+        middle = (track[0] + track[1]) // 2 if track else 0
+        lane = lanes[port]
+        named = wiring.add_lane(tree, tree.root, f"{net} lane at {port}", port, 0, lane.low, lane.high,
+                                taps.pop(port, []), stops=[("track", middle)] if track else [])
+        if track:
+            cuts = wiring.cuts(rules, "via2", VIA2, track[1] - track[0] - 120)
+            node = tree.via(f"{net} track via2 at {port}", named["track"], "via2", cuts)
+            nodes = wiring.add_trunk(tree, node, f"{net} track", port, "m2", TRACK, list(lanes))
+            for x, lane in lanes.items():
+                if x != port:
+                    via = tree.via(f"{net} track via2 at {x}", nodes[x], "via2", cuts)
+                    wiring.add_lane(tree, via, f"{net} lane at {x}", x, middle, lane.low, lane.high, taps.pop(x, []))
+        if taps:
+            raise WealError(f"internal: gates of {net} off its lanes")
+        return tree, tree.worst()[1]
+
+    def check_data(self):
+        """Elmore delay of d and db as drawn, recorded for the placement; raises where one is over the budget."""
+        plan = self.plan
+        self.data_rc = []
+        for net, (tree, worst), run in ((DATA, self.data_tree(self.data_width), self.data_width / 1000),
+                                         ("db", self.logic_tree("db"), TRACK / 1000)):
+            node, _ = tree.worst()
+            loads = sum(tree.loads.values())
+            self.data_rc.append({"net": net, "run_um": run, "layer": "m4" if net == DATA else "m2",
+                                 "load_ff": round(loads, 1), "wire_ff": round(tree.total_ff() - loads, 1),
+                                 "farthest": node, "elmore_ps": round(worst, 3),
+                                 "worst_ui": round(worst / plan.ui_ps, 5), "limit_ui": plan.rc_ui})
+            if worst > plan.rc_ps:
+                raise WealError(f"{net} in {CELL}: Elmore delay {worst:.2f} ps to {node} on a "
+                                f"{run:g} um run is over {plan.rc_ui} UI")
 
     def track_via(self, x, span):
         y0, y1 = span
@@ -818,7 +979,7 @@ class Hfd:
                               "x": round((placed.x0 + placed.x1) / 2000, 3), "y": round((placed.y0 + placed.y1) / 2000, 3),
                               "w": round(placed.width / 1000, 3), "h": round(placed.height / 1000, 3)})
             groups.append({"name": group, "units": units})
-        return {"cell": CELL, "groups": groups}
+        return {"cell": CELL, "groups": groups, "data_rc": self.data_rc}
 
     def script(self, keys):
         drawings = [(UNIT, self.unit.drawing), (CELL, self.drawing)]

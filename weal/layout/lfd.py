@@ -14,7 +14,7 @@ from weal.errors import WealError
 from weal.layout import wiring
 from weal.layout.common import (BAR_GAP, FINGER_MIN, GRID, MIM, MIM_SIDE, RING, RISER, THICK_N, THICK_P, THIN_N,
                                 THIN_P, VIA1, VIA2, VIA3, Drawing, Mos, Rect, build_cell, cell_key, layout_script,
-                                load_design, snap, um, wire_mirror_unit)
+                                load_design, snap, um, via3_across, wire_mirror_unit)
 from weal.layout.hfd import (LANE_PITCH, ROW_EDGE, SLOT_EDGE, Lane, draw_lanes, draw_members, grid, justify,
                              make_slot, set_lanes, shelves, strip_stack, terminals)
 from weal.layout.placer import block_columns, block_order, block_pattern, mirror_array
@@ -49,6 +49,9 @@ LIMITED_SEARCH = 800
 
 TRACK4 = 400
 TRACK4_PITCH = 800
+DATA = ("d", "db")
+DATA_STEP = 250
+DATA_MAX = 10000
 SUPPLY4 = 1000
 TRACK2 = 400
 TRACK2_PITCH = 600
@@ -77,6 +80,11 @@ class Plan:
     tiles: list  # (name, [(instance, device)], mim (instance, device) or None, exits)
     ports: list
     vddh_band: int = 0  # least height of the vddh band, nm
+    rules: object = None
+    rc_ps: float = 0.0  # Elmore delay allowed from a data port to its farthest gate
+    rc_ui: float = 0.0
+    ui_ps: float = 0.0
+    gate_ff: dict = None  # gate capacitance of one instance of each device, by name
 
 
 def check_mos(device, where):
@@ -202,10 +210,19 @@ def read_design(design_path):
 
     # vddh comes in at the band's left end, so the band carries the driver's whole DC current
     layout = equations.load_targets().get("layout")
-    if not isinstance(layout, dict) or not all(isinstance(layout.get(key), (int, float)) for key in ("out_dc_ma", "hot_margin")):
-        raise WealError("weal/targets.toml: [layout] needs out_dc_ma and hot_margin")
-    band = wiring.wire_width(wiring.rules(kits.load(point["kit"])), "m4", layout["out_dc_ma"] * layout["hot_margin"])
-    return Plan(ratio, rows, order, units, gates, unit, tiles, ports, band)
+    keys = ("out_dc_ma", "hot_margin", "trunk_rc_ui")
+    if not isinstance(layout, dict) or not all(isinstance(layout.get(key), (int, float)) for key in keys):
+        raise WealError("weal/targets.toml: [layout] needs out_dc_ma, hot_margin and trunk_rc_ui")
+    kit = kits.load(point["kit"])
+    rules = wiring.rules(kit)
+    band = wiring.wire_width(rules, "m4", layout["out_dc_ma"] * layout["hot_margin"])
+
+    # d and db reach their gates within the same share of a UI as the top cell's trunks
+    tables = wiring.unit_tables(point["kit"])
+    loads = {device.name: wiring.gate_ff(device, tables, kit) for device in devices if device.model != MIM}
+    ui_ps = 1e3 / kit["bit_rate_gbps"]
+    return Plan(ratio, rows, order, units, gates, unit, tiles, ports, band, rules, layout["trunk_rc_ui"] * ui_ps,
+                layout["trunk_rc_ui"], ui_ps, loads)
 
 
 # Tiles
@@ -614,6 +631,8 @@ class Array:
 # The whole cell
 
 class Lfd:
+    data_rc = ()
+
     def __init__(self, plan, cells, source):
         self.plan, self.cells, self.source = plan, cells, source
         self.drawing = Drawing()
@@ -673,7 +692,8 @@ class Lfd:
         self.draw_labels()
 
     def draw_tracks(self):
-        """met4 tracks over the rows: the supplies at the bottom, the rest above them, left-edge packed."""
+        """met4 tracks over the rows: the supplies at the bottom, the rest above them, left-edge packed.
+        d and db are widened until each reaches its farthest gate within the delay budget."""
         drawing = self.drawing
         by_net = {}
         for lane in self.lanes.values():
@@ -688,16 +708,18 @@ class Lfd:
                 spans[net] = (0, max(xs) + 300)
             elif len(xs) > 1:
                 spans[net] = (min(xs) - 300, max(xs) + 300)
-        indices, count = assign_tracks(spans, 400)
-        bottom = min(strip.rect.y1 for tile in self.tiles for strip in tile.strips) + 300
-        rows = {}
-        y = bottom
-        for net in SUPPLIES:
-            rows[net] = (y, y + SUPPLY4)
-            y += SUPPLY4 + TRACK4_PITCH - TRACK4
-        for net, index in indices.items():
-            rows[net] = (y + index * TRACK4_PITCH, y + index * TRACK4_PITCH + TRACK4)
-        self.track_top = y + count * TRACK4_PITCH
+        self.track_indices, count = assign_tracks(spans, 400)
+        self.track_count = count
+        self.track_bottom = min(strip.rect.y1 for tile in self.tiles for strip in tile.strips) + 300
+        self.track_width = {net: TRACK4 for net in spans}
+        for _ in range(2):
+            for net in DATA:
+                while self.data_tree(net)[1] > self.plan.rc_ps:
+                    if self.track_width[net] >= DATA_MAX:
+                        raise WealError(f"no {net} track up to {DATA_MAX / 1000:g} um reaches its gates within "
+                                        f"{self.plan.rc_ui} UI")
+                    self.track_width[net] += DATA_STEP
+        rows, self.track_top = self.rows_for(self.track_width)
         limit = min(tile.mim_y + tile.mim_cell.cap.y0 - MIM_VIA_CLEAR - VIA3 - 1000 for tile in self.tiles if tile.mim_cell)
         if self.track_top > limit:
             raise WealError(f"the {count} met4 tracks run into the MIMs")
@@ -720,9 +742,67 @@ class Lfd:
                 if lane.low is None:
                     lane.reach(y0, y1)
                 lane.reach(min(lane.low, y0), max(lane.high, y1))
-                middle = (y0 + y1) // 2
-                drawing.via3(lane.x - VIA3 // 2, middle - VIA3 // 2, lane.x + VIA3 // 2, middle + VIA3 // 2)
+                box = via3_across(lane.x, y0, y1)
+                drawing.via3(box.x0, box.y0, box.x1, box.y1)
         draw_lanes(drawing, self.lanes)
+        self.check_data()
+
+    def rows_for(self, widths):
+        """y range of every track, each as high as its widest net, and the top of the last."""
+        heights = {}
+        for net, index in self.track_indices.items():
+            heights[index] = max(heights.get(index, TRACK4), widths[net])
+        rows = {}
+        y = self.track_bottom
+        for net in SUPPLIES:
+            rows[net] = (y, y + SUPPLY4)
+            y += SUPPLY4 + TRACK4_PITCH - TRACK4
+        starts = {}
+        for index in range(self.track_count):
+            starts[index] = y
+            y += heights.get(index, TRACK4) + TRACK4_PITCH - TRACK4
+        for net, index in self.track_indices.items():
+            rows[net] = (starts[index], starts[index] + widths[net])
+        return rows, y
+
+    def data_tree(self, net, widths=None):
+        """The RC tree of a data net from its port at the left edge along its track, through each lane's
+        via3s and up or down the lane to its gates; returns the tree and its worst Elmore delay, ps."""
+        plan = self.plan
+        rows, _ = self.rows_for(widths or self.track_width)
+        y0, y1 = rows[net]
+        members = [member for tile in self.tiles for slot in tile.slots for member in slot.members]
+        taps = wiring.mos_taps(plan.rules, members, net, lambda member: plan.gate_ff[member.device.name])
+        lanes = sorted((lane for lane in self.lanes.values() if lane.net == net), key=lambda lane: lane.x)
+        if not lanes:
+            raise WealError(f"{net} has no lane in {CELL}")
+        tree = wiring.Tree(plan.rules)
+        nodes = wiring.add_trunk(tree, tree.root, f"{net} track", 0, "m4", y1 - y0, [lane.x for lane in lanes])
+        middle = (y0 + y1) // 2
+        for lane in lanes:
+            box = via3_across(lane.x, y0, y1)
+            via = tree.via(f"{net} via3 at {lane.x}", nodes[lane.x], "via3", wiring.cuts(plan.rules, "via3", box.width, box.height))
+            low = y0 if lane.low is None else min(lane.low, y0)
+            high = y1 if lane.high is None else max(lane.high, y1)
+            wiring.add_lane(tree, via, f"{net} lane at {lane.x}", lane.x, middle, low, high, taps.pop(lane.x, []))
+        if taps:
+            raise WealError(f"internal: gates of {net} off its lanes")
+        return tree, tree.worst()[1]
+
+    def check_data(self):
+        """Elmore delay of d and db as drawn, recorded for the placement; raises where one is over the budget."""
+        plan = self.plan
+        self.data_rc = []
+        for net in DATA:
+            tree, worst = self.data_tree(net)
+            node, _ = tree.worst()
+            self.data_rc.append({"net": net, "track_um": self.track_width[net] / 1000, "layer": "m4",
+                                 "load_ff": round(sum(tree.loads.values()), 1), "wire_ff": round(tree.total_ff() - sum(tree.loads.values()), 1),
+                                 "farthest": node, "elmore_ps": round(worst, 3),
+                                 "worst_ui": round(worst / plan.ui_ps, 5), "limit_ui": plan.rc_ui})
+            if worst > plan.rc_ps:
+                raise WealError(f"{net} in {CELL}: Elmore delay {worst:.2f} ps to {node} on a "
+                                f"{self.track_width[net] / 1000:g} um track is over {plan.rc_ui} UI")
 
     def place_array(self):
         # gate channel over the tiles, then the array
@@ -905,7 +985,7 @@ class Lfd:
                 units.append(entry)
             rows.append({"name": f"row {row + 1}", "units": units})
         groups = [group for group in self.plan.units if group != "dummy"]
-        return {"cell": CELL, "mirrors": groups, "rows": rows}
+        return {"cell": CELL, "mirrors": groups, "rows": rows, "data_rc": list(self.data_rc)}
 
     def script(self, keys):
         return layout_script(self.cells, keys, [(CELL, self.drawing)], self.source, PORT_KIND,

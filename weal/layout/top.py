@@ -4,12 +4,12 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from weal import characterize, equations, kit as kits, netlist
+from weal import equations, kit as kits, netlist
 from weal.design import Device
 from weal.errors import WealError
 from weal.layout import wiring
-from weal.layout.common import (GRID, RISER, THIN_N, THIN_P, VIA2, VIA3, Drawing, Rect, build_cell, layout_script,
-                                load_design, read_mag)
+from weal.layout.common import (GRID, NARROW_BAR, RISER, THIN_N, THIN_P, VIA1, VIA2, VIA3, Drawing, Rect,
+                                build_cell, layout_script, load_design, read_mag)
 from weal.layout.hfd import (GROUND, SUPPLY, TRACK_SPACE, Logic, band_height, check_device, draw_lanes,
                              track_rects)
 from weal.layout.router import assign_tracks
@@ -205,14 +205,7 @@ class Plan:
 
 def _gate_ff(device, tables, kit):
     """Largest gate capacitance of a device over the locked corners, fF."""
-    names = sorted({key[0] for key in tables.table})
-    if device.model in (THIN_N, THIN_P):
-        kind = "thin_n" if device.model == THIN_N else "thin_p"
-        per_um = max(tables.get(name, kind, kit["geometry"]["thin_l"], "cgg_ff_um", "on") for name in names)
-        return per_um * device.w * device.count
-    # the table has no thick NMOS gate; the thick PMOS's gate per area stands in (same oxide)
-    per_um2 = max(tables.get(name, "thick_p", kit["geometry"]["mirror_l"][0], "cgg_ff_um2", "vsg=1.2") for name in names)
-    return per_um2 * device.w * device.l * device.count
+    return wiring.gate_ff(device, tables, kit) * device.count
 
 
 def _number(table, key, where):
@@ -272,7 +265,7 @@ def read_design(design_path, tables=None):
     c_d = _number(buffer, "c_d_ff", f"{where} [inbuf]")
     c_db = _number(buffer, "c_db_ff", f"{where} [inbuf]")
     if tables is None:
-        tables = equations.Tables(characterize.load(point["kit"], characterize.table_path(point["kit"])))
+        tables = wiring.unit_tables(point["kit"])
     # each stage switches its output node: d and db carry the design's loads, the inner nodes the next stages' gates
     nodes = {}
     for device in devices:
@@ -291,13 +284,23 @@ def read_design(design_path, tables=None):
 # The buffer
 
 class Buffer:
-    """The inverter chains as one logic bank: NMOS under a channel of met2 tracks, PMOS over it."""
+    """The inverter chains as one logic bank: NMOS under a channel of met2 tracks, PMOS over it.
 
-    def __init__(self, plan, cells):
-        self.plan = plan
+    Every device's source bar runs its whole fingers, and a device takes as many supply lanes as its
+    current needs at the lane's capacity: its met3, its via2s onto the bar and its via3s up to the strip.
+    """
+
+    def __init__(self, plan, cells, rules, ma_per_ff, strip_width):
+        self.plan, self.rules = plan, rules
         devices = [device for members in plan.buffer for device in members]
-        self.logic = Logic(devices, cells)
+        self.logic = Logic(devices, cells, tall_sources=True)
         self.drawing = self.logic.drawing
+        self.members = [member for column in self.logic.columns for member in column]
+        self.source_ma = self.source_currents(ma_per_ff)
+        self.strip_cuts = wiring.cuts(rules, "via3", VIA3, strip_width - 200)
+        for member in self.members:
+            need = self.source_ma[member.instance] * plan.margin
+            member.source_lanes = max(1, math.ceil(need / self.lane_capacity(member) - 1e-9))
         self.logic.plan(0, {}, {})
         lanes = {}
         for x, net in self.logic.lane_nets.items():
@@ -313,19 +316,47 @@ class Buffer:
         self.width = self.logic.right - self.logic.left + 600
         self.height = self.logic.height
 
-    def lane_currents(self, net, ma_per_ff):
-        """Average current of each lane of a supply, by lane x: each stage's output node charged
-        or discharged through its devices on that supply, shared evenly among its instances."""
-        members = [member for slot in self.logic.slots for member in slot.members]
+    def source_currents(self, ma_per_ff):
+        """Average supply current of each device, mA: its output node charged or discharged once every
+        two UI, shared among the devices that drive the node from the same supply by their width."""
         found = {}
-        for member in members:
-            if member.device.nets["s"] != net:
-                continue
+        for member in self.members:
             output = member.device.nets["d"]
-            sharing = sum(1 for other in members
-                          if other.device.nets["d"] == output and other.device.model == member.device.model)
-            x = member.x + member.lanes["s"]
-            found[x] = found.get(x, 0.0) + self.plan.nodes_ff[output] * ma_per_ff / sharing
+            drivers = [other for other in self.members
+                       if other.device.nets["d"] == output and other.device.model == member.device.model]
+            share = member.device.w / sum(other.device.w for other in drivers)
+            found[member.instance] = self.plan.nodes_ff[output] * ma_per_ff * share
+        return found
+
+    def pad_cuts(self, member):
+        _, box = member.pad_vias("s", 0)[0]
+        return wiring.cuts(self.rules, "via2", box.width, box.height)
+
+    def lane_capacity(self, member):
+        """mA that one supply lane of the device carries: its met3, its via2s onto the bar, its via3s to the strip."""
+        rules = self.rules
+        return min(RISER / 1000 * rules.wire_ma_um["met3"], self.pad_cuts(member) * rules.via_ma["via2"],
+                   self.strip_cuts * rules.via_ma["via3"])
+
+    def source_bar(self, member):
+        """Height of the device's met2 source bar and the via1 cuts under it."""
+        if member.narrow:
+            return 2 * NARROW_BAR, wiring.cuts(self.rules, "via1", VIA1, VIA1)
+        per_column = wiring.cuts(self.rules, "via1", VIA1, member.source_via1 - member.source_gap - 50)
+        return member.source_high - member.source_gap, per_column * len(member.cell.columns[1::2])
+
+    def lane_currents(self, net):
+        """Average current of each lane of a supply, by lane x: each device's source current shared
+        evenly among its lanes."""
+        found = {}
+        for slot in self.logic.slots:
+            for member in slot.members:
+                if member.device.nets["s"] != net:
+                    continue
+                for terminal, lane in member.risers_of():
+                    if terminal == "s":
+                        x = member.x + lane
+                        found[x] = found.get(x, 0.0) + self.source_ma[member.instance] / member.source_lanes
         return found
 
     def draw(self, strips):
@@ -377,8 +408,10 @@ class Top:
     def __init__(self, plan, blocks, cells, source, rules):
         self.plan, self.blocks, self.cells, self.source, self.rules = plan, blocks, cells, source, rules
         self.drawing = Drawing()
-        self.buffer = Buffer(plan, cells)
         self.figures = {"current": [], "rc": []}
+        supply_ma = self.buffer_current()
+        self.supply_width = wiring.wire_width(rules, "m4", supply_ma * plan.margin)
+        self.buffer = Buffer(plan, cells, rules, self.ma_per_ff, self.supply_width)
 
     # floorplan
 
@@ -416,8 +449,6 @@ class Top:
             self.hfd_inlets[net] = (piece.x0 + self.hfd_x, piece.x1 + self.hfd_x)
 
         # met4 strips over the buffer: the supplies for the buffer's current, the trunks for their delay
-        supply_ma = self.buffer_current()
-        self.supply_width = wiring.wire_width(rules, "m4", supply_ma * plan.margin)
         self.trunk_width = {net: TRUNK_MIN for net in SIGNALS}
         self.place_strips()
         for _ in range(2):
@@ -630,15 +661,33 @@ class Top:
             cuts = sum(cuts_of(rules, box) for _, box in self.buffer.vias.get(net, []))
             found.append(wiring.check_vias(rules, "via3", cuts, supply, f"{net} strip down to the buffer's lanes"))
 
-            # Each device reaches its supply through one lane of the logic bank, so the lanes of the
-            # largest stages carry more than the rules allow; they are recorded, not drawn wider.
-            shares = self.buffer.lane_currents(net, self.ma_per_ff)
-            for x, box in self.buffer.vias.get(net, []):
-                current = shares.get(x, 0.0) * plan.margin
-                capacity = min(RISER / 1000 * rules.wire_ma_um["met3"], cuts_of(rules, box) * rules.via_ma["via3"])
+            # each lane: its met3 and its via3s up to the strip
+            vias = dict(self.buffer.vias.get(net, []))
+            for x, current in sorted(self.buffer.lane_currents(net).items()):
+                current *= plan.margin
+                where = f"{net} lane of {BUFFER} at x = {(self.buffer_x + x) / 1000:.2f} um"
+                if x not in vias:
+                    raise WealError(f"{where}: no via3 up to the strip")
+                cuts = cuts_of(rules, vias[x])
+                wiring.check_wire(rules, "m3", RISER, current, f"{where} (met3)")
+                wiring.check_vias(rules, "via3", cuts, current, f"{where}, up to the strip")
+                capacity = min(RISER / 1000 * rules.wire_ma_um["met3"], cuts * rules.via_ma["via3"])
                 self.figures["buffer_lanes"].append({"net": net, "x_um": (self.buffer_x + x) / 1000,
-                                                     "current_ma": round(current, 3), "capacity_ma": round(capacity, 3),
-                                                     "short": current > capacity})
+                                                     "current_ma": round(current, 3), "capacity_ma": round(capacity, 3)})
+
+        # each device: its source bar, the via1s under it and the via2s onto it at each lane
+        self.figures["buffer_sources"] = []
+        for member in self.buffer.members:
+            current = self.buffer.source_ma[member.instance] * plan.margin
+            height, via1 = self.buffer.source_bar(member)
+            pads = self.buffer.pad_cuts(member)
+            where = f"{member.instance} of {BUFFER}"
+            wiring.check_wire(rules, "m2", height, current, f"{where}, source bar (met2)")
+            wiring.check_vias(rules, "via1", via1, current, f"{where}, source bar down to its fingers")
+            wiring.check_vias(rules, "via2", pads, current / member.source_lanes, f"{where}, a supply lane onto its bar")
+            self.figures["buffer_sources"].append({"instance": member.instance, "net": member.device.nets["s"],
+                                                   "current_ma": round(current, 3), "lanes": member.source_lanes,
+                                                   "bar_um": height / 1000, "via1_cuts": via1, "via2_cuts_a_lane": pads})
 
     def estimate_rc(self):
         """Elmore delay of the d and db wiring from the buffer's lanes to each block's port, as drawn."""
