@@ -150,6 +150,28 @@ at the top edge. The decode, delay line, multiplexer and buffer form a bank alon
 where every other port is labelled. DRC, LVS and the LEF check pass in `signoff run`, and the LEF
 is committed and rebuilt.
 
+d reaches the fourteen P1 and P2 units from its port at the bottom edge, up the P1 corridor and
+along a met2 track in the units' band. Both are 0.4 um, and the track alone is 66 ohm, so the writer
+doubles them on met4: a riser over the corridor, cut down to its met3 lane on a via3 column just
+above the port, and a bus over the band, cut down to each unit's two lanes of d on a via3 column.
+The writer widens the riser and the bus together until the Elmore delay from the port to the
+farthest gate is within 0.01 UI (4 ps, the top cell's trunk_rc_ui), and stops with an error if
+the drawn width falls short. The figure counts the met4 path, the via3 columns, the unit lanes'
+met3 and the via2 and via1 down to each gate bar. The corridor's met3 and the met2 track lie in
+parallel with the met4, so they add their capacitance but not their conductance, which can only
+overstate the delay. Sheet and via resistances and wiring capacitance are the kit LEF's, and each
+gate is the largest capacitance of the unit-device table over the corners. db has one lane, from
+the bottom edge to the first stage of the delay line.
+
+| Net | Run | Gates | Wiring | Farthest gate | Elmore delay |
+|---|---|---|---|---|---|
+| d | 2.4 um of met4 | 727 fF | 140 fF | NAND data PMOS of the last P2 unit | 3.80 ps (0.0095 UI) |
+| db | one 0.4 um met3 lane | 6 fF | 2 fF | delay line's first PMOS | 0.05 ps |
+
+On the 0.4 um met2 track and the corridor alone, d's delay was 37.2 ps on the same model (worked
+out once from the writer's geometry). The figures are from the
+placement file (build/layout/ldd_hfd.place.json, data_rc) of the build on 7f7b86e.
+
 ## Benches
 
 The HFD was first held by a front bench, which drove ldd_hfd and seven extracted slices from ideal

@@ -113,6 +113,27 @@ the tiles and the array takes each gate up to its block. One P-tap ring on vss e
 cell and is tied on both sides. The ports are on met4 at the cell edge, and g1 is labelled on its
 track in the gate channel.
 
+d and db run from the left edge along met4 tracks over the tiles, and each slice's lane of the net
+takes them down or up to its gates: on d the kick NAND's two data devices and the steering device
+that sinks I_r, on db the one that dumps it. The writer widens each of the two tracks until the
+Elmore delay from the port to the farthest gate is within 0.01 UI (4 ps, the top cell's
+trunk_rc_ui), and stops with an error if the drawn track falls short. The delay counts the track,
+the via3 column where each lane crosses it, the lane's met3 and the via2 and via1 down to each
+gate bar, with the kit LEF's sheet and via resistances and wiring capacitance, and the largest gate
+capacitance of the unit-device table over the corners. The gate bars and the poly are left out.
+
+| Net | Track | Gates | Wiring | Farthest gate | Elmore delay |
+|---|---|---|---|---|---|
+| d | 4.9 um | 2,051 fF | 43 fF | kick NAND PMOS of slice 7 | 3.98 ps (0.0099 UI) |
+| db | 0.4 um | 99 fF | 19 fF | dump device of slice 7 | 1.90 ps (0.0048 UI) |
+
+At 0.4 um d's track was 26.5 ohm end to end and its delay, on the same model, 30.4 ps. Of today's
+3.98 ps about 1.1 ps
+is the single via2 and via1 over the PMOS's gate bar (7.9 ohm into 145 fF), which a wider track
+does not touch. d's port is as high as its track, so the top cell's via3 block under it grows
+with it. The figures are from the placement file (build/layout/ldd_lfd.place.json, data_rc) of
+the build on 7f7b86e.
+
 The out and vddh wiring is sized for 17 mA (bias code 7 and full modulation): a met3 band of
 4.07 um per row for each, sixteen met4 straps of 3.0 um each with via3 arrays at every crossing,
 a met4 band of 5.41 um along the top edge for out and of 3.71 um under the array for vddh.

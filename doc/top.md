@@ -143,8 +143,8 @@ cifoutput), one fewer on each side where the grid may fall badly.
 | out, ldd_lfd's band up to met5 (via4) | 322 cuts | 14 |
 | out port (met5) | 259 um | 3.35 um |
 | vddl and vss strips (met4), each | 4.57 um | 4.57 um |
-| vddl strip down to the buffer's lanes (via3) | 180 cuts | 65 |
-| vss strip down to the buffer's lanes (via3) | 100 cuts | 65 |
+| vddl strip down to the buffer's lanes (via3) | 200 cuts | 65 |
+| vss strip down to the buffer's lanes (via3) | 190 cuts | 65 |
 
 The vddh band inside ldd_lfd was 3.71 um high, which carries 25 mA, so the LFD writer now lifts its
 mirror array until the band meets the same rule (5 um). The buffer's supply current is the
@@ -152,11 +152,27 @@ charge of each of its stage nodes once every two UI at VDDL's maximum (1.98 V, 1
 of nodes (d 3.51 pF and db 0.31 pF from the design, the inner nodes from the next stages' gate
 capacitance in the unit-device table) give 15.5 mA.
 
-Each device of the buffer reaches its supply through one 0.4 um met3 lane of the logic bank, and
-the lanes of the largest stages carry more than the rules allow: 7 of the 28 supply lanes are
-short, the worst with 4.8 mA (9.6 mA with the margin) against 2.72 mA for its met3. The placement
-file (build/layout/ldd_sky130.place.json) lists every lane with its current and capacity. This is open until the bank can
-give a large device more than one supply lane.
+Each device of the buffer takes its share of its output node's charge, by width among the devices
+that drive the node from the same supply, so the three i4 NMOS carry 97 % of d's discharge and k2n
+the rest. A device reaches its supply through the met2 bar over its sources, the via2s under each
+of its supply lanes and the lanes themselves (0.4 um of met3 each, cut up to the strip on via3).
+In the buffer the source bar runs the whole finger instead of the usual 1.5 um, so a lane of a
+large stage lands on 9 or 10 via2 cuts rather than 2. The bar is then wide metal (over 3 um both
+ways), so it keeps 0.28 um from the drain bar (met2.3b). A lane carries 2.72 mA (its met3), and the writer gives each
+device as many lanes as its current needs, in windows of their own across its column.
+
+| Device | Current with the margin | Supply lanes |
+|---|---|---|
+| i3_1n | 9.62 mA | 4 |
+| i3_1p, i3_2p | 4.81 mA each | 2 each |
+| i4_1n to i4_3n | 5.65 mA each | 3 each |
+| i4_1p to i4_10p | 1.69 mA each | 1 each |
+
+That makes 39 supply lanes (28 before), the busiest with 2.40 mA. The writer stops with an error
+where a lane's met3, its via3s or its via2s, or a device's source bar or the via1s under it,
+falls short, and the placement file (build/layout/ldd_sky130.place.json) lists every lane and
+every device with its current and what it was checked against. The narrowest margin is j2n's
+three via1s, 0.87 mA for 0.85 mA.
 
 ### Data trunks
 
@@ -164,28 +180,41 @@ The d and db strips are sized for their wiring delay: the Elmore delay from the 
 buffer's lanes of the net to each block's port must stay within 0.01 UI (4 ps), a fifth of
 0.05 UI. The sheet resistances and capacitances are those of the same LEF (RESISTANCE RPERSQ,
 CAPACITANCE CPERSQDIST and EDGECAPACITANCE): met3 and met4 0.047 ohm/sq, via3 3.41 ohm a cut.
-Towards ldd_lfd the path is the strip, a 4 um riser, the via3 row under ldd_lfd's 0.4 um track end
-and the stub, into ldd_lfd's gates on d (2.05 pF, the kick NANDs and steering devices).
-Towards ldd_hfd it is the strip and the 0.4 um riser under ldd_hfd's port, into the rest of the
-design's C_d (1.46 pF, which also holds the whole wiring estimate).
+Towards ldd_lfd the path is the strip, a 4 um riser, the via3 block under ldd_lfd's track end (as
+high as the track, 4.9 um for d) and the stub, into ldd_lfd's gates on d (2.05 pF, the kick NANDs
+and steering devices). Towards ldd_hfd it is the strip and the 0.4 um riser under ldd_hfd's port,
+into the rest of the design's C_d (1.46 pF, which also holds the whole wiring estimate).
 
 | Net | Strip | To ldd_lfd | To ldd_hfd |
 |---|---|---|---|
-| d | 10.25 um | 3.98 ps | 1.78 ps |
-| db | 2.0 um | 1.09 ps | 1.80 ps |
+| d | 5.75 um | 4.00 ps | 1.97 ps |
+| db | 2.0 um | 1.09 ps | 1.69 ps |
 
-Per 10 um of met4, d's strip from the buffer to the channel is about 1 ohm, and 1 ohm into ldd_lfd's
-2.05 pF is 2 ps. These figures stop at each block's port. Inside the blocks d runs on narrow
-tracks: in ldd_lfd on a 0.4 um met4 track along its tiles (about 30 ohm end to end), in ldd_hfd
-on a 0.4 um met2 track along the P1 and P2 units (about 70 ohm). Spread over their gates, a hand
-estimate gives some 30 ps in each, well past 0.05 UI. The front-end and dc benches extract
-capacitance only, so they don't see it.
+d's strip from the centre of the buffer's lanes to the channel is 1.65 ohm, and 1.65 ohm into
+ldd_lfd's 2.05 pF is 3.4 ps, most of the 4.00 ps. These figures stop at each block's port. Inside each block the same budget of
+0.01 UI holds again from the port to the farthest gate, which puts at most 0.02 UI between the
+buffer and any load on d or db. The front-end and dc benches extract capacitance only, so no
+bench sees this wiring's resistance.
+
+| Net | Inside ldd_lfd | Inside ldd_hfd |
+|---|---|---|
+| d | 4.9 um met4 track, 3.98 ps (was 0.4 um, 30.4 ps) | 2.4 um met4 riser and bus, 3.80 ps (was a 0.4 um met2 track, 37.2 ps) |
+| db | 0.4 um met4 track, 1.90 ps | one lane to the delay line, 0.05 ps |
+
+The blocks' own sections (Layout in "LFD array (SKY130)" and in "HFD (SKY130)") say how the runs are
+drawn and what the figures count. The wider runs add capacitance to d. In the extraction of `make`
+on 7f7b86e the capacitors on d, to ground and to other nets, add up to 485 fF in ldd_hfd and
+370 fF in ldd_lfd, against the 416 and 302 fF that the buffer's wiring estimate (d_wire_ff,
+870 fF) was taken from, while the narrower d strip gives some 8 fF back. The estimate has not been
+changed, so the buffer is sized for about 130 fF (4 % of C_d) less than d now carries.
 
 ### Area and checks
 
-`signoff run signoff/ldd_sky130.toml --only drc,lvs,lef,rebuilt` on bf596cd passed DRC, LVS and
-the LEF check for all four cells (ldd_lfd_slice, ldd_hfd, ldd_lfd and ldd_sky130), and gave
-ldd_sky130.area_um2 = 91,962 um2 (617.4 by 148.8 um). The stretch row allows 40,000 um2, which the
-two blocks alone (ldd_hfd 36,137 um2, ldd_lfd 29,793 um2) already exceed. The buffer's row under
-the blocks takes about 23,000 um2 of it, most of it empty under ldd_hfd. `make checks` still
-passes on ldd_lfd's guard rings.
+`signoff run signoff/ldd_sky130.toml --only drc,lvs,lef,rebuilt` on 7f7b86e passed DRC, LVS,
+the LEF check and the rebuilt views for all four cells (ldd_lfd_slice, ldd_hfd, ldd_lfd and
+ldd_sky130), and gave ldd_sky130.area_um2 = 91,962 um2 (617.4 by 148.8 um). The figures of this
+section are from the placement files of the same build. The stretch row allows 40,000 um2, which
+the two blocks alone (ldd_hfd 36,137 um2, ldd_lfd 29,793 um2) already exceed. The buffer's row
+under the blocks takes about 23,000 um2 of it, most of it empty under ldd_hfd, and was left as it
+is. `make checks` passes on the same build (guard rings of ldd_lfd_slice and ldd_lfd, centroids of
+all three placements).
