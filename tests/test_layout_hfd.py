@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import tempfile
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -209,6 +210,15 @@ def test_data_run_just_short_fails(design_point):
     finally:
         layout.data_width = width
         layout.check_data()
+
+
+def test_no_run_within_the_band_fails(design_point):
+    plan, layout, _ = design_point
+    tight = replace(plan, rc_ps=1.0, rc_ui=0.0025)
+    other = hfd.Hfd(tight, layout.cells, "design.toml")
+    other.arrange()
+    with pytest.raises(WealError, match="no d run up to .* um reaches its gates within 0.0025 UI"):
+        other.draw()
 
 
 def test_data_delay_by_hand(design_point):

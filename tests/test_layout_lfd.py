@@ -218,6 +218,14 @@ def test_data_track_just_short_fails(drawn):
         drawn.check_data()
 
 
+def test_no_track_within_the_limit_fails(drawn, monkeypatch):
+    monkeypatch.setattr(lfd, "DATA_MAX", 2000)
+    layout = lfd.Lfd(drawn.plan, drawn.cells, "design.toml")
+    layout.arrange()
+    with pytest.raises(WealError, match="no d track up to 2 um reaches its gates within 0.01 UI"):
+        layout.draw()
+
+
 def test_data_delay_by_hand(drawn):
     """The track as lumps: each segment's resistance into every load beyond it, then the last lane's via3
     column, its met3 up to the kick NAND's PMOS and that gate's via2 and via1, without wire capacitance."""

@@ -781,7 +781,8 @@ class Lfd:
         middle = (y0 + y1) // 2
         for lane in lanes:
             box = via3_across(lane.x, y0, y1)
-            via = tree.via(f"{net} via3 at {lane.x}", nodes[lane.x], "via3", wiring.cuts(plan.rules, "via3", box.width, box.height))
+            cuts = wiring.cuts(plan.rules, "via3", box.width, box.height)
+            via = tree.via(f"{net} via3 at {lane.x}", nodes[lane.x], "via3", cuts)
             low = y0 if lane.low is None else min(lane.low, y0)
             high = y1 if lane.high is None else max(lane.high, y1)
             wiring.add_lane(tree, via, f"{net} lane at {lane.x}", lane.x, middle, low, high, taps.pop(lane.x, []))
@@ -796,8 +797,9 @@ class Lfd:
         for net in DATA:
             tree, worst = self.data_tree(net)
             node, _ = tree.worst()
+            loads = sum(tree.loads.values())
             self.data_rc.append({"net": net, "track_um": self.track_width[net] / 1000, "layer": "m4",
-                                 "load_ff": round(sum(tree.loads.values()), 1), "wire_ff": round(tree.total_ff() - sum(tree.loads.values()), 1),
+                                 "load_ff": round(loads, 1), "wire_ff": round(tree.total_ff() - loads, 1),
                                  "farthest": node, "elmore_ps": round(worst, 3),
                                  "worst_ui": round(worst / plan.ui_ps, 5), "limit_ui": plan.rc_ui})
             if worst > plan.rc_ps:

@@ -191,10 +191,10 @@ into the rest of the design's C_d (1.46 pF, which also holds the whole wiring es
 | db | 2.0 um | 1.09 ps | 1.69 ps |
 
 d's strip from the centre of the buffer's lanes to the channel is 1.65 ohm, and 1.65 ohm into
-ldd_lfd's 2.05 pF is 3.4 ps, most of the 4.00 ps. These figures stop at each block's port. Inside each block the same budget of
-0.01 UI holds again from the port to the farthest gate, which puts at most 0.02 UI between the
-buffer and any load on d or db. The front-end and dc benches extract capacitance only, so no
-bench sees this wiring's resistance.
+ldd_lfd's 2.05 pF is 3.4 ps, most of the 4.00 ps. These figures stop at each block's port. Inside
+each block the same budget of 0.01 UI holds again from the port to the farthest gate, which puts
+at most 0.02 UI between the buffer and any load on d or db. The front-end and dc benches extract
+capacitance only, so no bench sees this wiring's resistance.
 
 | Net | Inside ldd_lfd | Inside ldd_hfd |
 |---|---|---|
