@@ -235,13 +235,15 @@ def test_every_supply_lane_and_source_meets_the_rules(layout):
 def test_source_current_by_hand(layout):
     sources = {entry["instance"]: entry for entry in layout.placement()["buffer_sources"]}
     per_ff = 1e-15 * 1.98 * 1.25e9 * 1e3
-    # i3's one NMOS discharges n3 alone, twice over for the margin: 4.8 mA on 0.4 um met3 lanes of 2.72 mA
+    # i3's one NMOS discharges n3 alone: 4.8 mA, 9.6 mA with the margin, so four lanes of 2.72 mA
     n3 = layout.plan.nodes_ff["n3"]
     assert sources["xi3_1n"]["current_ma"] == pytest.approx(2 * n3 * per_ff, rel=1e-3)
     assert sources["xi3_1n"]["lanes"] == 4
-    # each of the three i4 NMOS shares d's discharge with k2n by width
-    widths = {device.name: device.w for members in layout.plan.buffer for device in members}
-    share = widths["i4_1n"] / (3 * widths["i4_1n"] + widths["k2n"])
+    # the NMOS that pull d down share its discharge by width: the three i4 NMOS alone, a third each
+    pulls = [device for members in layout.plan.buffer for device in members
+             if device.nets["d"] == "d" and device.model == common.THIN_N]
+    assert sorted(device.name for device in pulls) == ["i4_1n", "i4_2n", "i4_3n"]
+    share = pulls[0].w / sum(device.w for device in pulls)
     assert sources["xi4_1n"]["current_ma"] == pytest.approx(2 * layout.plan.c_d_ff * per_ff * share, rel=1e-3)
     assert sources["xi4_1n"]["lanes"] == 3
 
