@@ -170,7 +170,7 @@ the bottom edge to the first stage of the delay line.
 
 On the 0.4 um met2 track and the corridor alone, d's delay was 37.2 ps on the same model (worked
 out once from the writer's geometry). The figures are from the
-placement file (build/layout/ldd_hfd.place.json, data_rc) of the build on 7f7b86e.
+placement file (build/layout/ldd_hfd.place.json, data_rc) of the build on b83b0cc.
 
 ## Benches
 

@@ -142,37 +142,39 @@ cifoutput), one fewer on each side where the grid may fall badly.
 | vddh, ldd_lfd's band and the stub to the edge (met4) | 5.00 um | 5.00 um |
 | out, ldd_lfd's band up to met5 (via4) | 322 cuts | 14 |
 | out port (met5) | 259 um | 3.35 um |
-| vddl and vss strips (met4), each | 4.57 um | 4.57 um |
-| vddl strip down to the buffer's lanes (via3) | 200 cuts | 65 |
-| vss strip down to the buffer's lanes (via3) | 190 cuts | 65 |
+| vddl and vss strips (met4), each | 4.74 um | 4.74 um |
+| vddl strip down to the buffer's lanes (via3) | 240 cuts | 68 |
+| vss strip down to the buffer's lanes (via3) | 210 cuts | 68 |
 
 The vddh band inside ldd_lfd was 3.71 um high, which carries 25 mA, so the LFD writer now lifts its
 mirror array until the band meets the same rule (5 um). The buffer's supply current is the
-charge of each of its stage nodes once every two UI at VDDL's maximum (1.98 V, 1.25 GHz): 6.27 pF
+charge of each of its stage nodes once every two UI at VDDL's maximum (1.98 V, 1.25 GHz): 6.51 pF
 of nodes (d 3.51 pF and db 0.31 pF from the design, the inner nodes from the next stages' gate
-capacitance in the unit-device table) give 15.5 mA.
+capacitance in the unit-device table) give 16.1 mA.
 
 Each device of the buffer takes its share of its output node's charge, by width among the devices
-that drive the node from the same supply, so the three i4 NMOS carry 97 % of d's discharge and k2n
-the rest. A device reaches its supply through the met2 bar over its sources, the via2s under each
+that drive the node from the same supply (the three i4 NMOS a third of d's discharge each, the
+three i3 PMOS a third of n3's charge each). A device reaches its supply through the met2 bar over its sources, the via2s under each
 of its supply lanes and the lanes themselves (0.4 um of met3 each, cut up to the strip on via3).
 In the buffer the source bar runs the whole finger instead of the usual 1.5 um, so a lane of a
 large stage lands on 9 or 10 via2 cuts rather than 2. The bar is then wide metal (over 3 um both
-ways), so it keeps 0.28 um from the drain bar (met2.3b). A lane carries 2.72 mA (its met3), and the writer gives each
-device as many lanes as its current needs, in windows of their own across its column.
+ways), so it keeps 0.28 um from the drain bar (met2.3b). A lane carries 2.72 mA (its met3), and
+the writer gives each device as many lanes as its current needs, in windows of their own across
+its column.
 
 | Device | Current with the margin | Supply lanes |
 |---|---|---|
 | i3_1n | 9.62 mA | 4 |
-| i3_1p, i3_2p | 4.81 mA each | 2 each |
-| i4_1n to i4_3n | 5.65 mA each | 3 each |
-| i4_1p to i4_10p | 1.69 mA each | 1 each |
+| i3_1p to i3_3p | 3.21 mA each | 2 each |
+| i4_1n to i4_3n | 5.80 mA each | 3 each |
+| i4_1p to i4_10p | 1.74 mA each | 1 each |
+| every other device | at most 2.06 mA | 1 |
 
-That makes 39 supply lanes (28 before), the busiest with 2.40 mA. The writer stops with an error
-where a lane's met3, its via3s or its via2s, or a device's source bar or the via1s under it,
-falls short, and the placement file (build/layout/ldd_sky130.place.json) lists every lane and
-every device with its current and what it was checked against. The narrowest margin is j2n's
-three via1s, 0.87 mA for 0.85 mA.
+That makes 43 supply lanes, the busiest with 2.40 mA (i3_1n's) against 2.72 mA. The writer stops
+with an error where a lane's met3, its via3s or its via2s, or a device's source bar or the via1s
+under it, falls short, and the placement file (build/layout/ldd_sky130.place.json) lists every
+lane and every device with its current and what it was checked against. The pass gate t0 takes
+its current from din rather than a supply, and is checked the same way.
 
 ### Data trunks
 
@@ -187,11 +189,11 @@ into the rest of the design's C_d (1.46 pF, which also holds the whole wiring es
 
 | Net | Strip | To ldd_lfd | To ldd_hfd |
 |---|---|---|---|
-| d | 5.75 um | 4.00 ps | 1.97 ps |
-| db | 2.0 um | 1.09 ps | 1.69 ps |
+| d | 6.0 um | 3.95 ps | 1.89 ps |
+| db | 2.0 um | 0.89 ps | 2.11 ps |
 
-d's strip from the centre of the buffer's lanes to the channel is 1.65 ohm, and 1.65 ohm into
-ldd_lfd's 2.05 pF is 3.4 ps, most of the 4.00 ps. These figures stop at each block's port. Inside
+d's strip from the centre of the buffer's lanes to the channel is 1.62 ohm, and 1.62 ohm into
+ldd_lfd's 2.05 pF is 3.3 ps, most of the 3.95 ps. These figures stop at each block's port. Inside
 each block the same budget of 0.01 UI holds again from the port to the farthest gate, which puts
 at most 0.02 UI between the buffer and any load on d or db. The front-end and dc benches extract
 capacitance only, so no bench sees this wiring's resistance.
@@ -203,18 +205,18 @@ capacitance only, so no bench sees this wiring's resistance.
 
 The blocks' own sections (Layout in "LFD array (SKY130)" and in "HFD (SKY130)") say how the runs are
 drawn and what the figures count. The wider runs add capacitance to d. In the extraction of `make`
-on 7f7b86e the capacitors on d, to ground and to other nets, add up to 485 fF in ldd_hfd and
+on b83b0cc the capacitors on d, to ground and to other nets, add up to 485 fF in ldd_hfd and
 370 fF in ldd_lfd, against the 416 and 302 fF that the buffer's wiring estimate (d_wire_ff,
-870 fF) was taken from, while the narrower d strip gives some 8 fF back. The estimate has not been
-changed, so the buffer is sized for about 130 fF (4 % of C_d) less than d now carries.
+870 fF) was taken from, while the narrower d strip (6.0 um, 10.25 um before) gives some 7 fF back.
+The estimate has not been changed, so the buffer is sized for about 130 fF (4 % of C_d) less than
+d now carries.
 
 ### Area and checks
 
-`signoff run signoff/ldd_sky130.toml --only drc,lvs,lef,rebuilt` on 7f7b86e passed DRC, LVS,
+`signoff run signoff/ldd_sky130.toml --only drc,lvs,lef,rebuilt` on b83b0cc passed DRC, LVS,
 the LEF check and the rebuilt views for all four cells (ldd_lfd_slice, ldd_hfd, ldd_lfd and
-ldd_sky130), and gave ldd_sky130.area_um2 = 91,962 um2 (617.4 by 148.8 um). The figures of this
-section are from the placement files of the same build. The stretch row allows 40,000 um2, which
-the two blocks alone (ldd_hfd 36,137 um2, ldd_lfd 29,793 um2) already exceed. The buffer's row
-under the blocks takes about 23,000 um2 of it, most of it empty under ldd_hfd, and was left as it
-is. `make checks` passes on the same build (guard rings of ldd_lfd_slice and ldd_lfd, centroids of
+ldd_sky130), and gave ldd_sky130.area_um2 = 91,221 um2. The figures of this section are from the
+placement files of the same build. The stretch row allows 40,000 um2, which the two blocks alone
+(ldd_hfd 36,137 um2, ldd_lfd 29,793 um2) already exceed. The buffer's row under the blocks takes
+about 23,000 um2 of it, most of it empty under ldd_hfd, and was left as it is. `make checks` passes on the same build (guard rings of ldd_lfd_slice and ldd_lfd, centroids of
 all three placements).
