@@ -169,8 +169,8 @@ the bottom edge to the first stage of the delay line.
 | db | one 0.4 um met3 lane | 6 fF | 2 fF | delay line's first PMOS | 0.05 ps |
 
 On the 0.4 um met2 track and the corridor alone, d's delay was 37.2 ps on the same model (worked
-out once from the writer's geometry). The figures are from the
-placement file (build/layout/ldd_hfd.place.json, data_rc) of the build on b83b0cc.
+out once from the writer's geometry). The figures are from the placement file
+(build/layout/ldd_hfd.place.json, data_rc) of the build on 8024b59.
 
 ## Benches
 

@@ -132,7 +132,7 @@ At 0.4 um d's track was 26.5 ohm end to end and its delay, on the same model, 30
 is the single via2 and via1 over the PMOS's gate bar (7.9 ohm into 145 fF), which a wider track
 does not touch. d's port is as high as its track, so the top cell's via3 block under it grows
 with it. The figures are from the placement file (build/layout/ldd_lfd.place.json, data_rc) of
-the build on b83b0cc.
+the build on 8024b59.
 
 The out and vddh wiring is sized for 17 mA (bias code 7 and full modulation): a met3 band of
 4.07 um per row for each, sixteen met4 straps of 3.0 um each with via3 arrays at every crossing,

@@ -205,7 +205,7 @@ capacitance only, so no bench sees this wiring's resistance.
 
 The blocks' own sections (Layout in "LFD array (SKY130)" and in "HFD (SKY130)") say how the runs are
 drawn and what the figures count. The wider runs add capacitance to d. In the extraction of `make`
-on b83b0cc the capacitors on d, to ground and to other nets, add up to 485 fF in ldd_hfd and
+on 8024b59 the capacitors on d, to ground and to other nets, add up to 485 fF in ldd_hfd and
 370 fF in ldd_lfd, against the 416 and 302 fF that the buffer's wiring estimate (d_wire_ff,
 870 fF) was taken from, while the narrower d strip (6.0 um, 10.25 um before) gives some 7 fF back.
 The estimate has not been changed, so the buffer is sized for about 130 fF (4 % of C_d) less than
@@ -213,7 +213,7 @@ d now carries.
 
 ### Area and checks
 
-`signoff run signoff/ldd_sky130.toml --only drc,lvs,lef,rebuilt` on b83b0cc passed DRC, LVS,
+`signoff run signoff/ldd_sky130.toml --only drc,lvs,lef,rebuilt` on 8024b59 passed DRC, LVS,
 the LEF check and the rebuilt views for all four cells (ldd_lfd_slice, ldd_hfd, ldd_lfd and
 ldd_sky130), and gave ldd_sky130.area_um2 = 91,221 um2. The figures of this section are from the
 placement files of the same build. The stretch row allows 40,000 um2, which the two blocks alone
