@@ -80,8 +80,6 @@ def test_every_patch_has_an_entry():
     assert set(PATCHES) <= used
 
 
-@pytest.mark.xfail(strict=True, reason="the entries lsb_quarter and shorted_cm_eye still name front_droop and front_eye, "
-                                        "which went with the front bench; droop and eye hold them on the driver")
 def test_entries_fail_existing_rows():
     rows = spec_rows()
     names = [entry.get("name") for entry in entries()]
