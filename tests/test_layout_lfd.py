@@ -8,11 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from weal import ROOT, design, equations, kit as kits, size
+from weal import ROOT, design, equations, kit as kits, netlist, size
 from weal.checks.centroid import check
 from weal.errors import WealError
 from weal.layout import lfd
-from weal.layout.common import MosCell, Rect, cell_key, generated_cells
+from weal.layout.common import RISER, Drawing, MosCell, Rect, cell_key, generated_cells
 from weal.layout.placer import array_dummies, block_order, block_pattern, mirror_array
 
 DESIGN = ROOT / "designs" / "sky130.toml"
@@ -165,6 +165,27 @@ def test_design_without_lfd_table_fails(tmp_path):
         lfd.read_design(path)
 
 
+# Inner nets: every one is labelled, so the flat extraction of ldd_sky130 names it
+
+SLICE_NETS = ("g", "cs", "kb", "nb", "nx", "ren", "rx", "ten")
+
+
+def test_plan_lists_every_inner_net():
+    plan = lfd.read_design(DESIGN)
+    nets = {net for device in netlist.lfd_devices(design.load(DESIGN)) for net in device.nets.values()}
+    assert set(plan.inner) == nets - set(netlist.LFD_PORTS)
+    assert {f"{net}{index}" for net in SLICE_NETS for index in range(2, 8)} <= set(plan.inner)
+    assert "g1" not in plan.inner and "g1" in plan.ports
+
+
+@pytest.mark.parametrize("bench", ["tran", "tran_low"])
+def test_every_lfd_net_the_transients_write_is_labelled(bench):
+    text = (ROOT / "benches" / "sky130" / f"{bench}.spice").read_text()
+    written = set(re.findall(r"v\(xdrv\.xlfd\.(\w+)\)", text))
+    assert len(written) > 48
+    assert written <= set(lfd.read_design(DESIGN).inner)
+
+
 def test_ratio_four_design_is_read(tmp_path):
     plan = lfd.read_design(ratio_four(tmp_path))
     assert plan.ratio == 4 and len(plan.units["dummy"]) == array_dummies(ROWS, 4, 10)
@@ -260,3 +281,22 @@ def test_targets_without_a_delay_budget_fail(monkeypatch):
         key: value for key, value in targets["layout"].items() if key != "trunk_rc_ui"}})
     with pytest.raises(WealError, match="needs out_dc_ma, hot_margin and trunk_rc_ui"):
         lfd.read_design(DESIGN)
+
+
+def test_every_inner_net_is_labelled_on_its_own_lane(drawn):
+    inner = [(net, layer, rect, port) for net, layer, rect, port in drawn.drawing.labels if net in drawn.plan.inner]
+    assert [net for net, _, _, _ in inner] == list(drawn.plan.inner)
+    for net, layer, rect, port in inner:
+        assert layer == "m3" and port is None
+        lanes = [lane for lane in drawn.lanes.values() if lane.x - RISER // 2 == rect.x0 and lane.x + RISER // 2 == rect.x1
+                 and lane.low <= rect.y0 < rect.y1 <= lane.high]
+        assert [lane.net for lane in lanes] == [net]
+    ports = [net for net, _, _, port in drawn.drawing.labels if port]
+    assert ports == list(netlist.LFD_PORTS)
+
+
+def test_inner_net_without_a_lane_fails(drawn, monkeypatch):
+    monkeypatch.setattr(drawn, "drawing", Drawing())
+    monkeypatch.setattr(drawn, "lanes", {x: lane for x, lane in drawn.lanes.items() if lane.net != "kb4"})
+    with pytest.raises(WealError, match="inner net kb4 of ldd_lfd has no lane to label"):
+        drawn.draw_labels()

@@ -54,6 +54,8 @@ def lfd_block(folder, vddh_height=1000, width=53000, height=22000):
     labels.append(("metal4", "out", (742, height - 400, 1142, height), True))
     paint.append(("metal2", (1100, 13000, 3000, 13080)))
     labels.append(("metal2", "g1", (1114, 13000, 1234, 13080), True))
+    paint.append(("metal3", (5000, 3000, 5080, 9000)))
+    labels.append(("metal3", "kb2", (5000, 3000, 5080, 3080), False))
     path = folder / "ldd_lfd.mag"
     path.write_text(block_text(paint, labels, (0, 0, width, height)))
     return path
@@ -178,6 +180,16 @@ def test_probe_label_lies_exactly_on_the_lfd_track(layout):
     track = layout.blocks[top.LFD].labels["g1"].rect.moved(layout.lfd_x, layout.block_y)
     assert (layer, rect, port) == ("m2", track, None)
     assert ("m2", track) in layout.drawing.shapes
+
+
+def test_inner_label_of_a_block_is_copied_as_the_flat_name(layout):
+    labels = {net: (layer, rect, port) for net, layer, rect, port in layout.drawing.labels}
+    inner = layout.blocks[top.LFD].labels["kb2"]
+    assert inner.port is None
+    rect = inner.rect.moved(layout.lfd_x, layout.block_y)
+    assert labels["xlfd_kb2"] == ("m3", rect, None) and "kb2" not in labels
+    assert ("m3", rect) in layout.drawing.shapes
+    assert not [net for net in labels if net.startswith("xhfd_")]
 
 
 # Current densities

@@ -64,6 +64,7 @@ ROW_SPACE = 2000  # room for an N-tap strip between rows (LU.3)
 BAND_CLEAR = 800  # a row's bands stop this far inside its gate bars, clear of the gate's vias
 STRAP4 = 3000
 DROP_CLEAR = 900
+INNER_LABEL = 400
 
 
 # Design point
@@ -85,6 +86,7 @@ class Plan:
     rc_ui: float = 0.0
     ui_ps: float = 0.0
     gate_ff: dict = None  # gate capacitance of one instance of each device, by name
+    inner: tuple = ()  # nets of the devices that are no port
 
 
 def check_mos(device, where):
@@ -221,8 +223,9 @@ def read_design(design_path):
     tables = wiring.unit_tables(point["kit"])
     loads = {device.name: wiring.gate_ff(device, tables, kit) for device in devices if device.model != MIM}
     ui_ps = 1e3 / kit["bit_rate_gbps"]
+    inner = tuple(dict.fromkeys(net for device in devices for net in device.nets.values() if net not in ports))
     return Plan(ratio, rows, order, units, gates, unit, tiles, ports, band, rules, layout["trunk_rc_ui"] * ui_ps,
-                layout["trunk_rc_ui"], ui_ps, loads)
+                layout["trunk_rc_ui"], ui_ps, loads, inner)
 
 
 # Tiles
@@ -970,6 +973,21 @@ class Lfd:
             x0 = x0 // GRID * GRID
             index = self.plan.ports.index(net) + 1 if net in self.plan.ports else None
             drawing.labels.append((net, "m2", Rect(x0, y0, x0 + 600, y1), index))
+
+        # Every inner net is labelled on its leftmost lane, and the top cell copies these labels. Magic
+        # and netgen can't tell the slices that share a mod bit apart, so without a label their nets
+        # are named by position and the benches can't probe them.
+        for net in self.plan.inner:
+            drawing.labels.append((net, "m3", self.inner_label(net), None))
+
+    def inner_label(self, net):
+        lanes = sorted((lane for lane in self.lanes.values()
+                        if lane.net == net and lane.low is not None and lane.high - lane.low >= INNER_LABEL),
+                       key=lambda lane: lane.x)
+        if not lanes:
+            raise WealError(f"inner net {net} of {CELL} has no lane to label")
+        lane = lanes[0]
+        return Rect(lane.x - RISER // 2, lane.low, lane.x + RISER // 2, lane.low + INNER_LABEL)
 
     # outputs
 

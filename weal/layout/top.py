@@ -19,6 +19,7 @@ BUFFER = "ldd_inbuf"
 LFD = "ldd_lfd"
 HFD = "ldd_hfd"
 PROBED_NETS = ("g1",)
+INSTANCES = {BUFFER: "xbuf", LFD: "xlfd", HFD: "xhfd"}
 SIGNALS = ("d", "db")
 PORT_KIND = {"out": ("output", "analog"), "iref": ("input", "analog"), "vddl": ("inout", "power"),
              "vddh": ("inout", "power"), "vss": ("inout", "ground")}
@@ -532,8 +533,8 @@ class Top:
         lfd, hfd = self.blocks[LFD], self.blocks[HFD]
         buffer_strips = {net: (y0 - BUFFER_Y, y1 - BUFFER_Y) for net, (y0, y1) in self.strips.items()}
         self.buffer.draw(buffer_strips)
-        drawing.instances += [(BUFFER, "xbuf", self.buffer_x, BUFFER_Y), (LFD, "xlfd", self.lfd_x, self.block_y),
-                              (HFD, "xhfd", self.hfd_x, self.block_y)]
+        drawing.instances += [(BUFFER, INSTANCES[BUFFER], self.buffer_x, BUFFER_Y),
+                              (LFD, INSTANCES[LFD], self.lfd_x, self.block_y), (HFD, INSTANCES[HFD], self.hfd_x, self.block_y)]
         self.labels = {}
 
         # channel: met4 stubs into ldd_lfd's track ends, met3 risers down to the strips or the bottom edge
@@ -638,6 +639,16 @@ class Top:
             rect = label.rect.moved(self.lfd_x, self.block_y)
             self.drawing.box(label.layer, rect.x0, rect.y0, rect.x1, rect.y1)
             self.probes[net] = (label.layer, rect)
+
+        # a block's inner labels again in the top cell, named as the flat extraction names them, because
+        # signoff reads the labels of the top cell only
+        for name, x in ((LFD, self.lfd_x), (HFD, self.hfd_x)):
+            for net, label in self.blocks[name].labels.items():
+                if label.port is not None:
+                    continue
+                rect = label.rect.moved(x, self.block_y)
+                self.drawing.box(label.layer, rect.x0, rect.y0, rect.x1, rect.y1)
+                self.probes[f"{INSTANCES[name]}_{net}"] = (label.layer, rect)
 
     # checks
 
