@@ -261,13 +261,16 @@ of a run off its last, the thin-oxide stress at tt is V_DS of the delay line's l
 droop. The codes bench reads every bit within its window on the schematic, but tap 1 (34 ps) and
 tap 3 (99 ps) are short at ff_cold.
 
-On the extracted cell the tran and tran_low decks stop with "no such vector xdrv.xlfd_g2": Magic
-names 48 inner nets of slices 2 to 7 of ldd_lfd by their position, and signoff can probe a net of
-the extracted cell only by a label. With those 48 vectors taken out of a copy of the run folder,
-ngspice ran the extracted tt corner in 36 s and wrote 18 MB. It read imod 9.89 mA, eye 79.7 %,
-droop 10.2 %, rise 0.078 UI, fall 0.082 UI, energy 29.4 pJ, imod error 1.1 %, gate error 4.8 %,
-buffer edge 0.164 UI and skew 0.429 UI (db 172 ps after d). The stress figures need every net and
-were not computed. The codes bench runs extracted (signoff/pending has its misses).
+Both decks run on the extracted cell since ldd_lfd labels every inner net (LFD array (SKY130),
+Layout) and the top cell copies those labels. At tt, tran took 66 s (35 s of it in ngspice, 10,278
+time points, 25.8 MB) and read imod 9.95 mA, eye 79.3 %, droop 10.9 %, rise 0.081 UI, fall 0.083 UI,
+thin-oxide stress 102.1 %, thick-oxide stress 60.4 %, energy 29.6 pJ, imod error 0.5 %, gate error
+4.6 %, buffer edge 0.167 UI and skew 0.428 UI. tran_low took 65 s and read imod 1.49 mA, eye 82.7 %,
+droop 10.2 %, rise 0.076 UI, fall 0.081 UI, thin-oxide stress 102.1 %, thick-oxide stress 60.4 %,
+energy 17.3 pJ, imod error 4.5 %, gate error 9.3 %, buffer edge 0.149 UI and skew 0.437 UI. In both
+the thin-oxide figure is V_GD of the buffer's xj1n (gate on y0, drain on m1), 1.99 V against the
+rated 1.95 V, and the thick-oxide one is V_GD of slice 3's xs3ms2, -3.32 V. The codes bench runs
+extracted (signoff/pending has its misses).
 
 ## Results
 

@@ -17,8 +17,10 @@ ldd_sky130, which adds the input buffer and the HFD.
 | out | output | to the VCSEL anode |
 | vddl, vddh, vss | supply | |
 
-The net g1 (the mirror gate of slice 1, enabled by mod_0) is labelled in the layout for the gate
-swing figure.
+The net g1 (the mirror gate of slice 1, enabled by mod_0) is a port, so the top cell can label it
+for the gate swing figure. Every inner net of the block is labelled too, without a port, because
+the slices that share a mod bit can't be told apart by their wiring. Without the labels the
+extraction would name their nets by position, and the driver's transients could not probe them.
 
 Each slice is the circuit of the slice cell (LFD modulation slice (SKY130), Circuit), with its
 mirror units moved into the common array and its enable taken from its mod bit. Slice 1 is
@@ -111,7 +113,8 @@ well and its MIM, right under the slice's block. Three more tiles hold the iref 
 PMOS (in their own N-well and N-tap ring on vddh) and the DAC. A channel of met2 tracks between
 the tiles and the array takes each gate up to its block. One P-tap ring on vss encloses the whole
 cell and is tied on both sides. The ports are on met4 at the cell edge, and g1 is labelled on its
-track in the gate channel.
+track in the gate channel. Each inner net is labelled on met3, over the bottom 0.4 um of its
+leftmost lane, and the writer stops with an error if a net has no lane to carry its label.
 
 d and db run from the left edge along met4 tracks over the tiles, and each slice's lane of the net
 takes them down or up to its gates: on d the kick NAND's two data devices and the steering device

@@ -111,7 +111,12 @@ buffer's lanes of those four nets cut up to the strips on via3.
 
 g1 is a port of ldd_lfd (its met2 gate-channel track) and is labelled in the top cell without a
 port, on a piece of top-cell met2 exactly over that track, so that the benches and a planted
-fault can probe v(xdrv.g1).
+fault can probe v(xdrv.g1). signoff reads the labels of the top cell only, so every label of
+ldd_lfd or ldd_hfd that is no port is copied into the top cell in the same way, named as the flat
+extraction names the net (kb2 of ldd_lfd becomes xlfd_kb2). ldd_lfd labels all its inner nets,
+which is what gives the 48 inner nets of slices 2 to 7 their schematic names. The other nets of
+the blocks and of the buffer are named by signoff's match with the schematic, where each is the
+only net of its kind.
 
 ### Wire sizing
 
