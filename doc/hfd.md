@@ -262,15 +262,15 @@ droop. The codes bench reads every bit within its window on the schematic, but t
 tap 3 (99 ps) are short at ff_cold.
 
 Both decks run on the extracted cell since ldd_lfd labels every inner net (LFD array (SKY130),
-Layout) and the top cell copies those labels. At tt, tran took 66 s (35 s of it in ngspice, 10,278
-time points, 25.8 MB) and read imod 9.95 mA, eye 79.3 %, droop 10.9 %, rise 0.081 UI, fall 0.083 UI,
-thin-oxide stress 102.1 %, thick-oxide stress 60.4 %, energy 29.6 pJ, imod error 0.5 %, gate error
-4.6 %, buffer edge 0.167 UI and skew 0.428 UI. tran_low took 65 s and read imod 1.49 mA, eye 82.7 %,
-droop 10.2 %, rise 0.076 UI, fall 0.081 UI, thin-oxide stress 102.1 %, thick-oxide stress 60.4 %,
-energy 17.3 pJ, imod error 4.5 %, gate error 9.3 %, buffer edge 0.149 UI and skew 0.437 UI. In both
-the thin-oxide figure is V_GD of the buffer's xj1n (gate on y0, drain on m1), 1.99 V against the
-rated 1.95 V, and the thick-oxide one is V_GD of slice 3's xs3ms2, -3.32 V. The codes bench runs
-extracted (signoff/pending has its misses).
+Layout) and the top cell copies those labels. At tt, tran took 66 s (36 s of it in ngspice, 10,249
+time points, 25.8 MB) and read imod 9.95 mA, eye 79.1 %, droop 10.9 %, rise 0.078 UI, fall 0.083 UI,
+thin-oxide stress 102.0 %, thick-oxide stress 60.4 %, energy 30.8 pJ, imod error 0.5 %, gate error
+4.6 %, buffer edge 0.156 UI and skew 0.454 UI. tran_low took 77 s (45 s in ngspice, next to a
+signoff run) and read imod 1.49 mA, eye 82.5 %, droop 10.4 %, rise 0.076 UI, fall 0.081 UI,
+thin-oxide stress 102.0 %, thick-oxide stress 60.4 %, energy 18.5 pJ, imod error 4.5 %, gate error
+9.3 %, buffer edge 0.142 UI and skew 0.462 UI. In both the thin-oxide figure is V_GD of the buffer's
+xj1n (gate on y0, drain on m1), 1.99 V against the rated 1.95 V, and the thick-oxide one is V_GD of
+slice 7's xs7ms2, -3.32 V. The codes bench runs extracted (signoff/pending has its misses).
 
 ## Results
 
