@@ -1,11 +1,13 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
-from weal import ROOT, spice, kit as kits
+from weal import ROOT, predict, spice, kit as kits
 from weal.errors import WealError
 
 
@@ -79,6 +81,8 @@ def test_predict_prints_the_slice_targets():
     assert result.returncode == 0, result.stderr
     assert "ion_design_ma = 1.4286" in result.stdout
     assert "gate_swing_v = " in result.stdout
+    committed = tomllib.loads(predict.design_path("sky130").read_text())["hfd"]["prediction"]["tt"]["cutoff_ghz"]
+    assert f"cutoff_ghz = {committed:.4g}" in result.stdout
 
 
 def test_predict_refuses_an_unknown_corner():
@@ -113,3 +117,5 @@ def test_explain_prints_every_size_with_its_relation():
     for name in ("i_r", "l_mirror", "w_unit", "c_m", "mim_side", "w_steer_unit", "w_tail_unit", "w_nand_n", "dv_g_needed"):
         assert f"\n{name} = " in result.stdout
     assert "energy floor" in result.stdout
+    table = result.stdout.split("# output node per corner")[1].split("\n\n")[0]
+    assert re.search(r"^tt +4\.910 +1\.336 +0\.836 +116\.0 +1792 +74\.3 ", table, re.M)

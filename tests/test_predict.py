@@ -158,25 +158,25 @@ def test_hfd_model_on_the_committed_table_reproduces_the_committed_prediction(na
     dv_g = COMMITTED["gate_swing_v"][name]
     entry = hfd.corner_model(tables, corner, mim.w, dv_g, POINT["hfd"]["model"], vcsel.load())
     committed = POINT["hfd"]["prediction"][name]
-    assert entry["cutoff_ghz"] == pytest.approx(committed["cutoff_ghz"], abs=1e-3)
+    assert entry["c_out"] == pytest.approx(committed["c_out_ff"], abs=1e-3)
     # dV_G is committed to four digits
     assert entry["error"] * 100 == pytest.approx(committed["step_error_pct"], abs=5e-3)
 
 
-def test_hfd_cutoff_by_hand_at_tt():
-    # f_c = 1 / (2 pi R_L C_out), R_L = R_s + n V_t / (I_bias + I_mod) at 27 C
-    committed = POINT["hfd"]["prediction"]["tt"]
-    r_l = 50 + 2 * 8.617333262e-5 * 300.15 / 14e-3
-    assert committed["cutoff_ghz"] == pytest.approx(1 / (2 * 3.141592653589793 * r_l * committed["c_out_ff"] * 1e-15) / 1e9,
-                                                     rel=1e-3)
-
-
 def test_hfd_prediction_outside_the_lock(tmp_path):
-    # ff, 125 C, VDDL 1.62 V, VDDH 3.0 V, cap high: the MIM and the output node are ff_hot's, so the
-    # cutoff is too, while the step error follows the lower VDDL down
+    # ff, 125 C, VDDL 1.62 V, VDDH 3.0 V, cap high: the MIM and the thick devices are ff_hot's, but
+    # the mirrors' outputs sit 0.6 V nearer their knee at the lower VDDH, so their g_ds takes more of
+    # the injected current and the cutoff rises; the step error follows the lower VDDL down
+    from weal import cutoff, equations, vcsel
+
     crossing = conditions()
-    cutoff = predict.hfd_prediction("sky130", crossing, "cutoff_ghz", build_root=tmp_path)
-    assert cutoff == pytest.approx(POINT["hfd"]["prediction"]["ff_hot"]["cutoff_ghz"], abs=1e-3)
+    found = predict.hfd_prediction("sky130", crossing, "cutoff_ghz", build_root=tmp_path)
+    tables = equations.Tables(characterize.load("sky130"))
+    values = cutoff.design_inputs(POINT, equations.load_targets()["budget"])
+    on_ff_hot, _ = cutoff.predict(tables, replace(kits.corner(KIT, "ff_hot"), vdd=1.62, vddh=3.0), KIT["geometry"],
+                                  values, vcsel.load())
+    assert found == pytest.approx(on_ff_hot, rel=1e-3)
+    assert found > POINT["hfd"]["prediction"]["ff_hot"]["cutoff_ghz"] * 1.05
     values = predict.hfd_at(KIT, POINT, crossing, tmp_path)
     assert values["step_error_pct"] < POINT["hfd"]["prediction"]["ff_hot"]["step_error_pct"]
     with pytest.raises(predict.NoPrediction):

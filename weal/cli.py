@@ -1,12 +1,13 @@
 """The weal command line."""
 
 import argparse
+import math
 import os
 import sys
 import tempfile
 from pathlib import Path
 
-from weal import ROOT, characterize, energy, equations, kit as kits, netlist, predict, size
+from weal import ROOT, characterize, cutoff, energy, equations, kit as kits, netlist, predict, size
 from weal.errors import WealError
 
 
@@ -49,13 +50,28 @@ def command_explain(arguments):
     for name, entry in point["gate"].items():
         print(f"{name:8} {entry['vth']:6.3f} {entry['vov']:6.3f} {entry['c_gate']:7.1f} {entry['c_m']:7.1f} "
               f"{entry['dv_g']:6.3f} {entry['g_peak']:8.3f}")
-    print("\n# HFD per corner: output node, cutoff, predicted step error at the edge and at the bit centre, keeper")
+    print("\n# HFD per corner: output node of the step model, cutoff (from the output node below), predicted step "
+          "error at the edge and at the bit centre, keeper")
     print(f"{'corner':8} {'C_u fF':>7} {'C_out fF':>8} {'tau UI':>6} {'f_c GHz':>7} {'step %':>7} {'droop %':>7} "
           f"{'park V':>6} {'keeper %':>8} {'tap':>3}")
     for name, entry in point["hfd"]["prediction"].items():
         print(f"{name:8} {entry['c_u_ff']:7.1f} {entry['c_out_ff']:8.1f} {entry['tau_ui']:6.3f} {entry['cutoff_ghz']:7.3f} "
               f"{entry['step_error_pct']:7.2f} {entry['droop_pct']:7.2f} {entry['park_v']:6.3f} "
               f"{entry['keeper_share_pct']:8.3f} {entry['tap']:3d}")
+    print("\n# output node per corner, data high at mod 7 and bias 4: the drains, the HFD and the wiring (C_fixed),")
+    print("# the outputs' g_ds, and each on mirror's reference g_m, gate-out C_c, gate C_G and gate pole; C_1MHz is")
+    print("# Im(Y) / omega of the whole node at the ac bench's first point, f_c its junction current's -3 dB point")
+    print(f"{'corner':8} {'C_fixed pF':>10} {'g_ds mS':>7} {'slice g_m mS':>12} {'C_c fF':>6} {'C_G fF':>6} "
+          f"{'pole MHz':>8} {'bias g_m mS':>11} {'C_c fF':>6} {'C_G fF':>6} {'pole MHz':>8} {'C_1MHz pF':>9} {'f_c GHz':>7}")
+    for name, terms in point["output"].items():
+        cells = []
+        for kind in ("slice", "bias"):
+            _, entry = terms["mirrors"][kind]
+            cells.append(f"{entry['g_m'] * 1e3:{12 if kind == 'slice' else 11}.3f} {entry['c_c'] * 1e15:6.1f} "
+                         f"{entry['c_g'] * 1e15:6.0f} {entry['pole_hz'] / 1e6:8.1f}")
+        low = cutoff.admittance(terms, [cutoff.REFERENCE_HZ])[0].imag / (2 * math.pi * cutoff.REFERENCE_HZ)
+        print(f"{name:8} {terms['c_fixed'] * 1e12:10.3f} {terms['g_ds'] * 1e3:7.3f} {cells[0]} {cells[1]} "
+              f"{low * 1e12:9.2f} {point['hfd']['prediction'][name]['cutoff_ghz']:7.3f}")
     kit = kits.load(arguments.kit)
     print("\n# devices")
     for entry in size.devices(kit, point):
@@ -135,6 +151,7 @@ def command_predict(arguments):
     print(f"ion_design_ma = {targets['ion_ma']:.5g}")
     print(f"gate_swing_v = {targets['gate_swing_v']:.4g}")
     print(f"vth_v = {targets['vth_v']:.4g}")
+    print(f"cutoff_ghz = {predict.hfd_prediction(arguments.kit, corner, 'cutoff_ghz'):.4g}")
 
 
 def parser():

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weal import ROOT, characterize, hfd, inbuf, kit as kits, lfd, vcsel
+from weal import ROOT, characterize, cutoff, hfd, inbuf, kit as kits, lfd, vcsel
 from weal.errors import WealError
 
 TARGETS = Path(__file__).resolve().parent / "targets.toml"
@@ -411,5 +411,16 @@ def size(kit_name, table_path=None):
                  kick_tau_on=tau * kicks[on]["vov"] / kicks[on]["dv_g"], kick_tau_off=need_p[off][1], v_a_max=v_a_max)
     point["hfd"] = hfd.size(kit, tables, targets, corners, point, record)
     point["lfd"] = lfd.size(kit, tables, targets, corners, point, record)
+
+    # output node and cutoff at each corner, once the bias mirror is sized
+    values = cutoff.inputs(dict(unit_w=width, unit_l=length, unit_nf=count, mirror_ratio=ratio, slices=slices,
+                                i_r_ua=i_r, kick_side_um=side, bias_units=point["lfd"]["bias_ref_units"],
+                                i_bias_ref_ua=point["lfd"]["i_ref_bias_ua"], hfd_side_um=point["hfd"]["units"]["side"]),
+                           point["hfd"]["inputs"], budget)
+    point["output"] = {}
+    for corner in corners:
+        ghz, terms = cutoff.predict(tables, corner, geometry, values, load)
+        point["hfd"]["prediction"][corner.name]["cutoff_ghz"] = ghz
+        point["output"][corner.name] = terms
     point["inbuf"] = inbuf.size(kit, tables, targets, corners, point, record)
     return point, record

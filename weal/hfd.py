@@ -42,6 +42,19 @@ def ringing_delay(model, c_out_ff):
     return math.pi * math.sqrt(model["lbond"] * series)
 
 
+def unit_node(tables, corner, side_um, inputs):
+    """C_u with its plate wiring, and what the enabled and the disabled units put on out (fF).
+
+    An enabled unit's output stage holds its node, so out sees the whole C_u; a disabled unit's node
+    floats on its own capacitance, so out sees C_u in series with C_node.
+    """
+    density = tables.get(corner.name, "mim", 0, "density_ff_um2", "")
+    edge = tables.get(corner.name, "mim", 0, "edge_um", "")
+    c_u = density * (side_um + edge) ** 2 + inputs["plate_wire_ff"]
+    c_node = inputs["c_node_ff"]
+    return c_u, inputs["p1_units"] * c_u, inputs["off_units"] * c_u * c_node / (c_u + c_node)
+
+
 def corner_model(tables, corner, side_um, dv_g, inputs, vcsel_model):
     """Output node and predicted step error of the HFD at one corner, for a MIM side.
 
@@ -49,12 +62,7 @@ def corner_model(tables, corner, side_um, dv_g, inputs, vcsel_model):
     that corner, under the corner's name, and dv_g is the slices' kick there.
     """
     name = corner.name
-    density = tables.get(name, "mim", 0, "density_ff_um2", "")
-    edge = tables.get(name, "mim", 0, "edge_um", "")
-    c_u = density * (side_um + edge) ** 2 + inputs["plate_wire_ff"]
-    c_node = inputs["c_node_ff"]
-    c_on = inputs["p1_units"] * c_u
-    c_off = inputs["off_units"] * c_u * c_node / (c_u + c_node)
+    c_u, c_on, c_off = unit_node(tables, corner, side_um, inputs)
     c_rest = inputs["c_lfd_ff"] + inputs["pad_ff"] + c_off + inputs["out_wire_ff"]
     c_out = c_rest + c_on
     i_mod, bias = inputs["i_mod_ma"] * 1e-3, inputs["bias_ma"] * 1e-3
@@ -68,10 +76,7 @@ def corner_model(tables, corner, side_um, dv_g, inputs, vcsel_model):
     late = math.exp(inputs["delay_worst_ps"] * 1e-12 * speed / tau)
     q_hfd = c_on * (corner.vdd - d_v) * late * 1e-3
     q_need = c_rest * d_v * 1e-3 + inputs["slices"] * inputs["c_g_out_ff"] * dv_g * 1e-3
-    high = bias + i_mod
-    r_small = vcsel_model["rs"] + vcsel_model["n"] * vcsel.BOLTZMANN_Q * (corner.temp + 273.15) / high
-    return dict(c_u=c_u, c_out=c_out, d_v=d_v, tau=tau, error=(q_hfd - q_need) / (c_out * 1e-3 * d_v),
-                cutoff_ghz=1 / (2 * math.pi * r_small * c_out * 1e-15) / 1e9)
+    return dict(c_u=c_u, c_out=c_out, d_v=d_v, tau=tau, error=(q_hfd - q_need) / (c_out * 1e-3 * d_v))
 
 
 MODEL_INPUTS = ("plate_wire_ff", "c_node_ff", "p1_units", "off_units", "slices", "c_lfd_ff", "pad_ff", "out_wire_ff",
@@ -250,7 +255,7 @@ def size(kit, tables, targets, corners, slice_point, record):
     decode_p = record.add("hfd_w_decode_p", _round_up(r_p * c_enb * 1e-15 / tau_decode, 0.05), "um",
                           "W = R_on,p C_enb / tau_decode")
 
-    # per corner: output node, cutoff, the predicted step error and the keeper
+    # per corner: output node, the predicted step error and the keeper
     prediction = {}
     for corner in corners:
         name = corner.name
@@ -267,7 +272,7 @@ def size(kit, tables, targets, corners, slice_point, record):
         if keeper_share > hfd["keeper_share"]:
             raise WealError(f"the keepers' recharge current puts {keeper_share:.2%} of the swing on out at {name}, "
                             f"over {hfd['keeper_share']:.0%}")
-        prediction[name] = dict(c_out_ff=c_out, c_u_ff=c_u_c, cutoff_ghz=entry["cutoff_ghz"],
+        prediction[name] = dict(c_out_ff=c_out, c_u_ff=c_u_c,
                                 tau_ui=name_tau, step_error_pct=error * 100,
                                 droop_pct=abs(error) * math.exp(-0.5 / name_tau) * 100,
                                 park_v=level, keeper_tau_ns=tau_k * 1e9, keeper_share_pct=keeper_share * 100,

@@ -90,7 +90,7 @@ class NoPrediction(WealError):
 def hfd_at(kit, point, corner, build_root=None):
     """The HFD's output node, cutoff and predicted droop at any corner, for the committed sizes,
     on unit-device data characterised for that corner."""
-    from weal import hfd, vcsel
+    from weal import cutoff, hfd, vcsel
 
     model = point.get("hfd", {}).get("model")
     if not isinstance(model, dict) or any(key not in model for key in hfd.MODEL_INPUTS):
@@ -101,9 +101,12 @@ def hfd_at(kit, point, corner, build_root=None):
     dv_g = gate_at(kit, point, corner, build_root)["dv_g"]
     units = characterize.at_corner(kit, corner, build_root)
     named = replace(corner, name=corner.label())
-    entry = hfd.corner_model(equations.Tables(units), named, mim.w, dv_g, model, vcsel.load())
+    tables = equations.Tables(units)
+    entry = hfd.corner_model(tables, named, mim.w, dv_g, model, vcsel.load())
+    values = cutoff.design_inputs(point, equations.load_targets()["budget"])
+    ghz, _ = cutoff.predict(tables, named, kit["geometry"], values, vcsel.load())
     tau_ui = entry["tau"] * kit["bit_rate_gbps"] * 1e9
-    return {"cutoff_ghz": entry["cutoff_ghz"], "c_out_ff": entry["c_out"], "step_error_pct": entry["error"] * 100,
+    return {"cutoff_ghz": ghz, "c_out_ff": entry["c_out"], "step_error_pct": entry["error"] * 100,
             "droop_pct": abs(entry["error"]) * math.exp(-0.5 / tau_ui) * 100, "tau_ui": tau_ui}
 
 

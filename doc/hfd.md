@@ -274,7 +274,8 @@ were not computed. The codes bench runs extracted (signoff/pending has its misse
 All runs are `signoff sim signoff/ldd_sky130.toml BENCH --corner NAME` on the extracted cells at
 e90a7ea. The spec check of `bash .ci/run` on a clean clone of 0f44a15, whose cells are the same,
 gave the same worst values of every front, low and code row. WEAL's predicted droop is its step error at the edge decayed to the bit centre,
-exp(-0.5 UI / tau_out), and the cutoff prediction is 1 / (2 pi R_L C_out).
+exp(-0.5 UI / tau_out), and the cutoff prediction was then 1 / (2 pi R_L C_out). WEAL now predicts
+the cutoff from the whole output node of the driver (SKY130 driver (ldd_sky130), Output node model).
 
 | Corner | imod mA | eye % | droop % | WEAL droop % | rise UI | fall UI | thin % | thick % | f_c GHz | f_c error % | phase UI |
 |---|---|---|---|---|---|---|---|---|---|---|---|

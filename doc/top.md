@@ -235,7 +235,7 @@ HFD codes at WEAL's defaults (p1 7, p2 0, s 0, sdly 0).
 The ac post script (`python3 -m weal.measure ac --kit sky130`, weal/ac.py) reads the cutoff where
 the magnitude of the junction current over the injected current first falls 3 dB under its value
 at 1 MHz, interpolated on log frequency. The prediction comes from weal.predict at any corner,
-locked or not.
+locked or not, from the output node model below.
 
 The dc bench carried 1 nS shunts from every node to ground (`option rshunt=1e9`) while it ran
 ldd_lfd alone, because at ff_cold no operating point with the data high converged. On the top cell
@@ -243,6 +243,52 @@ they are left out: without them every operating point converged at the seven loc
 extracted driver, and at ff_cold with all 40 mismatch samples on the schematic and extracted, as
 well as at tt with its 40 samples extracted. At ff_cold no figure moved by more than 0.03 % against
 the run with the shunts.
+
+### Output node model
+
+With the data high all seven slices and the bias mirror are on, and out is far from a single pole.
+Each on mirror's gate couples to out through its output units' C_gd and sits on the diode-connected
+reference, so the gate follows out by v_G / v_out = s C_c / (g_m + s C_G), and the outputs turn that
+back into current on out. A mirror puts this admittance on out:
+
+    Y = s C_c + (g_m,out - s C_c) s C_c / (g_m + s C_G)
+
+Far below the gate's pole g_m / (2 pi C_G) this is C_c (1 + g_m,out / g_m), about N + 1 times the
+coupling. Far above it, out sees C_c in series with the rest of C_G and a conductance
+(g_m,out + g_m C_c / C_G) C_c / C_G, because the gate still follows out by C_c / C_G. WEAL
+(weal/cutoff.py) adds the mirrors, the outputs' g_ds and the fixed capacitance of out, drives the
+VCSEL model (R_s, L_bond, C_j, the pad and the junction's r_d = n V_T / I) from that node, and
+finds the first frequency where the junction current falls 3 dB under its value at 1 MHz, as the
+bench does. Every term comes from the design point, the corner's unit-device table and the wiring
+budget of weal/targets.toml:
+
+| Term | Slice mirror (seven) | Bias mirror | Source |
+|---|---|---|---|
+| g_m of the reference | 2 I_r / V_ov | 2 I_ref / V_ov, I_ref 500 uA in three units | V_ov = V_SG(j) - V_th from the table at the unit's current density |
+| g_m,out | 8 ratio(V_SD) g_m | 8 ratio(V_SD) g_m | the outputs carry ratio(V_SD) of the reference's current at the same V_ov |
+| C_c | 8 W C_gd + 38 fF | 24 W C_gd + 3 x 38 fF | C_gd at the on V_SG; 38 fF of G's wiring runs along out (gate_out_wire_ff) |
+| C_G | 9 W L C_gg + 160 fF + C_m | 27 W L C_gg + 3 x 160 fF | C_gg at the on V_SG; gate_wire_ff a block; C_m goes to kb, which the kick NAND holds low |
+| g_ds | 8 I_r d ratio / d V_SD | 8 I_ref d ratio / d V_SD | the table's mirror ratio, slope of the parabola through the three V_SD columns nearest V_SD = VDDH - V_A(I_bias + I_mod) |
+| drains | 56 x [W (C_dd - C_gd) + junction] | 24 x the same | C_dd at the on V_SG less its C_gd, which C_c holds; junctions as in c_d_slice |
+
+The rest of out is the HFD, 7 C_u for the enabled P1 units, whose output stages hold their nodes,
+and 14 C_u C_node / (C_u + C_node) for the disabled ones, as in the flat-step equation, and the
+wiring: 82 fF a block of the mirror array (out_wire_ff less the 38 fF along G, from the first
+extracted slice) for ten blocks, the bias path's three among them, and the HFD's 55 fF. The pad is
+the VCSEL model's own 100 fF, so pad_ff is not added again. The model stands for the laid-out
+driver, with drain junctions and wiring, since the row is held on the extracted cell.
+
+At tt the slice's gate has g_m = 0.836 mS and C_G = 1.79 pF (0.73 pF of it C_m), a pole at
+74 MHz, and the bias mirror's 2.41 mS and 3.19 pF put its pole at 121 MHz. Out then sees 15.1 pF
+at 1 MHz and 6.3 pF at 500 MHz, of which 4.91 pF is fixed (HFD units 3.09, drains 0.95, wiring
+0.88), and 1.34 mS of g_ds. `weal explain --kit sky130` prints these terms at every corner.
+
+Three things are left out. Below about 10 MHz the keepers hold the disabled units' nodes, so out
+sees their whole C_u, which changes the junction current at 1 MHz by under 0.01 dB. The
+reference's and the steering device's drain junctions on G, about 10 fF by estimate, are under
+1 % of C_G. The table holds no drain capacitance of the thin devices, so C_node is the sizing's tt
+figure (101 fF of junctions, MIM bottom plate and wiring) at every corner, and the intrinsic
+capacitance of the off output devices is missing from it. That is the largest error (Results).
 
 ### Results
 
@@ -265,22 +311,63 @@ ff_cold read within 0.2 % of the extracted ibias and imod. The figures match tho
 alone (LFD array (SKY130), Results) to within 0.2 %, as they should, since the HFD carries no DC
 current.
 
-| Corner | f_c GHz | WEAL GHz | error % | f_c schematic GHz | error schematic % |
-|---|---|---|---|---|---|
-| tt | 0.331 | 0.496 | 33.2 under | 0.646 | 30.1 over |
-| ss_cold | 0.332 | 0.528 | 37.1 under | | |
-| ss_hot | 0.376 | 0.509 | 26.0 under | | |
-| ff_cold | 0.276 | 0.481 | 42.5 under | 0.546 | 13.5 over |
-| ff_hot | 0.312 | 0.463 | 32.6 under | | |
-| fs_cold | 0.289 | 0.504 | 42.6 under | | |
-| sf_hot | 0.355 | 0.485 | 26.8 under | | |
+| Corner | f_c GHz | WEAL GHz | error % | single pole GHz | error % | f_c schematic GHz |
+|---|---|---|---|---|---|---|
+| tt | 0.331 | 0.337 | 1.6 under | 0.496 | 33.2 under | 0.646 |
+| ss_cold | 0.332 | 0.337 | 1.3 under | 0.528 | 37.1 under | 0.674 |
+| ss_hot | 0.376 | 0.417 | 9.7 under | 0.509 | 26.0 under | 0.676 |
+| ff_cold | 0.276 | 0.266 | 4.0 over | 0.481 | 42.5 under | 0.546 |
+| ff_hot | 0.312 | 0.335 | 7.0 under | 0.463 | 32.6 under | 0.540 |
+| fs_cold | 0.289 | 0.279 | 3.8 over | 0.504 | 42.6 under | 0.591 |
+| sf_hot | 0.355 | 0.396 | 10.3 under | 0.485 | 26.8 under | 0.624 |
+| ff_hot_lowsupply | 0.341 | 0.383 | 10.9 under | 0.463 | 26.4 under | 0.583 |
+| ss_hot_highcap | 0.346 | 0.388 | 10.9 under | 0.463 | 25.2 under | 0.592 |
 
-predict_cutoff misses at every corner. The whole output node is far from a single pole: at tt the
-extracted junction current is already 1.4 dB down at 100 MHz and 2.8 dB at 300 MHz, where one
-pole at WEAL's 0.496 GHz would give 0.2 and 1.3 dB. Below the pole the on mirrors' gates follow
-out and multiply their gate-drain capacitance (ldd_lfd alone read 7.1 pF at 1 MHz and 3.9 pF at
-100 MHz on the schematic), and the extraction adds 1.56 pF of capacitors on out (their sum in the
-merged netlist). The schematic falls 0.9 dB by 100 MHz.
+The figures are `signoff sim signoff/ldd_sky130.toml ac --corner NAME` on the extracted driver,
+run once against the output node model's prediction (WEAL GHz) and once on d42a8a1 against the
+single pole 1 / (2 pi R_L C_out) of the step model. The cells are the same in both runs, and so is
+f_c. predict_cutoff is met at all nine corners, the worst at 10.9 % (ss_hot_highcap), where the
+single pole missed at every one (25.2 to 42.6 %). The two crossings are characterised on demand
+(`weal predict --kit sky130 --process ff --temp 125 --vdd 1.62 --vddh 3.0 --res low --cap high`
+prints 0.3825 GHz). ff_hot_lowsupply is ff_hot at VDDH 3.0 V, where the outputs sit nearer their
+knee, so their g_ds takes more of the injected current and the cutoff is higher. ss_hot_highcap is
+ss_hot with the larger MIM of the cap high corner, and its cutoff is lower.
+
+We checked the model against the driver's own admittance: the ac deck at tt and ss_hot, extracted,
+with a 0 V source in series with the VCSEL, gives Y = (i_inj - i_load) / v(out).
+
+| Corner, frequency | G extracted mS | G model mS | C extracted pF | C model pF | gain extracted dB | gain model dB |
+|---|---|---|---|---|---|---|
+| tt, 1 MHz | 1.34 | 1.34 | 16.86 | 15.09 | 0 | 0 |
+| tt, 100 MHz | 4.07 | 4.10 | 9.89 | 9.87 | -1.42 | -1.43 |
+| tt, 300 MHz | 5.87 | 5.92 | 6.87 | 6.74 | -2.81 | -2.80 |
+| tt, 500 MHz | 6.27 | 6.21 | 6.42 | 6.27 | -4.08 | -3.98 |
+| ss_hot, 100 MHz | 4.56 | 4.66 | 9.19 | 8.73 | -1.28 | -1.25 |
+| ss_hot, 500 MHz | 6.19 | 6.02 | 6.38 | 5.94 | -3.83 | -3.51 |
+
+The gap at 1 MHz is the keepers (above). At the hot corners the model has about 0.45 pF too little
+at 300 MHz and up, and that is why it predicts 7 to 11 % high there. The disabled units' nodes
+read v(n) / v(out) = 0.64 at tt and 0.54 at ss_hot at 500 MHz, so C_node is 0.57 C_u (165 fF) at
+tt and 0.86 C_u (220 fF) at ss_hot, against the model's 101 fF. In an operating point of the
+schematic a disabled node parks at 0.76 V at tt and 1.26 V at ss_hot, and the node's capacitance
+there, on the schematic without junctions or wiring, grows from 63 to 112 fF a unit, which is the
+off output devices' own. The outputs' g_ds is 4 to 5 % over the extracted DC conductance at the
+corners with VDDH 3.0 V and 15 to 19 % under it at those with 3.6 V, where V_SD (1.39 V) sits at the
+end of the three columns that the parabola takes (0.8, 1.0 and 1.4 V).
+
+On the schematic the bench reads 52 to 112 % over the model, because the schematic's devices have
+no drain areas and it has no wiring: at tt its driver holds 3.92 pF at 500 MHz against 6.42
+pF extracted. With the wiring budget and the drain junctions set to zero (C_node keeping its
+junctions), the model gives 0.471 to 0.696 GHz, and the schematic reads 3 % under to 16 % over it
+(0.540 to 0.676 GHz).
+
+A second check is the model itself in ngspice (tests/test_cutoff.py): its terms at tt written as a
+network (1 / g_m and C_G - C_c from each gate to ground, C_c to out, a VCCS of g_m,out from out,
+g_ds, the fixed capacitance and the VCSEL model with 14 mA through it), read by the bench's own
+post script. The junction current's magnitude agrees with the Python formula to 1.3e-7, and the
+bench's reading of the cutoff is 0.33666 GHz against the formula's 0.33671 GHz (0.41670 against
+0.41685 GHz at ss_hot). The tests also hold a single pole by hand, both limits of the mirror's
+admittance and the slice's terms at tt by hand.
 
 A signoff sim of the ac bench takes about 5 s a corner on the schematic and 40 s extracted, and
 the seven extracted corners took 42 s on three cores. One dc run takes 22 s at tt and 65 s at
