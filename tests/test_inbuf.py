@@ -81,3 +81,49 @@ def test_a_missing_target_fails(sized):
     tables = equations.Tables(equations.characterize.load("sky130"))
     with pytest.raises(KeyError):
         inbuf.size(kit, tables, targets, list(kits.corners(kit)), point, equations.Record())
+
+
+def sized_with(point, **changes):
+    kit = kits.load("sky130")
+    targets = equations.load_targets()
+    targets["inbuf"] = dict(targets["inbuf"], **changes)
+    tables = equations.Tables(equations.characterize.load("sky130"))
+    return inbuf.size(kit, tables, targets, list(kits.corners(kit)), point, equations.Record())
+
+
+def test_skew_meets_its_target_at_every_corner(sized):
+    point, _ = sized
+    target = equations.load_targets()["inbuf"]["skew_ui"]
+    skews = [entry["skew_ui"] for entry in point["inbuf"]["prediction"].values()]
+    assert 0 < max(skews) <= target
+
+
+def test_more_inner_wiring_grows_the_first_db_stage(sized):
+    point, _ = sized
+    widths = [sized_with(point, node_wire_ff=fixed)["stages"]["j0"]["wp"] for fixed in (0.0, 13.0, 26.0)]
+    assert widths[0] < widths[1] < widths[2]
+
+
+def test_db_chain_tapers_up_to_its_last_stage(sized):
+    point, _ = sized
+    stages = point["inbuf"]["stages"]
+    widths = [stages[name]["wp"] for name in ("j1", "j2", "j3", "j4")]
+    assert widths == sorted(widths) and widths[0] < widths[-1]
+    scale = point["inbuf"]["c_db"] / point["inbuf"]["c_d"]
+    assert stages["j4"]["wp"] == pytest.approx(stages["i4"]["wp"] * scale, abs=0.01)
+
+
+def test_a_skew_the_chains_cannot_reach_fails(sized):
+    point, _ = sized
+    with pytest.raises(WealError, match="skew_ui"):
+        sized_with(point, skew_ui=1e-4)
+
+
+def test_a_missing_inner_wiring_figure_fails(sized):
+    point, _ = sized
+    kit = kits.load("sky130")
+    targets = equations.load_targets()
+    targets["inbuf"] = {key: value for key, value in targets["inbuf"].items() if key != "node_wire_ff_um"}
+    tables = equations.Tables(equations.characterize.load("sky130"))
+    with pytest.raises(KeyError):
+        inbuf.size(kit, tables, targets, list(kits.corners(kit)), point, equations.Record())

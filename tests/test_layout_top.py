@@ -1,5 +1,6 @@
 """Tests of the SKY130 Magic writer of the top cell ldd_sky130, on stand-in blocks and without a layout run of Magic."""
 
+import math
 import os
 import shutil
 import tempfile
@@ -247,24 +248,42 @@ def test_every_supply_lane_and_source_meets_the_rules(layout):
 def test_source_current_by_hand(layout):
     sources = {entry["instance"]: entry for entry in layout.placement()["buffer_sources"]}
     per_ff = 1e-15 * 1.98 * 1.25e9 * 1e3
-    # i3's one NMOS discharges n3 alone: 4.8 mA, 9.6 mA with the margin, so four lanes of 2.72 mA
+    # i3's one NMOS discharges n3 alone; with the margin it takes as many lanes as a lane's capacity,
+    # at most 2.72 mA of 6.8 um met3 at 0.4 mA/um, needs
     n3 = layout.plan.nodes_ff["n3"]
     assert sources["xi3_1n"]["current_ma"] == pytest.approx(2 * n3 * per_ff, rel=1e-3)
-    assert sources["xi3_1n"]["lanes"] == 4
+    assert sources["xi3_1n"]["lanes"] == lanes_by_hand(layout, "xi3_1n", sources["xi3_1n"])
     # the NMOS that pull d down share its discharge by width: the three i4 NMOS alone, a third each
     pulls = [device for members in layout.plan.buffer for device in members
              if device.nets["d"] == "d" and device.model == common.THIN_N]
     assert sorted(device.name for device in pulls) == ["i4_1n", "i4_2n", "i4_3n"]
     share = pulls[0].w / sum(device.w for device in pulls)
     assert sources["xi4_1n"]["current_ma"] == pytest.approx(2 * layout.plan.c_d_ff * per_ff * share, rel=1e-3)
-    assert sources["xi4_1n"]["lanes"] == 3
+    assert sources["xi4_1n"]["lanes"] == lanes_by_hand(layout, "xi4_1n", sources["xi4_1n"])
+
+
+def lanes_by_hand(layout, instance, source):
+    """Lanes that the source current with the margin needs at a lane's capacity, worked from the rules:
+    a 0.4 um met3 riser at 6.8 mA/um, the lane's via2 cuts and the strip's via3 cuts at 0.48 mA each."""
+    member = member_of(layout, instance)
+    capacity = layout.buffer.lane_capacity(member)
+    assert capacity == pytest.approx(min(0.4 * 6.8, 0.48 * source["via2_cuts_a_lane"],
+                                         0.48 * layout.buffer.strip_cuts), rel=1e-6)
+    lanes = math.ceil(source["current_ma"] * layout.plan.margin / capacity - 1e-9)
+    assert lanes >= 2
+    return lanes
+
+
+def member_of(layout, instance):
+    return next(member for slot in layout.buffer.logic.slots for member in slot.members if member.instance == instance)
 
 
 def test_large_device_takes_lanes_of_its_own_apart(layout):
     logic = layout.buffer.logic
-    member = next(member for slot in logic.slots for member in slot.members if member.instance == "xi3_1n")
+    member = member_of(layout, "xi3_1n")
+    source = {entry["instance"]: entry for entry in layout.placement()["buffer_sources"]}["xi3_1n"]
     xs = [member.x + x for terminal, x in member.risers_of() if terminal == "s"]
-    assert len(set(xs)) == member.source_lanes == 4
+    assert len(set(xs)) == member.source_lanes == lanes_by_hand(layout, "xi3_1n", source)
     assert all(logic.lanes[x].net == "vss" for x in xs)
     assert sum(layout.buffer.lane_currents("vss")[x] for x in xs) == pytest.approx(layout.buffer.source_ma["xi3_1n"])
 

@@ -145,3 +145,13 @@ def test_tall_source_keeps_the_wide_metal_space():
     assert wiring.cuts(RULES, "via2", pad.width, pad.height) == 9
     _, pad = short.pad_vias("s", 0)[0]
     assert wiring.cuts(RULES, "via2", pad.width, pad.height) == 2
+
+
+def test_tall_source_of_a_short_finger_keeps_the_plain_space():
+    # a 1.13 um finger: its whole-finger bar is under 3 um high, so the plain 0.14 um space holds and via1 fits
+    device = Device("j0n", "", common.THIN_N, 1.13, 0.15, 1, 1, {"d": "y0", "g": "din", "s": "vss", "b": "vss"})
+    cell = common.MosCell("short", common.Rect(-850, -995, 850, 995), [-600, 600], 500,
+                          [common.Rect(-600, 600, 600, 995)], [common.Rect(-600, -995, 600, -600)])
+    mos = common.Mos("xj0n", device, cell, via2_floor=common.BAR_GAP + 50, tall_source=True)
+    assert mos.source_high - common.BAR_GAP <= 3000 and mos.source_gap == common.BAR_GAP
+    assert mos.source_via1 - (mos.source_gap + 50) >= common.VIA1

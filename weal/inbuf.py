@@ -73,8 +73,8 @@ def size(kit, tables, targets, corners, point, record):
     """Stage widths of both chains and the predicted edge and skew at every corner.
 
     d's chain is a pass gate t0 and four inverters i1 to i4; db's chain is an inverter j0 and four
-    inverters j1 to j4, each j stage the i stage scaled by C_db / C_d. Every stage of db's chain then
-    has its d counterpart's load per width and sense order, so the two chains part only by t0 against j0.
+    inverters j1 to j4. j4 is i4 scaled by C_db / C_d, and the stages before it are grown so that
+    their fixed wiring does not hold db back.
     """
     inbuf = targets["inbuf"]
     geometry = kit["geometry"]
@@ -126,48 +126,75 @@ def size(kit, tables, targets, corners, point, record):
                "line's stage grown until its db copy is at least half the narrowest finger",
                i1_wn=i1["wn"], i1_wp=i1["wp"], C_in_i4_fF=round(stage_input(i4, cgg), 1))
 
-    def scaled(sizes):
-        return {key: _round_up(max(least, value * scale), 0.01) for key, value in sizes.items()}
+    def wire(stage):
+        return inbuf["node_wire_ff"] + inbuf["node_wire_ff_um"] * (stage["wn"] + stage["wp"])
 
-    j1, j2, j3, j4 = (scaled(sizes) for sizes in (i1, i2, i3, i4))
-    record.add("inbuf_scale", scale, "", "s = C_db / C_d, db's stages j1 to j4 are i1 to i4 times s")
+    def node(stage):
+        return stage_input(stage, cgg) + wire(stage)
 
-    # t0 passes din to i1 with both devices on; j0 inverts din into j1 and is sized to match it. Three
-    # times s W_t0, not two for the pass gate's two devices in parallel, because on the schematic two
-    # left db up to 37 ps behind d and three up to 34 ps over the seven corners
+    def scaled(sizes, factor):
+        return {key: _round_up(max(least, value * factor), 0.01) for key, value in sizes.items()}
+
+    # db's last stage sees C_db as i4 sees C_d. Scaled alike, j0 to j3 would drive mostly their own
+    # wiring, so j1 is grown by g, j2 and j3 taper evenly up to j4, and j0 is k s W_t0, with g and k
+    # searched for the least skew over the corners
+    j4 = scaled(i4, scale)
+    record.add("inbuf_scale", scale, "", "s = C_db / C_d, db's last stage j4 is i4 times s")
+
+    def db_chain(grow, first):
+        j1 = scaled(i1, scale * grow)
+        step = (stage_input(j4, cgg) / stage_input(j1, cgg)) ** (1 / 3)
+        j2, j3 = scaled(j1, step), scaled(j1, step ** 2)
+        return dict(j0=scaled(t0, scale * first), j1=j1, j2=j2, j3=j3, j4=j4)
+
     t0 = dict(i1)
-    j0 = {key: _round_up(max(least, 3 * value * scale), 0.01) for key, value in t0.items()}
-    record.add("inbuf_j0", j0["wp"], "um", "W_j0 = 3 s W_t0, the inverter that opens db's chain against d's pass gate",
-               W_n=j0["wn"], t0_wn=t0["wn"], t0_wp=t0["wp"])
+    d_chain = dict(t0=t0, i1=i1, i2=i2, i3=i3, i4=i4)
 
-    def first_delay(name, rising, d_side):
+    def first_delay(chain, name, rising, d_side):
         # d_side: the pass gate t0 into i1; else the inverter j0 into j1
         if d_side:
             resistance = 1 / (t0["wn"] / r_n[name] + t0["wp"] / r_p[name])
-            load = stage_input(i1, cgg) + self_share * stage_input(t0, cgg) / 2
+            load = node(i1) + self_share * stage_input(t0, cgg) / 2
             return HALF * resistance * load * 1e-15, EDGE_FACTOR * resistance * load * 1e-15
         # j0 pulls down when din rises
-        return chain_times([j0], [stage_input(j1, cgg)], cgg, r_n[name], r_p[name], not rising, self_share, slew_share)
+        return chain_times([chain["j0"]], [node(chain["j1"])], cgg, r_n[name], r_p[name], not rising, self_share,
+                           slew_share)
 
-    def times(name, rising, d_side):
-        delay, edge = first_delay(name, rising, d_side)
-        if d_side:
-            chain, chain_loads, out_rising = [i1, i2, i3, i4], [stage_input(i2, cgg), stage_input(i3, cgg),
-                                                                 stage_input(i4, cgg), c_d], rising
-        else:
-            chain, chain_loads, out_rising = [j1, j2, j3, j4], [stage_input(j2, cgg), stage_input(j3, cgg),
-                                                                 stage_input(j4, cgg), c_db], not rising
-        rest, last = chain_times(chain, chain_loads, cgg, r_n[name], r_p[name], out_rising, self_share, slew_share,
-                                 edge)
+    def times(chain, name, rising, d_side):
+        delay, edge = first_delay(chain, name, rising, d_side)
+        names, last_load = (("i1", "i2", "i3", "i4"), c_d) if d_side else (("j1", "j2", "j3", "j4"), c_db)
+        stages = [chain[key] for key in names]
+        stage_loads = [node(stage) for stage in stages[1:]] + [last_load]
+        rest, last = chain_times(stages, stage_loads, cgg, r_n[name], r_p[name], rising if d_side else not rising,
+                                 self_share, slew_share, edge)
         return delay + rest, last
+
+    def worst_skew(chain):
+        return max(abs(times(chain, corner.name, rising, False)[0] - times(chain, corner.name, rising, True)[0])
+                   for corner in corners for rising in (True, False))
+
+    choices = []
+    for grow in [1 + 0.5 * step for step in range(25)]:
+        for first in [1 + 0.25 * step for step in range(45)]:
+            chain = {**d_chain, **db_chain(grow, first)}
+            area = sum(chain[key]["wn"] + chain[key]["wp"] for key in DB_CHAIN)
+            choices.append((round(worst_skew(chain) / ui, 4), area, grow, first))
+    _, _, grow, first = min(choices)
+    chain = {**d_chain, **db_chain(grow, first)}
+    j0 = chain["j0"]
+    record.add("inbuf_grow", grow, "", "g, j1 = g s W_i1: with k, the least worst skew of d and db over the corners, "
+               "each inner node loaded by its next stage and node_wire_ff + node_wire_ff_um W of wiring",
+               W_j1_n=chain["j1"]["wn"], W_j1_p=chain["j1"]["wp"])
+    record.add("inbuf_j0", j0["wp"], "um", "W_j0 = k s W_t0, the inverter that opens db's chain against d's pass gate",
+               W_n=j0["wn"], k=first, t0_wn=t0["wn"], t0_wp=t0["wp"])
 
     prediction = {}
     for corner in corners:
         name = corner.name
         edges, skews, delays = [], [], []
         for rising in (True, False):
-            delay_d, edge_d = times(name, rising, True)
-            delay_db, _ = times(name, rising, False)
+            delay_d, edge_d = times(chain, name, rising, True)
+            delay_db, _ = times(chain, name, rising, False)
             edges.append(edge_d / ui)
             skews.append(abs(delay_db - delay_d) / ui)
             delays.append(delay_d / ui)
@@ -177,5 +204,4 @@ def size(kit, tables, targets, corners, point, record):
         if worst > inbuf[limit] * 1.001:
             raise WealError(f"the input buffer's predicted {limit} is {worst:.3f} UI, over {inbuf[limit]} UI")
 
-    stages = {"t0": t0, "i1": i1, "i2": i2, "i3": i3, "i4": i4, "j0": j0, "j1": j1, "j2": j2, "j3": j3, "j4": j4}
-    return dict(stages=stages, c_d=c_d, c_db=c_db, prediction=prediction)
+    return dict(stages=chain, c_d=c_d, c_db=c_db, prediction=prediction)

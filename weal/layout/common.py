@@ -38,6 +38,7 @@ STRAP_GAP = 500
 BAR_GAP = 70  # half the met2 space between a drain and a source bar
 BAR_MAX = 1500
 WIDE_M2_SPACE = 280  # met2 over 3 um wide to unrelated met2 (met2.3b)
+WIDE_M2 = 3000
 RISER = 400
 NARROW_REACH = 300  # via1 of a narrow finger, out beside its column
 NARROW_BAR = 200  # half height of a narrow finger's met2 bars
@@ -284,7 +285,8 @@ class Mos:
         self.source_high, self.source_gap = self.bar_high, BAR_GAP
         if tall_source:
             self.source_high = max(self.bar_high, cell.column_top // GRID * GRID)
-            self.source_gap = WIDE_M2_SPACE - BAR_GAP
+            if self.source_high - BAR_GAP > WIDE_M2:
+                self.source_gap = WIDE_M2_SPACE - BAR_GAP
         self.source_via1 = min(self.source_high, cell.column_top) - 50
         if self.source_via1 - (self.source_gap + 50) < VIA1:
             raise WealError(f"{instance}: its fingers leave no room for a via1")
