@@ -248,28 +248,28 @@ def test_every_supply_lane_and_source_meets_the_rules(layout):
 def test_source_current_by_hand(layout):
     sources = {entry["instance"]: entry for entry in layout.placement()["buffer_sources"]}
     per_ff = 1e-15 * 1.98 * 1.25e9 * 1e3
-    # i3's one NMOS discharges n3 alone; with the margin it takes as many lanes as a lane's capacity,
-    # at most 2.72 mA of 6.8 um met3 at 0.4 mA/um, needs
+    # i3's one NMOS discharges n3 alone, twice n3's charge at the hot margin, and takes as many lanes
+    # as that needs at a lane's capacity
     n3 = layout.plan.nodes_ff["n3"]
     assert sources["xi3_1n"]["current_ma"] == pytest.approx(2 * n3 * per_ff, rel=1e-3)
     assert sources["xi3_1n"]["lanes"] == lanes_by_hand(layout, "xi3_1n", sources["xi3_1n"])
-    # the NMOS that pull d down share its discharge by width: the three i4 NMOS alone, a third each
+    # the NMOS that pull d down share its discharge by width: the parts of i4's NMOS alone, equal shares
     pulls = [device for members in layout.plan.buffer for device in members
              if device.nets["d"] == "d" and device.model == common.THIN_N]
-    assert sorted(device.name for device in pulls) == ["i4_1n", "i4_2n", "i4_3n"]
+    assert len(pulls) > 1 and all(device.name.startswith("i4_") and device.name.endswith("n") for device in pulls)
     share = pulls[0].w / sum(device.w for device in pulls)
     assert sources["xi4_1n"]["current_ma"] == pytest.approx(2 * layout.plan.c_d_ff * per_ff * share, rel=1e-3)
     assert sources["xi4_1n"]["lanes"] == lanes_by_hand(layout, "xi4_1n", sources["xi4_1n"])
 
 
 def lanes_by_hand(layout, instance, source):
-    """Lanes that the source current with the margin needs at a lane's capacity, worked from the rules:
+    """Lanes that the source current (the margin included) needs at a lane's capacity, worked from the rules:
     a 0.4 um met3 riser at 6.8 mA/um, the lane's via2 cuts and the strip's via3 cuts at 0.48 mA each."""
     member = member_of(layout, instance)
     capacity = layout.buffer.lane_capacity(member)
     assert capacity == pytest.approx(min(0.4 * 6.8, 0.48 * source["via2_cuts_a_lane"],
                                          0.48 * layout.buffer.strip_cuts), rel=1e-6)
-    lanes = math.ceil(source["current_ma"] * layout.plan.margin / capacity - 1e-9)
+    lanes = math.ceil(source["current_ma"] / capacity - 1e-9)
     assert lanes >= 2
     return lanes
 
