@@ -327,13 +327,15 @@ def test_rise_and_fall_in_order(tmp_path):
     assert "the edge into zeros at 19.2 ns, 20 % at 19.432 ns and 80 % at 19.408 ns" in results["fall_ui"][1]
 
 
-def test_edge_that_never_reaches_its_level_fails(tmp_path):
-    # the first zero of the PRBS7 section stops at half the swing, and the next one comes six bits on
+def test_edge_that_never_reaches_its_level_reads_its_whole_run(tmp_path):
+    # the first zero of the PRBS7 section stops at half the swing, and the next one comes six bits on,
+    # so the fall reads the six bits and fails the fall row's 0.3 UI; the other figures still come out
     levels = bit_levels()
     levels[run_bits("prbs7")[:6]] = LOW + 0.5 * IMOD
     results = figures(make_run(tmp_path / "run", columns(stepped(levels))))
     assert "fall into prbs7 at 44.8 ns does not pass 20% of imod" in results["fall_ui"][1]
-    assert failed(results, "fall_ui") and not failed(results, "rise_ui")
+    assert value(results, "fall_ui") == pytest.approx(6.0) and value(results, "fall_ui") > 0.3
+    assert value(results, "rise_ui") < 0.3 and not failed(results, "eye_pct")
 
 
 # stress over every device of xdrv

@@ -266,8 +266,12 @@ class TranRun(Run):
                 level = low + share * imod
                 moment = crossing(time, values, level, found[-1] if found else start, stop, rising)
                 if moment is None:
-                    raise WealError(f"the {kind} into {name} at {ns(start)} does not pass {share:.0%} of imod "
-                                    f"({current(level)}) before the next data edge at {ns(stop)}")
+                    # An edge that never gets there is read as the whole run to the next data edge,
+                    # which is at least a UI, so the row fails and the run's other figures still count.
+                    missed = (f"the {kind} into {name} at {ns(start)} does not pass {share:.0%} of imod "
+                              f"({current(level)}) before the next data edge at {ns(stop)}, so it reads the "
+                              f"whole run")
+                    return (stop - start) / self.ui, f"{kind}_ui: {missed}"
                 found.append(moment)
             duration = (found[1] - found[0]) / self.ui
             if worst is None or duration > worst[0]:
