@@ -73,11 +73,12 @@ def test_an_edge_the_stage_cannot_reach_fails(sized, monkeypatch):
         inbuf.size(kit, tables, targets, list(kits.corners(kit)), point, equations.Record())
 
 
-def test_a_missing_target_fails(sized):
+@pytest.mark.parametrize("missing", ["d_wire_ff", "node_wire_ff", "node_wire_ff_um"])
+def test_a_missing_target_fails(sized, missing):
     point, _ = sized
     kit = kits.load("sky130")
     targets = equations.load_targets()
-    targets["inbuf"] = {key: value for key, value in targets["inbuf"].items() if key != "d_wire_ff"}
+    targets["inbuf"] = {key: value for key, value in targets["inbuf"].items() if key != missing}
     tables = equations.Tables(equations.characterize.load("sky130"))
     with pytest.raises(KeyError):
         inbuf.size(kit, tables, targets, list(kits.corners(kit)), point, equations.Record())
@@ -118,12 +119,3 @@ def test_a_skew_the_chains_cannot_reach_fails(sized):
     with pytest.raises(WealError, match="skew_ui"):
         sized_with(point, skew_ui=1e-4)
 
-
-def test_a_missing_inner_wiring_figure_fails(sized):
-    point, _ = sized
-    kit = kits.load("sky130")
-    targets = equations.load_targets()
-    targets["inbuf"] = {key: value for key, value in targets["inbuf"].items() if key != "node_wire_ff_um"}
-    tables = equations.Tables(equations.characterize.load("sky130"))
-    with pytest.raises(KeyError):
-        inbuf.size(kit, tables, targets, list(kits.corners(kit)), point, equations.Record())
