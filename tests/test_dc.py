@@ -32,6 +32,11 @@ def sound_run(tmp_path):
     return make_cases.write(tmp_path / "cases") / "sound"
 
 
+def sample_run(tmp_path):
+    """A fresh copy of the mismatch sample: the sound run's two points at mod 7 alone."""
+    return make_cases.write(tmp_path / "cases") / "sample"
+
+
 def write_sweep(folder, sweep, currents):
     """Rewrites the load current of each point, {(code, data): amps}, keeping the pin voltages."""
     path = folder / dc.FILES[sweep]
@@ -328,17 +333,81 @@ def test_post_refuses_an_unknown_kit(tmp_path):
     assert "unknown kit 'nokit'" in run.stderr
 
 
+# mismatch samples
+
+def test_sample_prints_ibias_and_imod_alone(tmp_path):
+    run = post(sample_run(tmp_path))
+    assert run.returncode == 0, run.stderr
+    assert printed(run) == {"ibias_ma": "4", "imod_ma": "10.5"}
+
+
+@pytest.mark.parametrize("volts, reason", [
+    (0.5, "v(mismatch) is 0.5 V, neither 0 nor 1"),
+    (float("nan"), "value that is not finite"),
+])
+def test_sample_flag_at_neither_level_fails(tmp_path, volts, reason):
+    folder = sample_run(tmp_path)
+    (folder / "dc_run.txt").write_text(make_cases.flag_text(volts))
+    run = post(folder)
+    assert run.returncode == 1 and run.stdout == ""
+    assert reason in run.stderr
+
+
+@pytest.mark.parametrize("kind", ["sample", "sound"])
+def test_missing_or_garbled_flag_fails(tmp_path, kind):
+    folder = sample_run(tmp_path) if kind == "sample" else sound_run(tmp_path)
+    (folder / "dc_run.txt").unlink()
+    run = post(folder)
+    assert run.returncode == 1 and run.stdout == "" and "can't read" in run.stderr
+    (folder / "dc_run.txt").write_text(make_cases.flag_text(0.0).replace("0.00000000e+00\n", "O.00000000e+00\n"))
+    run = post(folder)
+    assert run.returncode == 1 and run.stdout == ""
+
+
+def test_flag_of_two_rows_fails(tmp_path):
+    folder = sound_run(tmp_path)
+    text = make_cases.flag_text(0.0)
+    (folder / "dc_run.txt").write_text(text + text.splitlines()[1] + "\n")
+    run = post(folder)
+    assert run.returncode == 1 and "holds 2 rows, not one" in run.stderr
+
+
+def test_sample_with_a_missing_point_fails(tmp_path):
+    folder = sample_run(tmp_path)
+    lines = (folder / "dc_mod.txt").read_text().splitlines()
+    (folder / "dc_mod.txt").write_text("\n".join(lines[:-1]) + "\n")
+    run = post(folder)
+    assert run.returncode == 1
+    assert list(printed(run)) == ["ibias_ma"]
+    assert "dc_mod.txt has no point at mod 7 with data high" in run.stderr
+
+
+def test_sample_that_ran_the_sweeps_fails(tmp_path):
+    folder = sample_run(tmp_path)
+    shutil.copy(folder.parent / "sound" / "dc_bias.txt", folder / "dc_bias.txt")
+    run = post(folder)
+    assert run.returncode == 1 and "a mismatch sample wrote dc_bias.txt" in run.stderr
+
+
 # the bench with a stand-in for ldd_sky130 whose figures are known, run with ngspice
 
-def run_bench(folder, stand_in):
-    """Runs the committed dc bench on a stand-in subckt, as signoff would with the models left out."""
+def run_bench(folder, stand_in, sample=False):
+    """Runs the committed dc bench on a stand-in subckt, as signoff would with the models left out,
+    for a corner or for a mismatch sample."""
     folder.mkdir()
     title, body = (ROOT / "benches" / "sky130" / "dc.spice").read_text().split("\n", 1)
     body = body.replace(".include benches/vcsel.spice", f".include {ROOT / 'benches' / 'vcsel.spice'}")
     (folder / "stand_in.spice").write_text(stand_in)
-    (folder / "run.sp").write_text(f"{title}\n.param vdd={VDDL} vddh=3.3\n.include stand_in.spice\n{body}")
+    (folder / "run.sp").write_text(f"{title}\n.param vdd={VDDL} vddh=3.3 MC_MM_SWITCH={int(sample)}\n"
+                                   f".include stand_in.spice\n{body}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
+    return post(folder)
+
+
+def bench_figures(folder, stand_in):
+    run = run_bench(folder, stand_in)
+    assert run.returncode == 0, run.stderr
     return figures(folder)
 
 
@@ -355,7 +424,7 @@ def test_bench_on_ideal_sources(tmp_path, weights, least, greatest):
     stand_in = (CASES / "ideal_sources.spice").read_text()
     if weights:
         stand_in += f".param {weights}\n"
-    results = run_bench(tmp_path / "run", stand_in)
+    results = bench_figures(tmp_path / "run", stand_in)
     assert value(results, "ibias_ma") == pytest.approx(4.0, rel=1e-6)
     assert value(results, "imod_ma") == pytest.approx(9.8, rel=1e-6)
     bias = (least, greatest) if weights.startswith("bias") else (1.0, 1.0)
@@ -364,6 +433,17 @@ def test_bench_on_ideal_sources(tmp_path, weights, least, greatest):
     assert value(results, "bias_step_max_ma") == pytest.approx(bias[1], rel=1e-5)
     assert value(results, "mod_step_min_ratio") == pytest.approx(mod[0], rel=1e-6)
     assert value(results, "mod_step_max_ratio") == pytest.approx(mod[1], rel=1e-6)
+
+
+def test_bench_sample_reads_as_the_corner_run(tmp_path):
+    # the same stand-in as a mismatch sample: two points, and ibias and imod as the whole sweep reads them
+    stand_in = (CASES / "ideal_sources.spice").read_text()
+    corner = printed(run_bench(tmp_path / "corner", stand_in))
+    sample = run_bench(tmp_path / "sample", stand_in, sample=True)
+    assert sample.returncode == 0, sample.stderr
+    assert printed(sample) == {name: corner[name] for name in ("ibias_ma", "imod_ma")}
+    assert not (tmp_path / "sample" / "dc_bias.txt").exists()
+    assert len((tmp_path / "sample" / "dc_mod.txt").read_text().splitlines()) == 3
 
 
 # the deck
@@ -375,8 +455,11 @@ def test_committed_bench_is_the_rendered_one():
 def test_bench_sets_every_code_with_data_low_then_high():
     text = (ROOT / "benches" / "sky130" / "dc.spice").read_text()
     control = text[text.index(".control"):]
-    assert control.count("\nop\n") == 32
-    assert control.count("wrdata dc_bias.txt") == 16 and control.count("wrdata dc_mod.txt") == 16
+    sample, sweeps = control[:control.index("\nelse\n")], control[control.index("\nelse\n"):]
+    assert sample.count("\nop\n") == 3 and sample.count("wrdata dc_mod.txt") == 2
+    assert sweeps.count("\nop\n") == 32
+    assert sweeps.count("wrdata dc_bias.txt") == 16 and sweeps.count("wrdata dc_mod.txt") == 16
+    assert re.search(r"^vmismatch mismatch 0 \{MC_MM_SWITCH\}$", text, re.M)
     # the data on din, the codes on their pins, the HFD at p1 7 and everything else of it off
     assert re.search(r"^xdrv din mod_0 mod_1 mod_2 bias_0 bias_1 bias_2 vddl vddl vddl 0 0 0 0 0 0 0 0 "
                      r"iref out vddl vddh 0 ldd_sky130$", text, re.M)

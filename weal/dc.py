@@ -1,5 +1,6 @@
 """Figures of the driver's dc bench: bias and modulation currents and the steps between codes."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,9 @@ FULL_CODE = 2 ** BITS - 1
 CODE_PINS = tuple(f"{group}_{bit}" for group in ("mod", "bias") for bit in range(BITS))
 
 FILES = {"bias": "dc_bias.txt", "mod": "dc_mod.txt"}
+# the bench's first point writes v(mismatch), 1 V in a mismatch sample and 0 in a corner run
+FLAG_FILE = "dc_run.txt"
+FLAG = "v(mismatch)"
 
 SUPPLY = "v(vddl)"
 LOAD = "i(vload)"
@@ -82,6 +86,19 @@ class DcRun(Memo):
     def _read(self, sweep):
         path = self.folder / FILES[sweep]
         return decode(read_table(path), path)
+
+    def sample(self):
+        """Whether the run is a mismatch sample, which holds the points of ibias and imod alone."""
+        path = self.folder / FLAG_FILE
+        values = column(read_table(path), FLAG, path)
+        if len(values) != 1:
+            raise WealError(f"{path.name} holds {len(values)} rows, not one")
+        flag = float(values[0])
+        if abs(flag) < 1e-3:
+            return False
+        if abs(flag - 1) < 1e-3:
+            return True
+        raise WealError(f"{path.name}: {FLAG} is {flag:.4g} V, neither 0 nor 1")
 
     def sweep_current(self, sweep, code, data):
         """Load current at one code of a sweep, the other code held as the file holds it."""
@@ -176,4 +193,16 @@ def evaluate(figures):
 
 
 def main(folder):
-    return print_figures(evaluate(dc_figures(DcRun(folder))))
+    run = DcRun(folder)
+    try:
+        sample = run.sample()
+    except WealError as error:
+        print(f"weal.measure: {error}", file=sys.stderr)
+        return 1
+    figures = dc_figures(run)
+    if sample:
+        if (run.folder / FILES["bias"]).exists():
+            print(f"weal.measure: a mismatch sample wrote {FILES['bias']}", file=sys.stderr)
+            return 1
+        figures = figures[:2]
+    return print_figures(evaluate(figures))

@@ -299,6 +299,10 @@ def render_dc_bench(kit_name, design_path):
         state.update(wanted)
         return changes
 
+    # a mismatch sample reads only ibias and imod, so it runs the mod sweep's last two points alone
+    sample = [{"changes": setting(dc.FULL_CODE, bias, data)} for data in (0, 1)]
+    state.update({source: 0 for source in state})
+
     sweeps = []
     for name, title in (("bias", f"bias codes at mod {dc.FULL_CODE}"), ("mod", f"mod codes at bias {bias}")):
         points = []
@@ -310,7 +314,8 @@ def render_dc_bench(kit_name, design_path):
 
     codes = point["hfd"]["codes"]
     return _bench_environment().get_template("dc_bench.spice.j2").render(
-        kit=kit_name, iref_ua=lfd["iref_ua"], code_pins=dc.CODE_PINS, sweeps=sweeps, op_vectors=dc.OP_VECTORS,
+        kit=kit_name, iref_ua=lfd["iref_ua"], code_pins=dc.CODE_PINS, sweeps=sweeps, sample=sample,
+        sample_file=dc.FILES["mod"], flag_file=dc.FLAG_FILE, flag_vector=dc.FLAG, op_vectors=dc.OP_VECTORS,
         instance=top_instance(codes), codes_text=codes_text(codes))
 
 

@@ -50,14 +50,24 @@ def mod_rows():
     return rows
 
 
+def flag_text(volts):
+    return f" {'vddl':<15} {'v(mismatch)':<15}\n {VDDL:.8e} {volts:.8e}\n"
+
+
 def write(folder):
-    """The sound run in folder/sound and the garbled mod sweep beside it."""
+    """The sound run in folder/sound, a mismatch sample of it in folder/sample and the garbled mod
+    sweep beside them."""
     folder = Path(folder)
     sound = folder / "sound"
     sound.mkdir(parents=True, exist_ok=True)
+    (sound / "dc_run.txt").write_text(flag_text(0.0))
     (sound / "dc_bias.txt").write_text(sweep_text(bias_rows()))
     mod = sweep_text(mod_rows())
     (sound / "dc_mod.txt").write_text(mod)
+    sample = folder / "sample"
+    sample.mkdir(parents=True, exist_ok=True)
+    (sample / "dc_run.txt").write_text(flag_text(1.0))
+    (sample / "dc_mod.txt").write_text(sweep_text(mod_rows()[-2:]))
     lines = mod.splitlines()
     fields = lines[GARBLED_ROW].split()
     fields[-1] = fields[-1].replace("0", "O", 1)
