@@ -23,6 +23,13 @@ def test_two_nets_with_one_place_have_no_assignment():
     assert assign_lanes([("a", "x", 0, 5)], [0], fixed={0: "y"}) is None
 
 
+def test_nets_kept_apart_have_two_lanes_between_them():
+    terminals = [("j0.d", "y0", 0, 30), ("j0.g", "din", 0, 30), ("j0.s", "vss", 0, 30), ("j0.b", "vddl", 0, 30)]
+    owner, chosen = assign_lanes(terminals, [0, 10, 20, 30], apart={("din", "y0")})
+    assert abs(chosen["j0.d"] - chosen["j0.g"]) == 30
+    assert assign_lanes(terminals[:3], [0, 10, 20], apart={("din", "y0")}) is None
+
+
 def test_search_that_runs_out_of_steps_gives_none():
     # eight nets for seven places: every order fails, and a limit of one step gives up at once
     terminals = [(index, f"n{index}", 0, 60) for index in range(8)]

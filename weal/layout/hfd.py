@@ -564,8 +564,9 @@ class Logic:
                 cursor += slot.width + SLOT_GAP
         self.left, self.right = left, max(slot.right for slot in self.slots)
 
-    def plan(self, left, corridors, ends):
-        """Places the columns and gives every terminal a lane, the corridors' lanes fixed beforehand."""
+    def plan(self, left, corridors, ends, apart=()):
+        """Places the columns and gives every terminal a lane, the corridors' lanes fixed beforehand.
+        apart holds pairs of nets whose lanes keep two positions between them."""
         for extra in range(0, 6 * LANE_PITCH // 2, LANE_PITCH // 2):
             self.place(left, ends, extra)
             found = terminals(self.slots)
@@ -573,7 +574,7 @@ class Logic:
             fixed = {x: net for net, x in corridors.items()}
             if any(x not in positions for x in fixed):
                 raise WealError("internal: a corridor is off the lane grid")
-            result = assign_lanes(found, positions, fixed)
+            result = assign_lanes(found, positions, fixed, apart=apart)
             if result is not None:
                 owner, chosen = result
                 self.lane_nets = owner

@@ -11,15 +11,26 @@ class _GiveUp(Exception):
     pass
 
 
-def assign_lanes(terminals, positions, fixed=None, limit=SEARCH_LIMIT):
+def assign_lanes(terminals, positions, fixed=None, limit=SEARCH_LIMIT, apart=()):
     """Gives every terminal a lane of its own net, where each lane position holds one net.
 
     terminals: (key, net, low, high), the terminal reaching any position from low to high.
     positions: the lane positions, ascending. fixed: {position: net} taken beforehand.
+    apart: pairs of nets with at least two other positions between their lanes.
     Returns ({position: net}, {key: position}), or None when no assignment exists
     within the search limit.
     """
     positions = sorted(positions)
+    neighbours = {position: positions[max(0, index - 2):index] + positions[index + 1:index + 3]
+                  for index, position in enumerate(positions)}
+    shunned = {}
+    for first, second in apart:
+        shunned.setdefault(first, set()).add(second)
+        shunned.setdefault(second, set()).add(first)
+
+    def beside(position, net):
+        return any(owner.get(other) in shunned.get(net, ()) for other in neighbours[position])
+
     table = []
     for key, net, low, high in terminals:
         start, stop = bisect_left(positions, low), bisect_right(positions, high)
@@ -38,7 +49,7 @@ def assign_lanes(terminals, positions, fixed=None, limit=SEARCH_LIMIT):
             _, net, candidates = table[index]
             if any(owner.get(position) == net for position in candidates):
                 continue
-            free = [position for position in candidates if position not in owner]
+            free = [position for position in candidates if position not in owner and not beside(position, net)]
             if not free:
                 return False
             rest.append(index)

@@ -302,7 +302,10 @@ class Buffer:
         for member in self.members:
             need = self.source_ma[member.instance] * plan.margin
             member.source_lanes = max(1, math.ceil(need / self.lane_capacity(member) - 1e-9))
-        self.logic.plan(0, {}, {})
+        # din comes in with the sharpest edge, and y0, the output of j0, is a node of a few fF, so
+        # a lane beside din's would couple din's edge over VDDL into it
+        apart = {(device.nets["g"], device.nets["d"]) for device in devices if device.nets["g"] == "din"}
+        self.logic.plan(0, {}, {}, apart)
         lanes = {}
         for x, net in self.logic.lane_nets.items():
             lanes.setdefault(net, []).append(x)
