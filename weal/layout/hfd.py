@@ -348,6 +348,12 @@ class Unit:
         cap = self.mim_cell.cap
         # units abut, so a MIM's capm keeps 1.34 um from the plate of either neighbour (capm.11)
         self.width_min = max(max(plate.x1 - cap.x0, cap.x1 - plate.x0) + CAPM_SPACE, plate.width + WIDE_SPACE)
+        # d's lanes run the unit's full height, and beside a lane of ng, the output pull-down's gate, they
+        # couple d's rising edge into ng over VDDL, so the two keep two lane positions apart
+        node = self.mim.nets["c1"]
+        pulldown = max((device for device in devices if device.model == THIN_N and device.nets["d"] == node),
+                       key=lambda device: device.w / device.l)
+        self.apart = {(DATA, pulldown.nets["g"])}
 
     def transistors(self):
         return [transistor(device, self.cells) for device in self.devices if device.model != MIM]
@@ -407,7 +413,7 @@ class Unit:
             for row in orders:
                 justify(list(row), ROW_EDGE, width - ROW_EDGE)
             slots = [slot for row in orders for slot in row]
-            result = assign_lanes(terminals(slots) + [mim], positions, limit=ORDER_SEARCH)
+            result = assign_lanes(terminals(slots) + [mim], positions, limit=ORDER_SEARCH, apart=self.apart)
             if result is not None:
                 owner, chosen = result
                 count = len(rows["p"])
