@@ -37,41 +37,41 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Keep the entry as planned, simulate it on the schematic first, list it as a miss with
        its numbers if it does not catch, and add hfd_unit_quarter on the row a run shows it
        breaking.
-     - The fault entries ``lsb_quarter`` (on ``front_droop``) and ``hfd_unit_quarter`` (on
-       ``front_cutoff``), each run on the schematic first (HFD (SKY130), Faults). After extraction
-       lsb_quarter leaves droop at 2.4 to 8.8 % and misses, as this finding foresaw; it stands in
-       ``signoff/pending`` with its numbers. The same patch on ``low_droop``
-       (``lsb_quarter_low``), where that unit is P1's only one on, reads 19.7 to 34.0 %.
-       hfd_unit_quarter broke no row on the schematic. After extraction it breaks front_fall
-       (0.40 to 0.58 UI), front_rise, front_droop and front_cutoff (36 to 45 %) at all seven
-       corners, and its entry sits on the cheapest of them, the ac bench's front_cutoff.
+     - The fault entries ``lsb_quarter`` (on the locked ``droop``), ``lsb_quarter_low`` (on
+       ``low_droop``, where that unit is P1's only one on) and ``hfd_unit_quarter`` (on
+       ``predict_cutoff``), each run on the extracted ``ldd_sky130`` at every corner
+       (``signoff run`` on d677bcb). hfd_unit_quarter catches (predict_cutoff 45 to 65 %). With
+       lsb_quarter droop reads 6.9 to 12.8 % and misses at six of nine corners, and with
+       lsb_quarter_low low_droop reads 37.8 to 47.8 %, but both rows already miss without the
+       fault (droop at ss_hot, low_droop at ss_cold and ss_hot), so signoff counts no catch and
+       both entries stand in ``signoff/pending`` with their numbers.
    * - R3
      - With Cm shorted, G is driven between 0 and VDDL and the eye stays open, while ibias reads
        about 13 mA and the gate swing about 1.8 V.
      - high
      - Keep the spec:eye entry, list it if a run confirms the open eye, and add entries on
        spec:ibias and spec:predict_gate.
-     - The fault ``shorted_cm`` with entries on ``front_eye`` and ``slice_gate``, run on the
-       schematic first (HFD (SKY130), Faults). On the schematic the eye stays open (73.1 to 83.3 %),
-       as this finding foresaw; after extraction it closes to 52.4 % at ss_hot and the entry
-       catches, and slice_gate reads 108.6 to 139.6 % at all nine slice corners. The entries on
-       spec:ibias and spec:predict_gate need the driver's dc and tran benches, not built yet.
+     - The fault ``shorted_cm`` with entries on the locked ``eye``, ``ibias`` and
+       ``predict_gate``, on the extracted ``ldd_sky130`` at every corner. shorted_cm_ibias
+       catches (ibias 4.75 to 34.6 mA, ``signoff run`` on d677bcb). The eye reads 47.3 to
+       91.4 % (six corners under 60) and predict_gate 101 to 132 % at all nine corners, so both
+       entries catch (``signoff run --only faults`` on 9a6a2fc). On d677bcb they missed, because
+       at ss_cold the rise into the first ones never passed 20 % of the faulted imod (18.8 mA)
+       and the post script voided that run. Such an edge now reads its whole run and fails its
+       own row (``tests/test_tran.py``).
    * - R4
      - Thin-oxide stress fails at VDDL maximum in both kits (1.98 V against 1.95 V in SKY130).
      - medium
      - Separate stress_thin from stress_thick, list stress_thin at the three high-VDDL corners
        from the start, and name the worst device, pair and time so the attempts aim right.
-     - ``tests/test_stress.py`` (worst device, pair and time, thick and thin kept apart). The
-       slice bench prints ``stress_thin_pct`` for the kick NAND: after extraction it reaches
-       108 % at the three corners with VDDL 1.98 V (V_BD of the pull-down at the rising data
-       edge) and at most 99.9 % elsewhere. The front bench holds ``front_stress_thin`` at
-       the four other corners and ``front_stress_thin_vddl_max`` at the three with VDDL 1.98 V,
-       where it reads 110.0 to 110.3 % (V_GD of an HFD unit's output pull-down at the rising
-       data edge); tt reads 100.9 %. Both stand in ``signoff/pending`` with this analysis, as
-       does the driver row ``ldd_sky130:spec:stress_thin``. Two attempts are recorded on the
-       front end, both worse: the predriver at 0.13 UI (110.8 to 111.4 %) and the NOR's data
-       PMOS at the rail (117.9 and 119.9 % at ff_cold and ff_hot). The third is not made
-       (``plan:stress_thin_attempts``).
+     - ``tests/test_stress.py`` (worst device, pair and time, thick and thin kept apart). On the
+       extracted ``ldd_sky130`` (``signoff run`` on d677bcb) the locked ``stress_thin`` reads
+       108.4 to 109.6 % at the three corners with VDDL 1.98 V, V_GS of a P1 unit's output
+       pull-down NMOS whose gate ng overshoots VDDL on d's rising edge, and 89.3 to 99.96 %
+       elsewhere. ``low_stress_thin_vddl_max`` reads 108.3 to 109.3 %. Three attempts
+       aimed at the device and pair that the measurement names are recorded under doc/attempts
+       and held by ``stress_thin_vddl_max`` as out of reach. The rows stand in
+       ``signoff/pending`` with this analysis.
    * - R5
      - G floats while a slice is off, so the 0-to-1 kick returns it to V_G,on whatever dV_G was,
        and the real error terms are the Miller charge through C_gd and drift over 32 off digits.
@@ -97,23 +97,20 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - medium
      - Take every bit centre at the sampling phase found on the eye.
      - ``tests/test_measure.py`` and ``tests/test_front.py`` with a response delayed by half a UI,
-       and the slice and front benches, whose bit centres all come from the phase found on the
-       toggle section and the PRBS7 bits.
+       and the slice bench and the driver's tran and tran_low benches, whose bit centres all
+       come from the phase that opens the PRBS7 eye widest (1.26 UI at tt, 2 UI at ss_hot on the
+       extracted driver, where d follows din by 0.78 and 1.05 UI).
    * - R8
      - The SKY130 sign-off run needs about 120 core-minutes with an extracted transient of
        3 minutes, twice its CI share on 2 cores.
      - high
      - Keep the budget as run count times (load plus run time) plus layout checks, measured on
        the slice first and on the driver when it lands.
-     - The model load time, each bench's transient per corner and the whole CI time are
-       measured and written in the README: 17.4 minutes for the whole CI on 2 cores (``bash
-       .ci/run`` on 0b1fdd8), of which the spec check took 6.3 (53 items, the dc bench's nine
-       corners and 40 mismatch samples among them) and the seven fault entries 6.9. The CI on
-       7aa9632, before the LFD array, took 34.0 minutes on a machine about half as fast. Merged fingers in the
-       extracted netlist (``weal/merge.py``) hold the slice transient at 13 to 17 s a corner,
-       where it took 8.5 minutes flat on the slower machine. Fault entries sit on the cheapest
-       bench that their fault breaks. The top cell's benches and SG13G2 are not built yet
-       (``plan:budget_driver``).
+     - The whole CI time on 2 cores with the whole driver and its faults is measured and written
+       in the README (Run time): R8TIME. Merged fingers in the extracted netlist
+       (``weal/merge.py``) and C-only extraction hold one extracted transient of the whole driver
+       at about 2 minutes on one core. Every row and fault is kept, so the budget stands in
+       ``signoff/pending`` (``plan:budget_driver``) with its figure and analysis.
    * - R9
      - The energy stretch row is out of reach in SKY130 at every corner: headroom loss and
        reference currents alone exceed 4 pJ/bit.
@@ -128,11 +125,12 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
        run, where G has drifted, are never measured.
      - medium
      - The slice bench runs 32 ones after the 32 zeros and ``slice_first_bit`` includes that
-       run. The driver's tran bench must do the same (rule in ``plan:bench_tran``).
+       run, and the driver's tran bench does the same.
      - The slice bench after extraction at all nine corners: the worst first bit after the
        zeros is 4.35 % at ff_hot_lowsupply (3.9 % at fs_cold among the locked corners), with the
        gate drifting 4 to 11 mV over the zeros, not the 60 mV of the case (LFD modulation
-       slice, Results). The driver's tran bench is not built yet.
+       slice, Results). The driver's tran bench runs 32 ones after its 32 zeros too, and its
+       droop at ss_hot is set there (10.94 %, the first one after the zeros).
    * - C2
      - Only bias code 4 and mod codes 7 and 1 are run, so swapped or dead control bits pass.
      - medium
@@ -141,9 +139,9 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - The HFD's part: the codes bench switches the codes between isolated pulses and rows
        ``code_p2_b0`` to ``code_s_b2`` hold each bit's step against its group's mean step per unit,
        ``code_tap1`` to ``code_tap3`` and ``code_tap_step`` each tap's delay, so a dead or swapped
-       bit or tap fails (``tests/test_front.py`` plants each). ``code_s_b0`` (1.31 at ss_cold)
-       and ``code_tap2`` (460 ps at ss_cold) miss and stand in ``signoff/pending``. The LFD's
-       part: the dc bench on the extracted ``ldd_lfd`` holds every bias and mod code with the
+       bit or tap fails (``tests/test_front.py`` plants each). On the extracted ``ldd_sky130``
+       every bit row is met and ``code_tap2`` misses by 14 ps (460.8 ps at ss_cold), standing in
+       ``signoff/pending``. The LFD's part: the dc bench on the extracted ``ldd_sky130`` holds every bias and mod code with the
        data low and high, and rows ``bias_step_min``, ``bias_step_max``, ``mod_step_min`` and
        ``mod_step_max`` hold the step between every pair of neighbouring codes at the seven
        locked corners, so a dead bit (step 0 or 2) or two swapped bits (step -1) fail
@@ -161,9 +159,10 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - high
      - WEAL predicts the step error per corner and centres C_u between the extremes; the levers
        are tried as recorded attempts on the droop row.
-     - The front bench's ``front_droop`` at seven corners after extraction, the attempts and
-       the comparison of WEAL's per-corner prediction with the bench (HFD (SKY130), Matching over
-       corners).
+     - The locked ``droop`` on the extracted ``ldd_sky130`` at nine corners (the front bench's
+       ``front_droop`` before the top cell), the attempts and the comparison of WEAL's per-corner
+       prediction with the bench (HFD (SKY130), Matching over corners). tran prints WEAL's droop
+       at each corner next to the measured one (10.2 against 10.94 % at ss_hot).
    * - S2
      - The slice's post script exited at any corner the lock does not name, and two crossings
        missed ``slice_first_bit``.
@@ -183,7 +182,9 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
        ``lfd_cout_on`` and ``lfd_cout_off``): the whole array puts 2.73 pF on out at 630 MHz,
        against the 2.04 pF of seven slices that the HFD is sized for, because the bias mirror
        takes three units' worth of slices at the slices' headroom (LFD array (SKY130), Sizing).
-       The HFD is resized for it in the top cell (``plan:hfd_top``).
+       The HFD is resized for it in the top cell (SKY130 driver, Sizing), and the
+       locked ``droop`` on the extracted driver is 5.9 to 9.4 % but 10.94 % at ss_hot, where
+       WEAL itself predicts 10.2 %.
    * - T2
      - The charge balance gives 1.7 pF where the stand-in needed 2.7 pF, outside the refinement's
        30 % window.

@@ -178,8 +178,7 @@ The HFD was first held by a front bench, which drove ldd_hfd and seven extracted
 data, with the bias and the slices' reference currents from bench sources. With the top cell in
 place, the driver's transients run ldd_sky130 (instance xdrv) through its own input buffer, from
 50 uA on iref, and the front bench is gone. The pattern at 2.5 Gb/s is a 16-bit toggling preamble,
-32 ones, 32 zeros, 32 ones and one PRBS7 period that starts with a zero. Only front_ac still runs
-the front end, until the driver's ac bench exists.
+32 ones, 32 zeros, 32 ones and one PRBS7 period that starts with a zero.
 
 | Bench | What it runs | Rows |
 |---|---|---|
@@ -358,6 +357,35 @@ Each fault is a patch in tests/faults that says in its first lines that it is a 
 bug. signoff applies it to a copy of the project, which runs `weal size`, `weal netlist`, `weal
 layout`, the extraction and the finger merge again before the entry's rows are simulated at every
 corner that they name.
+
+The entries now sit on the locked rows of the whole driver and run on the extracted ldd_sky130
+at every corner of the configuration (`signoff run signoff/ldd_sky130.toml` on d677bcb, the
+mirror_1to4 entries on the tree of e1bbc58).
+
+| Entry | Patch | Row | Extracted, every corner of the row | Outcome |
+|---|---|---|---|---|
+| lsb_quarter | the unit of p1[0] gets a MIM of half the side, a quarter of C_u | droop | droop 6.9 to 12.8 %, six of nine corners over 10 % | no catch: droop already misses at ss_hot without the fault (signoff/pending) |
+| lsb_quarter_low | the same patch | low_droop | droop 37.8 to 47.8 % at the row's six corners | no catch: low_droop already misses at ss_cold and ss_hot without the fault (signoff/pending) |
+| hfd_unit_quarter | every unit's MIM at half the side | predict_cutoff | 45.0 to 65.1 % (ff_cold) | caught |
+| shorted_cm_eye | the slice's Cm replaced by a short from G to the NAND's output kb | eye | 47.3 (ss_hot) to 91.4 %, six corners under 60 | caught (71ac073 and later) |
+| shorted_cm_ibias | the same patch | ibias | 4.75 to 34.6 mA | caught |
+| shorted_cm_gate | the same patch | predict_gate | 101 to 132 % (ss_cold) at all nine corners | caught (71ac073 and later) |
+| mirror_1to4_imod | every LFD mirror at a ratio of 4, in the netlist and the layout | imod | 4.94 (ss_cold) to 5.50 mA at all nine corners | caught |
+| mirror_1to4_ibias | the same patch | ibias | 2.03 (ss_cold) to 2.16 mA at all nine corners | caught |
+
+Under shorted_cm the faulted imod is 18.8 mA at ss_cold, and the VCSEL current never passes 20 %
+of it on the rise into the first run of ones before the next data edge. On d677bcb the post
+script then had no rise_ui and exited with an error, which voided every figure of that run, so
+the eye and predict_gate entries counted as missed although their rows failed at the other
+corners. Such an edge now reads the whole run to the next data edge (at least a UI), which fails
+the rise or fall row and leaves the run's other figures standing. The figures of the two entries
+above are from `signoff run signoff/ldd_sky130.toml --only faults` on 9a6a2fc, stopped before its
+clean comparison, and the mirror_1to4 entries from the same kind of run on the tree of e1bbc58.
+mirror_1to4 changes the slices' output capacitance, so WEAL sizes the HFD again under the patch
+and its build lays out ldd_hfd too. Without that, the first run of these entries stopped on LVS
+(the HFD's devices of the patched schematic against the clean layout), which is no catch.
+
+### Earlier runs on the front end
 
 | Entry | Patch | Row | Schematic (tt, ss_hot, ff_cold) | Extracted, every corner of the row | Outcome |
 |---|---|---|---|---|---|

@@ -153,7 +153,9 @@ box of the whole tap for each of the three, so the PASS line names the same box 
 mirror_1to4 (tests/faults/mirror_1to4.patch) builds every LFD mirror 1:4 through the equations,
 while the slices' I_r and the bias DAC stay sized for 1:8, so the netlist and the layout both
 carry four output units a reference unit (the array's blocks take filler dummies). It has two
-entries, on ibias and on dc_imod. It was run on the schematic first (`signoff sim
+entries, on the locked ibias (dc bench) and imod (tran bench) of the whole driver, whose build also
+lays out ldd_hfd again, because WEAL resizes the HFD for the slices' changed output capacitance.
+It was first entered on ibias and dc_imod. It was run on the schematic first (`signoff sim
 signoff/ldd_sky130.toml dc --schematic` on a patched copy of 0653eac): ibias read 2.07, 2.03 and
 2.11 mA and imod 5.17, 4.94 and 5.51 mA at tt, ss_cold and ff_hot, half the design values, so
 both rows break. The patched copy laid out, extracted and merged read the same 2.07 and 5.17 mA
@@ -203,7 +205,8 @@ eight units), and the wide out wiring for 17 mA. The HFD's C_u was sized for the
 pF, which was also the limit of the stretch rows lfd_cout_on and lfd_cout_off, so both rows missed
 at every corner. The HFD concluded that the slices stay at full width (HFD (SKY130), Matching over
 corners, lever 2 not adopted), so the array keeps them, and the HFD is sized against this measured
-C_out in the top cell. With tau = R_L C_out, the droop of the whole driver is measured there.
+C_out in the top cell. With tau = R_L C_out, the droop of the whole driver is measured there
+(SKY130 driver (ldd_sky130), Transient results).
 
 The cell's bounding box is 29,449 um2 (signoff's figure), 13 % under the 33,796 um2 of seven slice
 layouts, which our lfd_area row holds. The locked area row (stretch, 40,000 um2) is for the whole

@@ -31,10 +31,10 @@ probe the Cm gate swing there on the extracted driver, with or without a planted
 
 The buffer has two chains of thin inverters from din. d's chain opens with a pass gate t0 (both
 devices always on) and has four tapered inverters i1 to i4. db's chain opens with an inverter j0
-and has four inverters j1 to j4, each a copy of its i stage scaled by C_db / C_d. Every stage of
-db's chain then sees its d counterpart's load per width, so the two chains keep together at every
-corner, and they part only by the pass gate against j0. The widest stages are split into devices
-of at most 20 fingers, repeated in the netlist, so the layout draws each as one generated device.
+and has four inverters j1 to j4. j4 is i4 scaled by C_db / C_d, so it sees i4's load per width, and
+j0 to j3 are larger than that scale, because each inner node also carries a fixed share of wiring
+that would otherwise hold the small db stages back. The widest stages are split into devices of at
+most 20 fingers, repeated in the netlist, so the layout draws each as one generated device.
 
 ## Sizing
 
@@ -44,9 +44,9 @@ of at most 20 fingers, repeated in the netlist, so the layout draws each as one 
 1. C_d is the data gates on d: the seven kick NANDs' data devices (1.86 pF), the seven steering
    devices that sink I_r (94 fF, taken with the thick PMOS's gate capacitance per area, since the
    unit-device table holds none for the thick NMOS), the NAND and NOR data gates of the fourteen
-   P1 and P2 units (0.6 pF), and 870 fF of wiring (416 fF in the extracted ldd_hfd, 302 fF in the
-   extracted ldd_lfd, and the top cell's trunk). C_db is the seven dump devices, the delay line's
-   first stage and 210 fF of wiring.
+   P1 and P2 units (0.69 pF), and 1,580 fF of wiring, which is what the extracted top cell puts on d
+   (coupling to the supplies and other nets included, `make` on d42a8a1). C_d is 4.22 pF in all.
+   C_db is the seven dump devices, the delay line's first stage and 240 fF of wiring, 339 fF in all.
 2. The last stage i4 gives d a 10 to 90 % edge of at most 0.15 UI at the weakest corner:
    W = ln 9 R_sw (C_d + C_self) / t_edge, with C_self 0.7 of the stage's input capacitance and R_sw
    2.3 times the table's R_on. R_on is taken at small V_DS, and an edge sweeps the whole swing;
@@ -55,12 +55,25 @@ of at most 20 fingers, repeated in the netlist, so the layout draws each as one 
 3. Every stage takes i4's ratio of PMOS to NMOS width (3.4, which is R_p / R_n), so each stage rises
    as fast as it falls. The senses of the two chains alternate in opposite order, and stages that
    were faster one way than the other would part the chains.
-4. i1 is the delay line's stage, grown until its copy j1 is still half the narrowest finger, and
-   i2 and i3 taper equally from i1 to i4. t0 has i1's widths, and j0 is three times j1's scale of
-   t0. Two times, for the pass gate's two devices in parallel, left db up to 37 ps behind d on the
-   schematic over the seven corners, three up to 34 ps.
-5. WEAL prints per corner d's predicted edge, the skew of the two chains on a single-pole model with
-   a share of each input's edge added to a stage's delay, and the delay from din to d.
+4. i1 is the delay line's stage, grown until a copy scaled by C_db / C_d would still be half the
+   narrowest finger, and i2 and i3 taper equally from i1 to i4. t0 has i1's widths.
+5. Each inner node is loaded by the next stage's gates and by 13 fF + 0.146 fF per um of that
+   stage's width (W_n + W_p) of wiring. The two figures are fitted to the extracted top cell
+   (`make` on 097f517), where x0, n1, n2 and n3 carried 25.6, 32.9, 105 and 464 fF and y0, m1, m2
+   and m3 carried 14.5, 15.5, 23.9 and 59.6 fF.
+6. db's chain is then chosen for the least skew. j1 is g times the scaled i1, j2 and j3 taper
+   equally from j1 to j4, and j0 is k times the scaled t0. WEAL tries g from 1 to 13 in steps of 0.5
+   and k from 1 to 12 in steps of 0.25 and keeps the pair with the least worst skew over the corners
+   and both data edges (g = 9, k = 2.25, so j1 is 4.52/15.4 um and j0 1.13/3.85 um).
+7. WEAL prints per corner d's predicted edge, the skew of the two chains on a single-pole model with
+   a share of each input's edge added to a stage's delay, and the delay from din to d. The predicted
+   skew is at most 0.012 UI (ss_cold and ss_hot), and sizing stops with an error above 0.05 UI.
+
+The first sizing of this kind scaled every db stage by C_db / C_d and took j0 at three times the
+scaled t0. Its inner nodes were mostly wiring (y0 had 14.5 fF against j1's 1.6 fF of gates), and
+extracted at tt db crossed mid-VDDL 182 ps (0.45 UI) after d. The same model with the wiring added
+predicts 0.33 UI for that sizing, so the model still reads about a quarter low on a chain that
+wiring dominates. The grown chain reads 0.039 UI extracted at tt (Results).
 
 A first buffer took db from the second stage of d's chain through two stages of its own, with the
 second stage's width chosen on the model so that both chains took as long. At tt on the schematic
@@ -69,14 +82,14 @@ preamble, so d's delay changed from edge to edge by up to 0.33 UI. The matched c
 delay on every edge of the pattern (within 1 ps at tt, 6 ps at ss_cold, in ngspice on the schematic
 with the design's C_d and C_db as loads).
 
-The edge target is the one the HFD was matched with: the front-end benches drove d and db from
-ideal sources with a 40 ps ramp (0.08 UI from 10 to 90 %). An edge of 0.1 UI at the weakest corner
-asked for a last stage of 4.7 mm, whose own drain capacitance was most of its load, so the target
-is 0.15 UI there, 0.11 UI at tt. The HFD and the LFD take their data from the same node, so they
-switch at the same instant as long as d reaches every load with the same edge. db turns only the
-steering pairs' dump devices and the S group's delay line, and a pair whose two gates part by a
-tenth of a UI is only briefly both on or both off. The tran bench holds d's edge to 0.15 UI (row
-buffer_edge) and the crossings of d and db to 0.1 UI (row buffer_skew) at every corner.
+The edge target is looser than the row that holds it. The front-end benches drove d and db from
+ideal sources with a 40 ps ramp (0.08 UI from 10 to 90 %), and the row buffer_edge asks for at most
+0.1 UI at every corner. An edge of 0.1 UI at the weakest corner asked for a last stage of 4.7 mm,
+whose own drain capacitance was most of its load, so WEAL sizes i4 for 0.15 UI there (0.11 UI at
+tt), and buffer_edge stays open in signoff/pending with its figures. The HFD and the LFD take
+their data from the same node, so they switch at the same instant as long as d reaches every load
+with the same edge. db turns only the steering pairs' dump devices and the S group's delay line.
+WEAL's skew target is the row's own 0.05 UI (buffer_skew).
 
 The HFD is sized again for the top cell. Its flat-step equation now takes the capacitance that the
 extracted ldd_lfd puts on out, 2.73 pF at tt with data high (the dc bench at WEAL's predicted
@@ -153,29 +166,30 @@ cifoutput), one fewer on each side where the grid may fall badly.
 
 The vddh band inside ldd_lfd was 3.71 um high, which carries 25 mA, so the LFD writer now lifts its
 mirror array until the band meets the same rule (5 um). The buffer's supply current is the
-charge of each of its stage nodes once every two UI at VDDL's maximum (1.98 V, 1.25 GHz): 6.51 pF
-of nodes (d 3.51 pF and db 0.31 pF from the design, the inner nodes from the next stages' gate
-capacitance in the unit-device table) give 16.1 mA.
+charge of each of its stage nodes once every two UI at VDDL's maximum (1.98 V, 1.25 GHz): 7.82 pF
+of nodes (d 4.22 pF and db 0.34 pF from the design, the inner nodes from the next stages' gate
+capacitance in the unit-device table) give 19.4 mA (placement file of `make` on d677bcb).
 
 Each device of the buffer takes its share of its output node's charge, by width among the devices
-that drive the node from the same supply (the three i4 NMOS a third of d's discharge each, the
-three i3 PMOS a third of n3's charge each). A device reaches its supply through the met2 bar over its sources, the via2s under each
-of its supply lanes and the lanes themselves (0.4 um of met3 each, cut up to the strip on via3).
+that drive the node from the same supply (the four i4 NMOS a quarter of d's discharge each, the
+three i3 PMOS a third of n3's charge each). A device reaches its supply through the met2 bar over
+its sources, the via2s under each of its supply lanes and the lanes themselves (0.4 um of met3 each, cut up to the strip on via3).
 In the buffer the source bar runs the whole finger instead of the usual 1.5 um, so a lane of a
-large stage lands on 9 or 10 via2 cuts rather than 2. The bar is then wide metal (over 3 um both
-ways), so it keeps 0.28 um from the drain bar (met2.3b). A lane carries 2.72 mA (its met3), and
+large stage lands on 9 or 10 via2 cuts rather than 2. Where such a bar is over 3 um high it is
+wide metal, so it keeps 0.28 um from the drain bar (met2.3b). A short finger's bar stays under
+3 um and keeps the plain 0.14 um. A lane carries 2.72 mA (its met3), and
 the writer gives each device as many lanes as its current needs, in windows of their own across
 its column.
 
 | Device | Current with the margin | Supply lanes |
 |---|---|---|
-| i3_1n | 9.62 mA | 4 |
-| i3_1p to i3_3p | 3.21 mA each | 2 each |
-| i4_1n to i4_3n | 5.80 mA each | 3 each |
-| i4_1p to i4_10p | 1.74 mA each | 1 each |
-| every other device | at most 2.06 mA | 1 |
+| i3_1n | 11.56 mA | 5 |
+| i3_1p to i3_3p | 3.86 mA each | 2 each |
+| i4_1n to i4_4n | 5.23 mA each | 2 each |
+| i4_1p to i4_12p | 1.74 mA each | 1 each |
+| every other device | at most 2.40 mA | 1 |
 
-That makes 43 supply lanes, the busiest with 2.40 mA (i3_1n's) against 2.72 mA. The writer stops
+That makes 45 supply lanes, the busiest with 2.61 mA against 2.72 mA. The writer stops
 with an error where a lane's met3, its via3s or its via2s, or a device's source bar or the via1s
 under it, falls short, and the placement file (build/layout/ldd_sky130.place.json) lists every
 lane and every device with its current and what it was checked against. The pass gate t0 takes
@@ -190,18 +204,19 @@ CAPACITANCE CPERSQDIST and EDGECAPACITANCE): met3 and met4 0.047 ohm/sq, via3 3.
 Towards ldd_lfd the path is the strip, a 4 um riser, the via3 block under ldd_lfd's track end (as
 high as the track, 4.9 um for d) and the stub, into ldd_lfd's gates on d (2.05 pF, the kick NANDs
 and steering devices). Towards ldd_hfd it is the strip and the 0.4 um riser under ldd_hfd's port,
-into the rest of the design's C_d (1.46 pF, which also holds the whole wiring estimate).
+into the rest of the design's C_d (2.17 pF, which also holds the whole wiring estimate).
 
 | Net | Strip | To ldd_lfd | To ldd_hfd |
 |---|---|---|---|
-| d | 6.0 um | 3.95 ps | 1.89 ps |
-| db | 2.0 um | 0.89 ps | 2.11 ps |
+| d | 5.75 um | 3.91 ps | 3.02 ps |
+| db | 2.0 um | 0.81 ps | 2.57 ps |
 
-d's strip from the centre of the buffer's lanes to the channel is 1.62 ohm, and 1.62 ohm into
-ldd_lfd's 2.05 pF is 3.3 ps, most of the 3.95 ps. These figures stop at each block's port. Inside
+The figures are those of the placement file of `make` on d677bcb. Most of d's 3.91 ps is the
+strip's resistance from the centre of the buffer's lanes to the channel into ldd_lfd's 2.05 pF.
+These figures stop at each block's port. Inside
 each block the same budget of 0.01 UI holds again from the port to the farthest gate, which puts
-at most 0.02 UI between the buffer and any load on d or db. The front-end and dc benches extract
-capacitance only, so no bench sees this wiring's resistance.
+at most 0.02 UI between the buffer and any load on d or db. Every bench extracts capacitance
+only, so no bench sees this wiring's resistance.
 
 | Net | Inside ldd_lfd | Inside ldd_hfd |
 |---|---|---|
@@ -218,14 +233,13 @@ d now carries.
 
 ### Area and checks
 
-`signoff run signoff/ldd_sky130.toml --only drc,lvs,lef,rebuilt` on 8024b59 passed DRC, LVS,
-the LEF check and the rebuilt views for all four cells (ldd_lfd_slice, ldd_hfd, ldd_lfd and
-ldd_sky130), and gave ldd_sky130.area_um2 = 91,221 um2. The figures of this section are from the
-placement files of the same build. The stretch row allows 40,000 um2, which the two blocks alone
-(ldd_hfd 36,137 um2, ldd_lfd 29,793 um2) already exceed. The buffer's row under the blocks takes
-about 23,000 um2 of it, most of it empty under ldd_hfd, and was left as it is.
-`make checks` passes on the same build (guard rings of ldd_lfd_slice and ldd_lfd, centroids of
-all three placements).
+`signoff run signoff/ldd_sky130.toml` on d677bcb passed DRC, LVS, the extraction check, the LEF
+check and the rebuilt views for all four cells (ldd_lfd_slice, ldd_hfd, ldd_lfd and ldd_sky130),
+and gave ldd_sky130.area_um2 = 91,245 um2. The stretch row allows 40,000 um2, which the two blocks
+alone (ldd_hfd 36,137 um2, ldd_lfd 29,793 um2) already exceed, so the row is missed. The buffer's
+row under the blocks takes about 23,000 um2 of it, most of it empty under ldd_hfd, and was left as
+it is. `make checks` passes on the same build (guard rings of ldd_lfd_slice and ldd_lfd,
+centroids of all three placements).
 
 ## Benches
 
@@ -242,12 +256,23 @@ the magnitude of the junction current over the injected current first falls 3 dB
 at 1 MHz, interpolated on log frequency. The prediction comes from weal.predict at any corner,
 locked or not, from the output node model below.
 
-The dc bench carried 1 nS shunts from every node to ground (`option rshunt=1e9`) while it ran
-ldd_lfd alone, because at ff_cold no operating point with the data high converged. On the top cell
-they are left out: without them every operating point converged at the seven locked corners on the
-extracted driver, and at ff_cold with all 40 mismatch samples on the schematic and extracted, as
-well as at tt with its 40 samples extracted. At ff_cold no figure moved by more than 0.03 % against
-the run with the shunts.
+The dc bench holds every node with 1 nS to ground (`option rshunt=1e9`), as it did on ldd_lfd
+alone, because a slice that is off leaves its mirror gate held by leakage only. An earlier build of the
+top cell converged without them, and at ff_cold they moved no figure by more than 0.03 % there,
+but the whole driver's operating point at ff_cold did not converge without them on the build
+before 097f517, which put them back.
+
+The transients drive the VCSEL model from the whole driver on the plan's pattern at 2.5 Gb/s: a
+toggling preamble, 32 ones, 32 zeros, 32 ones and one PRBS7 period, 242 bits in all, with full mod
+code, bias code 4 and WEAL's default HFD codes. The VCSEL current is the junction diode's current.
+Their post script (`python3 -m weal.measure tran --kit sky130`, weal/front.py) takes every bit
+centre at the sampling phase that opens the PRBS7 eye widest (R7).
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| tran | the pattern at the default codes | imod, eye, droop, rise, fall, stress_thin, stress_thick, predict_imod, predict_gate, energy (stretch), buffer_edge, buffer_skew, stress_thin_vddl_max |
+| tran_low | the pattern at mod 1 and p1 1, where twenty HFD units and six slices are disabled (R1) | low_droop, low_droop_ff_cold, low_stress_thin, low_stress_thin_vddl_max, low_stress_thick |
+| codes | isolated pulses while the P2 and S codes and the delay tap are switched | code_p2_b0 to code_s_b2, code_tap1 to code_tap3, code_tap_step |
 
 ### Output node model
 
@@ -379,3 +404,48 @@ the seven extracted corners took 42 s on three cores. One dc run takes 22 s at t
 ff_cold on one core (schematic). With the 40 mismatch samples, `signoff sim` on three cores took
 397 s at tt on the schematic (with the shunts), 203 s at tt extracted, and at ff_cold 1,338 s on the schematic and
 647 s extracted; the seven corners without samples took 69 s extracted.
+
+### Transient results
+
+`signoff run signoff/ldd_sky130.toml` on d677bcb, extracted, at the nine corners of the
+configuration. Figures in %, edges and skew in UI (400 ps).
+
+| Corner | eye | droop | stress_thin | buffer_edge | buffer_skew | energy pJ/bit |
+|---|---|---|---|---|---|---|
+| tt | 85.6 | 7.26 | 99.96 | 0.157 | 0.039 | 31.0 |
+| ss_cold | 82.7 | 9.35 | 91.3 | 0.185 | 0.066 | 23.6 |
+| ss_hot | 77.0 | 10.94 | 90.2 | 0.209 | 0.115 | 25.1 |
+| ff_cold | 87.8 | 5.91 | 109.6 | 0.119 | 0.032 | 38.6 |
+| ff_hot | 87.1 | 7.40 | 108.4 | 0.158 | 0.043 | 43.4 |
+| fs_cold | 81.7 | 8.64 | 90.8 | 0.160 | 0.070 | 27.0 |
+| sf_hot | 86.7 | 7.22 | 108.9 | 0.159 | 0.031 | 37.9 |
+| ff_hot_lowsupply | 83.3 | 9.34 | 89.3 | | | 27.0 |
+| ss_hot_highcap | 85.4 | 7.88 | 90.2 | | | 25.4 |
+
+The buffer rows ran at the seven locked corners in that run. Over the nine corners imod reads
+9.43 (ss_cold) to 10.63 mA, rise 0.051 to 0.134 UI and fall 0.054 to 0.136 UI (both slowest at
+ss_hot), stress_thick 55.0 to 66.6 % (fs_cold), predict_imod 0.55 to 6.3 % (ff_hot) and
+predict_gate 0.48 to 8.4 % (ff_cold). ibias reads 4.02 to 4.28 mA, and over 40 mismatch samples
+at tt ibias 3.98 to 4.31 mA and imod 9.47 to 10.70 mA. predict_cutoff is 1.3 to 10.9 %
+(ss_hot_highcap). Every locked row is met at every corner but two. droop misses at ss_hot alone,
+where the first one after 32 zeros is 1.04 mA off the settled level, and the HFD's step is the
+smallest against the LFD's (WEAL predicts -18.5 % there). stress_thin misses at the three corners
+with VDDL 1.98 V, where VDDL alone is 101.5 % of the 1.95 V rating (R4). The worst device there, as
+at tt, is the output pull-down NMOS of the P1 units of bit 2, across gate and source: its gate ng
+overshoots VDDL on d's rising edge, through the NOR's data PMOS and the wiring beside d. The three
+recorded attempts (doc/attempts) aimed at that device and at the buffer's j1 pull-down, whose gate
+y0 overshoots through din's wiring. Two of them, lanes kept apart in the buffer and in the HFD
+unit, are kept in the design.
+
+At the lowest codes (tran_low, seven locked corners) low_droop reads 6.4 % at tt but 10.3 % at
+ss_cold, 15.3 % at ss_hot and 11.4 % at ff_cold, because one HFD unit carries the whole step.
+low_stress_thin is 90.2 to 99.8 % at the four corners with VDDL at 1.8 V or under, and 108.3 to
+109.3 % at the other three. The codes bench meets every bit row (p2 and s bits 1.01 to 1.24 of
+their unit, 2.01 to 2.07 and 3.69 to 3.98), and code_tap2 misses by 14 ps at ss_cold (460.8 ps
+against 447 ps).
+
+The buffer's skew is met where the chain model holds (tt and the fast corners) and missed at
+ss_cold, fs_cold and ss_hot, where db still lags d by up to 46 ps. d's edge is 0.12 to 0.21 UI,
+against the buffer_edge row's 0.1 UI and WEAL's own 0.15 UI target at the weakest corner. With db
+no longer 0.45 UI behind d, droop at tt fell from 10.9 % to 7.3 % and the eye rose from 79.1 % to
+85.6 % against the first sizing (tran at tt, extracted, on 097f517 and d677bcb).
