@@ -65,10 +65,10 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Separate stress_thin from stress_thick, list stress_thin at the three high-VDDL corners
        from the start, and name the worst device, pair and time so the attempts aim right.
      - ``tests/test_stress.py`` (worst device, pair and time, thick and thin kept apart). On the
-       extracted ``ldd_sky130`` (``signoff run`` on d677bcb) the locked ``stress_thin`` reads
-       108.4 to 109.6 % at the three corners with VDDL 1.98 V, V_GS of a P1 unit's output
-       pull-down NMOS whose gate ng overshoots VDDL on d's rising edge, and 89.3 to 99.96 %
-       elsewhere. ``low_stress_thin_vddl_max`` reads 108.3 to 109.3 %. Three attempts
+       extracted ``ldd_sky130`` (``signoff sim`` on 7f5b7d6) the locked ``stress_thin`` reads
+       107.9 to 109.1 % at the three corners with VDDL 1.98 V, V_GS of a P1 unit's output
+       pull-down NMOS whose gate ng overshoots VDDL on d's rising edge, and 88.9 to 99.5 %
+       elsewhere. ``low_stress_thin_vddl_max`` reads 107.7 to 108.9 %. Three attempts
        aimed at the device and pair that the measurement names are recorded under doc/attempts
        and held by ``stress_thin_vddl_max`` as out of reach. The rows stand in
        ``signoff/pending`` with this analysis.

@@ -73,7 +73,7 @@ The first sizing of this kind scaled every db stage by C_db / C_d and took j0 at
 scaled t0. Its inner nodes were mostly wiring (y0 had 14.5 fF against j1's 1.6 fF of gates), and
 extracted at tt db crossed mid-VDDL 182 ps (0.45 UI) after d. The same model with the wiring added
 predicts 0.33 UI for that sizing, so the model still reads about a quarter low on a chain that
-wiring dominates. The grown chain reads 0.039 UI extracted at tt (Results).
+wiring dominates. The grown chain reads 0.028 UI extracted at tt (Transient results).
 
 A first buffer took db from the second stage of d's chain through two stages of its own, with the
 second stage's width chosen on the model so that both chains took as long. At tt on the schematic
@@ -407,45 +407,52 @@ ff_cold on one core (schematic). With the 40 mismatch samples, `signoff sim` on 
 
 ### Transient results
 
-`signoff run signoff/ldd_sky130.toml` on d677bcb, extracted, at the nine corners of the
-configuration. Figures in %, edges and skew in UI (400 ps).
+`signoff sim signoff/ldd_sky130.toml tran` (and tran_low, codes) on 7f5b7d6, extracted, at the
+nine corners of the configuration. Figures in %, edges and skew in UI (400 ps).
 
 | Corner | eye | droop | stress_thin | buffer_edge | buffer_skew | energy pJ/bit |
 |---|---|---|---|---|---|---|
-| tt | 85.6 | 7.26 | 99.96 | 0.157 | 0.039 | 31.0 |
-| ss_cold | 82.7 | 9.35 | 91.3 | 0.185 | 0.066 | 23.6 |
-| ss_hot | 77.0 | 10.94 | 90.2 | 0.209 | 0.115 | 25.1 |
-| ff_cold | 87.8 | 5.91 | 109.6 | 0.119 | 0.032 | 38.6 |
-| ff_hot | 87.1 | 7.40 | 108.4 | 0.158 | 0.043 | 43.4 |
-| fs_cold | 81.7 | 8.64 | 90.8 | 0.160 | 0.070 | 27.0 |
-| sf_hot | 86.7 | 7.22 | 108.9 | 0.159 | 0.031 | 37.9 |
-| ff_hot_lowsupply | 83.3 | 9.34 | 89.3 | | | 27.0 |
-| ss_hot_highcap | 85.4 | 7.88 | 90.2 | | | 25.4 |
+| tt | 85.8 | 7.27 | 99.5 | 0.157 | 0.028 | 31.0 |
+| ss_cold | 82.9 | 8.90 | 91.0 | 0.185 | 0.053 | 23.5 |
+| ss_hot | 76.7 | 11.23 | 89.7 | 0.209 | 0.100 | 25.1 |
+| ff_cold | 87.8 | 5.88 | 109.1 | 0.118 | 0.025 | 38.5 |
+| ff_hot | 87.2 | 7.36 | 107.9 | 0.158 | 0.050 | 43.4 |
+| fs_cold | 81.8 | 8.30 | 90.3 | 0.160 | 0.057 | 27.0 |
+| sf_hot | 86.8 | 6.56 | 108.4 | 0.159 | 0.023 | 37.8 |
+| ff_hot_lowsupply | 83.3 | 9.23 | 88.9 | 0.191 | 0.056 | 27.0 |
+| ss_hot_highcap | 85.7 | 6.78 | 89.7 | 0.209 | 0.100 | 25.4 |
 
-The buffer rows ran at the seven locked corners in that run. Over the nine corners imod reads
-9.43 (ss_cold) to 10.63 mA, rise 0.051 to 0.134 UI and fall 0.054 to 0.136 UI (both slowest at
-ss_hot), stress_thick 55.0 to 66.6 % (fs_cold), predict_imod 0.55 to 6.3 % (ff_hot) and
-predict_gate 0.48 to 8.4 % (ff_cold). ibias reads 4.02 to 4.28 mA, and over 40 mismatch samples
-at tt ibias 3.98 to 4.31 mA and imod 9.47 to 10.70 mA. predict_cutoff is 1.3 to 10.9 %
-(ss_hot_highcap). Every locked row is met at every corner but two. droop misses at ss_hot alone,
-where the first one after 32 zeros is 1.04 mA off the settled level, and the HFD's step is the
-smallest against the LFD's (WEAL predicts -18.5 % there). stress_thin misses at the three corners
-with VDDL 1.98 V, where VDDL alone is 101.5 % of the 1.95 V rating (R4). The worst device there, as
-at tt, is the output pull-down NMOS of the P1 units of bit 2, across gate and source: its gate ng
-overshoots VDDL on d's rising edge, through the NOR's data PMOS and the wiring beside d. The three
-recorded attempts (doc/attempts) aimed at that device and at the buffer's j1 pull-down, whose gate
-y0 overshoots through din's wiring. Two of them, lanes kept apart in the buffer and in the HFD
-unit, are kept in the design.
+Over the nine corners imod reads 9.43 (ss_cold) to 10.62 mA, rise 0.050 to 0.136 UI and fall 0.055
+to 0.137 UI (both slowest at ss_hot), stress_thick 55.0 to 66.5 % (fs_cold), predict_imod 0.55 to
+6.2 % (ff_hot) and predict_gate 0.52 to 8.4 % (ff_cold). On the dc and ac benches (`signoff run`
+on d677bcb) ibias reads 4.02 to 4.28 mA, over 40 mismatch samples at tt ibias 3.98 to 4.31 mA and
+imod 9.47 to 10.70 mA, and predict_cutoff is 1.3 to 10.9 % (ss_hot_highcap). Every locked row is
+met at every corner but two. droop misses at ss_hot alone (11.23 %), where the first one after 32
+zeros is 1.07 mA under its last bit and the level creeps up over some 20 bits. The HFD's step is
+the smallest against the LFD's there, and WEAL itself predicts 10.2 % droop at ss_hot (a -18.5 %
+step error, against +18.6 % at ff_cold, where droop is 5.9 %). stress_thin misses at the three
+corners with VDDL 1.98 V, where VDDL alone is 101.5 % of the 1.95 V rating (R4). The worst device
+there, as at tt, is the output pull-down NMOS of the P1 units of bit 2, across gate and source:
+its gate ng overshoots VDDL on d's rising edge, through the NOR's data PMOS and the wiring beside
+d. The three recorded attempts (doc/attempts) aimed at that device and at the buffer's j1
+pull-down, whose gate y0 overshoots through din's wiring. Two of them, lanes kept apart in the
+buffer and in the HFD unit, are kept in the design and took stress_thin at tt from 99.96 % to
+99.46 %. The row stress_thin_vddl_max carries the attempts as out of reach, because the locked
+row cannot name them. It reads the same runs as stress_thin, so nothing is simulated twice.
 
-At the lowest codes (tran_low, seven locked corners) low_droop reads 6.4 % at tt but 10.3 % at
-ss_cold, 15.3 % at ss_hot and 11.4 % at ff_cold, because one HFD unit carries the whole step.
-low_stress_thin is 90.2 to 99.8 % at the four corners with VDDL at 1.8 V or under, and 108.3 to
-109.3 % at the other three. The codes bench meets every bit row (p2 and s bits 1.01 to 1.24 of
-their unit, 2.01 to 2.07 and 3.69 to 3.98), and code_tap2 misses by 14 ps at ss_cold (460.8 ps
+At the lowest codes (tran_low, seven locked corners) low_droop reads 6.1 % at tt to 9.9 % at
+ss_cold, but 15.3 % at ss_hot and 11.9 % at ff_cold, because one HFD unit carries the whole step.
+low_stress_thin is 89.7 to 99.3 % at the four corners with VDDL at 1.8 V or under, and 107.7 to
+108.9 % at the other three. The codes bench meets every bit row (p2 and s bits 1.02 to 1.22 of
+their unit, 2.01 to 2.07 and 3.71 to 3.97), and code_tap2 misses by 14 ps at ss_cold (460.8 ps
 against 447 ps).
 
-The buffer's skew is met where the chain model holds (tt and the fast corners) and missed at
-ss_cold, fs_cold and ss_hot, where db still lags d by up to 46 ps. d's edge is 0.12 to 0.21 UI,
-against the buffer_edge row's 0.1 UI and WEAL's own 0.15 UI target at the weakest corner. With db
-no longer 0.45 UI behind d, droop at tt fell from 10.9 % to 7.3 % and the eye rose from 79.1 % to
-85.6 % against the first sizing (tran at tt, extracted, on 097f517 and d677bcb).
+The buffer's skew is met at tt, ff_cold, ff_hot and sf_hot and missed at ss_cold, fs_cold,
+ff_hot_lowsupply, ss_hot and ss_hot_highcap, where db still lags d by up to 40 ps. In the
+extraction of d677bcb the inner nodes of db's chain carried 3 to 21 fF more than the fitted wiring
+(18.6, 25.7, 35.8 and 70.4 fF on y0 to m3). With those figures in place of the fit, the model
+reads db 0.038 UI behind d at ss_hot, where the bench read 0.115 UI on that build, so the model
+also reads the slow corners' stages too fast. d's edge is 0.12 to 0.21 UI, against the buffer_edge row's
+0.1 UI and WEAL's own 0.15 UI target at the weakest corner. With db no longer 0.45 UI behind d,
+droop at tt fell from 10.9 % to 7.3 % and the eye rose from 79.1 % to 85.8 % against the first
+sizing (tran at tt, extracted, on 097f517 and 7f5b7d6).
