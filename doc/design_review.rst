@@ -107,10 +107,13 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - Keep the budget as run count times (load plus run time) plus layout checks, measured on
        the slice first and on the driver when it lands.
      - The whole CI time on 2 cores with the whole driver and its faults is measured and written
-       in the README (Run time): R8TIME. Merged fingers in the extracted netlist
+       in the README (Run time): 80.7 minutes (``bash .ci/run`` on a clean clone of 71be176,
+       ``taskset -c 0,1``), of which the spec check took 23.8 and the eight fault entries 43.8.
+       A mismatch sample of the dc bench now runs only the two points that ibias and imod read.
+       Merged fingers in the extracted netlist
        (``weal/merge.py``) and C-only extraction hold one extracted transient of the whole driver
-       at about 2 minutes on one core. Every row and fault is kept, so the budget stands in
-       ``signoff/pending`` (``plan:budget_driver``) with its figure and analysis.
+       at 1 to 4 minutes on one core. Every row and fault is kept, so the budget is missed and
+       stands in ``signoff/pending`` (``plan:budget_driver``) with its figure and analysis.
    * - R9
      - The energy stretch row is out of reach in SKY130 at every corner: headroom loss and
        reference currents alone exceed 4 pJ/bit.

@@ -42,21 +42,29 @@ N-well inside the guard rings. The dc bench runs the whole driver ldd_sky130 and
 mismatch and the modulation mismatch, and rows on every bias and mod step. The design notes are in
 "LFD array (SKY130)", and the rules of our guard ring check in "Guard ring check".
 
-Planted faults are [[fault]] entries of signoff/ldd_sky130.toml, each a patch in tests/faults that
-signoff applies to a copy of the project before it builds the patched cell again: lsb_quarter
-(the unit of p1[0] with a quarter of its MIM, on front_droop and on low_droop), hfd_unit_quarter
-(every HFD unit so, on front_cutoff), shorted_cm (the slice's Cm shorted, on front_eye and
-slice_gate) and mirror_1to4 (every LFD mirror at a ratio of 4, on ibias and dc_imod).
-lsb_quarter misses front_droop, as the design review foresaw (R2), and stands in signoff/pending
-with its figures.
+The whole driver, `ldd_sky130`, is one cell: the input buffer `ldd_inbuf`, which turns din into
+D_CMOS and its complement on VDDL, the HFD and the LFD array on one output node, laid out whole by
+`weal layout`. Every locked row is measured on the extracted top cell at every corner of the
+configuration: the tran bench (the plan's pattern at 2.5 Gb/s, full mod code, bias code 4 and
+WEAL's default HFD codes) holds the transient rows, the dc bench the bias and modulation currents
+with their mismatch and every code step, and the ac bench the cutoff against WEAL's output node
+model. The design notes are in "SKY130 driver (ldd_sky130)".
 
-The top cell ldd_sky130 and the SG13G2 driver are not built yet. Every such part and every locked
-row that can't be measured yet stands in signoff/pending with its reason.
+Planted faults are [[fault]] entries of signoff/ldd_sky130.toml, each a patch in tests/faults that
+signoff applies to a copy of the project before it builds the patched cells again, each on the
+locked row it names: lsb_quarter (the unit of p1[0] with a quarter of its MIM) on droop and, as
+lsb_quarter_low, on low_droop; hfd_unit_quarter (every HFD unit so) on predict_cutoff; shorted_cm
+(the slices' Cm shorted) on eye, ibias and predict_gate; and mirror_1to4 (every LFD mirror at a
+ratio of 4) on imod and ibias. The entries that a run shows missing stand in signoff/pending with
+their numbers.
+
+The SG13G2 driver is not built yet. Every such part, and every row that is not met, stands in
+signoff/pending with its reason.
 
 ## Commands
 
 ```
-make        # unit-device tables, design point, netlists, benches, the slice, HFD and LFD layouts, under build/
+make        # unit-device tables, design point, netlists, benches, and the layouts and extractions of the four cells, under build/
 make test   # the above, then pytest, our own layout checks and both signoff runs
 ```
 
@@ -78,7 +86,7 @@ script does the same with the conditions that signoff gives it.
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list |
+| `signoff` | the project's sign-off, which the project needs: DRC, LVS, extraction, the specification rows over corners and mismatch, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list |
 | ngspice 45 | unit-device tables and every bench |
 | Magic 8.3 with the sky130A tech files | the layout, run in batch by `weal layout` |
 | Netgen | LVS, called by signoff |
@@ -90,40 +98,42 @@ Optuna is named in the plan for `weal refine`, which is not built yet, so it is 
 
 ## Run time (R8)
 
-Measured by `bash .ci/run` on a clean clone of 0b1fdd8 with an empty HOME, held to 2 of the
-machine's 8 cores with `taskset -c 0,1`, with the stock ngspice 45 build. The bench times are
-those of signoff's spec check in that run, from the deck's writing to the last output, two runs at
-a time.
+Measured by `bash .ci/run` on a clean clone of 71be176 with an empty HOME, held to 2 of the
+machine's 8 cores with `taskset -c 0,1`, while a second clean clone ran the same CI on the other six
+cores (2,469 s there). The bench times are those of the runs in signoff's build folder, from each
+run's deck to its last output, two runs at a time.
 
-| Step | Time |
+| Step | Time on 2 cores |
 |---|---|
-| venv, unit-device tables, design point, netlists | 26 s |
-| slice, HFD and LFD layouts (`weal layout`) | 32 s (HFD writer 26 s, LFD writer 6 s) |
-| extraction and finger merge of the three cells | 23 s |
-| pytest | 169 s |
-| signoff DRC, LVS, extraction and LEF of the three cells | 81 s |
-| front transient per corner (HFD and seven slices, 239 bits, 95.6 ns) | 21 to 24 s |
-| tran_low transient per corner | 20 to 24 s |
-| codes transient per corner (three corners) | 19 to 22 s |
-| front_ac per corner | 1 to 3 s |
-| slice transient per corner (nine corners) | 13 to 17 s |
-| dc per corner (nine corners: 32 operating points and two AC points on ldd_lfd) | 2 to 26 s |
-| dc per mismatch sample (40 samples at tt) | 2 to 4 s, 70 s for all 40 |
-| signoff spec check, 53 items | 378 s |
-| signoff faults check, seven entries (each mirror_1to4 entry about 50 s) | 412 s |
-| whole `bash .ci/run` | 17.4 min (`make test` 1044 s) |
+| pytest | 551 s |
+| signoff DRC of the four cells (LVS, extraction check and LEF alongside) | 191 s |
+| tran, extracted ldd_sky130, 242 bits, per corner (nine corners) | 80 to 222 s |
+| tran_low per corner (seven corners) | 92 to 120 s |
+| codes per corner (three corners) | 64 to 69 s |
+| dc per corner (nine corners, 33 operating points) | 5 to 58 s |
+| dc per mismatch sample (40 at tt, two operating points) | 2 to 6 s, 163 s for all 40 |
+| ac per corner | 2 to 4 s |
+| slice transient per corner (nine corners) | 28 to 40 s |
+| signoff spec check, 47 items | 1,429 s |
+| signoff faults check, eight entries (each builds its patched cells, then 6 to 9 runs) | 2,629 s |
+| whole `bash .ci/run` (`make test` 4,840 s) | 80.7 min |
 
-This machine runs the same benches about twice as fast as the one that measured 34.0 minutes for
-the whole CI on 7aa9632 (front 42 to 53 s a corner there, 21 to 24 s here), so CI times compare
-only within one machine. Scaled by that factor, the LFD's dc runs and its two fault entries would
-add about 7 minutes on the slower machine, about 41 minutes in all (an estimate, not a run).
+The run is over the 45 minutes that R8 allows, and it stands in signoff/pending
+(plan:budget_driver). The faults cost the most. Each entry builds its patched cells again and
+simulates its row at every corner that the row names, and five of the eight sit on transient rows,
+so they add 43 extracted transients to the spec check's 19. An entry cannot name fewer corners than
+its row, and the locked rows hold every corner of the configuration, the two crossings included.
+We cut the cost at its source where no row or fault is lost:
 
-Each fault entry builds its patched cell again and re-simulates its row at every corner that the
-row names, so the faults cost more than the spec check itself, as R8 foresaw. An entry sits on
-the cheapest bench that its fault breaks: hfd_unit_quarter is on front_cutoff, because the ac
-runs take seconds, and mirror_1to4 is on the dc bench. Merging the extracted fingers
-(weal/merge.py, signed off through signoff's `extracted` key) keeps every transient near half a
-minute, where the slice alone took 8.5 minutes a corner with Magic's flat extraction (on the
-slower machine). The model load was 0.2 to 0.3 s a run there, from the expanded section that
-signoff writes. The 60-minute CI budget on 2 cores leaves about 40 minutes here for the top
-level and SG13G2.
+- A mismatch sample of the dc bench runs only the two operating points that ibias and imod read,
+  2 to 6 s against up to a minute for the whole sweep. By the corner runs' times that saves some
+  15 to 20 minutes of one core over the 40 samples (an estimate, not a run of both).
+- The extracted netlists keep the parallel fingers merged (weal/merge.py) and capacitance only.
+- A larger internal time step was tried and not adopted. At 20 ps in place of 10 ps, tran at tt on
+  d677bcb took 6,209 time points in place of 10,249, but rise moved from 0.077 to 0.083 UI and droop
+  from 7.26 to 7.10 %.
+
+A transient of the whole driver takes about 3.1 Newton iterations a time point, and two thirds of
+its time is the devices' model evaluation (ngspice's rusage of tran at tt on d677bcb, 132 s). The pattern is the one
+the issue names, so the remaining levers are fewer corners for the faults or a shorter pattern,
+both of which would drop part of a row or a fault.
