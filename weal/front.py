@@ -268,19 +268,20 @@ class TranRun(Run):
                 if moment is None:
                     # An edge that never gets there is read as the whole run to the next data edge,
                     # which is at least a UI, so the row fails and the run's other figures still count.
-                    missed = (f"the {kind} into {name} at {ns(start)} does not pass {share:.0%} of imod "
-                              f"({current(level)}) before the next data edge at {ns(stop)}, so it reads the "
-                              f"whole run")
-                    return (stop - start) / self.ui, f"{kind}_ui: {missed}"
+                    duration = (stop - start) / self.ui
+                    note = (f"{kind}_ui: the {kind} into {name} at {ns(start)} does not pass {share:.0%} of imod "
+                            f"({current(level)}) before the next data edge at {ns(stop)}, so it reads the "
+                            f"whole run")
+                    break
                 found.append(moment)
-            duration = (found[1] - found[0]) / self.ui
+            else:
+                duration = (found[1] - found[0]) / self.ui
+                t20, t80 = (found[0], found[1]) if rising else (found[1], found[0])
+                note = (f"{kind}_ui is set by the edge into {name} at {ns(start)}, "
+                        f"20 % at {ns(t20)} and 80 % at {ns(t80)}")
             if worst is None or duration > worst[0]:
-                worst = (duration, name, start, found)
-        duration, name, start, found = worst
-        t20, t80 = (found[0], found[1]) if rising else (found[1], found[0])
-        note = (f"{kind}_ui is set by the edge into {name} at {ns(start)}, "
-                f"20 % at {ns(t20)} and 80 % at {ns(t80)}")
-        return duration, note
+                worst = (duration, note)
+        return worst
 
     def next_edge(self, bit):
         """The next bit after bit where the data changes, or the end of the pattern."""

@@ -169,9 +169,12 @@ def size(kit, tables, targets, corners, point, record):
                                  self_share, slew_share, edge)
         return delay + rest, last
 
+    # d's chain is fixed, so its delays are worked out once for the search
+    d_delays = {(corner.name, rising): times(d_chain, corner.name, rising, True)[0]
+                for corner in corners for rising in (True, False)}
+
     def worst_skew(chain):
-        return max(abs(times(chain, corner.name, rising, False)[0] - times(chain, corner.name, rising, True)[0])
-                   for corner in corners for rising in (True, False))
+        return max(abs(times(chain, name, rising, False)[0] - delay) for (name, rising), delay in d_delays.items())
 
     choices = []
     for grow in [1 + 0.5 * step for step in range(25)]:
