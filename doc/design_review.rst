@@ -40,11 +40,11 @@ plan that will carry it is named and the item stands in ``signoff/pending``.
      - The fault entries ``lsb_quarter`` (on the locked ``droop``), ``lsb_quarter_low`` (on
        ``low_droop``, where that unit is P1's only one on) and ``hfd_unit_quarter`` (on
        ``predict_cutoff``), each run on the extracted ``ldd_sky130`` at every corner
-       (``signoff run`` on d677bcb). hfd_unit_quarter catches (predict_cutoff 45 to 65 %). With
-       lsb_quarter droop reads 6.9 to 12.8 % and misses at six of nine corners, and with
-       lsb_quarter_low low_droop reads 37.8 to 47.8 %, but both rows already miss without the
-       fault (droop at ss_hot, low_droop at ss_cold and ss_hot), so signoff counts no catch and
-       both entries stand in ``signoff/pending`` with their numbers.
+       (``bash .ci/run`` on 71be176). hfd_unit_quarter catches (predict_cutoff 45 to 65 %). With
+       lsb_quarter droop reads 7.0 to 12.8 % and misses at four of nine corners, and with
+       lsb_quarter_low low_droop reads 37.7 to 47.8 %, but both rows already miss at ss_hot
+       without the fault, so signoff counts no catch and both entries stand in
+       ``signoff/pending`` with their numbers.
    * - R3
      - With Cm shorted, G is driven between 0 and VDDL and the eye stays open, while ibias reads
        about 13 mA and the gate swing about 1.8 V.

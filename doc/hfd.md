@@ -365,7 +365,7 @@ mirror_1to4 entries on the tree of e1bbc58).
 | Entry | Patch | Row | Extracted, every corner of the row | Outcome |
 |---|---|---|---|---|
 | lsb_quarter | the unit of p1[0] gets a MIM of half the side, a quarter of C_u | droop | droop 7.0 to 12.8 %, four of nine corners over 10 % (71be176) | no catch: droop already misses at ss_hot without the fault (signoff/pending) |
-| lsb_quarter_low | the same patch | low_droop | droop 37.7 to 47.8 % at the row's six corners (71be176) | no catch: low_droop already misses at ss_cold and ss_hot without the fault (signoff/pending) |
+| lsb_quarter_low | the same patch | low_droop | droop 37.7 to 47.8 % at the row's six corners (71be176) | no catch: low_droop already misses at ss_hot without the fault (signoff/pending) |
 | hfd_unit_quarter | every unit's MIM at half the side | predict_cutoff | 45.0 to 65.1 % (ff_cold) | caught |
 | shorted_cm_eye | the slice's Cm replaced by a short from G to the NAND's output kb | eye | 47.3 (ss_hot) to 91.4 %, six corners under 60 | caught (71ac073 and later) |
 | shorted_cm_ibias | the same patch | ibias | 4.75 to 34.6 mA | caught |

@@ -8,9 +8,16 @@ P1 and P2 units, and the delay line of the S group.
 
 ## Circuit
 
+The transient figures hold on running data and after din has been held high. After din has been
+low for longer than a 32-digit run, the first data can miss the droop and eye rows until the slice
+gates settle, so din is held high while the link idles. With din low every steering pair dumps its
+I_r, and the reference unit pulls each floating mirror gate up towards VDDH. C_m's kick is sized
+for the drift of 32 off digits, so after a longer idle it leaves the gates above their on level,
+and I_r takes many bits to pull them down.
+
 | Port | Direction | Function |
 |---|---|---|
-| din | input, VDDL | NRZ data, CMOS levels |
+| din | input, VDDL | NRZ data on VDDL levels, driven at least as strongly as by sky130_fd_sc_hd__buf_16; a sky130_fd_sc_hd__buf_4 cannot toggle it at 2.5 Gb/s |
 | mod_0 to mod_2 | input, VDDL | LFD modulation code; slices enabled in groups of 1, 2 and 4 |
 | bias_0 to bias_2 | input, VDDL | bias code, 1 mA a step; code 4 gives 4 mA |
 | p1_0 to p1_2, p2_0 to p2_2 | input, VDDL | primary HFD groups |
@@ -18,7 +25,7 @@ P1 and P2 units, and the delay line of the S group.
 | sdly_0, sdly_1 | input, VDDL | delay tap of the S group |
 | iref | input | 50 uA into the block |
 | out | output | VCSEL anode |
-| vddl, vddh, vss | supply | |
+| vddl, vddh, vss | supply | VDDL comes up before or together with VDDH; with VDDH first, a thin switch of the bias DAC sees more than its rating |
 
 | Instance | Cell | Nets |
 |---|---|---|
@@ -265,6 +272,8 @@ before 097f517, which put them back.
 The transients drive the VCSEL model from the whole driver on the plan's pattern at 2.5 Gb/s: a
 toggling preamble, 32 ones, 32 zeros, 32 ones and one PRBS7 period, 242 bits in all, with full mod
 code, bias code 4 and WEAL's default HFD codes. The VCSEL current is the junction diode's current.
+Every bench drives din from an ideal source, and the transients start from an operating point with
+din high, so no bench sees din's own load on its driver or a long idle with din low (Circuit).
 Their post script (`python3 -m weal.measure tran --kit sky130`, weal/front.py) takes every bit
 centre at the sampling phase that opens the PRBS7 eye widest (R7).
 
@@ -426,17 +435,20 @@ Over the nine corners imod reads 9.43 (ss_cold) to 10.62 mA, rise 0.050 to 0.136
 to 0.137 UI (both slowest at ss_hot), stress_thick 55.0 to 66.5 % (fs_cold), predict_imod 0.55 to
 6.2 % (ff_hot) and predict_gate 0.52 to 8.4 % (ff_cold). On the dc and ac benches (`signoff run`
 on d677bcb) ibias reads 4.02 to 4.28 mA, over 40 mismatch samples at tt ibias 3.98 to 4.31 mA and
-imod 9.47 to 10.70 mA, and predict_cutoff is 1.3 to 10.9 % (ss_hot_highcap). Every locked row is
-met at every corner but two. droop misses at ss_hot alone (11.23 %), where the first one after 32
-zeros is 1.07 mA under its last bit and the level creeps up over some 20 bits. The HFD's step is
+imod 9.47 to 10.70 mA, and predict_cutoff is 1.3 to 10.9 % (ss_hot_highcap). Every locked row but
+droop and stress_thin is met at every corner of the configuration. droop misses at ss_hot and also
+fails at the hot crossings with VDDL 1.62 V: typical transistors at VDDH 3.0 V and slow ones at
+VDDH 3.6 V. The configuration's corners leave those crossings out and the corner study has not
+been run, so the project has no figure of them. At ss_hot droop reads 11.23 %, where the first
+one after 32 zeros is 1.07 mA under its last bit and the level creeps up over some 20 bits. The HFD's step is
 the smallest against the LFD's there, and WEAL itself predicts 10.2 % droop at ss_hot (a -18.5 %
 step error, against +18.6 % at ff_cold, where droop is 5.9 %). stress_thin misses at the three
 corners with VDDL 1.98 V, where VDDL alone is 101.5 % of the 1.95 V rating (R4). The worst device
 there, as at tt, is the output pull-down NMOS of the P1 units of bit 2, across gate and source:
 its gate ng overshoots VDDL on d's rising edge, through the NOR's data PMOS and the wiring beside
-d. The three recorded attempts (doc/attempts) aimed at that device and at the buffer's j1
-pull-down, whose gate y0 overshoots through din's wiring. Two of them, lanes kept apart in the
-buffer and in the HFD unit, are kept in the design and took stress_thin at tt from 99.96 % to
+d. The three recorded attempts (stress_thin at VDDL 1.98 V, attempts 1 to 3) aimed at that
+device and at the buffer's j1 pull-down, whose gate y0 overshoots through din's wiring. Two of
+them, lanes kept apart in the buffer and in the HFD unit, are kept in the design and took stress_thin at tt from 99.96 % to
 99.46 %. The row stress_thin_vddl_max carries the attempts as out of reach, because the locked
 row cannot name them. It reads the same runs as stress_thin, so nothing is simulated twice.
 
