@@ -10,10 +10,9 @@ P1 and P2 units, and the delay line of the S group.
 
 The transient figures hold on running data and after din has been held high. After din has been
 low for longer than a 32-digit run, the first data can miss the droop and eye rows until the slice
-gates settle, so din is held high while the link idles. With din low every steering pair dumps its
-I_r, and the reference unit pulls each floating mirror gate up towards VDDH. C_m's kick is sized
-for the drift of 32 off digits, so after a longer idle it leaves the gates above their on level,
-and I_r takes many bits to pull them down.
+gates settle, so din is held high while the link idles. C_m is sized for the gate's drift over at
+most 32 off digits ("LFD modulation slice (SKY130)", Sizing), and a longer idle leaves the gates
+beyond what the first kick makes up.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -440,17 +439,18 @@ droop and stress_thin is met at every corner of the configuration. droop misses 
 fails at the hot crossings with VDDL 1.62 V: typical transistors at VDDH 3.0 V and slow ones at
 VDDH 3.6 V. The configuration's corners leave those crossings out and the corner study has not
 been run, so the project has no figure of them. At ss_hot droop reads 11.23 %, where the first
-one after 32 zeros is 1.07 mA under its last bit and the level creeps up over some 20 bits. The HFD's step is
-the smallest against the LFD's there, and WEAL itself predicts 10.2 % droop at ss_hot (a -18.5 %
+one after 32 zeros is 1.07 mA under its last bit and the level creeps up over some 20 bits. The
+HFD's step is the smallest against the LFD's there, and WEAL itself predicts 10.2 % droop at ss_hot (a -18.5 %
 step error, against +18.6 % at ff_cold, where droop is 5.9 %). stress_thin misses at the three
 corners with VDDL 1.98 V, where VDDL alone is 101.5 % of the 1.95 V rating (R4). The worst device
 there, as at tt, is the output pull-down NMOS of the P1 units of bit 2, across gate and source:
 its gate ng overshoots VDDL on d's rising edge, through the NOR's data PMOS and the wiring beside
 d. The three recorded attempts (stress_thin at VDDL 1.98 V, attempts 1 to 3) aimed at that
 device and at the buffer's j1 pull-down, whose gate y0 overshoots through din's wiring. Two of
-them, lanes kept apart in the buffer and in the HFD unit, are kept in the design and took stress_thin at tt from 99.96 % to
-99.46 %. The row stress_thin_vddl_max carries the attempts as out of reach, because the locked
-row cannot name them. It reads the same runs as stress_thin, so nothing is simulated twice.
+them, lanes kept apart in the buffer and in the HFD unit, are kept in the design and took
+stress_thin at tt from 99.96 % to 99.46 %. The row stress_thin_vddl_max carries the attempts as
+out of reach, because the locked row cannot name them. It reads the same runs as stress_thin, so
+nothing is simulated twice.
 
 At the lowest codes (tran_low, seven locked corners) low_droop reads 6.1 % at tt to 9.9 % at
 ss_cold, but 15.3 % at ss_hot and 11.9 % at ff_cold, because one HFD unit carries the whole step.
